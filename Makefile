@@ -1,0 +1,60 @@
+# kaklet: readout_column and the cells it is built from
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= sky130A
+export PDK
+
+BUILD   := build
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS   := readout_cell bias_mirror
+BENCHES := pixel
+
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all netlist layout check test signoff after-signoff lock clean
+
+all: netlist layout
+
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# NETLISTS
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl "set top_is_subckt 1" -o $(@D) -N $*.spice $<
+	@test -s $@
+
+$(BUILD)/netlist/pixel.spice: benches/pixel.sch xschem/*.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N pixel.spice $<
+	@test -s $@
+
+# LAYOUT
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl
+	@mkdir -p $(@D) $(BUILD)/mag
+	$(MAGIC) layout/build.tcl $* < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+	@test -s $@
+
+# CHECKS
+lock:
+	signoff lock
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/readout_column.toml
+
+after-signoff:
+	tclsh tests/after_signoff.tcl
+
+check: all test
+	signoff run signoff/readout_column.toml
+	tclsh tests/after_signoff.tcl
+
+clean:
+	rm -rf $(BUILD)
