@@ -1,0 +1,123 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pixel: one readout_cell with its bias_mirror and the SPAD model} -400 -700 0 0 0.5 0.5 {}
+C {readout_cell.sym} 0 -200 0 0 {name=xdut}
+C {devices/lab_pin.sym} -120 -250 0 0 {name=l1 sig_type=std_logic lab=spad}
+C {devices/lab_pin.sym} -120 -230 0 0 {name=l2 sig_type=std_logic lab=vbias_dead}
+C {devices/lab_pin.sym} -120 -210 0 0 {name=l3 sig_type=std_logic lab=vref_dead}
+C {devices/lab_pin.sym} -120 -190 0 0 {name=l4 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} -120 -170 0 0 {name=l5 sig_type=std_logic lab=row_sel}
+C {devices/lab_pin.sym} -120 -150 0 0 {name=l6 sig_type=std_logic lab=row_sel_b}
+C {devices/lab_pin.sym} 120 -250 0 1 {name=l7 sig_type=std_logic lab=hitor}
+C {devices/lab_pin.sym} 120 -230 0 1 {name=l8 sig_type=std_logic lab=data_b}
+C {devices/lab_pin.sym} 120 -210 0 1 {name=l9 sig_type=std_logic lab=vdd_cell}
+C {devices/lab_pin.sym} 120 -190 0 1 {name=l10 sig_type=std_logic lab=0}
+C {bias_mirror.sym} -400 -200 0 0 {name=xbias}
+C {devices/lab_pin.sym} -520 -230 0 0 {name=l11 sig_type=std_logic lab=ibias_dead}
+C {devices/lab_pin.sym} -280 -230 0 1 {name=l12 sig_type=std_logic lab=vbias_dead}
+C {devices/lab_pin.sym} -280 -210 0 1 {name=l13 sig_type=std_logic lab=vref_dead}
+C {devices/lab_pin.sym} -280 -190 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -280 -170 0 1 {name=l15 sig_type=std_logic lab=0}
+C {spad_model.sym} 0 0 0 0 {name=xspad}
+C {devices/lab_pin.sym} -80 -20 0 0 {name=l16 sig_type=std_logic lab=spad}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l17 sig_type=std_logic lab=event}
+C {devices/lab_pin.sym} -80 20 0 0 {name=l18 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -400 200 0 0 {name=Vbias value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -400 170 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -400 230 0 1 {name=l20 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -280 200 0 0 {name=Vcell value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -280 170 0 1 {name=l21 sig_type=std_logic lab=vdd_cell}
+C {devices/lab_pin.sym} -280 230 0 1 {name=l22 sig_type=std_logic lab=0}
+C {devices/isource.sym} -160 200 0 0 {name=Ibias value="1u"}
+C {devices/lab_pin.sym} -160 170 0 1 {name=l23 sig_type=std_logic lab=ibias_dead}
+C {devices/lab_pin.sym} -160 230 0 1 {name=l24 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -40 200 0 0 {name=Vhitor value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -40 170 0 1 {name=l25 sig_type=std_logic lab=hitor}
+C {devices/lab_pin.sym} -40 230 0 1 {name=l26 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 80 200 0 0 {name=Vdata value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} 80 170 0 1 {name=l27 sig_type=std_logic lab=data_b}
+C {devices/lab_pin.sym} 80 230 0 1 {name=l28 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 200 200 0 0 {name=Vrow value="pwl(0 \{vdd\} 60n \{vdd\} 60.1n 0)" savecurrent=false}
+C {devices/lab_pin.sym} 200 170 0 1 {name=l29 sig_type=std_logic lab=row_sel}
+C {devices/lab_pin.sym} 200 230 0 1 {name=l30 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 320 200 0 0 {name=Vrowb value="pwl(0 0 60n 0 60.1n \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l31 sig_type=std_logic lab=row_sel_b}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l32 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 440 200 0 0 {name=Vreset value="pwl(0 0 10n 0 10.1n \{vdd\} 30n \{vdd\} 30.1n 0 \{t_reset2\} 0 \{t_reset2+0.1n\} \{vdd\} \{t_reset2+10n\} \{vdd\} \{t_reset2+10.1n\} 0 \{t_reset3\} 0 \{t_reset3+0.1n\} \{vdd\} \{t_reset3+80n\} \{vdd\} \{t_reset3+80.1n\} 0)" savecurrent=false}
+C {devices/lab_pin.sym} 440 170 0 1 {name=l33 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 440 230 0 1 {name=l34 sig_type=std_logic lab=0}
+C {devices/vsource.sym} 560 200 0 0 {name=Vevent value="pwl(0 0 100n 0 100.1n 1 101n 1 101.1n 0 \{t_second\} 0 \{t_second+0.1n\} 1 \{t_second+1n\} 1 \{t_second+1.1n\} 0 \{t_third\} 0 \{t_third+0.1n\} 1 \{t_third+1n\} 1 \{t_third+1.1n\} 0)" savecurrent=false}
+C {devices/lab_pin.sym} 560 170 0 1 {name=l35 sig_type=std_logic lab=event}
+C {devices/lab_pin.sym} 560 230 0 1 {name=l36 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value=".param t_second = 300n
+.param t_third = 500n
+.param t_reset2 = 310n
+.param t_reset3 = 460n
+.option method=gear
+.control
+* PASS A: EVENT, DEAD TIME, IDLE, RESET CASES
+tran 0.05n 620n
+meas tran t_event when v(event)=0.5 rise=1
+meas tran t_hit when v(xdut.hit)=\{vdd/2\} rise=1 from=90n
+meas tran t_rearm when v(spad)=\{vdd/10\} fall=1 from=102n
+meas tran t_armed when v(spad)=0.9 fall=1 from=102n
+meas tran vdd_level avg v(vdd_cell) from=1n to=5n
+let half_vdd = vdd_level/2
+let event_to_hit_ns = (t_hit - t_event)*1e9
+let dead_time_ns = (t_rearm - t_event)*1e9
+
+let i_cell = -(i(vcell) + i(vhitor) + i(vdata))
+meas tran idle_selected avg i_cell from=45n to=58n
+meas tran idle_unselected avg i_cell from=85n to=98n
+let idle_current_ua = 1e6*(idle_selected + idle_unselected + abs(idle_selected - idle_unselected))/2
+
+* event 20 ns before reset falls
+meas tran hit_before_reset max v(xdut.hit) from=302n to=309n
+meas tran hit_after_reset max v(xdut.hit) from=325n to=455n
+let reset_clears_hit = (hit_before_reset gt half_vdd) and (hit_after_reset lt half_vdd)
+
+* event while reset is high
+meas tran hit_after_long_reset max v(xdut.hit) from=545n to=620n
+meas tran anode_after_long_reset max v(spad) from=600n to=620n
+let event_in_reset_ignored = (hit_after_long_reset lt half_vdd) and (anode_after_long_reset lt vdd_level/10)
+
+print event_to_hit_ns
+print dead_time_ns
+print idle_current_ua
+print reset_clears_hit
+print event_in_reset_ignored
+
+* PASS B: SECOND EVENT HALFWAY THROUGH THE DEAD TIME
+* vectors do not survive into the next plot, so pass values on as variables
+let t_half = t_event + (t_rearm - t_event)/2
+set first_rearm = $&t_rearm
+set half_time = $&t_half
+set armed_time = $&t_armed
+set half_level = $&half_vdd
+alterparam t_second = $half_time
+alterparam t_third = 3u
+alterparam t_reset2 = 2u
+alterparam t_reset3 = 2.5u
+reset
+tran 0.05n 280n
+meas tran t_rearm_second when v(spad)=\{vdd/10\} fall=1 from=102n
+let t_window_end = t_rearm_second - 0.5n
+meas tran set_min_second min v(xdut.set_b) from=$half_time to=$&t_window_end
+meas tran avalanche_second max v(xspad.st) from=$half_time to=$&t_window_end
+let second_event_ignored = (abs(t_rearm_second - $first_rearm) lt 1n) and (set_min_second gt $half_level) and (avalanche_second lt 0.5)
+print second_event_ignored
+
+* PASS C: AFTERPULSE AS SOON AS THE ANODE IS ARMED
+alterparam t_second = $armed_time
+reset
+tran 0.05n 330n
+meas tran t_afterpulse when v(event)=0.5 rise=2
+meas tran t_rearm_after when v(spad)=\{vdd/10\} fall=1 from=$&t_afterpulse
+let afterpulse_dead_time_ns = (t_rearm_after - t_afterpulse)*1e9
+print afterpulse_dead_time_ns
+.endc
+"}

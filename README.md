@@ -1,0 +1,38 @@
+# kaklet
+
+kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell` and its `bias_mirror` through layout and sign-off. The column periphery follows, and `signoff/pending` lists what is not built yet.
+
+## Tools
+
+| tool | use |
+|---|---|
+| xschem 3.4 | schematics and testbenches, netlisted by the build |
+| ngspice | simulation (one thread per run) |
+| Magic 8.3 with the `kaklet` package | layout generators, extraction |
+| netgen | LVS |
+| KLayout | the PDK's DRC deck, second method of the enclosure check |
+| Icarus Verilog | behavioural model of the column (with the column) |
+| tclsh 8.6 with tcllib | own tests (tcltest) |
+| `signoff` | the sign-off command |
+
+The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS` of `signoff run` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Commands
+
+    make          # every netlist, layout and view, from source, into build/
+    make check    # own tests, then signoff run signoff/readout_column.toml, then the checks that read its results
+
+`.ci/run` installs what it needs and runs `make check`.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `xschem/` | cell schematics and symbols |
+| `benches/` | testbenches and the bench-only SPAD model |
+| `layout/` | Magic Tcl generators, `layout/kaklet/` is the primitive package |
+| `checks/` | own checks, such as the guard-ring enclosure check |
+| `signoff/` | configuration, the locked specification and the pending list |
+| `study/` | design studies run outside CI |
+| `doc/` | notes, the design review table and the datasheet |
+| `tests/` | own tests, with their inputs in `tests/cases/` |
