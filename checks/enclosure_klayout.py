@@ -1,0 +1,97 @@
+import sys
+
+import klayout.db as db
+
+NWELL = (64, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+
+
+class Failure(Exception):
+    pass
+
+
+def region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    result = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+    result.min_coherence = True
+    return result
+
+
+def instance_boxes(layout, top, target):
+    boxes = []
+    found = db.RecursiveInstanceIterator(layout, top)
+    found.targets = [target.cell_index()]
+    found.all_targets = False
+    while not found.at_end():
+        placement = found.trans() * db.ICplxTrans(found.inst_trans())
+        boxes.append(target.bbox().transformed(placement))
+        found.next()
+    return boxes
+
+
+# The ring is closed when the free area holding the centre does not touch
+# the outline.
+def enclosed(ring, box):
+    outline = db.Region(box)
+    outline.min_coherence = True
+    free = outline - (ring & outline)
+    free.min_coherence = True
+    frame = outline - db.Region(box.enlarged(-1, -1))
+    centre = box.center()
+    for polygon in free.each_merged():
+        if polygon.inside(centre):
+            return (db.Region(polygon) & frame).is_empty()
+    raise Failure(f"centre of the cell at {box} lies on the ring")
+
+
+def check(path, top_name, cell_name, expected):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise Failure(f"cannot read {path}: {error}")
+
+    top = layout.cell(top_name)
+    if top is None:
+        raise Failure(f"cell {top_name} is not in {path}")
+    target = layout.cell(cell_name)
+    boxes = [] if target is None else instance_boxes(layout, top, target)
+    print(f"instances: {len(boxes)}")
+
+    ring = region(layout, top, NWELL) & (region(layout, top, TAP) & region(layout, top, NSDM))
+    ring.min_coherence = True
+    open_boxes = [box for box in boxes if not enclosed(ring, box)]
+    for box in open_boxes:
+        print(f"open: outline {box.to_dtype(layout.dbu)}")
+
+    reasons = []
+    if len(boxes) != expected:
+        reasons.append(f"found {len(boxes)} {cell_name} instances below {top_name}, expected {expected}")
+    if open_boxes:
+        reasons.append(f"{len(open_boxes)} of {len(boxes)} {cell_name} rings not closed")
+    if reasons:
+        raise Failure("; ".join(reasons))
+    return len(boxes)
+
+
+def main(arguments):
+    if len(arguments) != 4 or not arguments[3].isdigit() or int(arguments[3]) < 1:
+        print("usage: enclosure_klayout.py layout.gds top cell count", file=sys.stderr)
+        print("KLAYOUT FAIL: bad arguments")
+        return 1
+    path, top_name, cell_name, expected = arguments
+    try:
+        count = check(path, top_name, cell_name, int(expected))
+    except Failure as failure:
+        print(f"KLAYOUT FAIL: {failure}")
+        return 1
+    except Exception as error:
+        print(f"KLAYOUT FAIL: {type(error).__name__}: {error}")
+        return 1
+    print(f"KLAYOUT PASS: {count} instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,344 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set check [file join $root checks enclosure.tcl]
+set second [file join $root checks enclosure_klayout.py]
+set draw [file join $root tests cases enclosure draw.tcl]
+set work [file join $root build tests enclosure]
+set magic [list magic -dnull -noconsole \
+    -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
+
+file delete -force $work
+file mkdir $work
+
+# HELPERS
+proc in_folder {folder script} {
+    set here [pwd]
+    cd $folder
+    try {
+        uplevel 1 $script
+    } finally {
+        cd $here
+    }
+}
+
+# Every layout is drawn by one Magic run, made at the first request.
+set drawn 0
+set cases {clean clean.mag gap no_tap short deep single north south east west
+    well_cut tap_cut patched_left patched_right island island_north spoke spoke_south empty}
+
+proc layout {case {format gds}} {
+    if {!$::drawn} {
+        set ::drawn 1
+        in_folder $::work {
+            exec env CASES=$::cases OUT=$::work {*}$::magic $::draw \
+                < /dev/null > draw.log 2>@1
+        }
+    }
+    if {$format eq "mag"} {
+        set path [file join $::work $case readout_column.mag]
+    } else {
+        set path [file join $::work $case.gds]
+    }
+    if {![file exists $path]} {
+        error "draw.tcl wrote no $path"
+    }
+    return $path
+}
+
+proc exit_code {options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "command did not finish: $code"
+    }
+    return [lindex $code 2]
+}
+
+# Runs the check with the given environment settings, once per setting list.
+proc enclosure {args} {
+    if {[dict exists $::results $args]} {
+        return [dict get $::results $args]
+    }
+    set output [file join $::work check.out]
+    set code 0
+    in_folder $::work {
+        if {[catch {exec env -u LAYOUT -u TOP -u CELL -u COUNT {*}$args \
+                {*}$::magic $::check < /dev/null > $output 2> check.err} message options]} {
+            set code [exit_code $options]
+        }
+    }
+    set file [open $output]
+    set text [string trimright [read $file] \n]
+    close $file
+    set result [dict create code $code last [lindex [split $text \n] end] text $text]
+    dict set ::results $args $result
+    return $result
+}
+set results [dict create]
+
+proc outcome {result} {
+    list [dict get $result code] [dict get $result last]
+}
+
+proc gap_line {result name} {
+    foreach line [split [dict get $result text] \n] {
+        if {[string first "open: $name " $line] == 0} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# True when the reported gap lies within 0.3 um of the cut.
+proc gap_near {line x0 y0 x1 y1} {
+    if {![regexp {gap at (-?[0-9.]+) (-?[0-9.]+)} $line - x y]} {
+        return "no place in '$line'"
+    }
+    expr {$x >= $x0 - 0.3 && $x <= $x1 + 0.3 && $y >= $y0 - 0.3 && $y <= $y1 + 0.3}
+}
+
+proc instances {text} {
+    if {[regexp -line {^instances: ([0-9]+)$} $text - count]} {
+        return $count
+    }
+    return none
+}
+
+proc klayout {path count} {
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set"
+    }
+    set code 0
+    if {[catch {exec $::env(PYTHON_EXE) $::second $path readout_column readout_cell $count \
+            2> [file join $::work klayout.err]} text options]} {
+        set code [exit_code $options]
+        set text [string map {"\nchild process exited abnormally" ""} $text]
+    }
+    return [dict create code $code last [lindex [split $text \n] end] text $text]
+}
+
+# CLEAN
+test enclosure-1.1 {64 closed rings two levels down pass} -body {
+    outcome [enclosure LAYOUT=[layout clean] COUNT=64]
+} -result {0 {ENCLOSURE PASS: 64 instances}}
+
+test enclosure-1.2 {the same layout read as Magic cells passes} -body {
+    outcome [enclosure LAYOUT=[layout clean mag] TOP=readout_column COUNT=64]
+} -result {0 {ENCLOSURE PASS: 64 instances}}
+
+test enclosure-1.3 {cells one level deeper in mirrored wrappers are found} -body {
+    outcome [enclosure LAYOUT=[layout deep] COUNT=64]
+} -result {0 {ENCLOSURE PASS: 64 instances}}
+
+test enclosure-1.4 {one closed ring with COUNT=1 passes} -body {
+    outcome [enclosure LAYOUT=[layout single] COUNT=1 CELL=readout_cell]
+} -result {0 {ENCLOSURE PASS: 1 instances}}
+
+# GAPS
+# Every cut is 0.005 um wide. The single cell sits at (3, 7) in the top cell.
+test enclosure-2.1 {a cut master fails all 64 and names the lowest left} -body {
+    outcome [enclosure LAYOUT=[layout gap] COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: 64 of 64 readout_cell rings not closed, first readout_array_0/readout_row_0/readout_cell_0\[0\] gap at *}}
+
+test enclosure-2.2 {the first gap is placed at the cut} -body {
+    set result [enclosure LAYOUT=[layout gap] COUNT=64]
+    gap_near [dict get $result last] 17 23.5 17.005 25
+} -result 1
+
+test enclosure-2.3 {a gap in a mirrored row is placed at the mirrored cut} -body {
+    set result [enclosure LAYOUT=[layout gap] COUNT=64]
+    gap_near [gap_line $result readout_array_0/readout_row_1/readout_cell_0\[0\]] 17 25 17.005 26.5
+} -result 1
+
+foreach {number side box} {
+    4 north {10 25.5 10.005 27}
+    5 south {21 7 21.005 8.5}
+    6 west {3 11 4.5 11.005}
+    7 east {26.5 22 28 22.005}
+} {
+    test enclosure-2.$number "a cut on the $side side fails at the cut" -body {
+        set result [enclosure LAYOUT=[layout $side] COUNT=1]
+        list [dict get $result code] \
+            [string match "ENCLOSURE FAIL: 1 of 1 readout_cell rings not closed, first readout_cell_0 gap at *" \
+                [dict get $result last]] \
+            [gap_near [dict get $result last] {*}$box]
+    } -result {1 1 1}
+}
+
+test enclosure-2.8 {a cut in the well alone fails} -body {
+    set result [enclosure LAYOUT=[layout well_cut] COUNT=1]
+    list [dict get $result code] [gap_near [dict get $result last] 10 25.5 10.005 27]
+} -result {1 1}
+
+test enclosure-2.9 {a cut in the tap alone fails} -body {
+    set result [enclosure LAYOUT=[layout tap_cut] COUNT=1]
+    list [dict get $result code] [gap_near [dict get $result last] 10 25.5 10.005 27]
+} -result {1 1}
+
+# The parent closes the cut of one of two cells, so the other is the one.
+test enclosure-2.10 {the open right cell is named when the left is patched} -body {
+    outcome [enclosure LAYOUT=[layout patched_left] COUNT=2]
+} -match glob -result {1 {ENCLOSURE FAIL: 1 of 2 readout_cell rings not closed, first readout_cell_1 gap at *}}
+
+test enclosure-2.11 {the open left cell is named when the right is patched} -body {
+    outcome [enclosure LAYOUT=[layout patched_right] COUNT=2]
+} -match glob -result {1 {ENCLOSURE FAIL: 1 of 2 readout_cell rings not closed, first readout_cell_0 gap at *}}
+
+test enclosure-2.12 {the patched pair places the gap at the open cut} -body {
+    list [gap_near [dict get [enclosure LAYOUT=[layout patched_left] COUNT=2] last] 32 18.5 32.005 20] \
+        [gap_near [dict get [enclosure LAYOUT=[layout patched_right] COUNT=2] last] 7 18.5 7.005 20]
+} -result {1 1}
+
+# Ring material on the centre moves the start to the nearest free place.
+test enclosure-2.13 {a closed ring around ring material on the centre passes} -body {
+    outcome [enclosure LAYOUT=[layout island] COUNT=1]
+} -result {0 {ENCLOSURE PASS: 1 instances}}
+
+test enclosure-2.14 {a cut ring around ring material on the centre fails} -body {
+    set result [enclosure LAYOUT=[layout island_north] COUNT=1]
+    list [dict get $result code] [gap_near [dict get $result last] 10 25.5 10.005 27]
+} -result {1 1}
+
+test enclosure-2.15 {a closed ring joined to ring material on the centre passes} -body {
+    outcome [enclosure LAYOUT=[layout spoke] COUNT=1]
+} -result {0 {ENCLOSURE PASS: 1 instances}}
+
+test enclosure-2.16 {a cut ring joined to ring material on the centre fails} -body {
+    set result [enclosure LAYOUT=[layout spoke_south] COUNT=1]
+    list [dict get $result code] [gap_near [dict get $result last] 21 7 21.005 8.5]
+} -result {1 1}
+
+# NO TAP
+test enclosure-3.1 {a well ring without tap fails} -body {
+    outcome [enclosure LAYOUT=[layout no_tap] COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: 64 of 64 readout_cell rings not closed, first *}}
+
+# EMPTY AND BROKEN INPUT
+test enclosure-4.1 {an empty top cell fails} -body {
+    outcome [enclosure LAYOUT=[layout empty] COUNT=64]
+} -result {1 {ENCLOSURE FAIL: cell readout_column is empty; found 0 readout_cell instances below readout_column, expected 64}}
+
+test enclosure-5.1 {a missing file fails} -body {
+    outcome [enclosure LAYOUT=[file join $work missing.gds] COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: layout */missing.gds does not exist}}
+
+test enclosure-5.2 {a file of text named .gds fails} -setup {
+    set path [file join $work garbled.gds]
+    set file [open $path w]
+    puts $file "not a layout"
+    close $file
+} -body {
+    outcome [enclosure LAYOUT=$path COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: layout */garbled.gds is not well-formed GDS at byte 0}}
+
+test enclosure-5.3 {a GDS file cut short fails} -setup {
+    set file [open [layout clean] rb]
+    set data [read $file]
+    close $file
+    set path [file join $work truncated.gds]
+    set file [open $path wb]
+    puts -nonewline $file [string range $data 0 [expr {[string length $data] - 10}]]
+    close $file
+} -body {
+    outcome [enclosure LAYOUT=$path COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: layout */truncated.gds is not*}}
+
+test enclosure-5.4 {an empty file fails} -setup {
+    set path [file join $work zero.gds]
+    close [open $path w]
+} -body {
+    outcome [enclosure LAYOUT=$path COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: layout */zero.gds is an empty file}}
+
+test enclosure-5.5 {a garbled Magic cell fails} -setup {
+    file mkdir [file join $work garbled]
+    set path [file join $work garbled readout_column.mag]
+    set file [open $path w]
+    puts $file "magic\nrect 1 2"
+    close $file
+} -body {
+    outcome [enclosure LAYOUT=$path COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: *found 0 readout_cell instances*}}
+
+test enclosure-5.6 {a top cell that is not in the layout fails} -body {
+    outcome [enclosure LAYOUT=[layout clean] TOP=readout_columns COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: cell readout_columns is not in *}}
+
+test enclosure-5.7 {no LAYOUT fails} -body {
+    outcome [enclosure COUNT=64]
+} -result {1 {ENCLOSURE FAIL: LAYOUT is not set}}
+
+test enclosure-5.8 {a COUNT that is not a number fails} -body {
+    outcome [enclosure LAYOUT=[layout clean] COUNT=64x]
+} -result {1 {ENCLOSURE FAIL: COUNT must be a positive integer, not '64x'}}
+
+test enclosure-5.9 {a layout format the check does not read fails} -setup {
+    set path [file join $work clean.oas]
+    file copy -force [layout clean] $path
+} -body {
+    outcome [enclosure LAYOUT=$path COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: layout */clean.oas is neither GDS nor a Magic cell}}
+
+test enclosure-5.10 {Magic cells of another kit fail} -setup {
+    set folder [file join $work nokit]
+    file delete -force $folder
+    file copy [file dirname [layout clean mag]] $folder
+    set path [file join $folder readout_column.mag]
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set file [open $path w]
+    puts -nonewline $file [string map {"tech sky130A" "tech nokit"} $text]
+    close $file
+} -body {
+    outcome [enclosure LAYOUT=$path COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: *found 0 readout_cell instances*}}
+
+test enclosure-5.11 {Magic cells without the readout_cell file fail} -setup {
+    set folder [file join $work missing_cell]
+    file delete -force $folder
+    file copy [file dirname [layout clean mag]] $folder
+    file delete [file join $folder readout_cell.mag]
+} -body {
+    outcome [enclosure LAYOUT=[file join $folder readout_column.mag] COUNT=64]
+} -match glob -result {1 {ENCLOSURE FAIL: cell readout_cell is empty; 64 of 64 readout_cell rings not closed*}}
+
+# COUNT
+test enclosure-6.1 {63 cells against COUNT=64 fail} -body {
+    outcome [enclosure LAYOUT=[layout short] COUNT=64]
+} -result {1 {ENCLOSURE FAIL: found 63 readout_cell instances below readout_column, expected 64}}
+
+test enclosure-6.2 {64 cells against COUNT=63 fail} -body {
+    outcome [enclosure LAYOUT=[layout clean] COUNT=63]
+} -result {1 {ENCLOSURE FAIL: found 64 readout_cell instances below readout_column, expected 63}}
+
+test enclosure-6.3 {64 cells against COUNT=65 fail} -body {
+    outcome [enclosure LAYOUT=[layout clean] COUNT=65]
+} -result {1 {ENCLOSURE FAIL: found 64 readout_cell instances below readout_column, expected 65}}
+
+test enclosure-6.4 {a cell name that is not placed gives zero and fails} -body {
+    outcome [enclosure LAYOUT=[layout clean] CELL=readout_cel COUNT=64]
+} -result {1 {ENCLOSURE FAIL: found 0 readout_cel instances below readout_column, expected 64}}
+
+# SECOND METHOD
+# KLayout reads the same GDS and must agree on the count and the verdict.
+foreach {number case} {1 clean 2 gap 3 short} {
+    test enclosure-7.$number "KLayout agrees on the $case layout" -body {
+        set path [layout $case]
+        set magic_result [enclosure LAYOUT=$path COUNT=64]
+        set klayout_result [klayout $path 64]
+        list [dict get $magic_result code] [dict get $klayout_result code] \
+            [instances [dict get $magic_result text]] [instances [dict get $klayout_result text]]
+    } -result [dict get {
+        clean {0 0 64 64}
+        gap {1 1 64 64}
+        short {1 1 63 63}
+    } $case]
+}
+
+test enclosure-7.4 {KLayout fails on a missing file} -body {
+    dict get [klayout [file join $work missing.gds] 64] code
+} -result 1
+
+cleanupTests
