@@ -14,7 +14,7 @@ BENCHES := pixel
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all netlist layout check test signoff after-signoff lock clean
+.PHONY: all netlist layout check test signoff after-signoff lock clean enclosure
 
 all: netlist layout
 
@@ -34,12 +34,21 @@ $(BUILD)/netlist/pixel.spice: benches/pixel.sch xschem/*.sch xschem/*.sym xschem
 	@test -s $@
 
 # LAYOUT
-$(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl $(BUILD)/netlist/%.spice
 	@mkdir -p $(@D) $(BUILD)/mag
-	$(MAGIC) layout/build.tcl $* < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 	@test -s $@
 
 # CHECKS
+ENCLOSURE := LAYOUT=$(BUILD)/gds/readout_cell_probe.gds TOP=readout_cell_probe CELL=readout_cell COUNT=1 \
+	$(MAGIC) checks/enclosure.tcl
+
+$(BUILD)/gds/readout_cell_probe.gds: $(BUILD)/gds/readout_cell.gds checks/probe_top.tcl
+	CELL=readout_cell $(MAGIC) checks/probe_top.tcl < /dev/null > $(BUILD)/gds/probe.log 2>&1 || { cat $(BUILD)/gds/probe.log; exit 1; }
+
+enclosure: $(BUILD)/gds/readout_cell_probe.gds
+	$(ENCLOSURE) < /dev/null
+
 lock:
 	signoff lock
 

@@ -12,8 +12,8 @@ C {devices/iopin.sym} -200 -320 0 0 {name=p5 lab=vss}
 T {bias_mirror} -200 -480 0 0 0.6 0.6 {}
 T {dead-time bias} 0 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -200 0 0 {name=Mpd
-W=2
-L=2
+W=8
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} 80 -230 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l3 sig_type=std_logic lab=ibias_dead}
 C {devices/lab_pin.sym} 80 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -90 0 0 {name=Mpm
-W=2
-L=2
+W=8
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,8 +46,8 @@ C {devices/lab_pin.sym} 80 -120 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 -90 0 0 {name=l7 sig_type=std_logic lab=ibias_dead}
 C {devices/lab_pin.sym} 80 -90 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 20 0 0 {name=Mnr
-W=1.5
-L=4
+W=2
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

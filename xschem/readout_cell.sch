@@ -911,8 +911,8 @@ C {devices/lab_pin.sym} 3080 50 0 1 {name=l206 sig_type=std_logic lab=ramp_s}
 C {devices/lab_pin.sym} 3040 20 0 0 {name=l207 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 3080 20 0 1 {name=l208 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 130 0 0 {name=Mt4
-W=1.5
-L=4
+W=2
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1017,8 +1017,8 @@ C {devices/lab_pin.sym} 3380 270 0 1 {name=l232 sig_type=std_logic lab=tail_s}
 C {devices/lab_pin.sym} 3340 240 0 0 {name=l233 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 3380 240 0 1 {name=l234 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 350 0 0 {name=Mc6
-W=1.5
-L=1
+W=2
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

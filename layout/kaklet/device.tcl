@@ -1,0 +1,178 @@
+# finger_width W COUNT: width of one of COUNT parallel fingers, which must fall on the grid
+proc kaklet::finger_width {width count} {
+    if {$count < 1} {
+        error "finger count $count is below 1"
+    }
+    set finger [snap [/ [double $width] $count]]
+    if {abs($finger * $count - $width) > 1e-6} {
+        error "width $width does not split into $count fingers on the grid"
+    }
+    return $finger
+}
+
+# type_rules TYPE WIDTH LENGTH: rules of a device type, after checking the finger size
+proc kaklet::type_rules {type width length} {
+    variable types
+    if {![dict exists $types $type]} {
+        error "unknown device type $type, expected one of [dict keys $types]"
+    }
+    set rules [dict get $types $type]
+    if {$length < [dict get $rules lmin] - 1e-9} {
+        error "$type length $length is below [dict get $rules lmin]"
+    }
+    if {$width < 0.42 - 1e-9} {
+        error "$type finger width $width is below 0.42"
+    }
+    foreach value [list $width $length] {
+        if {abs([snap $value] - $value) > 1e-6} {
+            error "$type size $value is off the 0.005 grid"
+        }
+    }
+    return $rules
+}
+
+# fingers TYPE WIDTH LENGTH GATES ?SLOT?: record a finger row from (0, 0), GATES a list of {side net} with side top, bottom or none (neighbours on one side and net share poly), strips spaced as for length SLOT
+proc kaklet::fingers {type width length gates {slot 0}} {
+    set rules [type_rules $type $width $length]
+    set slot [max $slot $length]
+    set pitch [+ $slot 0.29]
+    set inset [snap [/ [- $slot $length] 2.0]]
+    set count [llength $gates]
+    set right [+ [* $count $pitch] 0.29]
+    set gap [dict get $rules polygap]
+    rect [dict get $rules diff] 0 0 $right $width
+
+    # SOURCE AND DRAIN STRIPS
+    set strips {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set x0 [snap [+ [* $i $pitch] 0.06]]
+        rect [dict get $rules contact] $x0 0.06 [+ $x0 0.17] [- $width 0.06]
+        lappend strips [rect li $x0 -0.02 [+ $x0 0.17] [+ $width 0.02]]
+    }
+
+    # GATES
+    set columns {}
+    set pads {}
+    set polypads {}
+    foreach gate $gates {
+        lassign $gate side
+        set x0 [snap [+ 0.29 $inset [* [llength $columns] $pitch]]]
+        set x1 [+ $x0 $length]
+        rect [dict get $rules gate] $x0 0 $x1 $width
+        lappend columns [list $x0 0 $x1 $width]
+        if {$side eq "none"} {
+            rect poly $x0 -0.13 $x1 [+ $width 0.13]
+            lappend pads {}
+            lappend polypads {}
+            continue
+        }
+        if {$length >= 0.33} {
+            set cx0 [+ $x0 0.08]
+            set cx1 [- $x1 0.08]
+        } else {
+            set cx0 [snap [- [/ [+ $x0 $x1] 2.0] 0.085]]
+            set cx1 [+ $cx0 0.17]
+        }
+        switch -- $side {
+            top {
+                set cut [list $cx0 [+ $width $gap] $cx1 [+ $width $gap 0.17]]
+                lappend pads [list [- $cx0 0.08] [lindex $cut 1] [+ $cx1 0.08] [+ [lindex $cut 3] 0.02]]
+                rect poly $x0 -0.13 $x1 [lindex $cut 1]
+            }
+            bottom {
+                set cut [list $cx0 [- 0 $gap 0.17] $cx1 [- 0 $gap]]
+                lappend pads [list [- $cx0 0.08] [- [lindex $cut 1] 0.02] [+ $cx1 0.08] [lindex $cut 3]]
+                rect poly $x0 [lindex $cut 3] $x1 [+ $width 0.13]
+            }
+            default {
+                error "gate side $side is not top, bottom or none"
+            }
+        }
+        rect pc {*}$cut
+        lappend polypads [rect poly {*}[grow $cut 0.08]]
+        rect li {*}[lindex $pads end]
+    }
+
+    # SHARED POLY
+    for {set i 1} {$i < $count} {incr i} {
+        set left [lindex $gates [- $i 1]]
+        if {[lindex $left 0] ne "none" && $left eq [lindex $gates $i]} {
+            lassign [lindex $polypads [- $i 1]] - y0 x0
+            lassign [lindex $polypads $i] x1 - - y1
+            rect poly $x0 $y0 $x1 $y1
+        }
+    }
+    return [dict create strips $strips columns $columns pads $pads right $right width $width]
+}
+
+# well_around BOX: record the n-well that encloses p-diffusion BOX by 0.18, at least 0.84 wide
+proc kaklet::well_around {box} {
+    lassign [grow $box 0.18] x0 y0 x1 y1
+    set dx [snap [/ [max 0 [- 0.84 [- $x1 $x0]]] 2.0]]
+    set dy [snap [/ [max 0 [- 0.84 [- $y1 $y0]]] 2.0]]
+    return [rect nwell {*}[grow [list $x0 $y0 $x1 $y1] $dx $dy]]
+}
+
+# strap STRIPS INDICES Y: met1 bar at height Y (bottom edge) joining the given li strips with one mcon each
+proc kaklet::strap {strips indices y} {
+    set first [lindex $strips [lindex $indices 0]]
+    set last [lindex $strips [lindex $indices end]]
+    foreach i $indices {
+        set x0 [lindex $strips $i 0]
+        rect viali $x0 [+ $y 0.03] [+ $x0 0.17] [+ $y 0.2]
+    }
+    set x0 [- [lindex $first 0] 0.06]
+    set x1 [+ [lindex $last 2] 0.06]
+    if {$x1 - $x0 < 0.4} {
+        set x1 [+ $x0 0.4]
+    }
+    return [rect m1 $x0 $y $x1 [+ $y 0.23]]
+}
+
+# li_bar BOXES: li bar spanning the given li boxes horizontally, at the height of the first
+proc kaklet::li_bar {boxes} {
+    set x0 [lindex $boxes 0 0]
+    set x1 [lindex $boxes end 2]
+    foreach box $boxes {
+        set x0 [min $x0 [lindex $box 0]]
+        set x1 [max $x1 [lindex $box 2]]
+    }
+    lassign [lindex $boxes 0] - y0 - y1
+    return [rect li $x0 $y0 $x1 $y1]
+}
+
+# device x y -type nfet_01v8_lvt|pfet_01v8_lvt|nfet_03v3_nvt -w W -l L ?-nf N?: W is the total width, N fingers of W/N
+proc kaklet::device {x y args} {
+    set options [options $args {-type nfet_01v8_lvt -w 0.42 -l 0.15 -nf 1}]
+    dict with options {}
+    set finger [finger_width ${-w} ${-nf}]
+    set rules [type_rules ${-type} $finger ${-l}]
+    record
+    set row [fingers ${-type} $finger ${-l} [lrepeat ${-nf} {top g}]]
+    set strips [dict get $row strips]
+    set pins {}
+    if {${-nf} == 1} {
+        dict set pins d [list li {*}[lindex $strips 1]]
+        dict set pins s [list li {*}[lindex $strips 0]]
+        dict set pins g [list li {*}[lindex [dict get $row pads] 0]]
+    } else {
+        set sources {}
+        set drains {}
+        for {set i 0} {$i <= ${-nf}} {incr i} {
+            lappend [expr {$i % 2 ? "drains" : "sources"}] $i
+        }
+        foreach i $sources {
+            lassign [lindex $strips $i] x0 - x1
+            rect li $x0 -0.42 $x1 0
+        }
+        set first [lindex $strips [lindex $sources 0]]
+        set last [lindex $strips [lindex $sources end]]
+        dict set pins s [list li {*}[rect li [lindex $first 0] -0.42 [lindex $last 2] -0.19]]
+        dict set pins d [list m1 {*}[strap $strips $drains [snap [- [/ $finger 2.0] 0.115]]]]
+        dict set pins g [list li {*}[li_bar [dict get $row pads]]]
+    }
+    if {[dict get $rules well] ne ""} {
+        dict set pins nwell [list nwell {*}[well_around [list 0 0 [dict get $row right] $finger]]]
+    }
+    return [finish $x $y $pins]
+}

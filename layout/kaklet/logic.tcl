@@ -1,0 +1,128 @@
+# rails WIDTH BOTTOM TOP LEFT RIGHT: p-tap row at BOTTOM and n-tap row at TOP, 0.41 high from LEFT to RIGHT, met1 rails across WIDTH; returns the vss and vdd rails
+proc kaklet::rails {width bottom top left right} {
+    tap ptap $left $bottom $right [+ $bottom 0.41]
+    tap ntap $left $top $right [+ $top 0.41]
+    set vss [rect m1 0 [+ $bottom 0.03] $width [+ $bottom 0.38]]
+    set vdd [rect m1 0 [+ $top 0.03] $width [+ $top 0.38]]
+    rect viali [+ $left 0.12] [+ $bottom 0.06] [- $right 0.12] [+ $bottom 0.35]
+    rect viali [+ $left 0.12] [+ $top 0.06] [- $right 0.12] [+ $top 0.35]
+    return [list $vss $vdd]
+}
+
+# diffusion TYPE x0 y0 x1 y1 LEFT RIGHT: contacted source/drain diffusion with strips at LEFT and RIGHT; returns the two li strips
+proc kaklet::diffusion {type x0 y0 x1 y1 left right} {
+    variable types
+    set rules [dict get $types $type]
+    rect [dict get $rules diff] $x0 $y0 $x1 $y1
+    set strips {}
+    foreach x [list $left $right] {
+        rect [dict get $rules contact] $x [+ $y0 0.06] [+ $x 0.17] [- $y1 0.06]
+        lappend strips [rect li $x [- $y0 0.02] [+ $x 0.17] [+ $y1 0.02]]
+    }
+    return $strips
+}
+
+# stack NTOP PGAP TAPGAP WP WELL HEIGHT: pfet bottom, n-well edge and n-tap row of a two-row tile, raised to WELL and HEIGHT when given
+proc kaklet::stack {ntop pgap tapgap wp well height} {
+    set pbottom [snap [+ $ntop $pgap]]
+    if {$well eq ""} {
+        set well [- $pbottom 0.18]
+    } elseif {$well < $pbottom - 0.18 - 1e-9} {
+        error "-well $well is below the minimum [- $pbottom 0.18] of this tile"
+    } else {
+        set pbottom [+ $well 0.18]
+    }
+    set taprow [+ $pbottom $wp $tapgap]
+    if {$height ne ""} {
+        if {$height < $taprow + 0.59 - 1e-9} {
+            error "-height $height is below the minimum [+ $taprow 0.59] of this tile"
+        }
+        set taprow [- $height 0.59]
+    }
+    return [list $pbottom $well $taprow]
+}
+
+# inverter x y -wn -ln -wp -lp ?-well Y? ?-height H?: nfet and pfet (above, n-well from Y) on one poly column, taps and rails, tile top H; pins in, out (li), vdd, vss (met1)
+proc kaklet::inverter {x y args} {
+    set options [options $args {-wn 0.42 -ln 0.15 -wp 0.42 -lp 0.35 -well {} -height {}}]
+    dict with options {}
+    type_rules nfet_01v8_lvt ${-wn} ${-ln}
+    type_rules pfet_01v8_lvt ${-wp} ${-lp}
+    set length [max ${-ln} ${-lp}]
+    set left 0.18
+    set right [+ $left $length 0.58]
+    set width [+ $right 0.18]
+    set source [+ $left 0.06]
+    set drain [+ $left $length 0.35]
+    set nbottom 0.68
+    set ntop [+ $nbottom ${-wn}]
+    lassign [stack $ntop 0.61 0.27 ${-wp} ${-well} ${-height}] pbottom well taprow
+    set ptop [+ $pbottom ${-wp}]
+    record
+
+    # TRANSISTORS
+    lassign [diffusion nfet_01v8_lvt $left $nbottom $right $ntop $source $drain] nsource ndrain
+    lassign [diffusion pfet_01v8_lvt $left $pbottom $right $ptop $source $drain] psource pdrain
+    set split [+ $ntop 0.3]
+    foreach {length bottom top gate} [list ${-ln} [- $nbottom 0.13] $split nfetlvt ${-lp} $split [+ $ptop 0.13] pfetlvt] {
+        set x0 [snap [+ $left 0.29 [/ [- [max ${-ln} ${-lp}] $length] 2.0]]]
+        rect poly $x0 $bottom [+ $x0 $length] $top
+        if {$gate eq "nfetlvt"} {
+            rect $gate $x0 $nbottom [+ $x0 $length] $ntop
+        } else {
+            rect $gate $x0 $pbottom [+ $x0 $length] $ptop
+        }
+    }
+    rect nwell 0 $well $width [+ $taprow 0.59]
+
+    # GATE CONTACT
+    set padright [- $drain 0.17]
+    # The pad reaches left so that met1 pads on in and out keep their spacing.
+    set pad [rect li [- $padright 0.45] [+ $ntop 0.2] $padright [+ $ntop 0.39]]
+    set cut [list [- $padright 0.37] [+ $ntop 0.2] [- $padright 0.08] [+ $ntop 0.37]]
+    rect pc {*}$cut
+    rect poly {*}[grow $cut 0.08]
+
+    # WIRING
+    lassign [rails $width 0 $taprow $left $right] vss vdd
+    rect li [lindex $nsource 0] 0.06 [lindex $nsource 2] [lindex $nsource 3]
+    rect li [lindex $psource 0] [lindex $psource 1] [lindex $psource 2] [+ $taprow 0.35]
+    set out [rect li [lindex $ndrain 0] [lindex $ndrain 1] [lindex $ndrain 2] [lindex $pdrain 3]]
+
+    return [finish $x $y [dict create in [list li {*}$pad] out [list li {*}$out] \
+        vdd [list m1 {*}$vdd] vss [list m1 {*}$vss]]]
+}
+
+# tgate x y -wn -ln -wp -lp ?-well Y? ?-height H?: nfet and pfet (above, n-well from Y) sharing both strips, taps and rails, tile top H; pins a, b, gn, gp (li), vdd, vss (met1)
+proc kaklet::tgate {x y args} {
+    set options [options $args {-wn 0.42 -ln 0.15 -wp 0.42 -lp 0.35 -well {} -height {}}]
+    dict with options {}
+    type_rules nfet_01v8_lvt ${-wn} ${-ln}
+    type_rules pfet_01v8_lvt ${-wp} ${-lp}
+    set length [max ${-ln} ${-lp}]
+    set left 0.18
+    set right [+ $left $length 0.58]
+    set width [+ $right 0.18]
+    set nbottom 1.02
+    set ntop [+ $nbottom ${-wn}]
+    lassign [stack $ntop 0.52 0.6 ${-wp} ${-well} ${-height}] pbottom well taprow
+    set ptop [+ $pbottom ${-wp}]
+    record
+
+    # TRANSISTORS
+    set nrow [at $left $nbottom {fingers nfet_01v8_lvt ${-wn} ${-ln} {{bottom gn}} $length}]
+    set prow [at $left $pbottom {fingers pfet_01v8_lvt ${-wp} ${-lp} {{top gp}} $length}]
+    rect nwell 0 $well $width [+ $taprow 0.59]
+
+    # WIRING
+    lassign [rails $width 0 $taprow $left $right] vss vdd
+    lassign [dict get $nrow strips] na nb
+    lassign [dict get $prow strips] pa pb
+    set a [rect li [+ $left [lindex $na 0]] [+ $nbottom [lindex $na 1]] [+ $left [lindex $na 2]] [+ $pbottom [lindex $pa 3]]]
+    set b [rect li [+ $left [lindex $nb 0]] [+ $nbottom [lindex $nb 1]] [+ $left [lindex $nb 2]] [+ $pbottom [lindex $pb 3]]]
+    set gn [shift [lindex [dict get $nrow pads] 0] $left $nbottom]
+    set gp [shift [lindex [dict get $prow pads] 0] $left $pbottom]
+
+    return [finish $x $y [dict create a [list li {*}$a] b [list li {*}$b] \
+        gn [list li {*}$gn] gp [list li {*}$gp] vdd [list m1 {*}$vdd] vss [list m1 {*}$vss]]]
+}
