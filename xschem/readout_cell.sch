@@ -927,7 +927,7 @@ C {devices/lab_pin.sym} 3080 100 0 1 {name=l209 sig_type=std_logic lab=ramp_s}
 C {devices/lab_pin.sym} 3080 160 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3040 130 0 0 {name=l211 sig_type=std_logic lab=vbias_dead}
 C {devices/lab_pin.sym} 3080 130 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 240 0 0 {name=Ccap model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 240 0 0 {name=Ccap model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3060 210 0 1 {name=l213 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 3060 270 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {trip comparator} 3300 -300 0 0 0.4 0.4 {}
@@ -966,8 +966,8 @@ C {devices/lab_pin.sym} 3380 -60 0 1 {name=l220 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3340 -90 0 0 {name=l221 sig_type=std_logic lab=vref_dead}
 C {devices/lab_pin.sym} 3380 -90 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 20 0 0 {name=Mc3
-W=1.5
-L=2
+W=3
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -983,8 +983,8 @@ C {devices/lab_pin.sym} 3380 -10 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3340 20 0 0 {name=l225 sig_type=std_logic lab=cmp_d}
 C {devices/lab_pin.sym} 3380 20 0 1 {name=l226 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 130 0 0 {name=Mc4
-W=1.5
-L=2
+W=3
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

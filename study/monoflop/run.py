@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+import math
+import os
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import hand
+import measure
+import netlist
+from measure import FAILED, MeasureError, Outcome
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+OUT = ROOT / "build" / "study" / "monoflop"
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES = (1.0, 1.4)
+TEMPERATURES = (-40, 125)
+CAPS = ("low", "high")
+GRID = [(process, vdd, temp, cap) for process in PROCESSES for vdd in SUPPLIES
+        for temp in TEMPERATURES for cap in CAPS]
+REFERENCE = ("tt", 1.2, 27, "nom")
+
+VARIANTS = ("differential", "strong_load", "inverter", "half_reference")
+DIFFERENTIAL = ("differential", "strong_load", "half_reference")
+FIRST_GUESS = {"inverter": (5.2, 5.6), "half_reference": (5.2, 5.6)}
+WIDTH_GRID = 0.005
+RAMP_CURRENT = 1e-6
+
+EVENT = 50
+STOP = 600
+WORKERS = 4
+
+CROSSING = """meas tran t_cross when v(xcell.ramp)=v(vref_dead) fall=1 from=${event}n
+let upper = ${vdd} - (${vdd} - vref)/4
+let lower = ${vdd} - 3*(${vdd} - vref)/4
+meas tran t_upper when v(xcell.ramp)=$$&upper fall=1 from=t_hold
+meas tran t_lower when v(xcell.ramp)=$$&lower fall=1 from=t_hold
+meas tran i_ramp avg @m.xcell.xmt4.msky130_fd_pr__nfet_01v8_lvt[id] from=t_upper to=t_lower"""
+
+
+class RunFailure(Exception):
+    pass
+
+
+def models():
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/continuous"
+
+
+def name(variant, point, width):
+    process, vdd, temp, cap = point
+    return f"{variant}_{process}_{vdd:.1f}V_{temp}C_{cap}_w{width:.3f}".replace("-", "m")
+
+
+def deck(variant, point, width):
+    process, vdd, temp, cap = point
+    values = dict(
+        variant=variant, process=process, vdd=vdd, temp=temp, cap=cap, wcap=width,
+        models=models(), netlist=OUT / "netlist" / f"{variant}.spice", spad=HERE / "spad_model.sp",
+        event=EVENT, event_rise=EVENT + 0.1, event_fall=EVENT + 1, event_end=EVENT + 1.1,
+        stop=STOP, settle=STOP - 2, half=vdd / 2, low=0.1 * vdd, crossing="")
+    if variant in DIFFERENTIAL:
+        values["crossing"] = Template(CROSSING).substitute(values)
+    return Template((HERE / "bench.sp").read_text()).substitute(values)
+
+
+def ngspice(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "output.txt", "w") as output, open(folder / "error.txt", "w") as error:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=error)
+    if result.returncode != 0:
+        raise RunFailure(f"{folder.name}: ngspice exit {result.returncode}")
+    return (folder / "output.txt").read_text()
+
+
+def simulate(variant, point, width):
+    folder = OUT / "runs" / name(variant, point, width)
+    output = ngspice(folder, deck(variant, point, width))
+    extra = measure.TIMES + (measure.CROSSING if variant in DIFFERENTIAL else ())
+    try:
+        values = measure.parse(output, STOP * 1e-9, extra)
+        return values, measure.classify(values, point[1])
+    except MeasureError as problem:
+        raise RunFailure(f"{folder.name}: {problem}") from problem
+
+
+def threshold(point):
+    process, vdd, temp, _ = point
+    folder = OUT / "threshold" / f"{process}_{vdd:.1f}V_{temp}C".replace("-", "m")
+    values = dict(process=process, vdd=vdd, temp=temp, models=models(), **netlist.INVERTER)
+    output = ngspice(folder, Template((HERE / "threshold.sp").read_text()).substitute(values))
+    try:
+        return measure.threshold(output, vdd)
+    except MeasureError as problem:
+        raise RunFailure(f"{folder.name}: {problem}") from problem
+
+
+def netlists():
+    targets = ["build/netlist/readout_cell.spice", "build/netlist/bias_mirror.spice"]
+    subprocess.run(["make", "-C", str(ROOT), *targets], check=True, stdout=subprocess.DEVNULL)
+    cell, bias = [(ROOT / target).read_text() for target in targets]
+    (OUT / "netlist").mkdir(parents=True, exist_ok=True)
+    for variant in VARIANTS:
+        cell_text, bias_text = netlist.build(variant, cell, bias)
+        (OUT / "netlist" / f"{variant}.spice").write_text(cell_text + bias_text)
+    return netlist.Subckt(cell, "readout_cell"), netlist.Subckt(bias, "bias_mirror")
+
+
+def schematic(cell, bias, report):
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "xschem"],
+                             capture_output=True, text=True).stdout.strip()
+    report(f"SCHEMATIC at {head}, xschem/ {'with uncommitted changes' if changed else 'as committed'}")
+    for subckt, names in ((cell, ("XCcap", "XMt4", "XMc1", "XMc2", "XMc3", "XMc4", "XMc6")),
+                          (bias, ("XMpd", "XMpm", "XMnr"))):
+        for name in names:
+            card = subckt.find(name)
+            report(f"  {subckt.name:14s}{name:8s}W = {card.parameter('W'):g} um, L = {card.parameter('L'):g} um")
+    report("")
+
+
+def centre(variant, target, guess):
+    def evaluate(width):
+        _, outcome = simulate(variant, REFERENCE, width)
+        if not outcome.ok:
+            raise RunFailure(f"{variant} at W = {width}: {outcome}")
+        return outcome.dead
+    return measure.centre(evaluate, target, *guess, grid=WIDTH_GRID)
+
+
+# REPORT
+def label(point):
+    if point is None:
+        return "-"
+    process, vdd, temp, cap = point
+    return f"{process} {vdd:.1f} V {temp} C {cap}"
+
+
+def comparison(cell, values, outcome, report):
+    missing = [key for key in ("t_hold",) + measure.CROSSING if values[key] is FAILED]
+    if missing:
+        raise SystemExit(f"reference point: {', '.join(missing)} failed")
+    vdd = REFERENCE[1]
+    parameters = (models() / "parameters_cap_nom.spice").read_text()
+    width, length = cell.find("XCcap").parameter("W"), cell.find("XCcap").parameter("L")
+    capacitor = hand.mim(parameters, width, length)
+    devices = hand.timing_node(cell)
+    total = capacitor + sum(value for _, value in devices)
+    start = (values["t_hold"] - values["t_event"]) * 1e9
+    comparator = (values["t_trip"] - values["t_cross"]) * 1e9
+    rearm = (values["t_rearm"] - values["t_trip"]) * 1e9
+    ramp = hand.dead_time(total, vdd, values["vref"], RAMP_CURRENT, 0)
+    estimate = ramp + start + comparator + rearm
+    simulated = (values["t_cross"] - values["t_hold"]) * 1e9
+    slope = (vdd - values["vref"]) / 2 / (values["t_lower"] - values["t_upper"])
+    implied = values["i_ramp"] / slope * 1e15
+    rows = [(f"MiM {width:g} x {length:g} um, kit parameters", capacitor, "fF")]
+    rows += [(text, value, "fF") for text, value in devices]
+    rows += [
+        ("timing node, hand", total, "fF"),
+        ("vref_dead", values["vref"], "V"),
+        ("ramp, hand, at 1.0 uA", ramp, "ns"),
+        ("event to precharge off", start, "ns"),
+        ("crossing to trip_b (comparator)", comparator, "ns"),
+        ("trip_b to anode at 0.1 vdd (re-arm)", rearm, "ns"),
+        ("dead time, hand", estimate, "ns"),
+        ("dead time, simulated", outcome.dead, "ns"),
+        ("hand over simulated", estimate / outcome.dead, ""),
+        ("ramp, simulated", simulated, "ns"),
+        ("vbias_dead before the event", values["vbias"], "V"),
+        ("vbias_dead peak after the event", values["vbias_peak"], "V"),
+        ("Mt4 current, middle half of the ramp", values["i_ramp"] * 1e6, "uA"),
+        ("timing node implied by that slope", implied, "fF"),
+    ]
+    report("HAND ESTIMATE, differential as drawn, tt 1.2 V 27 C, MiM nominal")
+    for text, value, unit in rows:
+        digits = 3 if unit in ("V", "uA", "") else 1
+        report(f"  {text:40s}{value:8.{digits}f} {unit}".rstrip())
+    report("")
+
+
+def thresholds(report):
+    corners = [REFERENCE] + [(process, vdd, temp, "nom") for process in PROCESSES
+                             for vdd in SUPPLIES for temp in TEMPERATURES]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(zip(corners, pool.map(threshold, corners)))
+    size = netlist.INVERTER
+    report(f"INVERTER THRESHOLD, V, pfet {size['wp']}/{size['lp']} um, nfet {size['wn']}/{size['ln']} um")
+    report(f"  tt 1.2 V 27 C: {found[REFERENCE]:.3f}")
+    columns = [(vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
+    report(f"  {'process':8s}" + "".join(f"{f'{vdd:.1f} V {temp} C':>14s}" for vdd, temp in columns))
+    for process in PROCESSES:
+        row = "".join(f"{found[(process, vdd, temp, 'nom')]:14.3f}" for vdd, temp in columns)
+        report(f"  {process:8s}{row}")
+    report("")
+
+
+def tables(results, widths, centred, searches, report):
+    report("CAP CENTRING at tt 1.2 V 27 C, MiM nominal, square MiM of side W")
+    for variant, tried in searches.items():
+        steps = ", ".join(f"W = {width:.3f} um: {dead:.2f} ns" for width, dead in tried)
+        report(f"  {variant}: {steps}")
+    report("")
+
+    heading = f"  {'process':8s}{'vdd':>5s}{'temp':>6s}{'MiM':>6s}"
+    report("DEAD TIME, ns")
+    report(heading + "".join(f"{variant:>16s}" for variant in VARIANTS))
+    for point in GRID:
+        process, vdd, temp, cap = point
+        row = "".join(f"{str(results[variant][point][1]):>16s}" for variant in VARIANTS)
+        report(f"  {process:8s}{vdd:5.1f}{temp:6d}{cap:>6s}{row}")
+    report("")
+
+    report("RAMP WHEN TRIP_B FALLS, mV from vref_dead (differential variants) or from vdd/2 (inverter)")
+    report(heading + "".join(f"{variant:>16s}" for variant in VARIANTS))
+    for point in GRID:
+        process, vdd, temp, cap = point
+        cells = []
+        for variant in VARIANTS:
+            values = results[variant][point][0]
+            level = None if values is None else values["ramp_trip"]
+            if level is None or level is FAILED:
+                cells.append("-")
+            else:
+                base = values["vref"] if variant in DIFFERENTIAL else vdd / 2
+                cells.append(f"{(level - base) * 1e3:.0f}")
+        report(f"  {process:8s}{vdd:5.1f}{temp:6d}{cap:>6s}" + "".join(f"{cell:>16s}" for cell in cells))
+    report("")
+
+    report(f"SUMMARY over {len(GRID)} points, limits {measure.DEAD_MIN} to {measure.DEAD_MAX} ns")
+    report(f"  {'variant':16s}{'W um':>7s}{'tt ns':>7s}{'min ns':>8s}{'max ns':>8s}{'max/min':>9s}"
+           f"{'failed':>8s}{'outside':>9s}   least / greatest point")
+    for variant in VARIANTS:
+        summary = measure.summarize((point, outcome) for point, (_, outcome) in results[variant].items())
+        least = "-" if summary.least is None else f"{summary.least:.1f}"
+        greatest = "-" if summary.greatest is None else f"{summary.greatest:.1f}"
+        ratio = "inf" if math.isinf(summary.ratio) else f"{summary.ratio:.2f}"
+        report(f"  {variant:16s}{widths[variant]:7.3f}{centred[variant]:7.1f}{least:>8s}{greatest:>8s}"
+               f"{ratio:>9s}{summary.failures:8d}{summary.outside:9d}"
+               f"   {label(summary.least_point)} / {label(summary.greatest_point)}")
+    report("")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    lines = []
+    lock = threading.Lock()
+    failures = []
+
+    def report(text):
+        with lock:
+            lines.append(text)
+            print(text, flush=True)
+
+    cell, bias = netlists()
+    schematic(cell, bias, report)
+    drawn = cell.find("XCcap").parameter("W")
+    if cell.find("XCcap").parameter("L") != drawn:
+        raise SystemExit("the study assumes a square timing MiM")
+    reference_values, reference = simulate("differential", REFERENCE, drawn)
+    if not reference.ok:
+        raise SystemExit(f"reference point: {reference}")
+    comparison(cell, reference_values, reference, report)
+    thresholds(report)
+
+    widths = {"differential": drawn}
+    searches = {}
+    guesses = dict(FIRST_GUESS, strong_load=(drawn, drawn + 0.2))
+    centring = [variant for variant in VARIANTS if variant != "differential"]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {variant: pool.submit(centre, variant, reference.dead, guesses[variant]) for variant in centring}
+        for variant, job in jobs.items():
+            widths[variant], searches[variant] = job.result()
+    centred = {"differential": reference.dead}
+    centred.update({variant: tried[-1][1] for variant, tried in searches.items()})
+
+    def point(variant, item):
+        try:
+            return simulate(variant, item, widths[variant])
+        except RunFailure as problem:
+            with lock:
+                failures.append(str(problem))
+            return None, Outcome("run failed")
+
+    results = {variant: {} for variant in VARIANTS}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {(variant, item): pool.submit(point, variant, item) for variant in VARIANTS for item in GRID}
+        for (variant, item), job in jobs.items():
+            results[variant][item] = job.result()
+    tables(results, widths, centred, searches, report)
+
+    for problem in failures:
+        report(f"RUN FAILED {problem}")
+    (OUT / "results.txt").write_text("\n".join(lines) + "\n")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
