@@ -1,0 +1,1274 @@
+namespace eval readout_cell {
+    variable grid 0.23
+    variable origin 0.42
+    variable shapes {}
+    variable fixed {}
+    variable devices {}
+}
+
+# UNITS AND PAINT
+
+proc readout_cell::microns {value} {
+    return [format %.3fum $value]
+}
+
+proc readout_cell::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc readout_cell::row_of {value} {
+    variable grid
+    variable origin
+    return [expr {int(round(($value - $origin) / $grid))}]
+}
+
+proc readout_cell::at_row {index} {
+    variable grid
+    variable origin
+    return [snap [expr {$origin + $index * $grid}]]
+}
+
+proc readout_cell::grid_ceil {value} {
+    variable grid
+    variable origin
+    return [at_row [expr {int(ceil(($value - $origin) / $grid - 1e-6))}]]
+}
+
+proc readout_cell::grid_floor {value} {
+    variable grid
+    variable origin
+    return [at_row [expr {int(floor(($value - $origin) / $grid + 1e-6))}]]
+}
+
+proc readout_cell::pitch_ceil {value} {
+    variable grid
+    return [snap [expr {$grid * ceil($value / $grid - 1e-6)}]]
+}
+
+proc readout_cell::gap {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {max($bx0 - $ax1, $ax0 - $bx1, $by0 - $ay1, $ay0 - $by1)}]
+}
+
+proc readout_cell::add {layer x0 y0 x1 y1} {
+    variable shapes
+    set left [snap [expr {min($x0, $x1)}]]
+    set right [snap [expr {max($x0, $x1)}]]
+    set bottom [snap [expr {min($y0, $y1)}]]
+    set top [snap [expr {max($y0, $y1)}]]
+    lappend shapes [list $layer $left $bottom $right $top]
+}
+
+proc readout_cell::metal {layer net x0 y0 x1 y1} {
+    variable fixed
+    add $layer $x0 $y0 $x1 $y1
+    lappend fixed [list $layer $net [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] \
+        [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]]
+}
+
+# Gate types go on after poly, which would otherwise turn the gate area back
+# into a standard-threshold device.
+proc readout_cell::paint_all {} {
+    variable shapes
+    set order {nwell psd nsd ndiff pdiff mvndiff poly nfetlvt pfetlvt nnfet
+        psc nsc ndc pdc mvndc pc li mcon m1 via1 m2 via2 m3 mimcap via3 mimcc m4}
+    foreach layer $order {
+        foreach shape $shapes {
+            if {[lindex $shape 0] ne $layer} continue
+            lassign $shape - x0 y0 x1 y1
+            box values [microns $x0] [microns $y0] [microns $x1] [microns $y1]
+            paint $layer
+        }
+    }
+}
+
+# NETLIST
+
+proc readout_cell::read_netlist {path} {
+    variable devices
+    if {![file readable $path]} {
+        error "readout_cell: netlist $path not found, build it with make first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp {^(X\S+)\s+(.*)$} $line - name rest]} continue
+        set nodes {}
+        set model ""
+        set parameters {}
+        foreach token [regexp -all -inline {\S+} $rest] {
+            if {$model eq ""} {
+                if {[string match sky130_fd_pr__* $token]} {
+                    set model [string range $token 14 end]
+                } else {
+                    lappend nodes [string tolower $token]
+                }
+            } elseif {[regexp {^(\w+)=(.*)$} $token - key value]} {
+                dict set parameters [string tolower $key] $value
+            }
+        }
+        if {$model eq ""} continue
+        dict set devices $name [dict create nodes $nodes model $model \
+            w [dict get $parameters w] l [dict get $parameters l]]
+    }
+    return $devices
+}
+
+proc readout_cell::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "readout_cell: device $name missing from the netlist"
+    }
+    return [dict get $devices $name]
+}
+
+# STACKS
+
+# fold wide devices
+proc readout_cell::fingers_of {name {count 0}} {
+    set record [device $name]
+    lassign [dict get $record nodes] drain gate source
+    set total [dict get $record w]
+    if {$count == 0} {
+        set count [expr {int(ceil($total / 2.0 - 1e-9))}]
+        while {abs([snap [expr {$total / $count}]] * $count - $total) > 1e-6} {
+            incr count
+        }
+    }
+    set width [snap [expr {$total / double($count)}]]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [dict create name $name gate $gate nets [list $drain $source] \
+            w $width l [dict get $record l] model [dict get $record model]]
+    }
+    return $result
+}
+
+proc readout_cell::dummy_finger {net template} {
+    return [dict create name dummy gate $net nets [list $net $net] \
+        w [dict get $template w] l [dict get $template l] model [dict get $template model]]
+}
+
+# share diffusion where nets allow
+proc readout_cell::orient {fingers} {
+    set result {}
+    set previous ""
+    set count [llength $fingers]
+    for {set k 0} {$k < $count} {incr k} {
+        set finger [lindex $fingers $k]
+        lassign [dict get $finger nets] first second
+        if {$previous ne "" && $previous eq $first} {
+            set left $first; set right $second; set split 0
+        } elseif {$previous ne "" && $previous eq $second} {
+            set left $second; set right $first; set split 0
+        } else {
+            set split [expr {$k > 0}]
+            set left $first; set right $second
+            if {$k + 1 < $count} {
+                set following [dict get [lindex $fingers [expr {$k + 1}]] nets]
+                if {$first in $following && $second ni $following} {
+                    set left $second; set right $first
+                }
+            }
+        }
+        dict set finger left $left
+        dict set finger right $right
+        dict set finger split $split
+        lappend result $finger
+        set previous $right
+    }
+    return $result
+}
+
+proc readout_cell::gate_pitch {length} {
+    return [pitch_ceil [expr {$length + 0.29}]]
+}
+
+# columns on the routing grid
+proc readout_cell::plan_side {kind fingers xstart {extra 0.0}} {
+    set columns {}
+    set gates {}
+    set x $xstart
+    set index 0
+    set previous ""
+    foreach finger [orient $fingers] {
+        set native [expr {[dict get $finger model] eq "nfet_03v3_nvt"}]
+        if {$index == 0} {
+            lappend columns [dict create x $x net [dict get $finger left] left -1 right 0]
+        } elseif {[dict get $finger split] || $native != $previous} {
+            set x [snap [expr {$x + 0.69 + $extra}]]
+            lappend columns [dict create x $x net [dict get $finger left] left -1 right $index]
+        } else {
+            set last [lindex $columns end]
+            dict set last right $index
+            lset columns end $last
+        }
+        set pitch [gate_pitch [dict get $finger l]]
+        dict set finger x [snap [expr {$x + $pitch / 2.0}]]
+        dict set finger native $native
+        set previous $native
+        lappend gates $finger
+        set x [snap [expr {$x + $pitch}]]
+        lappend columns [dict create x $x net [dict get $finger right] left $index right -1]
+        incr index
+    }
+
+    set widest 0.0
+    foreach finger $gates {
+        set widest [expr {max($widest, [dict get $finger w])}]
+    }
+    return [dict create kind $kind columns $columns gates $gates width $widest \
+        left [expr {$xstart - 0.145}] right [expr {$x + 0.145}]]
+}
+
+proc readout_cell::islands {plan} {
+    set count 0
+    foreach column [dict get $plan columns] {
+        if {[dict get $column left] < 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc readout_cell::head_offset {kind} {
+    return [expr {$kind eq "p" ? 0.32 : 0.275}]
+}
+
+proc readout_cell::head_poly {finger level kind} {
+    set y [expr {[head_offset $kind] + 0.69 * $level}]
+    set node [dict get $finger node]
+    set x [dict get $finger x]
+    set half [expr {[dict get $finger l] / 2.0}]
+    return [list [list [expr {$node - 0.135}] [expr {$y - 0.165}] [expr {$node + 0.135}] [expr {$y + 0.165}]] \
+        [list [expr {$x - $half}] 0.0 [expr {$x + $half}] $y]]
+}
+
+# Gate contacts of short neighbouring gates are staggered over two or more
+# levels, because 0.46 um gate pitch leaves no room for poly heads side by side.
+proc readout_cell::assign_heads {plan} {
+    variable grid
+    variable origin
+    set kind [dict get $plan kind]
+    set placed {}
+    set result {}
+    foreach finger [dict get $plan gates] {
+        set x [dict get $finger x]
+        set steps [expr {($x - $origin) / $grid}]
+        set candidates [lsort -unique -real [list [at_row [expr {int(floor($steps + 1e-6))}]] \
+            [at_row [expr {int(ceil($steps - 1e-6))}]]]]
+        # lowest free level
+        set done 0
+        for {set level 0} {$level < 4 && !$done} {incr level} {
+            foreach node $candidates {
+                dict set finger node $node
+                set mine [head_poly $finger $level $kind]
+                set clash 0
+                foreach other $placed {
+                    lassign $other otherlevel othernode otherpoly
+                    if {$otherlevel == $level && abs($othernode - $node) < 0.69 - 1e-6} {
+                        set clash 1
+                        break
+                    }
+                    foreach a $mine {
+                        foreach b $otherpoly {
+                            if {[gap $a $b] < 0.21 - 1e-6} {
+                                set clash 1
+                            }
+                        }
+                    }
+                    if {$clash} break
+                }
+                if {!$clash} {
+                    dict set finger level $level
+                    lappend placed [list $level $node $mine]
+                    set done 1
+                    break
+                }
+            }
+        }
+        if {!$done} {
+            error "readout_cell: no room for the gate contact of [dict get $finger name]"
+        }
+        lappend result $finger
+    }
+
+    dict set plan gates $result
+    set top 0
+    foreach finger $result {
+        set top [expr {max($top, [dict get $finger level])}]
+    }
+    dict set plan levels [expr {$top + 1}]
+    return $plan
+}
+
+proc readout_cell::local {layer x0 y0 x1 y1 edge direction} {
+    add $layer $x0 [expr {$edge + $direction * $y0}] $x1 [expr {$edge + $direction * $y1}]
+}
+
+proc readout_cell::li_rows {y0 y1} {
+    set rows {}
+    for {set row [row_of $y0]} {[at_row $row] <= $y1} {incr row} {
+        set y [at_row $row]
+        if {$y - 0.085 >= $y0 - 1e-6 && $y + 0.085 <= $y1 + 1e-6} {
+            lappend rows $y
+        }
+    }
+    return $rows
+}
+
+# Local y is 0 at the diffusion edge that faces the gate contacts and runs
+# negative into the diffusion. Direction maps it onto the cell.
+proc readout_cell::paint_side {plan edge direction rail railnet} {
+    set kind [dict get $plan kind]
+    set gates [dict get $plan gates]
+    set pins {}
+
+    # gates and contact heads
+    foreach finger $gates {
+        if {[dict get $finger native]} {
+            set types {nnfet mvndiff}
+        } elseif {$kind eq "n"} {
+            set types {nfetlvt ndiff}
+        } else {
+            set types {pfetlvt pdiff}
+        }
+        set x [dict get $finger x]
+        set half [expr {[dict get $finger l] / 2.0}]
+        set width [dict get $finger w]
+        local [lindex $types 0] [expr {$x - $half}] [expr {-$width}] [expr {$x + $half}] 0 $edge $direction
+        local poly [expr {$x - $half}] [expr {-$width - 0.13}] [expr {$x + $half}] 0 $edge $direction
+        foreach rect [head_poly $finger [dict get $finger level] $kind] {
+            lassign $rect x0 y0 x1 y1
+            local poly $x0 $y0 $x1 $y1 $edge $direction
+        }
+        set node [dict get $finger node]
+        set y [expr {[head_offset $kind] + 0.69 * [dict get $finger level]}]
+        local pc [expr {$node - 0.085}] [expr {$y - 0.085}] [expr {$node + 0.085}] [expr {$y + 0.085}] $edge $direction
+        local li [expr {$node - 0.165}] [expr {$y - 0.085}] [expr {$node + 0.165}] [expr {$y + 0.085}] $edge $direction
+        set absolute [snap [expr {$edge + $direction * $y}]]
+        lappend pins [dict create net [dict get $finger gate] nodes [list [list $node $absolute]] \
+            owner [dict get $finger name]]
+    }
+
+    # source and drain columns
+    foreach column [dict get $plan columns] {
+        set x [dict get $column x]
+        set left [dict get $column left]
+        set right [dict get $column right]
+        set heights {}
+        set leftedge [expr {$x - 0.145}]
+        set rightedge [expr {$x + 0.145}]
+        if {$left >= 0} {
+            set finger [lindex $gates $left]
+            lappend heights [dict get $finger w]
+            set leftedge [expr {[dict get $finger x] + [dict get $finger l] / 2.0}]
+            set diffusion [expr {[dict get $finger native] ? "mvndiff" : ($kind eq "n" ? "ndiff" : "pdiff")}]
+        }
+        if {$right >= 0} {
+            set finger [lindex $gates $right]
+            lappend heights [dict get $finger w]
+            set rightedge [expr {[dict get $finger x] - [dict get $finger l] / 2.0}]
+            set diffusion [expr {[dict get $finger native] ? "mvndiff" : ($kind eq "n" ? "ndiff" : "pdiff")}]
+        }
+        set contact [dict get {ndiff ndc pdiff pdc mvndiff mvndc} $diffusion]
+        set low [tcl::mathfunc::min {*}$heights]
+        local $diffusion $leftedge [expr {-$low}] $rightedge 0 $edge $direction
+
+        # Between fingers of unequal width the wider diffusion steps back by
+        # 0.075 um from the narrower gate, whose poly end runs past it.
+        if {$left >= 0 && [dict get [lindex $gates $left] w] > $low} {
+            set stop [expr {$right >= 0 ? $rightedge - 0.075 : $rightedge}]
+            local $diffusion $leftedge [expr {-[dict get [lindex $gates $left] w]}] $stop 0 $edge $direction
+        }
+        if {$right >= 0 && [dict get [lindex $gates $right] w] > $low} {
+            set start [expr {$left >= 0 ? $leftedge + 0.075 : $leftedge}]
+            local $diffusion $start [expr {-[dict get [lindex $gates $right] w]}] $rightedge 0 $edge $direction
+        }
+        local $contact [expr {$x - 0.085}] [expr {-$low + 0.06}] [expr {$x + 0.085}] -0.06 $edge $direction
+        local li [expr {$x - 0.085}] [expr {-$low - 0.02}] [expr {$x + 0.085}] 0.02 $edge $direction
+
+        # strap to rail or pin
+        set net [dict get $column net]
+        if {$net eq $railnet} {
+            add li [expr {$x - 0.085}] $rail [expr {$x + 0.085}] [expr {$edge - $direction * ($low + 0.02)}]
+        } else {
+            set ya [expr {$edge - $direction * ($low + 0.02)}]
+            set yb [expr {$edge + $direction * 0.02}]
+            set nodes {}
+            foreach y [li_rows [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]] {
+                lappend nodes [list $x $y]
+            }
+            lappend pins [dict create net $net nodes $nodes owner column]
+        }
+    }
+    return $pins
+}
+
+# RING AND RAILS
+
+proc readout_cell::ring {width height} {
+    variable fixed
+    set ring [kaklet::guard_ring 0 0 $width $height -width 0.84]
+    dict for {side rect} [dict get $ring sides] {
+        lappend fixed [list m1 vdd {*}$rect]
+    }
+    return $ring
+}
+
+# tapped supply rail
+proc readout_cell::rail {net y width} {
+    if {$net eq "vdd"} {
+        set x0 0.215
+        set tap nsd
+        set contact nsc
+        set inset 0.58
+        set metalleft 0.26
+    } else {
+        set x0 1.0
+        set tap psd
+        set contact psc
+        set inset 0.12
+        set metalleft 0.8
+    }
+    set x1 [expr {$width - $x0}]
+    add $tap $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+    add $contact [expr {$x0 + $inset}] [expr {$y - 0.085}] [expr {$x1 - $inset}] [expr {$y + 0.085}]
+    add li $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
+    add mcon [expr {$x0 + $inset}] [expr {$y - 0.085}] [expr {$x1 - $inset}] [expr {$y + 0.085}]
+    metal m1 $net $metalleft [expr {$y - 0.16}] [expr {$width - $metalleft}] [expr {$y + 0.16}]
+}
+
+# FLOORPLAN
+
+# ABBA pair with shorted dummies
+proc readout_cell::expand {entries} {
+    set fingers {}
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "pair"} {
+            lassign $entry - first second
+            set halves {}
+            foreach name [list $first $second] {
+                set finger [lindex [fingers_of $name 1] 0]
+                dict set finger w [snap [expr {[dict get $finger w] / 2.0}]]
+                lappend halves $finger
+            }
+            lassign $halves a b
+            set outer [lindex [dict get $a nets] 0]
+            lappend fingers [dummy_finger $outer $a] $a $b $b $a [dummy_finger $outer $a]
+        } else {
+            lappend fingers {*}[fingers_of $entry]
+        }
+    }
+    return $fingers
+}
+
+proc readout_cell::report_side {label plan} {
+    puts [format "readout_cell: %-3s %5.2f .. %5.2f um, %d islands, widest %.2f um, %d contact levels" \
+        $label [dict get $plan left] [dict get $plan right] [islands $plan] \
+        [dict get $plan width] [dict get $plan levels]]
+}
+
+# spread islands over the row
+proc readout_cell::spread {kind fingers xstart limit} {
+    variable grid
+    set plan [plan_side $kind $fingers $xstart]
+    set gaps [expr {[islands $plan] - 1}]
+    set slack [expr {$limit - [dict get $plan right]}]
+    if {$gaps > 0 && $slack > $grid} {
+        set extra [expr {$grid * floor($slack / $gaps / $grid)}]
+        set plan [plan_side $kind $fingers $xstart $extra]
+    }
+    return [assign_heads $plan]
+}
+
+proc readout_cell::place {floorplan width height} {
+    # widest row
+    set xstart [at_row 4]
+    set needed 0.0
+    foreach pair $floorplan {
+        foreach {kind entries} $pair {
+            set plan [plan_side $kind [expand $entries] $xstart]
+            set needed [expr {max($needed, [dict get $plan right])}]
+        }
+    }
+    set width [snap [expr {max($width, $needed + 1.18)}]]
+
+    # Rows spread no further than the band of column tracks at the right edge.
+    set limit [expr {$width - 5.0}]
+    set plans {}
+    set index 0
+    foreach pair $floorplan {
+        lassign $pair lowerkind lowerentries upperkind upperentries
+        set lower [spread $lowerkind [expand $lowerentries] $xstart $limit]
+        set upper [spread $upperkind [expand $upperentries] $xstart $limit]
+        incr index
+        report_side "${lowerkind}$index" $lower
+        report_side "${upperkind}$index" $upper
+        lappend plans [list $lower $upper]
+    }
+
+    # row heights
+    set rail [at_row 0]
+    set rows {}
+    foreach pair $plans {
+        lassign $pair lower upper
+        set lowerkind [dict get $lower kind]
+        set upperkind [dict get $upper kind]
+        set level [grid_ceil [expr {$rail + 0.51 + [dict get $lower width] + [head_offset $lowerkind]}]]
+        set loweredge [snap [expr {$level - [head_offset $lowerkind]}]]
+        set lowertop [snap [expr {$level + 0.69 * ([dict get $lower levels] - 1)}]]
+        set uppertop [snap [expr {$lowertop + 0.69}]]
+        set upperlevel [snap [expr {$uppertop + 0.69 * ([dict get $upper levels] - 1)}]]
+        set upperedge [snap [expr {$upperlevel + [head_offset $upperkind]}]]
+        set top [grid_ceil [expr {$upperedge + [dict get $upper width] + 0.51}]]
+        lappend rows [dict create lower $lower upper $upper bottom $rail top $top \
+            loweredge $loweredge upperedge $upperedge boundary [snap [expr {$lowertop + 0.345}]]]
+        set rail $top
+    }
+    set topnet [expr {[dict get [lindex $plans end 1] kind] eq "n" ? "vss" : "vdd"}]
+    if {$topnet eq "vss"} {
+        set needed [expr {$rail + 0.205 + 0.13 + 0.84}]
+    } else {
+        set needed [expr {$rail + 0.42}]
+    }
+    set height [snap [expr {max($height, $needed)}]]
+    return [dict create rows $rows width $width height $height topnet $topnet toprail $rail]
+}
+
+proc readout_cell::draw_rows {layout} {
+    variable rails
+    set rails {}
+    set width [dict get $layout width]
+    set height [dict get $layout height]
+    set pins {}
+    set first 1
+    foreach row [dict get $layout rows] {
+        set lower [dict get $row lower]
+        set upper [dict get $row upper]
+        set bottom [dict get $row bottom]
+        set top [dict get $row top]
+        set lowernet [expr {[dict get $lower kind] eq "n" ? "vss" : "vdd"}]
+        set uppernet [expr {[dict get $upper kind] eq "n" ? "vss" : "vdd"}]
+
+        # rails and well
+        if {!$first || $lowernet ne "vdd"} {
+            rail $lowernet $bottom $width
+            lappend rails [list $lowernet $bottom]
+        }
+        set first 0
+        set boundary [dict get $row boundary]
+        if {$lowernet eq "vdd"} {
+            add nwell 0 [expr {max(0.0, $bottom - 0.6)}] $width $boundary
+        } else {
+            add nwell 0 $boundary $width [expr {min($height, $top + 0.6)}]
+        }
+
+        # devices
+        lappend pins {*}[paint_side $lower [dict get $row loweredge] 1 $bottom $lowernet]
+        lappend pins {*}[paint_side $upper [dict get $row upperedge] -1 $top $uppernet]
+    }
+
+    set toprail [dict get $layout toprail]
+    if {[dict get $layout topnet] eq "vss" || $toprail < $height - 0.42 - 1e-6} {
+        rail [dict get $layout topnet] $toprail $width
+        lappend rails [list [dict get $layout topnet] $toprail]
+    }
+    return $pins
+}
+
+# ROUTER
+
+# Every routed node is a 0.32 um square of metal on the 0.23 um grid, so two
+# squares either overlap or stand at least 0.14 um apart. A node is free for a
+# net when no metal of another net lies within 0.14 um of its square, and zone
+# holds that net, or # where no net may go.
+
+proc readout_cell::router_reset {width height} {
+    variable columns
+    variable rows
+    variable zone
+    variable owner
+    variable guard
+    variable terminals
+    variable routed
+    variable reserved
+    set columns [expr {int(floor(($width - 0.84) / 0.23 + 1e-6)) + 1}]
+    set rows [expr {int(floor(($height - 0.84) / 0.23 + 1e-6)) + 1}]
+    array unset zone
+    array unset owner
+    array unset guard
+    array set zone {}
+    array set owner {}
+    array set guard {}
+    set terminals {}
+    set routed {}
+    set reserved {}
+}
+
+proc readout_cell::claim_zone {key net} {
+    variable zone
+    if {![info exists zone($key)]} {
+        set zone($key) $net
+    } elseif {$zone($key) ne $net} {
+        set zone($key) #
+    }
+}
+
+proc readout_cell::free_for {key net} {
+    variable zone
+    return [expr {![info exists zone($key)] || $zone($key) eq $net}]
+}
+
+proc readout_cell::claim_node {key net} {
+    variable owner
+    set owner($key) $net
+    lassign [split $key ,] plane i j
+    for {set di -1} {$di <= 1} {incr di} {
+        for {set dj -1} {$dj <= 1} {incr dj} {
+            claim_zone $plane,[expr {$i + $di}],[expr {$j + $dj}] $net
+        }
+    }
+}
+
+proc readout_cell::node_key {plane x y} {
+    return $plane,[row_of $x],[row_of $y]
+}
+
+# A square joins drawn metal only where they share at least 0.14 um of edge.
+# A node nearer than 0.14 um without joining is closed to every net.
+proc readout_cell::mark_fixed {layer net x0 y0 x1 y1} {
+    variable columns
+    variable rows
+    variable owner
+    variable zone
+    set plane [expr {$layer eq "m1" ? 0 : 1}]
+    set reach 0.30
+    set i0 [expr {max(0, [row_of [expr {$x0 - $reach}]] - 1)}]
+    set i1 [expr {min($columns - 1, [row_of [expr {$x1 + $reach}]] + 1)}]
+    set j0 [expr {max(0, [row_of [expr {$y0 - $reach}]] - 1)}]
+    set j1 [expr {min($rows - 1, [row_of [expr {$y1 + $reach}]] + 1)}]
+    set nodes {}
+    for {set i $i0} {$i <= $i1} {incr i} {
+        set x [at_row $i]
+        set dx [expr {max($x0 - $x - 0.16, $x - 0.16 - $x1)}]
+        for {set j $j0} {$j <= $j1} {incr j} {
+            set y [at_row $j]
+            set dy [expr {max($y0 - $y - 0.16, $y - 0.16 - $y1)}]
+            set key $plane,$i,$j
+            if {($dx <= 1e-6 && $dy <= -0.14 + 1e-6) || ($dx <= -0.14 + 1e-6 && $dy <= 1e-6)} {
+                if {[info exists owner($key)] && $owner($key) ne $net} {
+                    set zone($key) #
+                    continue
+                }
+                claim_zone $key $net
+                set owner($key) $net
+                lappend nodes $key
+            } elseif {max($dx, $dy) < 0.14 - 1e-6} {
+                set zone($key) #
+            }
+        }
+    }
+    return $nodes
+}
+
+proc readout_cell::check_fixed {} {
+    variable fixed
+    set count [llength $fixed]
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $fixed $a] layer net ax0 ay0 ax1 ay1
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $fixed $b] other othernet bx0 by0 bx1 by1
+            if {$other ne $layer || $othernet eq $net} continue
+            if {[gap [list $ax0 $ay0 $ax1 $ay1] [list $bx0 $by0 $bx1 $by1]] < 0.14 - 1e-6} {
+                error "readout_cell: $layer of $net and $othernet closer than 0.14 um near [format %.2f,%.2f $ax0 $ay0]"
+            }
+        }
+    }
+}
+
+proc readout_cell::add_terminal {net kind nodes} {
+    variable terminals
+    dict lappend terminals $net [list $kind $nodes]
+}
+
+# one access node per pin
+proc readout_cell::reserve_pins {pins} {
+    variable owner
+    variable guard
+    variable reserved
+    set sorted [lsort -command {apply {{a b} {
+        expr {[llength [dict get $a nodes]] - [llength [dict get $b nodes]]}}}} $pins]
+    set taken {}
+    foreach pin $sorted {
+        set net [dict get $pin net]
+        set best ""
+        set bestscore -1
+        # score the candidates
+        foreach node [dict get $pin nodes] {
+            lassign $node x y
+            set key [node_key 0 $x $y]
+            if {![free_for $key $net] || [info exists owner($key)]} continue
+            lassign [split $key ,] - i j
+            set score 99
+            foreach other $taken {
+                lassign $other othernet oi oj
+                if {$othernet eq $net} continue
+                set score [expr {min($score, max(abs($oi - $i), abs($oj - $j)))}]
+            }
+            if {$score > $bestscore} {
+                set best $key
+                set bestscore $score
+            }
+        }
+        if {$best eq "" || $bestscore < 2} {
+            error "readout_cell: no access node for a pin of $net at [lindex [dict get $pin nodes] 0]"
+        }
+
+        # claim it
+        lassign [split $best ,] - i j
+        lappend taken [list $net $i $j]
+        claim_node $best $net
+        for {set di -1} {$di <= 1} {incr di} {
+            for {set dj -1} {$dj <= 1} {incr dj} {
+                set guard(1,[expr {$i + $di}],[expr {$j + $dj}]) $net
+            }
+        }
+        lappend reserved [list $net $best]
+        add_terminal $net li [list $best]
+    }
+}
+
+proc readout_cell::rebuild {} {
+    variable zone
+    variable owner
+    variable fixed
+    variable reserved
+    variable routed
+    array unset zone
+    array unset owner
+    array set zone {}
+    array set owner {}
+    foreach shape $fixed {
+        mark_fixed {*}$shape
+    }
+    foreach item $reserved {
+        claim_node [lindex $item 1] [lindex $item 0]
+    }
+    dict for {net items} $routed {
+        foreach item $items {
+            foreach key [lindex $item 1] {
+                claim_node $key $net
+            }
+        }
+    }
+}
+
+proc readout_cell::step_cost {plane di dj} {
+    if {$plane == 0} {
+        return [expr {$di != 0 ? 2 : 4}]
+    }
+    return [expr {$dj != 0 ? 2 : 4}]
+}
+
+proc readout_cell::heuristic {key boxes} {
+    lassign [split $key ,] plane i j
+    set best 1000000
+    foreach box $boxes {
+        lassign $box i0 j0 i1 j1
+        set di [expr {$i < $i0 ? $i0 - $i : ($i > $i1 ? $i - $i1 : 0)}]
+        set dj [expr {$j < $j0 ? $j0 - $j : ($j > $j1 ? $j - $j1 : 0)}]
+        set best [expr {min($best, 2 * ($di + $dj))}]
+    }
+    return $best
+}
+
+# A* over metal 1 and 2
+proc readout_cell::search {net sources targets boxes limit} {
+    variable columns
+    variable rows
+    variable guard
+    array set cost {}
+    array set parent {}
+    array set goal {}
+    foreach key $targets {
+        set goal($key) 1
+    }
+    set buckets [dict create]
+    foreach key $sources {
+        if {[info exists cost($key)] || ![free_for $key $net]} continue
+        set cost($key) 0
+        set parent($key) ""
+        dict lappend buckets [heuristic $key $boxes] $key
+    }
+
+    # cheapest first
+    set expanded 0
+    while {[dict size $buckets] > 0} {
+        set f [tcl::mathfunc::min {*}[dict keys $buckets]]
+        set queue [dict get $buckets $f]
+        set key [lindex $queue end]
+        if {[llength $queue] == 1} {
+            dict unset buckets $f
+        } else {
+            dict set buckets $f [lrange $queue 0 end-1]
+        }
+        lassign [split $key ,] plane i j
+        set g $cost($key)
+        if {$g + [heuristic $key $boxes] < $f} continue
+        if {[info exists goal($key)]} {
+            set path {}
+            while {$key ne ""} {
+                lappend path $key
+                set key $parent($key)
+            }
+            return $path
+        }
+        if {[incr expanded] > $limit} break
+
+        # neighbours and via
+        foreach move [list [list $plane [expr {$i + 1}] $j 1 0] [list $plane [expr {$i - 1}] $j 1 0] \
+                [list $plane $i [expr {$j + 1}] 0 1] [list $plane $i [expr {$j - 1}] 0 1] \
+                [list [expr {1 - $plane}] $i $j 0 0]] {
+            lassign $move p ni nj di dj
+            if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} continue
+            set next $p,$ni,$nj
+            if {![free_for $next $net]} continue
+            if {$p == $plane} {
+                set step [step_cost $plane $di $dj]
+            } else {
+                set step 6
+            }
+            if {[info exists guard($next)] && $guard($next) ne $net} {
+                incr step 6
+            }
+            set total [expr {$g + $step}]
+            if {[info exists cost($next)] && $cost($next) <= $total} continue
+            set cost($next) $total
+            set parent($next) $key
+            dict lappend buckets [expr {$total + [heuristic $next $boxes]}] $next
+        }
+    }
+    return {}
+}
+
+# Two squares of one net that meet only at their corners leave a neck that is
+# too narrow, so one of the two nodes beside both is filled in.
+proc readout_cell::fill_corners {net path} {
+    variable owner
+    set added {}
+    foreach key $path {
+        lassign [split $key ,] plane i j
+        foreach {di dj} {1 1 1 -1 -1 1 -1 -1} {
+            set corner $plane,[expr {$i + $di}],[expr {$j + $dj}]
+            if {![info exists owner($corner)] || $owner($corner) ne $net} continue
+            set a $plane,[expr {$i + $di}],$j
+            set b $plane,$i,[expr {$j + $dj}]
+            if {([info exists owner($a)] && $owner($a) eq $net) || ([info exists owner($b)] && $owner($b) eq $net)} continue
+            foreach candidate [list $a $b] {
+                if {[free_for $candidate $net]} {
+                    set owner($candidate) $net
+                    lappend added $candidate
+                    break
+                }
+            }
+        }
+    }
+    return $added
+}
+
+proc readout_cell::route_net {net limit} {
+    variable terminals
+    variable routed
+    set pending [dict get $terminals $net]
+    set first [lindex $pending 0]
+    set pending [lrange $pending 1 end]
+    set nodes [lindex $first 1]
+    set contacts {}
+    if {[lindex $first 0] eq "li"} {
+        lappend contacts {*}$nodes
+    }
+
+    set failures 0
+    while {[llength $pending] > 0} {
+        # nearest pending terminal
+        set targets {}
+        set boxes {}
+        foreach terminal $pending {
+            set i0 1000000; set j0 1000000; set i1 -1; set j1 -1
+            foreach key [lindex $terminal 1] {
+                lappend targets $key
+                lassign [split $key ,] - i j
+                set i0 [expr {min($i0, $i)}]; set i1 [expr {max($i1, $i)}]
+                set j0 [expr {min($j0, $j)}]; set j1 [expr {max($j1, $j)}]
+            }
+            lappend boxes [list $i0 $j0 $i1 $j1]
+        }
+        set path [search $net $nodes $targets $boxes $limit]
+        if {[llength $path] == 0} {
+            set failures 1
+            break
+        }
+
+        # join it to the tree
+        set reached [lindex $path 0]
+        set remaining {}
+        foreach terminal $pending {
+            if {$reached in [lindex $terminal 1]} {
+                if {[lindex $terminal 0] eq "li"} {
+                    lappend contacts $reached
+                } else {
+                    lappend nodes {*}[lindex $terminal 1]
+                }
+            } else {
+                lappend remaining $terminal
+            }
+        }
+        set pending $remaining
+        foreach key $path {
+            claim_node $key $net
+            lappend nodes $key
+        }
+        dict lappend routed $net [list path $path]
+        foreach key [fill_corners $net $path] {
+            claim_node $key $net
+            lappend nodes $key
+            dict lappend routed $net [list path [list $key]]
+        }
+    }
+    foreach key $contacts {
+        dict lappend routed $net [list contact $key]
+    }
+    return [list $failures $pending]
+}
+
+proc readout_cell::route_all {order} {
+    set failed {}
+    foreach net $order {
+        lassign [route_net $net 40000] failures pending
+        if {!$failures} continue
+        set where {}
+        foreach terminal $pending {
+            lassign [split [lindex $terminal 1 0] ,] plane i j
+            lappend where [format %.2f,%.2f [at_row $i] [at_row $j]]
+        }
+        lappend failed [list $net $where]
+    }
+    return $failed
+}
+
+# failed nets go first
+proc readout_cell::route_passes {nets passes} {
+    variable routed
+    set order $nets
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set routed {}
+        rebuild
+        set failed [route_all $order]
+        puts "readout_cell: routing pass $pass, [llength $failed] nets unrouted"
+        if {[llength $failed] == 0} break
+
+        set first {}
+        foreach item $failed {
+            lappend first [lindex $item 0]
+        }
+        set rest {}
+        foreach net $order {
+            if {$net ni $first} {
+                lappend rest $net
+            }
+        }
+        set order [concat $first $rest]
+    }
+    return $failed
+}
+
+proc readout_cell::paint_routes {} {
+    variable routed
+    dict for {net items} $routed {
+        foreach item $items {
+            lassign $item kind value
+            if {$kind eq "contact"} {
+                lassign [split $value ,] - i j
+                set x [at_row $i]
+                set y [at_row $j]
+                add mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                add m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                continue
+            }
+            set previous ""
+            foreach key $value {
+                lassign [split $key ,] plane i j
+                set x [at_row $i]
+                set y [at_row $j]
+                add [lindex {m1 m2} $plane] [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                if {$previous ne ""} {
+                    lassign [split $previous ,] lastplane
+                    if {$lastplane != $plane} {
+                        add via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+                    }
+                }
+                set previous $key
+            }
+        }
+    }
+}
+
+# COLUMN AND ROW TRACKS
+
+proc readout_cell::column_tracks {height rails} {
+    variable columns
+    set spec {vss 2 vdd 2 hitor 1 data_b 1 reset 1 vbias_dead 1 vref_dead 1}
+    set column [expr {$columns - 3}]
+    set tracks {}
+    foreach {net span} $spec {
+        set x0 [expr {[at_row [expr {$column - $span + 1}]] - 0.16}]
+        set x1 [expr {[at_row $column] + 0.16}]
+        metal m2 $net $x0 0 $x1 $height
+        dict set tracks $net [list $x0 $x1]
+        # vias to own rails
+        foreach rail $rails {
+            lassign $rail railnet y
+            if {$railnet ne $net} continue
+            add via1 [expr {$x0 + 0.03}] [expr {$y - 0.13}] [expr {$x1 - 0.03}] [expr {$y + 0.13}]
+        }
+        set column [expr {$column - $span - 2}]
+    }
+    return $tracks
+}
+
+# via2 landing
+proc readout_cell::landing {net x y direction} {
+    set far [expr {$y + $direction * 0.23}]
+    metal m2 $net [expr {$x - 0.16}] [expr {min($y, $far) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $far) + 0.16}]
+    set middle [expr {$y + $direction * 0.115}]
+    add via2 [expr {$x - 0.14}] [expr {$middle - 0.14}] [expr {$x + 0.14}] [expr {$middle + 0.14}]
+    return $middle
+}
+
+proc readout_cell::row_track {y width} {
+    add m3 0 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+}
+
+# TIMING CAPACITOR
+
+# The bottom plate reaches over the vss track and drops onto it through via2.
+# The top plate leaves on metal 4 for a via stack at least 1.34 um from capm.
+proc readout_cell::capacitor {name right top vsstrack rampnode} {
+    set record [device $name]
+    set w [dict get $record w]
+    set l [dict get $record l]
+    lassign $vsstrack tx0 tx1
+    set x1 $right
+    set x0 [expr {$x1 - $w}]
+    set y1 $top
+    set y0 [expr {$y1 - $l}]
+
+    # plates
+    add m3 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {max($x1 + 0.2, $tx1)}] [expr {$y1 + 0.2}]
+    add mimcap $x0 $y0 $x1 $y1
+    add mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    add m4 [expr {$x0 + 0.195}] [expr {$y0 + 0.195}] [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]
+    set center [expr {($tx0 + $tx1) / 2.0}]
+    for {set y [expr {$y0 + 0.3}]} {$y + 0.14 < $y1 - 0.3} {set y [expr {$y + 0.6}]} {
+        add via2 [expr {$center - 0.14}] [expr {$y - 0.14}] [expr {$center + 0.14}] [expr {$y + 0.14}]
+    }
+
+    # top plate connection
+    lassign $rampnode rx ry direction
+    set middle [landing ramp $rx $ry $direction]
+    add m3 [expr {$rx - 0.3}] [expr {$middle - 0.3}] [expr {$rx + 0.3}] [expr {$middle + 0.3}]
+    add via3 [expr {$rx - 0.16}] [expr {$middle - 0.16}] [expr {$rx + 0.16}] [expr {$middle + 0.16}]
+    add m4 [expr {$rx - 0.3}] [expr {$middle - 0.3}] [expr {$x0 + 1.0}] [expr {$middle + 0.3}]
+    if {$middle < $y0 + 0.5 || $middle > $y1 - 0.5} {
+        set ym [expr {min(max($middle, $y0 + 0.5), $y1 - 0.5)}]
+        add m4 [expr {$x0 + 0.195}] [expr {min($middle, $ym) - 0.3}] [expr {$x0 + 1.0}] [expr {max($middle, $ym) + 0.3}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# CELL
+
+proc readout_cell::find_pins {pins owner} {
+    set nodes {}
+    foreach pin $pins {
+        if {[dict get $pin owner] eq $owner} {
+            lappend nodes [lindex [dict get $pin nodes] 0]
+        }
+    }
+    if {[llength $nodes] == 0} {
+        error "readout_cell: no gate contact found for $owner"
+    }
+    return $nodes
+}
+
+proc readout_cell::port_label {net layer rect index} {
+    lassign $rect x0 y0 x1 y1
+    box values [microns $x0] [microns $y0] [microns $x1] [microns $y1]
+    label $net c $layer
+    port make $index
+    if {$net eq "vdd"} {
+        port use power
+    } elseif {$net eq "vss"} {
+        port use ground
+    }
+}
+
+proc readout_cell::generate {netlist} {
+    variable shapes
+    variable fixed
+    variable rails
+    variable terminals
+    set shapes {}
+    set fixed {}
+    read_netlist $netlist
+
+    # FLOORPLAN
+    set floorplan {
+        {p {XMr1 XMr2 XMh1 XMh2 XMh5 XMh6 XMb1 XMb2 XMb5 XMb6 XMb7 XMa1 XMa2}
+         n {XMr4 XMr3 XMor1 XMh3 XMh4 XMh8 XMh7 XMb3 XMb4 XMb10 XMb9 XMb8 XMa3 XMa4}}
+        {n {XMrea XMcn XMhd XMrn XMln XMdn1 XMdn2 XMs6 XMs5 XMs4 XMc9 XMc11}
+         p {XMcp XMinh XMdp1 XMdp2 XMlp XMrp XMs1 XMs2 XMs3 XMc8 XMc10}}
+        {p {XMo1 XMo3 XMo5 XMo6 XMc7 XMc3 XMc4 XMt1 XMt2}
+         n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4}}
+    }
+    set layout [place $floorplan 25.0 20.0]
+    set width [dict get $layout width]
+    set height [dict get $layout height]
+    puts "readout_cell: outline $width x $height um"
+
+    router_reset $width $height
+    ring $width $height
+    set pins [draw_rows $layout]
+    lappend rails [list vdd 0.42] [list vdd [expr {$height - 0.42}]]
+    set tracks [column_tracks $height $rails]
+
+    # ROW SELECT
+    lassign [lindex [find_pins $pins XMr3] 0] selectx selecty
+    lassign [lindex [find_pins $pins XMr2] 0] inversex inversey
+    set down [expr {$selecty < $inversey ? -1 : 1}]
+    set selecttrack [landing row_sel $selectx $selecty $down]
+    set inversetrack [landing row_sel_b $inversex $inversey [expr {-$down}]]
+    row_track $selecttrack $width
+    row_track $inversetrack $width
+
+    # TIMING NODE
+    lassign [dict get $tracks vss] vssx0
+    set capright [expr {$vssx0 - 0.1}]
+    set capleft [expr {$capright - [dict get [device XCcap] w]}]
+    # rightmost ramp gate contact
+    set limit [expr {$capleft - 1.64}]
+    set rampnode {}
+    foreach node [find_pins $pins XMc1] {
+        if {$rampnode eq "" || [lindex $node 0] > [lindex $rampnode 0]} {
+            set rampnode $node
+        }
+    }
+    if {[lindex $rampnode 0] > $limit} {
+        lset rampnode 0 [grid_floor $limit]
+    }
+    lassign [capacitor XCcap $capright [expr {$height - 0.7}] [dict get $tracks vss] \
+        [list {*}$rampnode 1]] - capbottom
+    foreach y [list $selecttrack $inversetrack] {
+        if {$y + 0.2 > $capbottom - 1.34} {
+            error "readout_cell: the row select track at y = $y is within 1.34 um of the MiM"
+        }
+    }
+
+    # SPAD PAD
+    set strip {}
+    foreach pin $pins {
+        if {[dict get $pin net] eq "spad" && [llength [dict get $pin nodes]] > [llength $strip]} {
+            set strip [dict get $pin nodes]
+        }
+    }
+    set padx [lindex $strip 0 0]
+    set pady [lindex $strip [expr {[llength $strip] / 2}] 1]
+    set padrect [list [expr {$padx - 0.16}] [expr {$pady - 0.62}] [expr {$padx + 0.16}] [expr {$pady + 0.62}]]
+    metal m2 spad {*}$padrect
+
+    # ROUTING
+    check_fixed
+    # drawn metal as terminals
+    set fixednets {}
+    foreach shape $fixed {
+        dict lappend fixednets [lindex $shape 1] {*}[mark_fixed {*}$shape]
+    }
+    dict for {net nodes} $fixednets {
+        add_terminal $net metal [lsort -unique $nodes]
+    }
+    # pins that need a wire
+    set counts {}
+    foreach pin $pins {
+        dict incr counts [dict get $pin net]
+    }
+    set routable {}
+    foreach pin $pins {
+        set net [dict get $pin net]
+        if {[dict get $counts $net] + [dict exists $fixednets $net] >= 2} {
+            lappend routable $pin
+        }
+    }
+    reserve_pins $routable
+
+    # routing order
+    set order {}
+    dict for {net list} $terminals {
+        if {[llength $list] < 2} continue
+        set i0 1e9; set i1 -1e9; set j0 1e9; set j1 -1e9
+        foreach terminal $list {
+            foreach key [lindex $terminal 1] {
+                lassign [split $key ,] - i j
+                set i0 [expr {min($i0, $i)}]; set i1 [expr {max($i1, $i)}]
+                set j0 [expr {min($j0, $j)}]; set j1 [expr {max($j1, $j)}]
+            }
+        }
+        if {$net in {vdd vss}} {
+            set span -2
+        } elseif {$net in {ramp tail cmp_d cmpo}} {
+            set span -1
+        } else {
+            set span [expr {($i1 - $i0) + ($j1 - $j0)}]
+        }
+        lappend order [list $net $span]
+    }
+    set nets {}
+    foreach item [lsort -integer -index 1 $order] {
+        lappend nets [lindex $item 0]
+    }
+    set failed [route_passes $nets 12]
+    if {[llength $failed]} {
+        puts "readout_cell: unrouted: [join $failed {, }]"
+    }
+    paint_routes
+    paint_all
+
+    # PORTS
+    set index 0
+    foreach net {spad vbias_dead vref_dead reset row_sel row_sel_b hitor data_b vdd vss} {
+        incr index
+        if {$net eq "spad"} {
+            port_label $net m2 $padrect $index
+        } elseif {$net in {row_sel row_sel_b}} {
+            set y [expr {$net eq "row_sel" ? $selecttrack : $inversetrack}]
+            port_label $net m3 [list 0 [expr {$y - 0.2}] 0.6 [expr {$y + 0.2}]] $index
+        } else {
+            lassign [dict get $tracks $net] x0 x1
+            port_label $net m2 [list $x0 0 $x1 0.6] $index
+        }
+    }
+    return $failed
+}
+
+# MAIN
+
+set readout_cell::failed [readout_cell::generate \
+    [file join [file dirname [file dirname [file normalize [info script]]]] build netlist readout_cell.spice]]
+if {[llength $readout_cell::failed]} {
+    error "readout_cell: [llength $readout_cell::failed] nets left unrouted"
+}
