@@ -61,7 +61,7 @@ signoff: all
 after-signoff:
 	tclsh tests/after_signoff.tcl
 
-check: all test
+check: all test enclosure
 	signoff run signoff/readout_column.toml
 	tclsh tests/after_signoff.tcl
 

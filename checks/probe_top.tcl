@@ -16,7 +16,6 @@ if {[catch {
     load $probe
     box 0 0 0 0
     getcell $cell
-    save build/mag/$probe
     gds write build/gds/$probe.gds
 } message]} {
     puts stderr "probe_top: $message"
