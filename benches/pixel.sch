@@ -53,14 +53,14 @@ C {devices/lab_pin.sym} 440 230 0 1 {name=l34 sig_type=std_logic lab=0}
 C {devices/vsource.sym} 560 200 0 0 {name=Vevent value="pwl(0 0 100n 0 100.1n 1 101n 1 101.1n 0 \{t_second\} 0 \{t_second+0.1n\} 1 \{t_second+1n\} 1 \{t_second+1.1n\} 0 \{t_third\} 0 \{t_third+0.1n\} 1 \{t_third+1n\} 1 \{t_third+1.1n\} 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 170 0 1 {name=l35 sig_type=std_logic lab=event}
 C {devices/lab_pin.sym} 560 230 0 1 {name=l36 sig_type=std_logic lab=0}
-C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value=".param t_second = 300n
-.param t_third = 500n
-.param t_reset2 = 310n
-.param t_reset3 = 460n
+C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value=".param t_second = 200n
+.param t_third = 300n
+.param t_reset2 = 210n
+.param t_reset3 = 260n
 .option method=gear
 .control
 * PASS A: EVENT, DEAD TIME, IDLE, RESET CASES
-tran 0.05n 620n
+tran 0.2n 380n
 meas tran t_event when v(event)=0.5 rise=1
 meas tran t_hit when v(xdut.hit)=\{vdd/2\} rise=1 from=90n
 meas tran t_rearm when v(spad)=\{vdd/10\} fall=1 from=102n
@@ -76,13 +76,13 @@ meas tran idle_unselected avg i_cell from=85n to=98n
 let idle_current_ua = 1e6*(idle_selected + idle_unselected + abs(idle_selected - idle_unselected))/2
 
 * event 20 ns before reset falls
-meas tran hit_before_reset max v(xdut.hit) from=302n to=309n
-meas tran hit_after_reset max v(xdut.hit) from=325n to=455n
+meas tran hit_before_reset max v(xdut.hit) from=202n to=209n
+meas tran hit_after_reset max v(xdut.hit) from=225n to=255n
 let reset_clears_hit = (hit_before_reset gt half_vdd) and (hit_after_reset lt half_vdd)
 
 * event while reset is high
-meas tran hit_after_long_reset max v(xdut.hit) from=545n to=620n
-meas tran anode_after_long_reset max v(spad) from=600n to=620n
+meas tran hit_after_long_reset max v(xdut.hit) from=345n to=380n
+meas tran anode_after_long_reset max v(spad) from=370n to=380n
 let event_in_reset_ignored = (hit_after_long_reset lt half_vdd) and (anode_after_long_reset lt vdd_level/10)
 
 print event_to_hit_ns
@@ -103,7 +103,7 @@ alterparam t_third = 3u
 alterparam t_reset2 = 2u
 alterparam t_reset3 = 2.5u
 reset
-tran 0.05n 280n
+tran 0.2n 220n
 meas tran t_rearm_second when v(spad)=\{vdd/10\} fall=1 from=102n
 let t_window_end = t_rearm_second - 0.5n
 meas tran set_min_second min v(xdut.set_b) from=$half_time to=$&t_window_end
@@ -114,7 +114,7 @@ print second_event_ignored
 * PASS C: AFTERPULSE AS SOON AS THE ANODE IS ARMED
 alterparam t_second = $armed_time
 reset
-tran 0.05n 330n
+tran 0.2n 270n
 meas tran t_afterpulse when v(event)=0.5 rise=2
 meas tran t_rearm_after when v(spad)=\{vdd/10\} fall=1 from=$&t_afterpulse
 let afterpulse_dead_time_ns = (t_rearm_after - t_afterpulse)*1e9

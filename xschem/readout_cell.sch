@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 380 -230 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l15 sig_type=std_logic lab=spad}
 C {devices/lab_pin.sym} 380 -200 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -90 0 0 {name=Mcn
-W=1
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 340 -90 0 0 {name=l19 sig_type=std_logic lab=spad}
 C {devices/lab_pin.sym} 380 -90 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {det} 600 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -200 0 0 {name=Mdp1
-W=1.5
+W=2
 L=0.35
 nf=1
 mult=1
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 680 -230 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 -200 0 0 {name=l23 sig_type=std_logic lab=rearm}
 C {devices/lab_pin.sym} 680 -200 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -90 0 0 {name=Mdp2
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1280 -10 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1240 20 0 0 {name=l55 sig_type=std_logic lab=reset_b}
 C {devices/lab_pin.sym} 1280 20 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 130 0 0 {name=Ms4
-W=1
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 1280 160 0 1 {name=l58 sig_type=std_logic lab=s_1}
 C {devices/lab_pin.sym} 1240 130 0 0 {name=l59 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 240 0 0 {name=Ms5
-W=1
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 1280 270 0 1 {name=l62 sig_type=std_logic lab=s_2}
 C {devices/lab_pin.sym} 1240 240 0 0 {name=l63 sig_type=std_logic lab=det_late_b}
 C {devices/lab_pin.sym} 1280 240 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 350 0 0 {name=Ms6
-W=1
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1540 -90 0 0 {name=l75 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1580 -90 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {hit latch} 1800 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -200 0 0 {name=Mh1
-W=0.84
+W=1.26
 L=0.5
 nf=1
 mult=1
@@ -483,7 +483,7 @@ C {devices/lab_pin.sym} 1840 570 0 0 {name=l107 sig_type=std_logic lab=reset_b}
 C {devices/lab_pin.sym} 1880 570 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {monoflop latch} 2100 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -200 0 0 {name=Mb1
-W=0.84
+W=1.26
 L=0.5
 nf=1
 mult=1
@@ -654,7 +654,7 @@ C {devices/lab_pin.sym} 2140 790 0 0 {name=l147 sig_type=std_logic lab=trip_b}
 C {devices/lab_pin.sym} 2180 790 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {arm = nor(busy, reset)} 2400 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -200 0 0 {name=Ma1
-W=0.84
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -671,7 +671,7 @@ C {devices/lab_pin.sym} 2480 -230 0 1 {name=l150 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2440 -200 0 0 {name=l151 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 2480 -200 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -90 0 0 {name=Ma2
-W=0.84
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -688,7 +688,7 @@ C {devices/lab_pin.sym} 2480 -120 0 1 {name=l154 sig_type=std_logic lab=a_1}
 C {devices/lab_pin.sym} 2440 -90 0 0 {name=l155 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 2480 -90 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 20 0 0 {name=Ma3
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -705,7 +705,7 @@ C {devices/lab_pin.sym} 2480 50 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2440 20 0 0 {name=l159 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 2480 20 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 130 0 0 {name=Ma4
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -724,7 +724,7 @@ C {devices/lab_pin.sym} 2480 130 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {hold, arm_late, rearm pulse} 2700 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 -200 0 0 {name=Mo1
 W=0.84
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -758,7 +758,7 @@ C {devices/lab_pin.sym} 2740 -90 0 0 {name=l171 sig_type=std_logic lab=arm}
 C {devices/lab_pin.sym} 2780 -90 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 20 0 0 {name=Mo3
 W=0.42
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -791,7 +791,7 @@ C {devices/lab_pin.sym} 2780 160 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2740 130 0 0 {name=l179 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 2780 130 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 240 0 0 {name=Mo5
-W=0.84
+W=1.26
 L=1
 nf=1
 mult=1
@@ -808,8 +808,8 @@ C {devices/lab_pin.sym} 2780 210 0 1 {name=l182 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2740 240 0 0 {name=l183 sig_type=std_logic lab=arm_late}
 C {devices/lab_pin.sym} 2780 240 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 350 0 0 {name=Mo6
-W=0.84
-L=1
+W=1.26
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -874,7 +874,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 3080 -170 0 1 {name=l197 sig_type=std_logic lab=t_1}
 C {devices/lab_pin.sym} 3080 -230 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3040 -200 0 0 {name=l199 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 3040 -200 0 0 {name=l199 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 3080 -200 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -90 0 0 {name=Mt2
 W=1.5
@@ -891,7 +891,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 3080 -60 0 1 {name=l201 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 3080 -120 0 1 {name=l202 sig_type=std_logic lab=t_1}
-C {devices/lab_pin.sym} 3040 -90 0 0 {name=l203 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 3040 -90 0 0 {name=l203 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 3080 -90 0 1 {name=l204 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 20 0 0 {name=Mt3
 W=1
@@ -927,13 +927,13 @@ C {devices/lab_pin.sym} 3080 100 0 1 {name=l209 sig_type=std_logic lab=ramp_s}
 C {devices/lab_pin.sym} 3080 160 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3040 130 0 0 {name=l211 sig_type=std_logic lab=vbias_dead}
 C {devices/lab_pin.sym} 3080 130 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 240 0 0 {name=Ccap model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 240 0 0 {name=Ccap model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3060 210 0 1 {name=l213 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 3060 270 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {trip comparator} 3300 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 -200 0 0 {name=Mc1
-W=2
-L=1
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -949,8 +949,8 @@ C {devices/lab_pin.sym} 3380 -170 0 1 {name=l216 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3340 -200 0 0 {name=l217 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 3380 -200 0 1 {name=l218 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 -90 0 0 {name=Mc2
-W=2
-L=1
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1051,7 +1051,7 @@ C {devices/lab_pin.sym} 3380 430 0 1 {name=l240 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3340 460 0 0 {name=l241 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 3380 460 0 1 {name=l242 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 570 0 0 {name=Mc8
-W=0.42
+W=0.84
 L=1
 nf=1
 mult=1

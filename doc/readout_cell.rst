@@ -1,0 +1,39 @@
+Readout cell
+============
+
+``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 69 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, so 64 copies tile without gaps. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
+
+Ports
+-----
+
+=============  =========  ==========================================================
+port           direction  function
+=============  =========  ==========================================================
+spad           analog     SPAD anode
+vbias_dead     in         gate bias of the ramp sink and the comparator tail
+vref_dead      in         trip reference of the monoflop, 2/3 ``vdd``
+reset          in         clears both latches, holds the anode at ``vdd``, re-arms when it falls
+row_sel        in         read enable
+row_sel_b      in         read enable, inverted
+hitor          out        open-drain pull-down onto the column Hit-OR bus
+data_b         out        inverted hit onto the column data line while the row is selected
+vdd, vss       supply     1.0 to 1.4 V
+=============  =========  ==========================================================
+
+Normal operation
+----------------
+
+In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 4 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a set pulse of about 1 ns. The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
+
+``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (6.5 x 6.5 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 4 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
+
+The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to Mr4 drives the inverted hit onto ``data_b``, so an idle selected cell drives the line high and only nfet stacks leak.
+
+Design choices
+--------------
+
+* ``vref_dead`` is 2/3 ``vdd``, from three matched pfets in their own wells. At ``vdd``/2 the nfet input pair has no headroom at 1.0 V and -40 C, where it needs 0.58 to 0.62 V of gate-source voltage for 2 uA. The monoflop study (``doc/monoflop_study.rst``) shows that comparator tripping within 6 mV of ``vss``.
+* The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid.
+* The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. The mirror at the first sizes gave 7 % sigma over mean of the ramp current in mismatch.
+* Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the three in the event path (Mdp2, Mh1, Mb1 at L = 0.5 um).
+* While ``reset`` is high the anode is held at ``vdd``, so a SPAD cannot fire then, and it is re-armed when ``reset`` falls. The anode comparator is blanked while the re-arm pulse lasts, so a SPAD that fires during the pulse sets the latches when the pulse ends, after the timing node has been precharged.
