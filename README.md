@@ -24,6 +24,15 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 
 `.ci/run` installs what it needs and runs `make check`.
 
+## Own checks
+
+The guard-ring enclosure check runs in Magic on a GDS or Magic layout and needs exactly the expected number of `readout_cell` instances, each inside a closed n-well ring with tap within its own outline:
+
+    LAYOUT=build/gds/readout_column.gds TOP=readout_column CELL=readout_cell COUNT=64 \
+        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/enclosure.tcl
+
+`make enclosure` runs it on the drawn `readout_cell` in a one-instance wrapper. `checks/enclosure_klayout.py` is a second method in KLayout, compared with the first in the tests. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
+
 ## Layout of the repository
 
 | folder | content |
