@@ -462,7 +462,7 @@ proc readout_cell::expand {entries} {
             set outer [lindex [dict get $a nets] 0]
             lappend fingers [dummy_finger $outer $a] $a $b $b $a [dummy_finger $outer $a]
         } else {
-            lappend fingers {*}[fingers_of $entry]
+            lappend fingers {*}[fingers_of {*}$entry]
         }
     }
     return $fingers
@@ -514,19 +514,23 @@ proc readout_cell::place {floorplan width height} {
     }
 
     # row heights
+    # The ring's tap reaches 0.035 um further in than a rail's tap, so the
+    # first row keeps its diffusion 0.51 um from the ring's centre line.
     set rail [at_row 0]
+    set clearance 0.51
     set rows {}
     foreach pair $plans {
         lassign $pair lower upper
         set lowerkind [dict get $lower kind]
         set upperkind [dict get $upper kind]
-        set level [grid_ceil [expr {$rail + 0.51 + [dict get $lower width] + [head_offset $lowerkind]}]]
+        set level [grid_ceil [expr {$rail + $clearance + [dict get $lower width] + [head_offset $lowerkind]}]]
+        set clearance 0.475
         set loweredge [snap [expr {$level - [head_offset $lowerkind]}]]
         set lowertop [snap [expr {$level + 0.69 * ([dict get $lower levels] - 1)}]]
         set uppertop [snap [expr {$lowertop + 0.69}]]
         set upperlevel [snap [expr {$uppertop + 0.69 * ([dict get $upper levels] - 1)}]]
         set upperedge [snap [expr {$upperlevel + [head_offset $upperkind]}]]
-        set top [grid_ceil [expr {$upperedge + [dict get $upper width] + 0.51}]]
+        set top [snap [expr {$upperedge + [dict get $upper width] + 0.475}]]
         lappend rows [dict create lower $lower upper $upper bottom $rail top $top \
             loweredge $loweredge upperedge $upperedge boundary [snap [expr {$lowertop + 0.345}]]]
         set rail $top
@@ -1119,6 +1123,26 @@ proc readout_cell::port_label {net layer rect index} {
     }
 }
 
+# A plain label names an internal net for probing in the extracted netlist
+# without making it a port.
+proc readout_cell::probe_label {net} {
+    variable routed
+    if {[dict exists $routed $net]} {
+        foreach item [dict get $routed $net] {
+            lassign $item kind value
+            if {$kind ne "path"} continue
+            lassign [split [lindex $value 0] ,] plane i j
+            set x [at_row $i]
+            set y [at_row $j]
+            box values [microns [expr {$x - 0.16}]] [microns [expr {$y - 0.16}]] \
+                [microns [expr {$x + 0.16}]] [microns [expr {$y + 0.16}]]
+            label $net c [lindex {m1 m2} $plane]
+            return
+        }
+    }
+    error "readout_cell: no routed metal of $net to label"
+}
+
 proc readout_cell::generate {netlist} {
     variable shapes
     variable fixed
@@ -1129,11 +1153,13 @@ proc readout_cell::generate {netlist} {
     read_netlist $netlist
 
     # FLOORPLAN
+    # An entry {NAME N} folds that device into N fingers. The folds keep the
+    # p rows of the first two pairs low enough for the 20 um outline.
     set floorplan {
-        {p {XMr1 XMr2 XMh1 XMh2 XMh5 XMh6 XMb1 XMb2 XMb5 XMb6 XMb7 XMa1 XMa2}
+        {p {XMr1 XMr2 XMh1 XMh2 XMh5 XMh6 XMb1 XMb2 XMb5 XMb6 XMb7 {XMa1 2} {XMa2 2}}
          n {XMr4 XMr3 XMor1 XMh3 XMh4 XMh8 XMh7 XMb3 XMb4 XMb10 XMb9 XMb8 XMa3 XMa4}}
         {n {XMrea XMcn XMhd XMrn XMln XMdn1 XMdn2 XMs6 XMs5 XMs4 XMc9 XMc11}
-         p {XMcp XMinh XMdp1 XMdp2 XMlp XMrp XMs1 XMs2 XMs3 XMc8 XMc10}}
+         p {XMcp {XMinh 4} {XMdp1 2} XMdp2 XMlp XMrp XMs1 XMs2 XMs3 XMc8 XMc10}}
         {p {XMo1 XMo3 XMo5 XMo6 XMc7 XMc3 XMc4 XMt1 XMt2}
          n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4}}
     }
@@ -1247,6 +1273,11 @@ proc readout_cell::generate {netlist} {
     }
     paint_routes
     paint_all
+
+    # PROBE LABELS
+    foreach net {hit set_b busy ramp} {
+        probe_label $net
+    }
 
     # PORTS
     set index 0
