@@ -40,17 +40,6 @@ proc readout_cell::grid_floor {value} {
     return [at_row [expr {int(floor(($value - $origin) / $grid + 1e-6))}]]
 }
 
-proc readout_cell::pitch_ceil {value} {
-    variable grid
-    return [snap [expr {$grid * ceil($value / $grid - 1e-6)}]]
-}
-
-proc readout_cell::gap {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    return [expr {max($bx0 - $ax1, $ax0 - $bx1, $by0 - $ay1, $ay0 - $by1)}]
-}
-
 proc readout_cell::add {layer x0 y0 x1 y1} {
     variable shapes
     set left [snap [expr {min($x0, $x1)}]]
@@ -127,289 +116,6 @@ proc readout_cell::device {name} {
     return [dict get $devices $name]
 }
 
-# STACKS
-
-# fold wide devices
-proc readout_cell::fingers_of {name {count 0}} {
-    set record [device $name]
-    lassign [dict get $record nodes] drain gate source
-    set total [dict get $record w]
-    if {$count == 0} {
-        set count [expr {int(ceil($total / 2.0 - 1e-9))}]
-        while {abs([snap [expr {$total / $count}]] * $count - $total) > 1e-6} {
-            incr count
-        }
-    }
-    set width [snap [expr {$total / double($count)}]]
-    set result {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend result [dict create name $name gate $gate nets [list $drain $source] \
-            w $width l [dict get $record l] model [dict get $record model]]
-    }
-    return $result
-}
-
-proc readout_cell::dummy_finger {net template} {
-    return [dict create name dummy gate $net nets [list $net $net] \
-        w [dict get $template w] l [dict get $template l] model [dict get $template model]]
-}
-
-# share diffusion where nets allow
-proc readout_cell::orient {fingers} {
-    set result {}
-    set previous ""
-    set count [llength $fingers]
-    for {set k 0} {$k < $count} {incr k} {
-        set finger [lindex $fingers $k]
-        lassign [dict get $finger nets] first second
-        if {$previous ne "" && $previous eq $first} {
-            set left $first; set right $second; set split 0
-        } elseif {$previous ne "" && $previous eq $second} {
-            set left $second; set right $first; set split 0
-        } else {
-            set split [expr {$k > 0}]
-            set left $first; set right $second
-            if {$k + 1 < $count} {
-                set following [dict get [lindex $fingers [expr {$k + 1}]] nets]
-                if {$first in $following && $second ni $following} {
-                    set left $second; set right $first
-                }
-            }
-        }
-        dict set finger left $left
-        dict set finger right $right
-        dict set finger split $split
-        lappend result $finger
-        set previous $right
-    }
-    return $result
-}
-
-proc readout_cell::gate_pitch {length} {
-    return [pitch_ceil [expr {$length + 0.29}]]
-}
-
-# columns on the routing grid
-proc readout_cell::plan_side {kind fingers xstart {extra 0.0}} {
-    set columns {}
-    set gates {}
-    set x $xstart
-    set index 0
-    set previous ""
-    foreach finger [orient $fingers] {
-        set native [expr {[dict get $finger model] eq "nfet_03v3_nvt"}]
-        if {$index == 0} {
-            lappend columns [dict create x $x net [dict get $finger left] left -1 right 0]
-        } elseif {[dict get $finger split] || $native != $previous} {
-            set x [snap [expr {$x + 0.69 + $extra}]]
-            lappend columns [dict create x $x net [dict get $finger left] left -1 right $index]
-        } else {
-            set last [lindex $columns end]
-            dict set last right $index
-            lset columns end $last
-        }
-        set pitch [gate_pitch [dict get $finger l]]
-        dict set finger x [snap [expr {$x + $pitch / 2.0}]]
-        dict set finger native $native
-        set previous $native
-        lappend gates $finger
-        set x [snap [expr {$x + $pitch}]]
-        lappend columns [dict create x $x net [dict get $finger right] left $index right -1]
-        incr index
-    }
-
-    set widest 0.0
-    foreach finger $gates {
-        set widest [expr {max($widest, [dict get $finger w])}]
-    }
-    return [dict create kind $kind columns $columns gates $gates width $widest \
-        left [expr {$xstart - 0.145}] right [expr {$x + 0.145}]]
-}
-
-proc readout_cell::islands {plan} {
-    set count 0
-    foreach column [dict get $plan columns] {
-        if {[dict get $column left] < 0} {
-            incr count
-        }
-    }
-    return $count
-}
-
-proc readout_cell::head_offset {kind} {
-    return [expr {$kind eq "p" ? 0.32 : 0.275}]
-}
-
-proc readout_cell::head_poly {finger level kind} {
-    set y [expr {[head_offset $kind] + 0.69 * $level}]
-    set node [dict get $finger node]
-    set x [dict get $finger x]
-    set half [expr {[dict get $finger l] / 2.0}]
-    return [list [list [expr {$node - 0.135}] [expr {$y - 0.165}] [expr {$node + 0.135}] [expr {$y + 0.165}]] \
-        [list [expr {$x - $half}] 0.0 [expr {$x + $half}] $y]]
-}
-
-# Gate contacts of short neighbouring gates are staggered over two or more
-# levels, because 0.46 um gate pitch leaves no room for poly heads side by side.
-proc readout_cell::assign_heads {plan} {
-    variable grid
-    variable origin
-    set kind [dict get $plan kind]
-    set placed {}
-    set result {}
-    foreach finger [dict get $plan gates] {
-        set x [dict get $finger x]
-        set steps [expr {($x - $origin) / $grid}]
-        set candidates [lsort -unique -real [list [at_row [expr {int(floor($steps + 1e-6))}]] \
-            [at_row [expr {int(ceil($steps - 1e-6))}]]]]
-        # lowest free level
-        set done 0
-        for {set level 0} {$level < 4 && !$done} {incr level} {
-            foreach node $candidates {
-                dict set finger node $node
-                set mine [head_poly $finger $level $kind]
-                set clash 0
-                foreach other $placed {
-                    lassign $other otherlevel othernode otherpoly
-                    if {$otherlevel == $level && abs($othernode - $node) < 0.69 - 1e-6} {
-                        set clash 1
-                        break
-                    }
-                    foreach a $mine {
-                        foreach b $otherpoly {
-                            if {[gap $a $b] < 0.21 - 1e-6} {
-                                set clash 1
-                            }
-                        }
-                    }
-                    if {$clash} break
-                }
-                if {!$clash} {
-                    dict set finger level $level
-                    lappend placed [list $level $node $mine]
-                    set done 1
-                    break
-                }
-            }
-        }
-        if {!$done} {
-            error "readout_cell: no room for the gate contact of [dict get $finger name]"
-        }
-        lappend result $finger
-    }
-
-    dict set plan gates $result
-    set top 0
-    foreach finger $result {
-        set top [expr {max($top, [dict get $finger level])}]
-    }
-    dict set plan levels [expr {$top + 1}]
-    return $plan
-}
-
-proc readout_cell::local {layer x0 y0 x1 y1 edge direction} {
-    add $layer $x0 [expr {$edge + $direction * $y0}] $x1 [expr {$edge + $direction * $y1}]
-}
-
-proc readout_cell::li_rows {y0 y1} {
-    set rows {}
-    for {set row [row_of $y0]} {[at_row $row] <= $y1} {incr row} {
-        set y [at_row $row]
-        if {$y - 0.085 >= $y0 - 1e-6 && $y + 0.085 <= $y1 + 1e-6} {
-            lappend rows $y
-        }
-    }
-    return $rows
-}
-
-# Local y is 0 at the diffusion edge that faces the gate contacts and runs
-# negative into the diffusion. Direction maps it onto the cell.
-proc readout_cell::paint_side {plan edge direction rail railnet} {
-    set kind [dict get $plan kind]
-    set gates [dict get $plan gates]
-    set pins {}
-
-    # gates and contact heads
-    foreach finger $gates {
-        if {[dict get $finger native]} {
-            set types {nnfet mvndiff}
-        } elseif {$kind eq "n"} {
-            set types {nfetlvt ndiff}
-        } else {
-            set types {pfetlvt pdiff}
-        }
-        set x [dict get $finger x]
-        set half [expr {[dict get $finger l] / 2.0}]
-        set width [dict get $finger w]
-        local [lindex $types 0] [expr {$x - $half}] [expr {-$width}] [expr {$x + $half}] 0 $edge $direction
-        local poly [expr {$x - $half}] [expr {-$width - 0.13}] [expr {$x + $half}] 0 $edge $direction
-        foreach rect [head_poly $finger [dict get $finger level] $kind] {
-            lassign $rect x0 y0 x1 y1
-            local poly $x0 $y0 $x1 $y1 $edge $direction
-        }
-        set node [dict get $finger node]
-        set y [expr {[head_offset $kind] + 0.69 * [dict get $finger level]}]
-        local pc [expr {$node - 0.085}] [expr {$y - 0.085}] [expr {$node + 0.085}] [expr {$y + 0.085}] $edge $direction
-        local li [expr {$node - 0.165}] [expr {$y - 0.085}] [expr {$node + 0.165}] [expr {$y + 0.085}] $edge $direction
-        set absolute [snap [expr {$edge + $direction * $y}]]
-        lappend pins [dict create net [dict get $finger gate] nodes [list [list $node $absolute]] \
-            owner [dict get $finger name]]
-    }
-
-    # source and drain columns
-    foreach column [dict get $plan columns] {
-        set x [dict get $column x]
-        set left [dict get $column left]
-        set right [dict get $column right]
-        set heights {}
-        set leftedge [expr {$x - 0.145}]
-        set rightedge [expr {$x + 0.145}]
-        if {$left >= 0} {
-            set finger [lindex $gates $left]
-            lappend heights [dict get $finger w]
-            set leftedge [expr {[dict get $finger x] + [dict get $finger l] / 2.0}]
-            set diffusion [expr {[dict get $finger native] ? "mvndiff" : ($kind eq "n" ? "ndiff" : "pdiff")}]
-        }
-        if {$right >= 0} {
-            set finger [lindex $gates $right]
-            lappend heights [dict get $finger w]
-            set rightedge [expr {[dict get $finger x] - [dict get $finger l] / 2.0}]
-            set diffusion [expr {[dict get $finger native] ? "mvndiff" : ($kind eq "n" ? "ndiff" : "pdiff")}]
-        }
-        set contact [dict get {ndiff ndc pdiff pdc mvndiff mvndc} $diffusion]
-        set low [tcl::mathfunc::min {*}$heights]
-        local $diffusion $leftedge [expr {-$low}] $rightedge 0 $edge $direction
-
-        # Between fingers of unequal width the wider diffusion steps back by
-        # 0.075 um from the narrower gate, whose poly end runs past it.
-        if {$left >= 0 && [dict get [lindex $gates $left] w] > $low} {
-            set stop [expr {$right >= 0 ? $rightedge - 0.075 : $rightedge}]
-            local $diffusion $leftedge [expr {-[dict get [lindex $gates $left] w]}] $stop 0 $edge $direction
-        }
-        if {$right >= 0 && [dict get [lindex $gates $right] w] > $low} {
-            set start [expr {$left >= 0 ? $leftedge + 0.075 : $leftedge}]
-            local $diffusion $start [expr {-[dict get [lindex $gates $right] w]}] $rightedge 0 $edge $direction
-        }
-        local $contact [expr {$x - 0.085}] [expr {-$low + 0.06}] [expr {$x + 0.085}] -0.06 $edge $direction
-        local li [expr {$x - 0.085}] [expr {-$low - 0.02}] [expr {$x + 0.085}] 0.02 $edge $direction
-
-        # strap to rail or pin
-        set net [dict get $column net]
-        if {$net eq $railnet} {
-            add li [expr {$x - 0.085}] $rail [expr {$x + 0.085}] [expr {$edge - $direction * ($low + 0.02)}]
-        } else {
-            set ya [expr {$edge - $direction * ($low + 0.02)}]
-            set yb [expr {$edge + $direction * 0.02}]
-            set nodes {}
-            foreach y [li_rows [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]] {
-                lappend nodes [list $x $y]
-            }
-            lappend pins [dict create net $net nodes $nodes owner column]
-        }
-    }
-    return $pins
-}
-
 # RING AND RAILS
 
 proc readout_cell::ring {width height} {
@@ -446,23 +152,15 @@ proc readout_cell::rail {net y width} {
 
 # FLOORPLAN
 
-# ABBA pair with shorted dummies
 proc readout_cell::expand {entries} {
     set fingers {}
     foreach entry $entries {
         if {[lindex $entry 0] eq "pair"} {
             lassign $entry - first second
-            set halves {}
-            foreach name [list $first $second] {
-                set finger [lindex [fingers_of $name 1] 0]
-                dict set finger w [snap [expr {[dict get $finger w] / 2.0}]]
-                lappend halves $finger
-            }
-            lassign $halves a b
-            set outer [lindex [dict get $a nets] 0]
-            lappend fingers [dummy_finger $outer $a] $a $b $b $a [dummy_finger $outer $a]
+            lappend fingers {*}[kaklet::abba_pair $first [device $first] $second [device $second]]
         } else {
-            lappend fingers {*}[fingers_of {*}$entry]
+            lassign $entry name count
+            lappend fingers {*}[kaklet::fold $name [device $name] {*}$count]
         }
     }
     return $fingers
@@ -470,30 +168,21 @@ proc readout_cell::expand {entries} {
 
 proc readout_cell::report_side {label plan} {
     puts [format "readout_cell: %-3s %5.2f .. %5.2f um, %d islands, widest %.2f um, %d contact levels" \
-        $label [dict get $plan left] [dict get $plan right] [islands $plan] \
+        $label [dict get $plan left] [dict get $plan right] [dict get $plan islands] \
         [dict get $plan width] [dict get $plan levels]]
 }
 
-# spread islands over the row
-proc readout_cell::spread {kind fingers xstart limit} {
-    variable grid
-    set plan [plan_side $kind $fingers $xstart]
-    set gaps [expr {[islands $plan] - 1}]
-    set slack [expr {$limit - [dict get $plan right]}]
-    if {$gaps > 0 && $slack > $grid} {
-        set extra [expr {$grid * floor($slack / $gaps / $grid)}]
-        set plan [plan_side $kind $fingers $xstart $extra]
-    }
-    return [assign_heads $plan]
-}
-
 proc readout_cell::place {floorplan width height} {
+    variable grid
+    variable origin
+    set tracks [list -pitch $grid -origin $origin]
+
     # widest row
     set xstart [at_row 4]
     set needed 0.0
     foreach pair $floorplan {
         foreach {kind entries} $pair {
-            set plan [plan_side $kind [expand $entries] $xstart]
+            set plan [kaklet::plan_stack $kind [expand $entries] $xstart {*}$tracks]
             set needed [expr {max($needed, [dict get $plan right])}]
         }
     }
@@ -505,8 +194,8 @@ proc readout_cell::place {floorplan width height} {
     set index 0
     foreach pair $floorplan {
         lassign $pair lowerkind lowerentries upperkind upperentries
-        set lower [spread $lowerkind [expand $lowerentries] $xstart $limit]
-        set upper [spread $upperkind [expand $upperentries] $xstart $limit]
+        set lower [kaklet::plan_stack $lowerkind [expand $lowerentries] $xstart {*}$tracks -limit $limit]
+        set upper [kaklet::plan_stack $upperkind [expand $upperentries] $xstart {*}$tracks -limit $limit]
         incr index
         report_side "${lowerkind}$index" $lower
         report_side "${upperkind}$index" $upper
@@ -521,15 +210,13 @@ proc readout_cell::place {floorplan width height} {
     set rows {}
     foreach pair $plans {
         lassign $pair lower upper
-        set lowerkind [dict get $lower kind]
-        set upperkind [dict get $upper kind]
-        set level [grid_ceil [expr {$rail + $clearance + [dict get $lower width] + [head_offset $lowerkind]}]]
+        set level [grid_ceil [expr {$rail + $clearance + [dict get $lower width] + [dict get $lower head]}]]
         set clearance 0.475
-        set loweredge [snap [expr {$level - [head_offset $lowerkind]}]]
+        set loweredge [snap [expr {$level - [dict get $lower head]}]]
         set lowertop [snap [expr {$level + 0.69 * ([dict get $lower levels] - 1)}]]
         set uppertop [snap [expr {$lowertop + 0.69}]]
         set upperlevel [snap [expr {$uppertop + 0.69 * ([dict get $upper levels] - 1)}]]
-        set upperedge [snap [expr {$upperlevel + [head_offset $upperkind]}]]
+        set upperedge [snap [expr {$upperlevel + [dict get $upper head]}]]
         set top [snap [expr {$upperedge + [dict get $upper width] + 0.475}]]
         lappend rows [dict create lower $lower upper $upper bottom $rail top $top \
             loweredge $loweredge upperedge $upperedge boundary [snap [expr {$lowertop + 0.345}]]]
@@ -574,8 +261,8 @@ proc readout_cell::draw_rows {layout} {
         }
 
         # devices
-        lappend pins {*}[paint_side $lower [dict get $row loweredge] 1 $bottom $lowernet]
-        lappend pins {*}[paint_side $upper [dict get $row upperedge] -1 $top $uppernet]
+        lappend pins {*}[kaklet::draw_stack $lower [dict get $row loweredge] 1 $bottom $lowernet]
+        lappend pins {*}[kaklet::draw_stack $upper [dict get $row upperedge] -1 $top $uppernet]
     }
 
     set toprail [dict get $layout toprail]
@@ -689,7 +376,7 @@ proc readout_cell::check_fixed {} {
         for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
             lassign [lindex $fixed $b] other othernet bx0 by0 bx1 by1
             if {$other ne $layer || $othernet eq $net} continue
-            if {[gap [list $ax0 $ay0 $ax1 $ay1] [list $bx0 $by0 $bx1 $by1]] < 0.14 - 1e-6} {
+            if {[kaklet::separation [list $ax0 $ay0 $ax1 $ay1] [list $bx0 $by0 $bx1 $by1]] < 0.14 - 1e-6} {
                 error "readout_cell: $layer of $net and $othernet closer than 0.14 um near [format %.2f,%.2f $ax0 $ay0]"
             }
         }

@@ -1,0 +1,325 @@
+# track_at INDEX PITCH ORIGIN: position of routing track INDEX
+proc kaklet::track_at {index pitch origin} {
+    return [snap [expr {$origin + $index * $pitch}]]
+}
+
+# track_of VALUE PITCH ORIGIN: index of the routing track nearest to VALUE
+proc kaklet::track_of {value pitch origin} {
+    return [expr {int(round(($value - $origin) / $pitch))}]
+}
+
+# separation A B: distance between two boxes, negative where they overlap
+proc kaklet::separation {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {max($bx0 - $ax1, $ax0 - $bx1, $by0 - $ay1, $ay0 - $by1)}]
+}
+
+# FINGERS
+
+# fold NAME DEVICE ?COUNT?: COUNT fingers of a device {nodes {d g s b} model w l}, by default the fewest of at most 2 um on the grid
+proc kaklet::fold {name device {count 0}} {
+    lassign [dict get $device nodes] drain gate source
+    set total [dict get $device w]
+    if {$count == 0} {
+        set count [expr {int(ceil($total / 2.0 - 1e-9))}]
+        while {abs([snap [expr {$total / $count}]] * $count - $total) > 1e-6} {
+            incr count
+        }
+    }
+    set width [snap [expr {$total / double($count)}]]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [dict create name $name gate $gate nets [list $drain $source] \
+            w $width l [dict get $device l] model [dict get $device model]]
+    }
+    return $result
+}
+
+# dummy_finger NET TEMPLATE: a finger of the template's size with gate, source and drain on NET
+proc kaklet::dummy_finger {net template} {
+    return [dict create name dummy gate $net nets [list $net $net] \
+        w [dict get $template w] l [dict get $template l] model [dict get $template model]]
+}
+
+# abba_pair NAMEA DEVICEA NAMEB DEVICEB: fingers of a matched pair for a stack, dummy A B B A dummy with each device in two halves and the dummies shorted to A's drain
+proc kaklet::abba_pair {namea devicea nameb deviceb} {
+    foreach key {w l model} {
+        if {[dict get $devicea $key] ne [dict get $deviceb $key]} {
+            error "abba_pair $namea and $nameb differ in $key"
+        }
+    }
+    set halves {}
+    foreach name [list $namea $nameb] device [list $devicea $deviceb] {
+        set finger [lindex [fold $name $device 1] 0]
+        dict set finger w [snap [expr {[dict get $finger w] / 2.0}]]
+        lappend halves $finger
+    }
+    lassign $halves a b
+    set outer [lindex [dict get $a nets] 0]
+    return [list [dummy_finger $outer $a] $a $b $b $a [dummy_finger $outer $a]]
+}
+
+# STACK PLAN
+
+# stack_orient FINGERS: turn each finger so that it shares diffusion with its left neighbour where the nets allow
+proc kaklet::stack_orient {fingers} {
+    set result {}
+    set previous ""
+    set count [llength $fingers]
+    for {set k 0} {$k < $count} {incr k} {
+        set finger [lindex $fingers $k]
+        lassign [dict get $finger nets] first second
+        if {$previous ne "" && $previous eq $first} {
+            set left $first; set right $second; set split 0
+        } elseif {$previous ne "" && $previous eq $second} {
+            set left $second; set right $first; set split 0
+        } else {
+            set split [expr {$k > 0}]
+            set left $first; set right $second
+            if {$k + 1 < $count} {
+                set following [dict get [lindex $fingers [expr {$k + 1}]] nets]
+                if {$first in $following && $second ni $following} {
+                    set left $second; set right $first
+                }
+            }
+        }
+        dict set finger left $left
+        dict set finger right $right
+        dict set finger split $split
+        lappend result $finger
+        set previous $right
+    }
+    return $result
+}
+
+# stack_columns KIND FINGERS X PITCH EXTRA: source and drain columns and gates from X, islands EXTRA further apart than 0.69
+proc kaklet::stack_columns {kind fingers xstart pitch extra} {
+    set columns {}
+    set gates {}
+    set islands 0
+    set x $xstart
+    set index 0
+    set previous ""
+    foreach finger [stack_orient $fingers] {
+        set model [dict get $finger model]
+        if {$index == 0} {
+            lappend columns [dict create x $x net [dict get $finger left] left -1 right 0]
+            incr islands
+        } elseif {[dict get $finger split] || $model ne $previous} {
+            set x [snap [expr {$x + 0.69 + $extra}]]
+            lappend columns [dict create x $x net [dict get $finger left] left -1 right $index]
+            incr islands
+        } else {
+            set last [lindex $columns end]
+            dict set last right $index
+            lset columns end $last
+        }
+        set step [snap [expr {$pitch * ceil(([dict get $finger l] + 0.29) / $pitch - 1e-6)}]]
+        dict set finger x [snap [expr {$x + $step / 2.0}]]
+        set previous $model
+        lappend gates $finger
+        set x [snap [expr {$x + $step}]]
+        lappend columns [dict create x $x net [dict get $finger right] left $index right -1]
+        incr index
+    }
+
+    set widest 0.0
+    foreach finger $gates {
+        set widest [expr {max($widest, [dict get $finger w])}]
+    }
+    return [dict create kind $kind columns $columns gates $gates width $widest islands $islands \
+        head [expr {$kind eq "p" ? 0.32 : 0.275}] left [expr {$xstart - 0.145}] right [expr {$x + 0.145}]]
+}
+
+# head_rects FINGER LEVEL HEAD: poly of a gate contact head at LEVEL and of its neck, in stack coordinates
+proc kaklet::head_rects {finger level head} {
+    set y [expr {$head + 0.69 * $level}]
+    set node [dict get $finger node]
+    set x [dict get $finger x]
+    set half [expr {[dict get $finger l] / 2.0}]
+    return [list [list [expr {$node - 0.135}] [expr {$y - 0.165}] [expr {$node + 0.135}] [expr {$y + 0.165}]] \
+        [list [expr {$x - $half}] 0.0 [expr {$x + $half}] $y]]
+}
+
+# stack_heads PLAN PITCH ORIGIN: put each gate contact on a track at the lowest level where it fits
+proc kaklet::stack_heads {plan pitch origin} {
+    set head [dict get $plan head]
+    set placed {}
+    set result {}
+    foreach finger [dict get $plan gates] {
+        set steps [expr {([dict get $finger x] - $origin) / $pitch}]
+        set candidates [lsort -unique -real [list [track_at [expr {int(floor($steps + 1e-6))}] $pitch $origin] \
+            [track_at [expr {int(ceil($steps - 1e-6))}] $pitch $origin]]]
+        # Gate contacts of short neighbouring gates are staggered over two or
+        # more levels, because 0.46 um gate pitch leaves no room for poly heads side by side.
+        set done 0
+        for {set level 0} {$level < 4 && !$done} {incr level} {
+            foreach node $candidates {
+                dict set finger node $node
+                set mine [head_rects $finger $level $head]
+                set clash 0
+                foreach other $placed {
+                    lassign $other otherlevel othernode otherpoly
+                    if {$otherlevel == $level && abs($othernode - $node) < 0.69 - 1e-6} {
+                        set clash 1
+                        break
+                    }
+                    foreach a $mine {
+                        foreach b $otherpoly {
+                            if {[separation $a $b] < 0.21 - 1e-6} {
+                                set clash 1
+                            }
+                        }
+                    }
+                    if {$clash} break
+                }
+                if {!$clash} {
+                    dict set finger level $level
+                    lappend placed [list $level $node $mine]
+                    set done 1
+                    break
+                }
+            }
+        }
+        if {!$done} {
+            error "no room for the gate contact of [dict get $finger name]"
+        }
+        lappend result $finger
+    }
+
+    dict set plan gates $result
+    set top 0
+    foreach finger $result {
+        set top [expr {max($top, [dict get $finger level])}]
+    }
+    dict set plan levels [expr {$top + 1}]
+    return $plan
+}
+
+# plan_stack n|p FINGERS X ?-pitch P? ?-origin O? ?-limit L?: one row of fingers from X sharing diffusion, islands spread up to L, gate contacts on the tracks; returns the plan (width, levels, head, islands, left, right)
+proc kaklet::plan_stack {kind fingers xstart args} {
+    set options [options $args {-pitch 0.23 -origin 0.42 -limit {}}]
+    dict with options {}
+    if {$kind ni {n p}} {
+        error "stack kind $kind is not n or p"
+    }
+    set plan [stack_columns $kind $fingers $xstart ${-pitch} 0.0]
+    set gaps [expr {[dict get $plan islands] - 1}]
+    if {${-limit} ne ""} {
+        set slack [expr {${-limit} - [dict get $plan right]}]
+        if {$gaps > 0 && $slack > ${-pitch}} {
+            set extra [expr {${-pitch} * floor($slack / $gaps / ${-pitch})}]
+            set plan [stack_columns $kind $fingers $xstart ${-pitch} $extra]
+        }
+    }
+    dict set plan pitch ${-pitch}
+    dict set plan origin ${-origin}
+    return [stack_heads $plan ${-pitch} ${-origin}]
+}
+
+# STACK DRAWING
+
+# stack_rect LAYER x0 y0 x1 y1 EDGE DIRECTION: record a rectangle in stack coordinates, y being 0 at the diffusion edge that faces the gate contacts and negative into the diffusion
+proc kaklet::stack_rect {layer x0 y0 x1 y1 edge direction} {
+    rect $layer $x0 [expr {$edge + $direction * $y0}] $x1 [expr {$edge + $direction * $y1}]
+}
+
+# stack_tracks PLAN y0 y1: track positions whose 0.17 li pad fits between y0 and y1
+proc kaklet::stack_tracks {plan y0 y1} {
+    set pitch [dict get $plan pitch]
+    set origin [dict get $plan origin]
+    set rows {}
+    for {set row [track_of $y0 $pitch $origin]} {[track_at $row $pitch $origin] <= $y1} {incr row} {
+        set y [track_at $row $pitch $origin]
+        if {$y - 0.085 >= $y0 - 1e-6 && $y + 0.085 <= $y1 + 1e-6} {
+            lappend rows $y
+        }
+    }
+    return $rows
+}
+
+# draw_stack PLAN EDGE DIRECTION RAIL RAILNET: paint a planned row, diffusion edge at EDGE with the diffusion on side -DIRECTION, columns on RAILNET strapped in li to the rail at RAIL; returns pins {net nodes owner} with nodes on the tracks
+proc kaklet::draw_stack {plan edge direction rail railnet} {
+    variable types
+    set kind [dict get $plan kind]
+    set head [dict get $plan head]
+    set gates [dict get $plan gates]
+    set pins {}
+    record
+
+    # GATES AND CONTACT HEADS
+    foreach finger $gates {
+        set rules [dict get $types [dict get $finger model]]
+        set x [dict get $finger x]
+        set half [expr {[dict get $finger l] / 2.0}]
+        set width [dict get $finger w]
+        stack_rect [dict get $rules gate] [expr {$x - $half}] [expr {-$width}] [expr {$x + $half}] 0 $edge $direction
+        stack_rect poly [expr {$x - $half}] [expr {-$width - 0.13}] [expr {$x + $half}] 0 $edge $direction
+        foreach box [head_rects $finger [dict get $finger level] $head] {
+            stack_rect poly {*}$box $edge $direction
+        }
+        set node [dict get $finger node]
+        set y [expr {$head + 0.69 * [dict get $finger level]}]
+        stack_rect pc [expr {$node - 0.085}] [expr {$y - 0.085}] [expr {$node + 0.085}] [expr {$y + 0.085}] $edge $direction
+        stack_rect li [expr {$node - 0.165}] [expr {$y - 0.085}] [expr {$node + 0.165}] [expr {$y + 0.085}] $edge $direction
+        set absolute [snap [expr {$edge + $direction * $y}]]
+        lappend pins [dict create net [dict get $finger gate] nodes [list [list $node $absolute]] \
+            owner [dict get $finger name]]
+    }
+
+    # SOURCE AND DRAIN COLUMNS
+    foreach column [dict get $plan columns] {
+        set x [dict get $column x]
+        set left [dict get $column left]
+        set right [dict get $column right]
+        set heights {}
+        set leftedge [expr {$x - 0.145}]
+        set rightedge [expr {$x + 0.145}]
+        if {$left >= 0} {
+            set finger [lindex $gates $left]
+            lappend heights [dict get $finger w]
+            set leftedge [expr {[dict get $finger x] + [dict get $finger l] / 2.0}]
+            set rules [dict get $types [dict get $finger model]]
+        }
+        if {$right >= 0} {
+            set finger [lindex $gates $right]
+            lappend heights [dict get $finger w]
+            set rightedge [expr {[dict get $finger x] - [dict get $finger l] / 2.0}]
+            set rules [dict get $types [dict get $finger model]]
+        }
+        set diffusion [dict get $rules diff]
+        set low [min {*}$heights]
+        stack_rect $diffusion $leftedge [expr {-$low}] $rightedge 0 $edge $direction
+
+        # Between fingers of unequal width the wider diffusion steps back by
+        # 0.075 um from the narrower gate, whose poly end runs past it.
+        if {$left >= 0 && [dict get [lindex $gates $left] w] > $low} {
+            set stop [expr {$right >= 0 ? $rightedge - 0.075 : $rightedge}]
+            stack_rect $diffusion $leftedge [expr {-[dict get [lindex $gates $left] w]}] $stop 0 $edge $direction
+        }
+        if {$right >= 0 && [dict get [lindex $gates $right] w] > $low} {
+            set start [expr {$left >= 0 ? $leftedge + 0.075 : $leftedge}]
+            stack_rect $diffusion $start [expr {-[dict get [lindex $gates $right] w]}] $rightedge 0 $edge $direction
+        }
+        stack_rect [dict get $rules contact] [expr {$x - 0.085}] [expr {-$low + 0.06}] [expr {$x + 0.085}] -0.06 $edge $direction
+        stack_rect li [expr {$x - 0.085}] [expr {-$low - 0.02}] [expr {$x + 0.085}] 0.02 $edge $direction
+
+        # strap to rail or pin
+        set net [dict get $column net]
+        if {$net eq $railnet} {
+            rect li [expr {$x - 0.085}] $rail [expr {$x + 0.085}] [expr {$edge - $direction * ($low + 0.02)}]
+        } else {
+            set ya [expr {$edge - $direction * ($low + 0.02)}]
+            set yb [expr {$edge + $direction * 0.02}]
+            set nodes {}
+            foreach y [stack_tracks $plan [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]] {
+                lappend nodes [list $x $y]
+            }
+            lappend pins [dict create net $net nodes $nodes owner column]
+        }
+    }
+    lassign [extent] left bottom
+    flush $left $bottom
+    return $pins
+}
