@@ -19,12 +19,12 @@ First review
      - Monoflop latch set by the comparator level never re-arms, or never releases.
      - blocker
      - Both latches are set by an edge pulse of about 1 ns from the anode comparator. The trip comparator output is held at its idle level while its tail is off. ``reset`` clears both latches.
-     - ``spec:dead_time`` of the pixel bench, whose figure exists only if the re-arm completes, and the pixel bench's ``second_event_ignored`` figure, checked by ``tests/pixel_figures.test`` after the sign-off run.
+     - ``spec:dead_time`` of the pixel bench, whose figure exists only if the re-arm completes, and the pixel bench's ``second_event_ignored`` figure, checked by ``checks/pixel_flags.tcl`` in ``tests/after_signoff.tcl`` after the sign-off run.
    * - 2
      - Hit latch set by the monoflop level counts a photon again after ``reset``.
      - major
      - The hit latch is set by the same edge pulse, and the pulse is gated by ``reset``.
-     - The pixel bench's ``reset_clears_hit`` figure (event 20 ns before ``reset`` falls), checked by ``tests/pixel_figures.test``.
+     - The pixel bench's ``reset_clears_hit`` figure (event 20 ns before ``reset`` falls), checked by ``checks/pixel_flags.tcl`` after the sign-off run.
    * - 3
      - Corners named by the library header pair the wrong keeper and leakage.
      - major
