@@ -17,7 +17,8 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias ibias_dead 0 1u
-xbias ibias_dead vbias_dead vref_dead vdd vss bias_mirror
+xbias ibias_dead ${mirror} vref_dead vdd vss bias_mirror
+${held}
 
 * PIXEL
 xcell spad vbias_dead vref_dead reset row_sel row_sel_b hitor data_b vdd vss readout_cell
@@ -39,7 +40,6 @@ tran 0.05n ${stop}n 0 0.1n
 * MEASURES
 meas tran t_event when v(event)=0.5 rise=1
 meas tran t_busy when v(xcell.busy)=${half} rise=1 from=${event}n
-meas tran t_hold when v(xcell.hold)=${half} rise=1 from=${event}n
 meas tran t_trip when v(xcell.trip_b)=${half} fall=1 from=${event}n
 meas tran t_rearm when v(spad)=${low} fall=1 from=${event}n
 meas tran ramp_trip find v(xcell.ramp) when v(xcell.trip_b)=${half} fall=1 from=${event}n

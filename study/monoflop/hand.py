@@ -1,6 +1,7 @@
 import re
 
-from measure import NUMBER, MeasureError
+from measure import FAILED, NUMBER, MeasureError
+from netlist import NetlistError
 
 # lvt devices at tt, from models_fet.spice (toxe, cgdo, cjs, cjsws, cjswgs), fF/um2 and fF/um
 NFET = dict(oxide=8.33, overlap=0.239, area=1.21, side=0.0323, gate_edge=0.180)
@@ -47,6 +48,27 @@ def timing_node(cell):
         ("Mt3 source, Mt4 drain", junction(NFET, switch_width) + junction(NFET, sink_width)
          + NFET["overlap"] * sink_width),
     ]
+
+
+def released_by_busy(cell):
+    # The phases below start the ramp at the rise of busy, which holds only while
+    # busy gates both the precharge device and the switch.
+    for name in ("XMt2", "XMt3"):
+        gate = cell.find(name).nodes[1]
+        if gate != "busy":
+            raise NetlistError(f"{name} is gated by {gate}, not busy")
+
+
+def phases(values):
+    order = ("t_event", "t_busy", "t_cross", "t_trip", "t_rearm")
+    for key in order:
+        if values.get(key) is None or values[key] is FAILED:
+            raise MeasureError(f"{key} missing or failed")
+    times = [values[key] * 1e9 for key in order]
+    steps = [later - earlier for earlier, later in zip(times, times[1:])]
+    if min(steps) <= 0:
+        raise MeasureError("event, busy, crossing, trip and re-arm are out of order")
+    return dict(zip(("start", "ramp", "comparator", "rearm"), steps))
 
 
 def dead_time(capacitance, vdd, vref, current, fixed):

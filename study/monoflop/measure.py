@@ -7,8 +7,8 @@ DEAD_MAX = 67.5
 END_MARK = "monoflop_end"
 
 REQUIRED = ("t_event", "spad_peak", "busy_end", "vref", "vbias", "vbias_peak", "t_end")
-TIMES = ("t_busy", "t_hold", "t_trip", "t_rearm", "ramp_trip")
-CROSSING = ("t_cross", "t_upper", "t_lower", "i_ramp")
+TIMES = ("t_busy", "t_trip", "t_rearm", "ramp_trip")
+CROSSING = ("t_cross", "t_upper", "t_lower", "i_ramp", "vbias_ramp")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

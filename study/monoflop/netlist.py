@@ -103,9 +103,12 @@ def differential(cell, bias):
     return cell, bias
 
 
-def strong_load(cell, bias, width=3, length=1):
-    cell.set("XMc3", W=width, L=length)
-    cell.set("XMc4", W=width, L=length)
+FIRST_LOAD = dict(width=1.5, length=2)
+
+
+def first_load(cell, bias, size=FIRST_LOAD):
+    cell.set("XMc3", W=size["width"], L=size["length"])
+    cell.set("XMc4", W=size["width"], L=size["length"])
     cell.set("XCcap", W="{wcap}", L="{wcap}")
     return cell, bias
 
@@ -132,7 +135,7 @@ def half_reference(cell, bias):
 
 VARIANTS = {
     "differential": differential,
-    "strong_load": strong_load,
+    "first_load": first_load,
     "inverter": inverter_trip,
     "half_reference": half_reference,
 }

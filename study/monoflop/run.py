@@ -25,8 +25,8 @@ GRID = [(process, vdd, temp, cap) for process in PROCESSES for vdd in SUPPLIES
         for temp in TEMPERATURES for cap in CAPS]
 REFERENCE = ("tt", 1.2, 27, "nom")
 
-VARIANTS = ("differential", "strong_load", "inverter", "half_reference")
-DIFFERENTIAL = ("differential", "strong_load", "half_reference")
+VARIANTS = ("differential", "first_load", "inverter", "half_reference")
+DIFFERENTIAL = ("differential", "first_load", "half_reference")
 FIRST_GUESS = {"inverter": (5.2, 5.6), "half_reference": (5.2, 5.6)}
 WIDTH_GRID = 0.005
 RAMP_CURRENT = 1e-6
@@ -38,9 +38,10 @@ WORKERS = 4
 CROSSING = """meas tran t_cross when v(xcell.ramp)=v(vref_dead) fall=1 from=${event}n
 let upper = ${vdd} - (${vdd} - vref)/4
 let lower = ${vdd} - 3*(${vdd} - vref)/4
-meas tran t_upper when v(xcell.ramp)=$$&upper fall=1 from=t_hold
-meas tran t_lower when v(xcell.ramp)=$$&lower fall=1 from=t_hold
-meas tran i_ramp avg @m.xcell.xmt4.msky130_fd_pr__nfet_01v8_lvt[id] from=t_upper to=t_lower"""
+meas tran t_upper when v(xcell.ramp)=$$&upper fall=1 from=t_busy
+meas tran t_lower when v(xcell.ramp)=$$&lower fall=1 from=t_busy
+meas tran i_ramp avg @m.xcell.xmt4.msky130_fd_pr__nfet_01v8_lvt[id] from=t_upper to=t_lower
+meas tran vbias_ramp avg v(vbias_dead) from=t_upper to=t_lower"""
 
 
 class RunFailure(Exception):
@@ -53,18 +54,22 @@ def models():
     return Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/continuous"
 
 
-def name(variant, point, width):
+def name(variant, point, width, held=None):
     process, vdd, temp, cap = point
-    return f"{variant}_{process}_{vdd:.1f}V_{temp}C_{cap}_w{width:.3f}".replace("-", "m")
+    suffix = "" if held is None else "_held"
+    return f"{variant}_{process}_{vdd:.1f}V_{temp}C_{cap}_w{width:.3f}{suffix}".replace("-", "m")
 
 
-def deck(variant, point, width):
+def deck(variant, point, width, held=None):
     process, vdd, temp, cap = point
     values = dict(
         variant=variant, process=process, vdd=vdd, temp=temp, cap=cap, wcap=width,
         models=models(), netlist=OUT / "netlist" / f"{variant}.spice", spad=HERE / "spad_model.sp",
         event=EVENT, event_rise=EVENT + 0.1, event_fall=EVENT + 1, event_end=EVENT + 1.1,
-        stop=STOP, settle=STOP - 2, half=vdd / 2, low=0.1 * vdd, crossing="")
+        stop=STOP, settle=STOP - 2, half=vdd / 2, low=0.1 * vdd, crossing="",
+        mirror="vbias_dead", held="")
+    if held is not None:
+        values.update(mirror="vbias_mirror", held=f"vheld vbias_dead 0 {held:.6f}")
     if variant in DIFFERENTIAL:
         values["crossing"] = Template(CROSSING).substitute(values)
     return Template((HERE / "bench.sp").read_text()).substitute(values)
@@ -80,9 +85,9 @@ def ngspice(folder, text):
     return (folder / "output.txt").read_text()
 
 
-def simulate(variant, point, width):
-    folder = OUT / "runs" / name(variant, point, width)
-    output = ngspice(folder, deck(variant, point, width))
+def simulate(variant, point, width, held=None):
+    folder = OUT / "runs" / name(variant, point, width, held)
+    output = ngspice(folder, deck(variant, point, width, held))
     extra = measure.TIMES + (measure.CROSSING if variant in DIFFERENTIAL else ())
     try:
         values = measure.parse(output, STOP * 1e-9, extra)
@@ -144,41 +149,49 @@ def label(point):
     return f"{process} {vdd:.1f} V {temp} C {cap}"
 
 
-def comparison(cell, values, outcome, report):
-    missing = [key for key in ("t_hold",) + measure.CROSSING if values[key] is FAILED]
-    if missing:
-        raise SystemExit(f"reference point: {', '.join(missing)} failed")
+def comparison(cell, values, outcome, held_values, held, report):
+    for run in (values, held_values):
+        missing = [key for key in measure.CROSSING if run[key] is FAILED]
+        if missing:
+            raise SystemExit(f"reference point: {', '.join(missing)} failed")
+    hand.released_by_busy(cell)
+    steps = hand.phases(values)
     vdd = REFERENCE[1]
     parameters = (models() / "parameters_cap_nom.spice").read_text()
     width, length = cell.find("XCcap").parameter("W"), cell.find("XCcap").parameter("L")
     capacitor = hand.mim(parameters, width, length)
     devices = hand.timing_node(cell)
     total = capacitor + sum(value for _, value in devices)
-    start = (values["t_hold"] - values["t_event"]) * 1e9
-    comparator = (values["t_trip"] - values["t_cross"]) * 1e9
-    rearm = (values["t_rearm"] - values["t_trip"]) * 1e9
     ramp = hand.dead_time(total, vdd, values["vref"], RAMP_CURRENT, 0)
-    estimate = ramp + start + comparator + rearm
-    simulated = (values["t_cross"] - values["t_hold"]) * 1e9
-    slope = (vdd - values["vref"]) / 2 / (values["t_lower"] - values["t_upper"])
-    implied = values["i_ramp"] / slope * 1e15
+    estimate = ramp + steps["start"] + steps["comparator"] + steps["rearm"]
+
+    def implied(run):
+        slope = (vdd - run["vref"]) / 2 / (run["t_lower"] - run["t_upper"])
+        return run["i_ramp"] / slope * 1e15
+
     rows = [(f"MiM {width:g} x {length:g} um, kit parameters", capacitor, "fF")]
     rows += [(text, value, "fF") for text, value in devices]
     rows += [
         ("timing node, hand", total, "fF"),
         ("vref_dead", values["vref"], "V"),
         ("ramp, hand, at 1.0 uA", ramp, "ns"),
-        ("event to precharge off", start, "ns"),
-        ("crossing to trip_b (comparator)", comparator, "ns"),
-        ("trip_b to anode at 0.1 vdd (re-arm)", rearm, "ns"),
+        ("event to busy (precharge off)", steps["start"], "ns"),
+        ("crossing to trip_b (comparator)", steps["comparator"], "ns"),
+        ("trip_b to anode at 0.1 vdd (re-arm)", steps["rearm"], "ns"),
         ("dead time, hand", estimate, "ns"),
         ("dead time, simulated", outcome.dead, "ns"),
-        ("hand over simulated", estimate / outcome.dead, ""),
-        ("ramp, simulated", simulated, "ns"),
+        ("hand minus simulated", (estimate / outcome.dead - 1) * 100, "%"),
+        ("ramp, simulated", steps["ramp"], "ns"),
         ("vbias_dead before the event", values["vbias"], "V"),
         ("vbias_dead peak after the event", values["vbias_peak"], "V"),
+        ("vbias_dead, middle half of the ramp", values["vbias_ramp"], "V"),
         ("Mt4 current, middle half of the ramp", values["i_ramp"] * 1e6, "uA"),
-        ("timing node implied by that slope", implied, "fF"),
+        ("timing node implied by that slope", implied(values), "fF"),
+        ("vbias_dead, held", held_values["vbias_ramp"], "V"),
+        ("dead time, held", held.dead, "ns"),
+        ("ramp, held", hand.phases(held_values)["ramp"], "ns"),
+        ("Mt4 current, middle half, held", held_values["i_ramp"] * 1e6, "uA"),
+        ("timing node implied, held", implied(held_values), "fF"),
     ]
     report("HAND ESTIMATE, differential as drawn, tt 1.2 V 27 C, MiM nominal")
     for text, value, unit in rows:
@@ -268,12 +281,15 @@ def main():
     reference_values, reference = simulate("differential", REFERENCE, drawn)
     if not reference.ok:
         raise SystemExit(f"reference point: {reference}")
-    comparison(cell, reference_values, reference, report)
+    held_values, held = simulate("differential", REFERENCE, drawn, held=reference_values["vbias"])
+    if not held.ok:
+        raise SystemExit(f"reference point, vbias_dead held: {held}")
+    comparison(cell, reference_values, reference, held_values, held, report)
     thresholds(report)
 
     widths = {"differential": drawn}
     searches = {}
-    guesses = dict(FIRST_GUESS, strong_load=(drawn, drawn + 0.2))
+    guesses = dict(FIRST_GUESS, first_load=(drawn, drawn + 0.2))
     centring = [variant for variant in VARIANTS if variant != "differential"]
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {variant: pool.submit(centre, variant, reference.dead, guesses[variant]) for variant in centring}

@@ -1,6 +1,7 @@
 import math
 import unittest
 
+import hand
 import measure
 from measure import FAILED, MeasureError, Outcome
 
@@ -12,7 +13,6 @@ Circuit: * monoflop dead time
 No. of Data Rows : 6035
 t_event             =  5.005000e-08
 t_busy              =  5.146709e-08
-t_hold              =  5.255312e-08
 t_trip              =  9.551158e-08
 t_rearm             =  9.984971e-08
 ramp_trip           =  7.100000e-01
@@ -24,7 +24,8 @@ vbias_peak          =  6.188000e-01 at=  5.210000e-08
 t_cross             =  8.857177e-08
 t_upper             =  6.200000e-08
 t_lower             =  8.000000e-08
-i_ramp              =  1.078413e-06 from=  5.255312e-08 to=  8.857177e-08
+i_ramp              =  1.078413e-06 from=  6.200000e-08 to=  8.000000e-08
+vbias_ramp          =  6.052302e-01 from=  6.200000e-08 to=  8.000000e-08
 t_end = 6.000000e-07
 monoflop_end
 """
@@ -32,7 +33,6 @@ monoflop_end
 HELD = """
 t_event             =  5.005000e-08
 t_busy              =  5.146709e-08
-t_hold              =  5.255312e-08
  meas tran t_trip when v(xcell.trip_b)=0.5 fall=1 from=50n failed!
  meas tran t_rearm when v(spad)=0.1 fall=1 from=50n failed!
  meas tran ramp_trip find v(xcell.ramp) when v(xcell.trip_b)=0.5 fall=1 from=50n failed!
@@ -120,6 +120,35 @@ class Parse(unittest.TestCase):
         values = measure.parse(TRIPPED.replace("9.984971e-08", "4.000000e-08"), STOP, EXTRA)
         with self.assertRaises(MeasureError):
             measure.classify(values, 1.2)
+
+
+class Phases(unittest.TestCase):
+    def test_steps_add_up_to_dead_time(self):
+        values = measure.parse(TRIPPED, STOP, EXTRA)
+        steps = hand.phases(values)
+        self.assertAlmostEqual(steps["start"], 1.41709)
+        self.assertAlmostEqual(steps["ramp"], 37.10468)
+        self.assertAlmostEqual(steps["comparator"], 6.93981)
+        self.assertAlmostEqual(steps["rearm"], 4.33813)
+        self.assertAlmostEqual(sum(steps.values()), measure.classify(values, 1.2).dead)
+
+    def test_failed_crossing_fails(self):
+        values = measure.parse(TRIPPED.replace("t_cross             =  8.857177e-08",
+                                               " meas tran t_cross when v(xcell.ramp)=v(vref_dead) failed!"),
+                               STOP, EXTRA)
+        with self.assertRaises(MeasureError):
+            hand.phases(values)
+
+    def test_missing_busy_fails(self):
+        values = measure.parse(TRIPPED, STOP, EXTRA)
+        del values["t_busy"]
+        with self.assertRaises(MeasureError):
+            hand.phases(values)
+
+    def test_out_of_order_fails(self):
+        values = measure.parse(TRIPPED.replace("8.857177e-08", "9.600000e-08"), STOP, EXTRA)
+        with self.assertRaises(MeasureError):
+            hand.phases(values)
 
 
 class Threshold(unittest.TestCase):

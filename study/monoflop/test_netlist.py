@@ -10,18 +10,19 @@ AREA = "ad='int((nf+1)/2) * W/nf * 0.29'\n+ pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 CELL = f"""** sch_path: readout_cell.sch
 .subckt readout_cell spad vbias_dead vref_dead reset row_sel row_sel_b hitor data_b vdd vss
 *.PININFO spad:B vdd:B vss:B
-XMt2 ramp hold t_1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1.5 nf=1 {AREA}
+XMt1 t_1 busy vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1.5 nf=1 {AREA}
+XMt2 ramp busy t_1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1.5 nf=1 {AREA}
 XMt3 ramp busy ramp_s vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 {AREA}
 XMt4 ramp_s vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=6 W=2 nf=1 {AREA}
-XCcap ramp vss sky130_fd_pr__cap_mim_m3_1 W=6.4 L=6.4 MF=1 m=1
-XMc1 cmp_d ramp tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 {AREA}
-XMc2 cmpo vref_dead tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 {AREA}
-XMc3 cmp_d cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1.5 nf=1 {AREA}
-XMc4 cmpo cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1.5 nf=1 {AREA}
+XCcap ramp vss sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2 MF=1 m=1
+XMc1 cmp_d ramp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 {AREA}
+XMc2 cmpo vref_dead tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 {AREA}
+XMc3 cmp_d cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=3 nf=1 {AREA}
+XMc4 cmpo cmp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=3 nf=1 {AREA}
 XMc5 tail busy tail_s vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 {AREA}
-XMc6 tail_s vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1.5 nf=1 {AREA}
+XMc6 tail_s vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=1.5 W=2 nf=1 {AREA}
 XMc7 cmpo busy vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 {AREA}
-XMc8 trip cmpo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 {AREA}
+XMc8 trip cmpo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.84 nf=1 {AREA}
 XMc9 trip cmpo vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 {AREA}
 XMc10 trip_b trip vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 {AREA}
 XMc11 trip_b trip vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 {AREA}
@@ -49,7 +50,9 @@ class Variants(unittest.TestCase):
     def test_differential_unchanged(self):
         cell, bias = netlist.build("differential", CELL, BIAS)
         self.assertEqual(cards(cell, "readout_cell").keys(), cards(CELL, "readout_cell").keys())
-        self.assertIn("W=6.4 L=6.4", cell)
+        self.assertIn("W=6.2 L=6.2", cell)
+        for name in ("XMc3", "XMc4"):
+            self.assertIn(" L=1 W=3 ", cards(cell, "readout_cell")[name].text())
         self.assertIn("XMvm div_m div_m vref_dead vref_dead", bias)
 
     def test_inverter_replaces_comparator(self):
@@ -75,12 +78,23 @@ class Variants(unittest.TestCase):
         self.assertNotIn("div_m", bias)
         self.assertIn("W={wcap} L={wcap}", cell)
 
-    def test_strong_load(self):
-        cell, _ = netlist.build("strong_load", CELL, BIAS)
+    def test_first_load(self):
+        cell, bias = netlist.build("first_load", CELL, BIAS)
         found = cards(cell, "readout_cell")
         for name in ("XMc3", "XMc4"):
-            self.assertIn(" L=1 W=3 ", found[name].text())
-        self.assertIn(" L=1 W=2 ", found["XMc1"].text())
+            self.assertIn(" L=2 W=1.5 ", found[name].text())
+            self.assertEqual(found[name].model, "sky130_fd_pr__pfet_01v8_lvt")
+        self.assertEqual(found["XMc3"].nodes, ["cmp_d", "cmp_d", "vdd", "vdd"])
+        self.assertEqual(found["XMc4"].nodes, ["cmpo", "cmp_d", "vdd", "vdd"])
+        for name in ("XMc1", "XMc2"):
+            self.assertIn(" L=0.5 W=4 ", found[name].text())
+        self.assertIn("W={wcap} L={wcap}", cell)
+        self.assertEqual(found.keys(), cards(CELL, "readout_cell").keys())
+        self.assertEqual(bias, netlist.Subckt(BIAS, "bias_mirror").text())
+
+    def test_first_load_missing_load_fails(self):
+        with self.assertRaises(NetlistError):
+            netlist.build("first_load", CELL.replace("XMc4 ", "XMx4 "), BIAS)
 
     def test_continuation_lines_follow_their_card(self):
         cell, _ = netlist.build("inverter", CELL, BIAS)
@@ -97,7 +111,7 @@ class Errors(unittest.TestCase):
     def test_duplicate_instance(self):
         text = CELL.replace(".ends", "XMc3 a b c d sky130_fd_pr__pfet_01v8_lvt L=1 W=1\n.ends")
         with self.assertRaises(NetlistError):
-            netlist.build("strong_load", text, BIAS)
+            netlist.build("first_load", text, BIAS)
 
     def test_missing_subckt(self):
         with self.assertRaises(NetlistError):
@@ -136,7 +150,7 @@ class Capacitor(unittest.TestCase):
 
     def test_timing_node_reads_sizes(self):
         devices = dict(hand.timing_node(netlist.Subckt(CELL, "readout_cell")))
-        self.assertAlmostEqual(devices["Mc1 gate, saturated"], 2 / 3 * 8.33 * 2 + 2 * 0.239 * 2)
+        self.assertAlmostEqual(devices["Mc1 gate, saturated"], 2 / 3 * 8.33 * 4 * 0.5 + 2 * 0.239 * 4)
         wider = CELL.replace("L=6 W=2 nf=1", "L=6 W=4 nf=1")
         self.assertGreater(dict(hand.timing_node(netlist.Subckt(wider, "readout_cell")))["Mt3 source, Mt4 drain"],
                            devices["Mt3 source, Mt4 drain"])
@@ -148,6 +162,18 @@ class Capacitor(unittest.TestCase):
     def test_garbled_size_fails(self):
         with self.assertRaises(NetlistError):
             hand.timing_node(netlist.Subckt(CELL.replace("L=6 W=2 nf=1", "L=6 W=2u5 nf=1"), "readout_cell"))
+
+    def test_released_by_busy(self):
+        hand.released_by_busy(netlist.Subckt(CELL, "readout_cell"))
+
+    def test_precharge_on_another_net_fails(self):
+        text = CELL.replace("XMt2 ramp busy t_1", "XMt2 ramp hold t_1")
+        with self.assertRaises(NetlistError):
+            hand.released_by_busy(netlist.Subckt(text, "readout_cell"))
+
+    def test_switch_missing_fails(self):
+        with self.assertRaises(NetlistError):
+            hand.released_by_busy(netlist.Subckt(CELL.replace("XMt3 ", "XMx3 "), "readout_cell"))
 
     def test_hand_dead_time(self):
         self.assertAlmostEqual(hand.dead_time(100, 1.2, 0.8, 1e-6, 10), 50.0)
