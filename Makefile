@@ -1,6 +1,6 @@
-# kaklet: readout_column and the cells it is built from
-
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the installed PDKs)
+endif
 export PDK_ROOT
 PDK ?= sky130A
 export PDK

@@ -25,15 +25,33 @@ Normal operation
 
 In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 4 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a set pulse of about 1 ns. The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
 
-``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (6.2 x 6.2 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 4 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
+``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (6.2 x 6.2 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
 
 The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to Mr4 drives the inverted hit onto ``data_b``, so an idle selected cell drives the line high and only nfet stacks leak.
 
 Design choices
 --------------
 
-* ``vref_dead`` is 2/3 ``vdd``, from three matched pfets in their own wells. At ``vdd``/2 the nfet input pair has no headroom at 1.0 V and -40 C, where it needs 0.58 to 0.62 V of gate-source voltage for 2 uA. The monoflop study (``doc/monoflop_study.rst``) shows that comparator tripping within 6 mV of ``vss``.
+* ``vref_dead`` is 2/3 ``vdd``, from three matched pfets in their own wells. At ``vdd``/2 the nfet input pair has no headroom at 1.0 V and -40 C, where it needs 0.58 to 0.62 V of gate-source voltage for 2 uA. The monoflop study (``doc/monoflop_study.rst``) shows that comparator tripping only once the ramp is within 13 mV of ``vss`` at ss and fs, 1.0 V, -40 C.
 * The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid.
 * The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. The mirror at the first sizes gave 7 % sigma over mean of the ramp current in mismatch.
 * Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the three in the event path (Mdp2, Mh1, Mb1 at L = 0.5 um).
 * While ``reset`` is high the anode is held at ``vdd``, so a SPAD cannot fire then, and it is re-armed when ``reset`` falls. The anode comparator is blanked while the re-arm pulse lasts, so a SPAD that fires during the pulse sets the latches when the pulse ends, after the timing node has been precharged.
+
+Figures
+-------
+
+The figures below come from ``signoff run signoff/readout_column.toml`` at commit 932291b, run by ``.ci/run`` in a clean clone (verdict SIGNOFF OPEN, with only the column rows open). Every figure is from the extracted layout with R and C parasitics, one ``readout_cell`` on one ``bias_mirror``. The idle current row applies at ``ff_hot`` only.
+
+=================================  ======  ======  =======  =======  ==========  ======  ==========
+figure                             tt      ss_cold ss_hot   fs_cold  sf_hot_low  ff_hot  ff_hot_low
+=================================  ======  ======  =======  =======  ==========  ======  ==========
+event to hit (ns), at most 4       1.76    3.44    2.70     2.47     2.26        1.23    1.78
+dead time (ns), 32.5 to 67.5       44.5    50.3    45.5     48.7     41.0        58.4    38.4
+afterpulse dead time (ns)          41.6    49.6    46.3     48.6     37.7        46.4    37.1
+idle current (uA), at most 1                                                     0.70
+=================================  ======  ======  =======  =======  ==========  ======  ==========
+
+The second event halfway through the dead time, the event 20 ns before ``reset`` falls and the event while ``reset`` is high left no second avalanche, no second dead time and no hit at every corner and in all 40 mismatch samples. The dead-time spread over the 40 mismatch samples at ``tt`` is 2.67 % sigma over mean, against the stretch limit of 3.33 %. The cell is 25.0 x 20.0 um.
+
+An afterpulse is re-armed with less than a full precharge at the fast corners, so its dead time is up to 12 ns shorter than a first event's at ``ff_hot``. It stays inside the limits at every corner.
