@@ -54,7 +54,7 @@ First review
      - CI time of the column benches.
      - major
      - One column run per corner, short transients, measured ``minutes``.
-     - Open for the column benches. CI prints its own time at every landing.
+     - Open for the column benches. CI prints its own time at every landing (1077 s for ``.ci/run`` at commit 932291b, with the pixel bench at seven corners and 40 mismatch samples). The pixel bench declares ``minutes = 6`` from runs of about 3 minutes in that sign-off run.
    * - 9
      - Own checks that pass on missing input.
      - major
