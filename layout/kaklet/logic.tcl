@@ -42,16 +42,23 @@ proc kaklet::stack {ntop pgap tapgap wp well height} {
     return [list $pbottom $well $taprow]
 }
 
-# inverter x y -wn -ln -wp -lp ?-well Y? ?-height H?: nfet and pfet (above, n-well from Y) on one poly column, taps and rails, tile top H; pins in, out (li), vdd, vss (met1)
-proc kaklet::inverter {x y args} {
-    set options [options $args {-wn 0.42 -ln 0.15 -wp 0.42 -lp 0.35 -well {} -height {}}]
-    dict with options {}
+# logic_tile ARGUMENTS: options of an inverter or transmission-gate tile after the type checks, with the poly length, diffusion edges left and right, and tile width added
+proc kaklet::logic_tile {arguments} {
+    set tile [options $arguments {-wn 0.42 -ln 0.15 -wp 0.42 -lp 0.35 -well {} -height {}}]
+    dict with tile {}
     type_rules nfet_01v8_lvt ${-wn} ${-ln}
     type_rules pfet_01v8_lvt ${-wp} ${-lp}
     set length [max ${-ln} ${-lp}]
     set left 0.18
     set right [+ $left $length 0.58]
     set width [+ $right 0.18]
+    return [dict merge $tile [dict create length $length left $left right $right width $width]]
+}
+
+# inverter x y -wn -ln -wp -lp ?-well Y? ?-height H?: nfet and pfet (above, n-well from Y) on one poly column, taps and rails, tile top H; pins in, out (li), vdd, vss (met1)
+proc kaklet::inverter {x y args} {
+    set tile [logic_tile $args]
+    dict with tile {}
     set source [+ $left 0.06]
     set drain [+ $left $length 0.35]
     set nbottom 0.68
@@ -95,14 +102,8 @@ proc kaklet::inverter {x y args} {
 
 # tgate x y -wn -ln -wp -lp ?-well Y? ?-height H?: nfet and pfet (above, n-well from Y) sharing both strips, taps and rails, tile top H; pins a, b, gn, gp (li), vdd, vss (met1)
 proc kaklet::tgate {x y args} {
-    set options [options $args {-wn 0.42 -ln 0.15 -wp 0.42 -lp 0.35 -well {} -height {}}]
-    dict with options {}
-    type_rules nfet_01v8_lvt ${-wn} ${-ln}
-    type_rules pfet_01v8_lvt ${-wp} ${-lp}
-    set length [max ${-ln} ${-lp}]
-    set left 0.18
-    set right [+ $left $length 0.58]
-    set width [+ $right 0.18]
+    set tile [logic_tile $args]
+    dict with tile {}
     set nbottom 1.02
     set ntop [+ $nbottom ${-wn}]
     lassign [stack $ntop 0.52 0.6 ${-wp} ${-well} ${-height}] pbottom well taprow
