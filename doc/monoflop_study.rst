@@ -14,9 +14,10 @@ event to ``busy``, the comparator, and the re-arm.
 We compare the drawn trip with the first comparator loads, with a plain
 inverter trip and with the plan's first reference at ``vdd``/2 over the 40
 crossing points of the specification (tt, ss, ff, sf and fs, 1.0 and 1.4 V,
--40 and 125 C, MiM low and high). The study runs on the schematic netlists, not
-on the extracted layout. The sign-off run covers the seven locked corners after
-extraction.
+-40 and 125 C, MiM low and high). The comparison runs on the schematic
+netlists. The drawn design was then run over the same grid on the extracted
+layout (see Crossing grid after extraction), and the sign-off run covers the
+seven locked corners after extraction.
 
 Every simulated figure below comes from one run of
 ``python3 study/monoflop/run.py`` on the schematics of commit 932291b, unless
@@ -204,7 +205,7 @@ dead time, simulated                       39.3 ns
 
 The rows are rounded, and the hand sum is taken before rounding. The hand value
 is 27.6 % above the simulation, and the whole difference is in the ramp, which
-is 39.5 ns by hand against 28.7 ns simulated. About half of it is the current.
+is 39.5 ns in the hand estimate against 28.7 ns simulated. About half of it is the current.
 When the cell fires, ``vbias_dead`` steps from 0.588 V to as much as 0.619 V,
 and it averages 0.605 V over the middle half of the ramp, where Mt4 sinks
 1.200 uA rather than 1.0 uA. The same deck with ``vbias_dead`` held at 0.588 V
@@ -234,10 +235,110 @@ ss and fs, 1.0 V, -40 C, so both stay rejected.
 
 On the schematic the drawn cell misses the crossing grid at five points at
 1.0 V with the MiM low (30.1 to 32.0 ns). The spread fits the window, so this
-is a question of centring. The extracted cell adds wiring capacitance on
-``ramp`` that this study leaves out, and its dead time will be longer. We have
-not run the crossing grid on the extracted netlist, nor a larger MiM on the
-schematic.
+is a question of centring. The extracted cell is slower in its fixed delays,
+and over the same grid after extraction all 40 points are inside the window
+(next section). The MiM was therefore left at 6.2 um, and no larger MiM was
+run on the schematic.
+
+Crossing grid after extraction
+------------------------------
+
+We ran the drawn cell (variant 1) over the same 40 crossing points on the
+parasitic netlists of the sign-off extraction. This is the run outside CI that
+the specification asks for before the corners count as closed. The bench, the
+stimulus and the measures are those of the schematic runs, and only the included
+netlists differ.
+
+The netlists come from ``signoff run signoff/readout_column.toml --only
+drc,lvs,pex`` on the layout of commit bb2527f, where DRC, LVS and PEX passed.
+They were copied from ``build/signoff/readout_column/netlists/`` into
+``build/study/monoflop_extracted/source/`` before use, and ``results.txt``
+gives the start of their sha256. The extracted ``readout_cell`` has 84 devices, 2066
+resistors and 1312 capacitors, and ``bias_mirror`` has 440 resistors and 52
+capacitors. The ports keep the order of the schematic. The timing MiM is
+extracted as ``cap_mim_m3_1`` of 6.2 x 6.2 um, so the kit's low and high
+capacitor corners apply to it as before. The bench probes ``ramp``, ``busy``
+and ``trip_b`` at the node that carries the net's own name, with the RC pieces
+(``ramp__*`` and so on) hanging off it. The ramp sink Mt4 is found by its nets
+as instance X67 (W = 2 um, L = 6 um). The capacitors on the pieces of ``ramp``
+add up to 10.5 fF, to ground and to other nets.
+
+Every one of the 40 points tripped and re-armed inside 32.5 to 67.5 ns, so
+there is no miss. The dead times in ns, with the schematic values of variant 1
+from the run at 932291b:
+
+=======  =====  ======  =============  ==============  =============  ==============
+process  vdd    temp    extracted low  extracted high  schematic low  schematic high
+=======  =====  ======  =============  ==============  =============  ==============
+tt       1.0    -40     40.7           48.1            32.0           40.1
+tt       1.0    125     39.3           46.5            32.5           40.3
+tt       1.4    -40     44.3           54.3            39.0           50.2
+tt       1.4    125     46.1           56.1            41.2           52.2
+ss       1.0    -40     47.2           54.3            35.6           43.9
+ss       1.0    125     42.4           49.4            34.5           42.4
+ss       1.4    -40     43.7           53.4            39.3           50.5
+ss       1.4    125     45.1           54.7            40.9           51.9
+ff       1.0    -40     38.0           45.7            30.2           38.2
+ff       1.0    125     38.4           45.9            31.8           39.6
+ff       1.4    -40     45.5           56.0            39.2           50.3
+ff       1.4    125     48.1           58.6            41.9           53.0
+sf       1.0    -40     41.7           49.2            30.5           38.4
+sf       1.0    125     37.7           44.9            30.1           37.8
+sf       1.4    -40     43.6           53.8            36.9           47.9
+sf       1.4    125     47.4           57.7            39.3           50.2
+fs       1.0    -40     45.4           52.8            36.4           44.7
+fs       1.0    125     43.2           50.5            36.5           44.5
+fs       1.4    -40     45.5           55.4            41.5           52.8
+fs       1.4    125     48.0           58.1            44.0           55.3
+=======  =====  ======  =============  ==============  =============  ==============
+
+=====================  ==================================  ==================================
+figure                 extracted                           schematic, 932291b
+=====================  ==================================  ==================================
+min                    37.7 ns at sf, 1.0 V, 125 C, low    30.1 ns at sf, 1.0 V, 125 C, low
+max                    58.6 ns at ff, 1.4 V, 125 C, high   55.3 ns at fs, 1.4 V, 125 C, high
+max/min                1.55                                1.84
+outside 32.5 to 67.5   0                                   5
+tt, 1.2 V, 27 C, nom   44.7 ns                             39.3 ns
+=====================  ==================================  ==================================
+
+The tt point at 1.2 V with the nominal MiM is run as a reference and is not
+part of the 40. The shortest point keeps 5.2 ns to the lower limit and the
+longest about 9 ns to the upper one.
+
+Extraction lengthens the dead time by 2.6 to 11.6 ns, mostly in the fixed
+delays. We split every run at ``busy``, at the crossing of ``vref_dead`` and at
+the fall of ``trip_b`` (the phase columns of ``results.txt`` against the same
+measures in the schematic run folders). Over the 40 points the fixed delays
+add 3.8 to 10.6 ns. Event to ``busy`` grows by 0.4 to 1.7 ns, the comparator
+by 2.1 to 4.1 ns and the re-arm by 0.8 to 4.8 ns. The ramp itself moves by
+-1.8 to +3.7 ns only, because the wiring on ``ramp`` is largely offset by a
+larger sink current. ``vbias_dead`` sits 3 to 15 mV higher over the middle half of the
+ramp, and Mt4 sinks 1.21 to 1.39 uA there against 1.12 to 1.28 uA on the
+schematic. The fixed delays grow most at 1.0 V, above all at ss and sf at
+-40 C, so the short points at 1.0 V with the MiM low gain the most, and the
+spread narrows from 1.84:1 to 1.55:1. The five schematic misses at 1.0 V with
+the MiM low are inside the window after extraction, and the design is
+unchanged.
+
+Limits of this run:
+
+- The extraction covers ``readout_cell`` and ``bias_mirror`` alone, not their
+  wiring in ``readout_column``, and one cell loads ``bias_mirror`` as in the
+  schematic bench.
+- The layout is that of commit bb2527f. Commit 432cdad later changed the tile
+  set-up in ``layout/kaklet/logic.tcl``, which neither cell uses, and a KLayout
+  XOR of both cells' GDS before and after that commit found no difference.
+- Resistors are nominal and no mismatch is applied.
+
+The run was ``python3 study/monoflop/run.py --extracted
+build/study/monoflop_extracted/source`` at commit a665236, with the extracted
+mode of ``run.py`` and ``netlist.py`` still uncommitted in the working tree.
+Commit a665236 changes no schematic or layout against bb2527f. The run made 41
+ngspice runs with at most four at a time, took 17 minutes and wrote
+``build/study/monoflop_extracted/results.txt``. An earlier run of the same
+mode, before the phase columns were added to its report, gave the same dead
+times at every point.
 
 Earlier runs
 ------------
@@ -265,7 +366,8 @@ earlier version of the script, and the last row is the run of this note.
 
 Limits of this study:
 
-- The netlists are schematic only, with no wiring capacitance on ``ramp``.
+- The variant comparison runs on the schematic netlists, with no wiring
+  capacitance. Only the drawn design was run on the extracted layout.
 - One cell loads ``bias_mirror``, which overstates the step on ``vbias_dead``
   for a single event in the column.
 - Resistors are nominal and no mismatch is applied, so the dead-time spread row

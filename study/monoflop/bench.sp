@@ -1,4 +1,4 @@
-* monoflop dead time, ${variant} trip, ${process} ${vdd} V ${temp} C MiM ${cap}
+* monoflop dead time, ${variant} trip, ${kind} netlists, ${process} ${vdd} V ${temp} C MiM ${cap}
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include ${models}/parameters_fet_${process}.spice
 .include ${models}/parameters_res_nom.spice
@@ -34,7 +34,7 @@ vevent event 0 pwl(0 0 ${event}n 0 ${event_rise}n 1 ${event_fall}n 1 ${event_end
 
 .control
 set rndseed=1
-save all @m.xcell.xmt4.msky130_fd_pr__nfet_01v8_lvt[id]
+save all @m.xcell.${sink}.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.05n ${stop}n 0 0.1n
 
 * MEASURES

@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 
 
 class NetlistError(Exception):
@@ -146,3 +147,82 @@ def build(variant, cell_text, bias_text):
     bias = Subckt(bias_text, "bias_mirror")
     cell, bias = VARIANTS[variant](cell, bias)
     return cell.text(), bias.text()
+
+
+# EXTRACTED
+PORTS = {
+    "readout_cell": "spad vbias_dead vref_dead reset row_sel row_sel_b hitor data_b vdd vss".split(),
+    "bias_mirror": "ibias_dead vbias_dead vref_dead vdd vss".split(),
+}
+PROBED = ("ramp", "busy", "trip_b")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+@dataclass
+class Extraction:
+    sink: str
+    sink_width: float
+    sink_length: float
+    mim_width: float
+    mim_length: float
+    devices: int
+    resistors: int
+    capacitors: int
+
+
+def net(node):
+    return node.split("__")[0]
+
+
+def ports(subckt):
+    lines = [subckt.header[0]] + [line[1:] for line in subckt.header[1:]]
+    return " ".join(lines).split()[2:]
+
+
+def parasitics(subckt):
+    resistors = sum(card.name[0].upper() == "R" for card in subckt.cards)
+    capacitors = sum(card.name[0].upper() == "C" for card in subckt.cards)
+    if not resistors or not capacitors:
+        raise NetlistError(f"subckt {subckt.name}: {resistors} resistors and {capacitors} capacitors,"
+                           " not an RC extraction")
+    return resistors, capacitors
+
+
+def extracted(cell_text, bias_text):
+    cell = Subckt(cell_text, "readout_cell")
+    bias = Subckt(bias_text, "bias_mirror")
+    for subckt in (cell, bias):
+        if ports(subckt) != PORTS[subckt.name]:
+            raise NetlistError(f"subckt {subckt.name}: ports {' '.join(ports(subckt))}, "
+                               f"expected {' '.join(PORTS[subckt.name])}")
+        parasitics(subckt)
+    resistors, capacitors = parasitics(cell)
+
+    nodes = {node for card in cell.cards for node in card.nodes}
+    for name in PROBED:
+        if name not in nodes:
+            raise NetlistError(f"readout_cell: no node {name} for the bench to probe")
+
+    mims = [card for card in cell.cards if card.model.lower() == MIM]
+    if len(mims) != 1:
+        raise NetlistError(f"readout_cell: {len(mims)} timing MiMs")
+    mim = mims[0]
+    if sorted(map(net, mim.nodes)) != ["ramp", "vss"]:
+        raise NetlistError(f"{mim.name}: MiM on {' '.join(mim.nodes)}, not ramp and vss")
+
+    # Magic may swap drain and source, so the sink is found by its nets.
+    sinks = []
+    for card in cell.cards:
+        if card.model.lower() != NFET or len(card.nodes) != 4:
+            continue
+        drain, gate, source, _ = map(net, card.nodes)
+        if gate == "vbias_dead" and sorted((drain, source)) == ["ramp_s", "vss"]:
+            sinks.append(card)
+    if len(sinks) != 1:
+        raise NetlistError(f"readout_cell: {len(sinks)} ramp sinks from ramp_s to vss")
+    sink = sinks[0]
+
+    devices = sum(card.name[0].upper() == "X" for card in cell.cards)
+    return Extraction(sink.name.lower(), sink.parameter("w"), sink.parameter("l"),
+                      mim.parameter("w"), mim.parameter("l"), devices, resistors, capacitors)

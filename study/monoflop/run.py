@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
+import argparse
+import hashlib
 import math
 import os
 import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
@@ -16,6 +19,7 @@ from measure import FAILED, MeasureError, Outcome
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 OUT = ROOT / "build" / "study" / "monoflop"
+EXTRACTED = ROOT / "build" / "study" / "monoflop_extracted"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (1.0, 1.4)
@@ -40,12 +44,22 @@ let upper = ${vdd} - (${vdd} - vref)/4
 let lower = ${vdd} - 3*(${vdd} - vref)/4
 meas tran t_upper when v(xcell.ramp)=$$&upper fall=1 from=t_busy
 meas tran t_lower when v(xcell.ramp)=$$&lower fall=1 from=t_busy
-meas tran i_ramp avg @m.xcell.xmt4.msky130_fd_pr__nfet_01v8_lvt[id] from=t_upper to=t_lower
+meas tran i_ramp avg @m.xcell.${sink}.msky130_fd_pr__nfet_01v8_lvt[id] from=t_upper to=t_lower
 meas tran vbias_ramp avg v(vbias_dead) from=t_upper to=t_lower"""
 
 
 class RunFailure(Exception):
     pass
+
+
+@dataclass
+class Source:
+    kind: str
+    folder: Path
+    sink: str = "xmt4"
+
+
+SCHEMATIC = Source("schematic", OUT)
 
 
 def models():
@@ -60,11 +74,12 @@ def name(variant, point, width, held=None):
     return f"{variant}_{process}_{vdd:.1f}V_{temp}C_{cap}_w{width:.3f}{suffix}".replace("-", "m")
 
 
-def deck(variant, point, width, held=None):
+def deck(variant, point, width, held=None, source=SCHEMATIC):
     process, vdd, temp, cap = point
     values = dict(
         variant=variant, process=process, vdd=vdd, temp=temp, cap=cap, wcap=width,
-        models=models(), netlist=OUT / "netlist" / f"{variant}.spice", spad=HERE / "spad_model.sp",
+        kind=source.kind, sink=source.sink,
+        models=models(), netlist=source.folder / "netlist" / f"{variant}.spice", spad=HERE / "spad_model.sp",
         event=EVENT, event_rise=EVENT + 0.1, event_fall=EVENT + 1, event_end=EVENT + 1.1,
         stop=STOP, settle=STOP - 2, half=vdd / 2, low=0.1 * vdd, crossing="",
         mirror="vbias_dead", held="")
@@ -85,9 +100,9 @@ def ngspice(folder, text):
     return (folder / "output.txt").read_text()
 
 
-def simulate(variant, point, width, held=None):
-    folder = OUT / "runs" / name(variant, point, width, held)
-    output = ngspice(folder, deck(variant, point, width, held))
+def simulate(variant, point, width, held=None, source=SCHEMATIC):
+    folder = source.folder / "runs" / name(variant, point, width, held)
+    output = ngspice(folder, deck(variant, point, width, held, source))
     extra = measure.TIMES + (measure.CROSSING if variant in DIFFERENTIAL else ())
     try:
         values = measure.parse(output, STOP * 1e-9, extra)
@@ -118,12 +133,17 @@ def netlists():
     return netlist.Subckt(cell, "readout_cell"), netlist.Subckt(bias, "bias_mirror")
 
 
-def schematic(cell, bias, report):
+def commit(*folders):
     head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
                           capture_output=True, text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "xschem"],
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", *folders],
                              capture_output=True, text=True).stdout.strip()
-    report(f"SCHEMATIC at {head}, xschem/ {'with uncommitted changes' if changed else 'as committed'}")
+    return head, "with uncommitted changes" if changed else "as committed"
+
+
+def schematic(cell, bias, report):
+    head, state = commit("xschem")
+    report(f"SCHEMATIC at {head}, xschem/ {state}")
     for subckt, names in ((cell, ("XCcap", "XMt4", "XMc1", "XMc2", "XMc3", "XMc4", "XMc6")),
                           (bias, ("XMpd", "XMpm", "XMnr"))):
         for name in names:
@@ -262,7 +282,126 @@ def tables(results, widths, centred, searches, report):
     report("")
 
 
-def main():
+# EXTRACTED
+def digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+
+
+def relative(path):
+    try:
+        return path.resolve().relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+def extracted_netlists(folder):
+    paths = [folder / f"{cell}.spice" for cell in ("readout_cell", "bias_mirror")]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SystemExit(f"extracted netlist not found: {', '.join(missing)}")
+    cell, bias = [path.read_text() for path in paths]
+    layout = netlist.extracted(cell, bias)
+    resistors, capacitors = netlist.parasitics(netlist.Subckt(bias, "bias_mirror"))
+    (EXTRACTED / "netlist").mkdir(parents=True, exist_ok=True)
+    (EXTRACTED / "netlist" / "differential.spice").write_text(cell + bias)
+    return paths, layout, (resistors, capacitors)
+
+
+def extracted_grid(folder):
+    EXTRACTED.mkdir(parents=True, exist_ok=True)
+    lines = []
+    lock = threading.Lock()
+    failures = []
+
+    def report(text):
+        with lock:
+            lines.append(text)
+            print(text, flush=True)
+
+    paths, layout, bias_parasitics = extracted_netlists(folder)
+    source = Source("extracted", EXTRACTED, layout.sink)
+    head, _ = commit()
+    report(f"EXTRACTED netlists from {relative(folder)}, study run at HEAD {head}")
+    report(f"  {paths[0].name:20s}sha256 {digest(paths[0])}  {layout.devices} devices, "
+           f"{layout.resistors} resistors, {layout.capacitors} capacitors")
+    report(f"  {paths[1].name:20s}sha256 {digest(paths[1])}  "
+           f"{bias_parasitics[0]} resistors, {bias_parasitics[1]} capacitors")
+    report(f"  timing MiM      W = {layout.mim_width:g} um, L = {layout.mim_length:g} um")
+    report(f"  ramp sink       {layout.sink}, W = {layout.sink_width:g} um, L = {layout.sink_length:g} um")
+    report("")
+
+    def point(item):
+        try:
+            return simulate("differential", item, layout.mim_width, source=source)
+        except RunFailure as problem:
+            with lock:
+                failures.append(str(problem))
+            return None, Outcome("run failed")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {item: pool.submit(point, item) for item in [REFERENCE] + GRID}
+        results = {item: job.result() for item, job in jobs.items()}
+
+    report("DEAD TIME, differential as drawn, extracted, ns unless marked")
+    report(f"  {'process':8s}{'vdd':>5s}{'temp':>6s}{'MiM':>6s}{'dead':>8s}{'start':>8s}{'ramp':>8s}"
+           f"{'comp':>8s}{'rearm':>8s}{'trip mV':>9s}{'sink uA':>9s}")
+    for item in [REFERENCE] + GRID:
+        process, vdd, temp, cap = item
+        values, outcome = results[item]
+        steps = ["-"] * 4
+        level = current = "-"
+        if values is not None:
+            try:
+                steps = [f"{value:.1f}" for value in hand.phases(values).values()]
+            except MeasureError:
+                pass
+            if values["ramp_trip"] is not FAILED:
+                level = f"{(values['ramp_trip'] - values['vref']) * 1e3:.0f}"
+            if values["i_ramp"] is not FAILED:
+                current = f"{values['i_ramp'] * 1e6:.3f}"
+        if item == REFERENCE:
+            note = "reference, not in the grid"
+        else:
+            note = "outside" if not outcome.ok or measure.outside(outcome.dead) else ""
+        report(f"  {process:8s}{vdd:5.1f}{temp:6d}{cap:>6s}{str(outcome):>8s}"
+               + "".join(f"{step:>8s}" for step in steps)
+               + f"{level:>9s}{current:>9s}   {note}".rstrip())
+    report("  start is event to busy, ramp is busy to the crossing of vref_dead, comp is the crossing")
+    report("  to trip_b, rearm is trip_b to the anode at 0.1 vdd; trip mV is the ramp when trip_b falls,")
+    report("  from vref_dead; sink uA is the sink current over the middle half of the ramp")
+    report("")
+
+    summary = measure.summarize((item, results[item][1]) for item in GRID)
+    ratio = "inf" if math.isinf(summary.ratio) else f"{summary.ratio:.2f}"
+    report(f"SUMMARY over {summary.count} points, limits {measure.DEAD_MIN} to {measure.DEAD_MAX} ns")
+    if summary.least is not None:
+        report(f"  min {summary.least:.2f} ns at {label(summary.least_point)}")
+        report(f"  max {summary.greatest:.2f} ns at {label(summary.greatest_point)}")
+    report(f"  max/min {ratio}, failed {summary.failures}, outside {summary.outside}")
+    for item in GRID:
+        outcome = results[item][1]
+        if not outcome.ok or measure.outside(outcome.dead):
+            report(f"  MISS {label(item)}: {outcome}")
+    report("")
+
+    for problem in failures:
+        report(f"RUN FAILED {problem}")
+    (EXTRACTED / "results.txt").write_text("\n".join(lines) + "\n")
+    return 1 if failures else 0
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--extracted", metavar="FOLDER", type=Path,
+                        help="run only the drawn design on the extracted readout_cell.spice and "
+                             "bias_mirror.spice in FOLDER")
+    options = parser.parse_args(arguments)
+    if options.extracted is not None:
+        return extracted_grid(options.extracted)
+    return study()
+
+
+def study():
     OUT.mkdir(parents=True, exist_ok=True)
     lines = []
     lock = threading.Lock()

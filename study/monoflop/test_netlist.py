@@ -42,6 +42,32 @@ PARAMETERS = """.param sw_cap_mim_ca = {2e-15+corner_factor*0.0} + process_mc_fa
 """
 
 
+EXTRACTED_CELL = """* readout_cell, extracted by Magic
+.subckt readout_cell spad vbias_dead vref_dead reset row_sel row_sel_b hitor data_b vdd vss
+X29 ramp_s__a_2813_3175t0 busy__label2xt11 ramp__label3xt0 vss__label11xt34 sky130_fd_pr__nfet_01v8_lvt ad=0.3375 pd=2.375 as=0.3 ps=2.6 w=1 l=0.15
+X28 vss__label11xt40 vbias_dead__label5xt1 tail_s vss__label11xt39 sky130_fd_pr__nfet_01v8_lvt ad=0.63 pd=4.63 as=0.2875 ps=2.325 w=2 l=1.5
+X66 ramp__label3xt2 vss__label11xt43 sky130_fd_pr__cap_mim_m3_1 l=6.2 w=6.2
+X67 vss__label11xt38 vbias_dead__label5xt0 ramp_s vss__label11xt37 sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=4.73 as=0.3375 ps=2.375 w=2 l=6
+X15 vdd__label10xt23 trip trip_b__a_2909_787t1 vdd__label10xt22 sky130_fd_pr__pfet_01v8_lvt ad=0.1323 pd=1.47 as=0.1323 ps=1.47 w=0.42 l=0.35
+Rw84 ramp ramp__label3xn3 4.60347
+Rw86 ramp__label3xn3 ramp__label3xt2 7.33108
+Rw90 ramp__label3xn3 ramp__label3xt0 113.331
+Rw97 busy busy__label2xt11 12.5
+Rw98 trip_b trip_b__a_2909_787t1 8.1
+Cw0 ramp__label3xn3 vss 2.1e-16
+Cw1 busy__label2xt11 ramp__label3xt0 1.3e-17
+.ends
+"""
+
+EXTRACTED_BIAS = """* bias_mirror, extracted by Magic
+.subckt bias_mirror ibias_dead vbias_dead vref_dead vdd vss
+X4 vbias_dead__label4xt5 vbias_dead__label4xt4 vss__label3xt1 vss__label3xt0 sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=6
+Rw6 vbias_dead vbias_dead__label4xn5 1.33448
+Cw3 vbias_dead vss 4.2e-16
+.ends
+"""
+
+
 def cards(text, name):
     return {card.name: card for card in netlist.Subckt(text, name).cards}
 
@@ -177,6 +203,65 @@ class Capacitor(unittest.TestCase):
 
     def test_hand_dead_time(self):
         self.assertAlmostEqual(hand.dead_time(100, 1.2, 0.8, 1e-6, 10), 50.0)
+
+
+class Extracted(unittest.TestCase):
+    def test_finds_sink_and_mim(self):
+        found = netlist.extracted(EXTRACTED_CELL, EXTRACTED_BIAS)
+        self.assertEqual(found.sink, "x67")
+        self.assertEqual((found.sink_width, found.sink_length), (2, 6))
+        self.assertEqual((found.mim_width, found.mim_length), (6.2, 6.2))
+        self.assertEqual((found.devices, found.resistors, found.capacitors), (5, 5, 2))
+
+    def test_sink_either_way_round(self):
+        text = EXTRACTED_CELL.replace("X67 vss__label11xt38 vbias_dead__label5xt0 ramp_s ",
+                                      "X67 ramp_s vbias_dead__label5xt0 vss__label11xt38 ")
+        self.assertEqual(netlist.extracted(text, EXTRACTED_BIAS).sink, "x67")
+
+    def test_schematic_is_not_extracted(self):
+        with self.assertRaises(NetlistError):
+            netlist.extracted(CELL, EXTRACTED_BIAS)
+
+    def test_bias_without_parasitics_fails(self):
+        with self.assertRaises(NetlistError):
+            netlist.extracted(EXTRACTED_CELL, EXTRACTED_BIAS.replace("Rw6 ", "* Rw6 "))
+
+    def test_port_order_fails(self):
+        text = EXTRACTED_CELL.replace("spad vbias_dead vref_dead", "spad vref_dead vbias_dead")
+        with self.assertRaises(NetlistError):
+            netlist.extracted(text, EXTRACTED_BIAS)
+
+    def test_ports_on_continuation_line(self):
+        text = EXTRACTED_CELL.replace(" hitor data_b vdd vss\n", "\n+ hitor data_b vdd vss\n")
+        self.assertEqual(netlist.extracted(text, EXTRACTED_BIAS).sink, "x67")
+
+    def test_second_mim_fails(self):
+        text = EXTRACTED_CELL.replace(".ends", "X70 ramp vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1\n.ends")
+        with self.assertRaises(NetlistError):
+            netlist.extracted(text, EXTRACTED_BIAS)
+
+    def test_mim_on_another_net_fails(self):
+        text = EXTRACTED_CELL.replace("X66 ramp__label3xt2", "X66 tail_s")
+        with self.assertRaises(NetlistError):
+            netlist.extracted(text, EXTRACTED_BIAS)
+
+    def test_missing_sink_fails(self):
+        text = EXTRACTED_CELL.replace("vbias_dead__label5xt0 ramp_s", "vbias_dead__label5xt0 tail_s")
+        with self.assertRaises(NetlistError):
+            netlist.extracted(text, EXTRACTED_BIAS)
+
+    def test_missing_probe_node_fails(self):
+        text = EXTRACTED_CELL.replace("Rw98 trip_b ", "Rw98 trip_b__a_1 ")
+        with self.assertRaises(NetlistError):
+            netlist.extracted(text, EXTRACTED_BIAS)
+
+    def test_truncated_fails(self):
+        with self.assertRaises(NetlistError):
+            netlist.extracted(EXTRACTED_CELL.split(".ends")[0], EXTRACTED_BIAS)
+
+    def test_garbled_mim_size_fails(self):
+        with self.assertRaises(NetlistError):
+            netlist.extracted(EXTRACTED_CELL.replace("l=6.2 w=6.2", "l=6.2 w=6,2"), EXTRACTED_BIAS)
 
 
 if __name__ == "__main__":

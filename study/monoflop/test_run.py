@@ -1,8 +1,12 @@
 import os
+import tempfile
 import unittest
+from pathlib import Path
 from unittest import mock
 
 import run
+from netlist import NetlistError
+from test_netlist import EXTRACTED_BIAS, EXTRACTED_CELL
 
 POINT = ("tt", 1.2, 27, "nom")
 
@@ -39,10 +43,56 @@ class Deck(unittest.TestCase):
         self.assertEqual(set(run.VARIANTS), set(run.netlist.VARIANTS))
         self.assertLessEqual(set(run.DIFFERENTIAL), set(run.VARIANTS))
 
+    def test_extracted_deck(self):
+        source = run.Source("extracted", run.EXTRACTED, "x67")
+        text = run.deck("differential", POINT, 6.2, source=source)
+        self.assertIn("differential trip, extracted netlists", text.splitlines()[0])
+        self.assertIn(f"{run.EXTRACTED}/netlist/differential.spice", text)
+        self.assertIn("save all @m.xcell.x67.msky130_fd_pr__nfet_01v8_lvt[id]", text)
+        self.assertIn("meas tran i_ramp avg @m.xcell.x67.", text)
+        self.assertNotIn("xmt4", text)
+
+    def test_schematic_deck_keeps_mt4(self):
+        text = run.deck("differential", POINT, 6.2)
+        self.assertIn("schematic netlists", text.splitlines()[0])
+        self.assertEqual(text.count("@m.xcell.xmt4."), 2)
+
     def test_pdk_root_required(self):
         with mock.patch.dict(os.environ, clear=True):
             with self.assertRaises(SystemExit):
                 run.deck("differential", POINT, 6.2)
+
+
+class ExtractedInput(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        patch = mock.patch.object(run, "EXTRACTED", self.folder / "out")
+        patch.start()
+        self.addCleanup(patch.stop)
+
+    def write(self, cell, bias):
+        (self.folder / "readout_cell.spice").write_text(cell)
+        (self.folder / "bias_mirror.spice").write_text(bias)
+
+    def test_reads_and_copies(self):
+        self.write(EXTRACTED_CELL, EXTRACTED_BIAS)
+        paths, layout, bias = run.extracted_netlists(self.folder)
+        self.assertEqual(layout.sink, "x67")
+        self.assertEqual(bias, (1, 1))
+        self.assertEqual((self.folder / "out" / "netlist" / "differential.spice").read_text(),
+                         EXTRACTED_CELL + EXTRACTED_BIAS)
+
+    def test_missing_file_fails(self):
+        (self.folder / "readout_cell.spice").write_text(EXTRACTED_CELL)
+        with self.assertRaises(SystemExit):
+            run.extracted_netlists(self.folder)
+
+    def test_empty_file_fails(self):
+        self.write(EXTRACTED_CELL, "")
+        with self.assertRaises(NetlistError):
+            run.extracted_netlists(self.folder)
 
 
 if __name__ == "__main__":
