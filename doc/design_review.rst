@@ -34,7 +34,7 @@ First review
      - Dead-time budget without fixed delays and MiM corners.
      - major
      - The ramp is centred so that ``ff_hot`` and ``ff_hot_low`` stay inside the limits with the fixed delays. The trip comparator has its own gated tail.
-     - ``spec:dead_time`` at ``ff_hot`` and ``ff_hot_low`` in the sign-off run. The monoflop study (``doc/monoflop_study.rst``) covers the cell on the 40-point crossing grid. The crossing run of the column is open.
+     - ``spec:dead_time`` at ``ff_hot`` and ``ff_hot_low`` in the sign-off run. The monoflop study (``doc/monoflop_study.rst``) runs the cell on the 40-point crossing grid, on the schematic and after extraction, where all 40 points are inside the limits. The crossing run of the column is open.
    * - 5
      - The precharge pfet leaks into the ramp during the hold-off.
      - major

@@ -33,6 +33,7 @@ Design choices
 --------------
 
 * ``vref_dead`` is 2/3 ``vdd``, from three matched pfets in their own wells. At ``vdd``/2 the nfet input pair has no headroom at 1.0 V and -40 C, where it needs 0.58 to 0.62 V of gate-source voltage for 2 uA. The monoflop study (``doc/monoflop_study.rst``) shows that comparator tripping only once the ramp is within 13 mV of ``vss`` at ss and fs, 1.0 V, -40 C.
+* Over the 40-point crossing grid the extracted cell gives dead times of 37.7 to 58.6 ns (``doc/monoflop_study.rst``, section Crossing grid after extraction).
 * The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid.
 * The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. The mirror at the first sizes gave 7 % sigma over mean of the ramp current in mismatch.
 * Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the three in the event path (Mdp2, Mh1, Mb1 at L = 0.5 um).
