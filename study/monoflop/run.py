@@ -307,16 +307,22 @@ def extracted_netlists(folder):
     return paths, layout, (resistors, capacitors)
 
 
-def extracted_grid(folder):
-    EXTRACTED.mkdir(parents=True, exist_ok=True)
+def reporter():
     lines = []
     lock = threading.Lock()
-    failures = []
 
     def report(text):
         with lock:
             lines.append(text)
             print(text, flush=True)
+
+    return lines, report
+
+
+def extracted_grid(folder):
+    EXTRACTED.mkdir(parents=True, exist_ok=True)
+    lines, report = reporter()
+    failures = []
 
     paths, layout, bias_parasitics = extracted_netlists(folder)
     source = Source("extracted", EXTRACTED, layout.sink)
@@ -403,14 +409,8 @@ def main(arguments=None):
 
 def study():
     OUT.mkdir(parents=True, exist_ok=True)
-    lines = []
-    lock = threading.Lock()
+    lines, report = reporter()
     failures = []
-
-    def report(text):
-        with lock:
-            lines.append(text)
-            print(text, flush=True)
 
     cell, bias = netlists()
     schematic(cell, bias, report)
