@@ -32,10 +32,10 @@ The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to
 Design choices
 --------------
 
-* ``vref_dead`` is 2/3 ``vdd``, from three matched pfets in their own wells. At ``vdd``/2 the nfet input pair has no headroom at 1.0 V and -40 C, where it needs 0.58 to 0.62 V of gate-source voltage for 2 uA. The monoflop study (``doc/monoflop_study.rst``) shows that comparator tripping only once the ramp is within 13 mV of ``vss`` at ss and fs, 1.0 V, -40 C.
+* ``vref_dead`` is 2/3 ``vdd``, from three matched pfets in their own wells. At ``vdd``/2 the nfet input pair has too little gate-source voltage at 1.0 V and -40 C, and its tail collapses. In the monoflop study (``doc/monoflop_study.rst``, run on the schematics of commit 932291b) that comparator trips only once the ramp is within 13 mV of ``vss`` at ss and fs, 1.0 V, -40 C, which gives dead times of up to 93.8 ns.
 * Over the 40-point crossing grid the extracted cell gives dead times of 37.7 to 58.6 ns (``doc/monoflop_study.rst``, section Crossing grid after extraction).
-* The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid.
-* The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. The mirror at the first sizes gave 7 % sigma over mean of the ramp current in mismatch.
+* The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid (17.8 ns on the schematics of commit 932291b).
+* The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. With the first sizes (sink 6 um², pfets 4 um²) the dead-time spread was 7.0 % sigma over mean over 40 mismatch samples, from ``signoff sim signoff/readout_column.toml pixel --corner tt --schematic`` on the schematics of commit fc8af1f. The same command on the schematics of commit 14bcf8b, with the larger mirror, gave 3.4 %.
 * Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the three in the event path (Mdp2, Mh1, Mb1 at L = 0.5 um).
 * While ``reset`` is high the anode is held at ``vdd``, so a SPAD cannot fire then, and it is re-armed when ``reset`` falls. The anode comparator is blanked while the re-arm pulse lasts, so a SPAD that fires during the pulse sets the latches when the pulse ends, after the timing node has been precharged.
 
