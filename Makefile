@@ -62,8 +62,7 @@ after-signoff:
 	tclsh tests/after_signoff.tcl
 
 check: all test enclosure
-	signoff run signoff/readout_column.toml
-	tclsh tests/after_signoff.tcl
+	$(MAKE) --no-print-directory signoff after-signoff
 
 clean:
 	rm -rf $(BUILD)
