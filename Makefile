@@ -13,10 +13,12 @@ BENCHES := pixel
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
+SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
+SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
 
-.PHONY: all netlist layout check test signoff after-signoff lock clean enclosure
+.PHONY: all netlist layout sized sizing check test signoff after-signoff lock clean enclosure
 
-all: netlist layout
+all: netlist layout sized
 
 netlist: $(NETLISTS)
 
@@ -38,6 +40,20 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl $(BUILD)/n
 	@mkdir -p $(@D) $(BUILD)/mag
 	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 	@test -s $@
+
+# SIZING
+# `make sizing` rewrites the committed size table and report; the build makes
+# its own copies, which signoff compares with them.
+sizing: $(SIZED)
+	tclsh sizing/keeper.tcl
+	tclsh sizing/decoder.tcl
+
+sized: $(BUILD)/sizing/sizes.tcl
+
+$(BUILD)/sizing/sizes.tcl: $(SIZING) $(SIZED)
+	rm -f $(BUILD)/sizing/sizes.tcl $(BUILD)/sizing/sizing.rst
+	tclsh sizing/keeper.tcl -table $(BUILD)/sizing/sizes.tcl -report $(BUILD)/sizing/sizing.rst
+	tclsh sizing/decoder.tcl -table $(BUILD)/sizing/sizes.tcl -report $(BUILD)/sizing/sizing.rst
 
 # CHECKS
 ENCLOSURE := LAYOUT=$(BUILD)/gds/readout_cell_probe.gds TOP=readout_cell_probe CELL=readout_cell COUNT=1 \
