@@ -515,10 +515,9 @@ The effective current counts each device at Vgs = ``vdd``/2, which at ss_cold li
 
 # MAIN
 
-proc decoder::main {argv} {
-    variable fanouts
+proc decoder::defaults {} {
     set root $sizing::root
-    set options [sizing::options [dict create \
+    return [dict create \
         -corners [file join $root signoff readout_column.limits.toml] \
         -netlist [file join $root build netlist readout_cell.spice] \
         -layout [file join $root build mag readout_cell.mag] \
@@ -526,8 +525,13 @@ proc decoder::main {argv} {
         -report [file join $root doc sizing.rst] \
         -work [file join $root build sizing decoder] \
         -only {} \
-        -jobs 4] $argv]
+        -jobs 4]
+}
 
+proc decoder::run {options} {
+    variable fanouts
+    variable compared
+    variable budget
     set points [sizing::read_corners [dict get $options -corners]]
     if {[llength [dict get $options -only]]} {
         set points [sizing::pick $points [dict get $options -only]]
@@ -552,15 +556,12 @@ proc decoder::main {argv} {
         lassign [measure_deck $point $library $loads] text names
         dict set decks [dict get $point name] $text
     }
-    set logs [sizing::run_decks [file join [dict get $options -work] measure] $decks [dict get $options -jobs]]
+    set measured [sizing::simulate [file join [dict get $options -work] measure] $decks $names [dict get $options -jobs]]
     set corners {}
     set lines {}
     foreach point $points {
         set name [dict get $point name]
-        if {[catch {sizing::read_values [dict get $logs $name] $names} values]} {
-            error "corner $name: $values"
-        }
-        dict set corners $name [figures $values [dict get $point vdd]]
+        dict set corners $name [figures [dict get $measured $name] [dict get $point vdd]]
         dict set lines $name [line_loads [dict get $corners $name] $layout]
     }
 
@@ -571,37 +572,35 @@ proc decoder::main {argv} {
         lassign [transient_deck $point $library [dict get $choice sizes] $loads $layout] text names
         dict set decks [dict get $point name] $text
     }
-    set logs [sizing::run_decks [file join [dict get $options -work] transient] $decks [dict get $options -jobs]]
-    set simulated {}
-    foreach point $points {
-        set name [dict get $point name]
-        if {[catch {sizing::read_values [dict get $logs $name] $names} values]} {
-            error "corner $name: $values"
-        }
-        dict set simulated $name $values
-    }
+    set simulated [sizing::simulate [file join [dict get $options -work] transient] $decks $names [dict get $options -jobs]]
 
-    variable compared
     if {![dict exists $simulated $compared]} {
         error "corner $compared, where prediction and simulation are compared, was not run"
     }
     set ratios [compare [dict get $choice delays $compared] [dict get $simulated $compared]]
-    variable budget
     dict for {corner values} $simulated {
         set path [worst $values]
         if {[dict get $values $path] > $budget} {
             error "the sized decoder takes [sizing::number [expr {[dict get $values $path] * 1e9}]] ns on $path at $corner in the transient, over [sizing::number [expr {$budget * 1e9}]] ns"
         }
     }
+    return [dict create choice $choice corners $corners lines $lines simulated $simulated \
+        ratios $ratios compared $compared layout $layout]
+}
 
-    set entries {}
-    dict for {stage gate} [dict get $choice sizes] {
-        lappend entries "$stage {wn [dict get $gate wn] wp [dict get $gate wp]}"
+proc decoder::main {argv} {
+    set options [sizing::options [defaults] $argv]
+    set result [run $options]
+    dict with result {
+        set entries {}
+        dict for {stage gate} [dict get $choice sizes] {
+            lappend entries "$stage {wn [dict get $gate wn] wp [dict get $gate wp]}"
+        }
+        set table [sizing::merge [dict get $options -table] $sizing::table_preamble "# section" decoder \
+            "set ::sizes::decoder {\n    [join $entries "\n    "]\n}" $sizing::order]
+        set report [sizing::merge [dict get $options -report] $sizing::report_preamble ".. section" decoder \
+            [report $choice $corners $lines $simulated $ratios $compared $layout] $sizing::order]
     }
-    set table [sizing::merge [dict get $options -table] $sizing::table_preamble "# section" decoder \
-        "set ::sizes::decoder {\n    [join $entries "\n    "]\n}" $sizing::order]
-    set report [sizing::merge [dict get $options -report] $sizing::report_preamble ".. section" decoder \
-        [report $choice $corners $lines $simulated $ratios $compared $layout] $sizing::order]
     sizing::write_all [list [dict get $options -table] $table [dict get $options -report] $report]
     puts "decoder: fan-out [dict get $choice fanout], [format %.3f [expr {[dict get $choice delay] * 1e9}]] ns predicted at [dict get $choice corner]"
 }

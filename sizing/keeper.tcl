@@ -87,16 +87,7 @@ proc keeper::measure {points library pulldown candidates work jobs} {
         lassign [deck $point $library $pulldown $candidates] text names
         dict set decks [dict get $point name] $text
     }
-    set logs [sizing::run_decks $work $decks $jobs]
-    set measured {}
-    foreach point $points {
-        set name [dict get $point name]
-        if {[catch {sizing::read_values [dict get $logs $name] $names} values]} {
-            error "corner $name: $values"
-        }
-        dict set measured $name $values
-    }
-    return $measured
+    return [sizing::simulate $work $decks $names $jobs]
 }
 
 # DECIDE
@@ -264,18 +255,19 @@ Sizes tried:
 
 # MAIN
 
-proc keeper::main {argv} {
-    global env
+proc keeper::defaults {} {
     set root $sizing::root
-    set options [sizing::options [dict create \
+    return [dict create \
         -corners [file join $root signoff readout_column.limits.toml] \
         -netlist [file join $root build netlist readout_cell.spice] \
         -table [file join $root sizing sizes.tcl] \
         -report [file join $root doc sizing.rst] \
         -work [file join $root build sizing keeper] \
         -only {} \
-        -jobs 4] $argv]
+        -jobs 4]
+}
 
+proc keeper::run {options} {
     set points [sizing::grid [sizing::read_corners [dict get $options -corners]]]
     if {[llength [dict get $options -only]]} {
         set points [sizing::pick $points [dict get $options -only]]
@@ -299,12 +291,20 @@ proc keeper::main {argv} {
     dict for {point values} $measured { check_sum $measured $point }
     set judged [judge $measured $candidates]
     set chosen [choose $judged]
-    set size [dict get $judged $chosen]
+    return [dict create points $points measured $measured judged $judged chosen $chosen \
+        pulldown $pulldown leakiest $leakiest difference $difference]
+}
 
-    set table [sizing::merge [dict get $options -table] $sizing::table_preamble "# section" keeper \
-        "set ::sizes::keeper {w [dict get $size w] l [dict get $size l]}" $sizing::order]
-    set report [sizing::merge [dict get $options -report] $sizing::report_preamble ".. section" keeper \
-        [report $points $measured $judged $chosen $pulldown $leakiest $difference] $sizing::order]
+proc keeper::main {argv} {
+    set options [sizing::options [defaults] $argv]
+    set result [run $options]
+    dict with result {
+        set size [dict get $judged $chosen]
+        set table [sizing::merge [dict get $options -table] $sizing::table_preamble "# section" keeper \
+            "set ::sizes::keeper {w [dict get $size w] l [dict get $size l]}" $sizing::order]
+        set report [sizing::merge [dict get $options -report] $sizing::report_preamble ".. section" keeper \
+            [report $points $measured $judged $chosen $pulldown $leakiest $difference] $sizing::order]
+    }
     sizing::write_all [list [dict get $options -table] $table [dict get $options -report] $report]
     puts "keeper: W = [dict get $size w] um, L = [dict get $size l] um, hold margin [sizing::number [dict get $size margin]] at [dict get $size margin_at], fight ratio [sizing::number [dict get $size ratio]] at [dict get $size ratio_at]"
 }

@@ -246,6 +246,19 @@ proc sizing::run_decks {work decks jobs} {
     return $logs
 }
 
+# Runs one deck per point and reads the named values that each printed.
+proc sizing::simulate {work decks names jobs} {
+    set logs [run_decks $work $decks $jobs]
+    set measured {}
+    dict for {point text} $logs {
+        if {[catch {read_values $text $names} values]} {
+            error "corner $point: $values"
+        }
+        dict set measured $point $values
+    }
+    return $measured
+}
+
 proc sizing::drain {pipe name} {
     variable running
     variable results
