@@ -3,6 +3,7 @@ $(error PDK_ROOT must point at the installed PDKs)
 endif
 export PDK_ROOT
 PDK ?= sky130A
+JOBS ?= $(shell nproc)
 export PDK
 
 BUILD   := build
@@ -45,15 +46,15 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl $(BUILD)/n
 # `make sizing` rewrites the committed size table and report; the build makes
 # its own copies, which signoff compares with them.
 sizing: $(SIZED)
-	tclsh sizing/keeper.tcl
-	tclsh sizing/decoder.tcl
+	tclsh sizing/keeper.tcl -jobs $(JOBS)
+	tclsh sizing/decoder.tcl -jobs $(JOBS)
 
 sized: $(BUILD)/sizing/sizes.tcl
 
 $(BUILD)/sizing/sizes.tcl: $(SIZING) $(SIZED)
 	rm -f $(BUILD)/sizing/sizes.tcl $(BUILD)/sizing/sizing.rst
-	tclsh sizing/keeper.tcl -table $(BUILD)/sizing/sizes.tcl -report $(BUILD)/sizing/sizing.rst
-	tclsh sizing/decoder.tcl -table $(BUILD)/sizing/sizes.tcl -report $(BUILD)/sizing/sizing.rst
+	tclsh sizing/keeper.tcl -jobs $(JOBS) -table $(BUILD)/sizing/sizes.tcl -report $(BUILD)/sizing/sizing.rst
+	tclsh sizing/decoder.tcl -jobs $(JOBS) -table $(BUILD)/sizing/sizes.tcl -report $(BUILD)/sizing/sizing.rst
 
 # CHECKS
 ENCLOSURE := LAYOUT=$(BUILD)/gds/readout_cell_probe.gds TOP=readout_cell_probe CELL=readout_cell COUNT=1 \

@@ -17,14 +17,17 @@ namespace eval decoder {
     variable wire 0.26e-15
     variable cells 4                  ;# readout cells on one row line
     variable rows 16
-    variable edge 100e-12             ;# address transition, 0 to 100 %
+    variable transition 100e-12       ;# address transition, 0 to 100 %
 }
 
 # MEASUREMENT DECK
 # Per um of width at the drawn lengths: the two currents of the effective
 # drive (Vgs = vdd with Vds = vdd/2, and Vgs = vdd/2 with Vds = vdd), the
-# gate capacitance on and off, and the drain junction and overlap. The row
-# loads are the cell's own read-enable devices.
+# gate charge in the two states of an inverter, and the drain junction and
+# overlap. The row loads are the cell's own read-enable devices, whose
+# drains don't move with the row line. ngspice reports the intrinsic gate
+# charge without the overlaps, and a pfet's with the sign of an nfet's, so
+# the overlaps are added and the pfet's difference is taken the other way.
 
 proc decoder::device {name drain gate source bulk type} {
     variable nlength
@@ -66,8 +69,8 @@ proc decoder::measure_deck {point library loads} {
     set nfet_off [inner xn_off sky130_fd_pr__nfet_01v8_lvt]
     set pfet [inner xp_on sky130_fd_pr__pfet_01v8_lvt]
     set pfet_off [inner xp_off sky130_fd_pr__pfet_01v8_lvt]
-    lappend lets "let n_gate = (${nfet}\[cgg\] + ${nfet_off}\[cgg\])/2" \
-        "let p_gate = (${pfet}\[cgg\] + ${pfet_off}\[cgg\])/2" \
+    lappend lets "let n_gate = (${nfet}\[qg\] - ${nfet_off}\[qg\])/vdd + ${nfet}\[cgso\] + 2*${nfet}\[cgdo\]" \
+        "let p_gate = (${pfet}\[qg\] - ${pfet_off}\[qg\])/vdd + ${pfet}\[cgso\] + 2*${pfet}\[cgdo\]" \
         "let n_drain = ${nfet_off}\[capbd\] + 2*${nfet_off}\[cgdo\]" \
         "let p_drain = ${pfet_off}\[capbd\] + 2*${pfet_off}\[cgdo\]"
     set names {n_high n_low p_high p_low stack_high stack_low n_gate p_gate n_drain p_drain}
@@ -78,13 +81,16 @@ proc decoder::measure_deck {point library loads} {
         set parts {}
         foreach load [dict get $loads $line] {
             set model [dict get $load model]
-            set on [expr {[string match *nfet* $model] ? "vdd" : "vss"}]
-            set off [expr {$on eq "vdd" ? "vss" : "vdd"}]
-            set rail [expr {$on eq "vdd" ? "vss" : "vdd"}]
+            set rail [expr {[string match *nfet* $model] ? "vss" : "vdd"}]
             set other [expr {$rail eq "vss" ? "vdd" : "vss"}]
-            lappend lines [sizing::instance $load x${line}_on$index $rail $on $rail $rail]
-            lappend lines [sizing::instance $load x${line}_off$index $other $off $rail $rail]
-            lappend parts "([inner x${line}_on$index $model]\[cgg\] + [inner x${line}_off$index $model]\[cgg\])/2"
+            lappend lines [sizing::instance $load x${line}_high$index $rail vdd $rail $rail]
+            lappend lines [sizing::instance $load x${line}_low$index $rail vss $rail $rail]
+            set high [inner x${line}_high$index $model]
+            set low [inner x${line}_low$index $model]
+            if {$rail eq "vdd"} {
+                lassign [list $low $high] high low
+            }
+            lappend parts "($high\[qg\] - $low\[qg\])/vdd + $high\[cgso\] + $high\[cgdo\]"
             incr index
         }
         lappend lets "let ${line}_gate = [join $parts { + }]"
@@ -184,16 +190,27 @@ proc decoder::paths {} {
     }
 }
 
-proc decoder::predict {sizes f lines} {
+# Delay of every stage for both edges at its output.
+proc decoder::stage_delays {sizes f lines} {
     set loads [loads $sizes $f $lines]
     set vdd [dict get $f vdd]
+    set delays {}
+    dict for {stage gate} $sizes {
+        set capacitance [expr {[dict get $loads $stage] + [own_cap $gate $f]}]
+        foreach edge {rise fall} {
+            dict set delays $stage $edge [expr {$capacitance * $vdd / (2 * [drive $gate $f $edge])}]
+        }
+    }
+    return $delays
+}
+
+proc decoder::predict {sizes f lines} {
+    set stages [stage_delays $sizes $f $lines]
     set delays {}
     dict for {path steps} [paths] {
         set total 0.0
         foreach {stage edge} $steps {
-            set gate [dict get $sizes $stage]
-            set capacitance [expr {[dict get $loads $stage] + [own_cap $gate $f]}]
-            set total [expr {$total + $capacitance * $vdd / (2 * [drive $gate $f $edge])}]
+            set total [expr {$total + [dict get $stages $stage $edge]}]
         }
         dict set delays $path $total
     }
@@ -351,13 +368,12 @@ proc decoder::transient_deck {point library sizes loads layout} {
     variable wire
     variable cells
     variable rows
-    variable edge
+    variable transition
     lassign $layout width height
     set lines [list [sizing::header "Row decoder transient" $point $library]]
-    set rise [format %.3gn [expr {$edge * 1e9}]]
 
     lappend lines "* ADDRESS: bit 0 rises at 2 ns and falls at 8 ns, the others stay low"
-    lappend lines "va0 a0 0 pwl(0 0 2n 0 [expr {2 + $edge * 1e9}]n {vdd} 8n {vdd} [expr {8 + $edge * 1e9}]n 0)"
+    lappend lines "va0 a0 0 pwl(0 0 2n 0 [expr {2 + $transition * 1e9}]n {vdd} 8n {vdd} [expr {8 + $transition * 1e9}]n 0)"
     foreach bit {1 2 3} {
         lappend lines "va$bit a$bit 0 0"
     }
@@ -403,7 +419,7 @@ proc decoder::transient_deck {point library sizes loads layout} {
     set half {vdd/2}
     set at [list 2e-9 8e-9]
     set names {}
-    lappend lines ".control" "tran 2p 14n"
+    lappend lines ".control" "tran 10p 14n"
     lappend lines "meas tran t_rise when v(a0)=\{$half\} rise=1" "meas tran t_fall when v(a0)=\{$half\} fall=1"
     foreach {name node direction from} {
         rise_select_sel rs1 rise t_rise
@@ -418,6 +434,23 @@ proc decoder::transient_deck {point library sizes loads layout} {
         lappend lines "meas tran at_$name when v($node)=\{$half\} $direction=1 from=\$&$from"
         lappend lines "let $name = at_$name - $from"
         lappend names $name
+    }
+
+    # each stage on the way to row 1 selected and released
+    foreach {from nodes} {
+        t_rise {address_comp fall a0_b address_true rise a0_t predecode_nand fall pa1_b
+            predecode_inv rise pa1 row_nand fall rsb1 drive_s rise rs1}
+        t_fall {address_comp rise a0_b address_true fall a0_t predecode_nand rise pa1_b
+            predecode_inv fall pa1 row_nand rise rsb1 drive_s fall rs1}
+    } {
+        set previous $from
+        foreach {stage edge node} $nodes {
+            set name ${stage}_$edge
+            lappend lines "meas tran at_$name when v($node)=\{$half\} $edge=1 from=\$&$from"
+            lappend lines "let $name = at_$name - $previous"
+            lappend names $name
+            set previous at_$name
+        }
     }
     foreach name $names {
         lappend lines "print $name"
@@ -439,9 +472,32 @@ proc decoder::compare {predicted simulated} {
     return $ratios
 }
 
+# Each stage's rising and falling delays must match the transient better
+# than they would with the edges swapped, which paths alone can't show,
+# because every path alternates its edges.
+proc decoder::compare_edges {stages simulated} {
+    set fit 0.0
+    set swapped 0.0
+    set count 0
+    dict for {stage delays} $stages {
+        foreach edge {rise fall} other {fall rise} {
+            set measured [dict get $simulated ${stage}_$edge]
+            set fit [expr {$fit + abs(log($measured / [dict get $delays $edge]))}]
+            set swapped [expr {$swapped + abs(log($measured / [dict get $delays $other]))}]
+            incr count
+        }
+    }
+    set fit [expr {$fit / $count}]
+    set swapped [expr {$swapped / $count}]
+    if {$fit >= $swapped} {
+        error "stage delays fit the transient no better than with rise and fall swapped ([format %.3f $fit] against [format %.3f $swapped])"
+    }
+    return [dict create fit $fit swapped $swapped]
+}
+
 # REPORT
 
-proc decoder::report {choice corners lines simulated ratios compared layout} {
+proc decoder::report {choice corners lines simulated ratios edges compared layout} {
     variable pin
     variable budget
     variable wire
@@ -491,6 +547,8 @@ proc decoder::report {choice corners lines simulated ratios compared layout} {
         @NGATE@ [sizing::number [expr {[dict get $f n_gate] * 1e15}]] \
         @PGATE@ [sizing::number [expr {[dict get $f p_gate] * 1e15}]] \
         @PINLIMIT@ [sizing::number [expr {$pin * 1e15}]] @PIN@ [sizing::number [expr {[dict get $choice pin] * 1e15}]] \
+        @FIT@ [format %.2f [expr {exp([dict get $edges fit])}]] \
+        @SWAPPED@ [format %.2f [expr {exp([dict get $edges swapped])}]] \
         @SIZES@ $size_table @CORNERS@ $corner_table @PATHS@ $path_table] {
 Row decoder
 -----------
@@ -499,7 +557,7 @@ Each address bit passes two inverters, which give its complement and its buffere
 
 The row lines carry four ``readout_cell`` read-enable gates and a wire across four cells of @WIDTH@ um; the predecoded lines carry four row NAND2 inputs and a wire along 16 rows of @HEIGHT@ um. The wire is estimated at @WIRE@ fF/um until the column is extracted. At @CORNER@ that is @ROWSEL@ fF on ``row_sel``, @ROWSELB@ fF on ``row_sel_b`` and @PREDECODED@ fF of wire on a predecoded line.
 
-Each stage is sized back from its load at a fixed fan-out. The stage delay is C x ``vdd`` / (2 I), with the effective current I the mean of the currents at Vgs = ``vdd``, Vds = ``vdd``/2 and at Vgs = ``vdd``/2, Vds = ``vdd``, and C the load and the stage's own drains. At @CORNER@, per um of width, the nfet gives @NDRIVE@ uA, the pfet @PDRIVE@ uA and a stack of two nfets @STACK@ uA; the gate capacitance is @NGATE@ fF for the nfet and @PGATE@ fF for the pfet. Of the fan-outs tried, @FANOUT@ gives the fastest decoder whose address pin loads at most @PINLIMIT@ fF (@PIN@ fF), @DELAY@ ns predicted at @CORNER@ against a share of @BUDGET@ ns.
+Each stage is sized back from its load at a fixed fan-out. The stage delay is C x ``vdd`` / (2 I), with the effective current I the mean of the currents at Vgs = ``vdd``, Vds = ``vdd``/2 and at Vgs = ``vdd``/2, Vds = ``vdd``, and C the load and the stage's own drains. At @CORNER@, per um of width, the nfet gives @NDRIVE@ uA, the pfet @PDRIVE@ uA and a stack of two nfets @STACK@ uA; the gate charge between the two states of an inverter, over ``vdd``, is @NGATE@ fF for the nfet and @PGATE@ fF for the pfet. Of the fan-outs tried, @FANOUT@ gives the fastest decoder whose address pin loads at most @PINLIMIT@ fF (@PIN@ fF), @DELAY@ ns predicted at @CORNER@ against a share of @BUDGET@ ns.
 
 @SIZES@
 
@@ -507,9 +565,11 @@ The sized decoder was also simulated as a transistor netlist at every locked cor
 
 @CORNERS@
 
-The effective current counts each device at Vgs = ``vdd``/2, which at ss_cold lies below threshold, so the hand model runs slow there and fast at the ff corners. It is checked at @COMPARED@, where its assumptions hold best, and each path must agree within a factor of @AGREEMENT@ either way, which a factor of 2 in the model would break:
+The hand model runs slow at every corner, most where the devices have the least overdrive (ss_cold, fs_cold), because its effective current counts each device at Vgs = ``vdd``/2, which lies below threshold there. It is checked path by path at @COMPARED@, the typical corner, and each path must agree within a factor of @AGREEMENT@ either way, which a factor of 2 in the model would break:
 
 @PATHS@
+
+Paths alternate their edges, so a model with rising and falling drive swapped would still agree on them. Each stage's own delay is therefore measured too, on the way to row 1 being selected and released: the model's stage delays differ from the transient by a mean factor of @FIT@, against @SWAPPED@ with the edges swapped, and the script fails unless the model as written fits better.
 }]
 }
 
@@ -578,6 +638,8 @@ proc decoder::run {options} {
         error "corner $compared, where prediction and simulation are compared, was not run"
     }
     set ratios [compare [dict get $choice delays $compared] [dict get $simulated $compared]]
+    set edges [compare_edges [stage_delays [dict get $choice sizes] [dict get $corners $compared] \
+        [dict get $lines $compared]] [dict get $simulated $compared]]
     dict for {corner values} $simulated {
         set path [worst $values]
         if {[dict get $values $path] > $budget} {
@@ -585,7 +647,7 @@ proc decoder::run {options} {
         }
     }
     return [dict create choice $choice corners $corners lines $lines simulated $simulated \
-        ratios $ratios compared $compared layout $layout]
+        ratios $ratios edges $edges compared $compared layout $layout]
 }
 
 proc decoder::main {argv} {
@@ -599,7 +661,7 @@ proc decoder::main {argv} {
         set table [sizing::merge [dict get $options -table] $sizing::table_preamble "# section" decoder \
             "set ::sizes::decoder {\n    [join $entries "\n    "]\n}" $sizing::order]
         set report [sizing::merge [dict get $options -report] $sizing::report_preamble ".. section" decoder \
-            [report $choice $corners $lines $simulated $ratios $compared $layout] $sizing::order]
+            [report $choice $corners $lines $simulated $ratios $edges $compared $layout] $sizing::order]
     }
     sizing::write_all [list [dict get $options -table] $table [dict get $options -report] $report]
     puts "decoder: fan-out [dict get $choice fanout], [format %.3f [expr {[dict get $choice delay] * 1e9}]] ns predicted at [dict get $choice corner]"

@@ -7,10 +7,10 @@ set ::sizes::keeper {w 0.42 l 2}
 
 # section decoder
 set ::sizes::decoder {
-    drive_s {wn 2.48 wp 4.90}
-    row_nand {wn 6.77 wp 6.38}
-    predecode_inv {wn 12.79 wp 25.33}
-    predecode_nand {wn 8.44 wp 7.95}
-    address_true {wn 3.39 wp 6.70}
-    address_comp {wn 4.62 wp 9.14}
+    drive_s {wn 2.65 wp 5.24}
+    row_nand {wn 5.86 wp 5.52}
+    predecode_inv {wn 12.93 wp 25.61}
+    predecode_nand {wn 7.40 wp 6.97}
+    address_true {wn 3.43 wp 6.78}
+    address_comp {wn 4.67 wp 9.25}
 }

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]]
+name = "dead_time"
+max = 67.5
