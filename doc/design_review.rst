@@ -29,7 +29,7 @@ First review
      - Corners named by the library header pair the wrong keeper and leakage.
      - major
      - Corners are defined by the measured direction of each device.
-     - Open. The locked corners are used by every run. ``spec:no_false_hitor`` at ``sf_hot_low`` and the keeper script test come with the keeper.
+     - The locked corners are used by every run. ``sizing/keeper.tcl`` measures the pull-down's leakage and the keeper's currents at the locked corners and the crossing grid (21 points) and names the deciding corners from the numbers: in ``doc/sizing.rst``, which every sign-off run rebuilds and compares, ``ff_hot`` leaks most and ``sf_hot_low`` leaves the least hold margin. ``tests/sizing.test`` gives the decision two sets that differ only in which corner leaks most (``keeper-leak-sf``, ``keeper-leak-ff``). ``spec:no_false_hitor`` at ``sf_hot_low`` is open with the keeper cell.
    * - 4
      - Dead-time budget without fixed delays and MiM corners.
      - major
@@ -79,7 +79,7 @@ First review
      - Keeper margin counted against 15 pull-downs instead of 16.
      - minor
      - The margin is required against all 16.
-     - Open, with the keeper sizing script and its test.
+     - ``sizing/keeper.tcl`` holds the margin against 16 pull-downs and reports the sums of 15 and 16. ``tests/sizing.test`` puts a keeper at 9.99 and 10.01 times the 16-device leakage (``keeper-hold-below``, ``keeper-hold-above``). The 15-device sum is compared at every point with 15 pull-downs on one bus in the same operating point and must agree within 5 % (``keeper-sum-high``, ``keeper-sum-low`` for the comparison).
 
 Second review
 -------------

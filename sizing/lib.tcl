@@ -206,15 +206,18 @@ proc sizing::run_decks {work decks jobs} {
         while {[llength $queue] && $running < $jobs} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set folder [file join $work $name]
+            set folder [file normalize [file join $work $name]]
             file delete -force $folder
             file mkdir $folder
             set deck [open [file join $folder deck.sp] w]
             puts $deck [dict get $decks $name]
             puts $deck .end
             close $deck
-            set pipe [open |[list {*}$program -b [file join $folder deck.sp] \
-                -o [file join $folder run.log] 2>@1] r]
+            # ngspice leaves model-check files where it starts
+            set here [pwd]
+            cd $folder
+            set pipe [open |[list {*}$program -b deck.sp -o run.log 2>@1] r]
+            cd $here
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list sizing::drain $pipe $name]
             incr running

@@ -21,8 +21,11 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 
     make          # every netlist, layout and view, from source, into build/
     make check    # own tests, then signoff run signoff/readout_column.toml, then the checks that read its results
+    make sizing   # rewrites the size table sizing/sizes.tcl and its report doc/sizing.rst
 
 `.ci/run` installs what it needs and runs `make check`.
+
+The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decoder.tcl`, which run ngspice on the kit's models at the locked corners (the keeper also on the crossing grid) and write `sizing/sizes.tcl` for schematics and layout generators, with the report `doc/sizing.rst`. `make` builds both again under `build/sizing/`, and the sign-off run fails if they differ from the committed ones, so rerun `make sizing` after changing the readout cell or the scripts.
 
 ## Own checks
 
@@ -41,6 +44,7 @@ The guard-ring enclosure check runs in Magic on a GDS or Magic layout and needs 
 | `benches/` | testbenches and the bench-only SPAD model |
 | `layout/` | Magic Tcl generators, `layout/kaklet/` is the primitive package |
 | `checks/` | own checks, such as the guard-ring enclosure check |
+| `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `study/` | design studies run outside CI |
 | `doc/` | notes, the design review table and the datasheet |
