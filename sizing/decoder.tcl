@@ -575,30 +575,12 @@ Paths alternate their edges, so a model with rising and falling drive swapped wo
 
 # MAIN
 
-proc decoder::defaults {} {
-    set root $sizing::root
-    return [dict create \
-        -corners [file join $root signoff readout_column.limits.toml] \
-        -netlist [file join $root build netlist readout_cell.spice] \
-        -layout [file join $root build mag readout_cell.mag] \
-        -table [file join $root sizing sizes.tcl] \
-        -report [file join $root doc sizing.rst] \
-        -work [file join $root build sizing decoder] \
-        -only {} \
-        -jobs 4]
-}
-
 proc decoder::run {options} {
     variable fanouts
     variable compared
     variable budget
     set points [sizing::read_corners [dict get $options -corners]]
-    if {[llength [dict get $options -only]]} {
-        set points [sizing::pick $points [dict get $options -only]]
-    }
-    set library [sizing::model_library]
-    sizing::check_processes $points $library
-    sizing::ngspice
+    lassign [sizing::prepare $options $points] points library
 
     set loads {}
     foreach line {row_sel row_sel_b} {
@@ -651,19 +633,17 @@ proc decoder::run {options} {
 }
 
 proc decoder::main {argv} {
-    set options [sizing::options [defaults] $argv]
+    set options [sizing::options [dict merge [sizing::defaults decoder] \
+        [dict create -layout [file join $sizing::root build mag readout_cell.mag]]] $argv]
     set result [run $options]
     dict with result {
         set entries {}
         dict for {stage gate} [dict get $choice sizes] {
             lappend entries "$stage {wn [dict get $gate wn] wp [dict get $gate wp]}"
         }
-        set table [sizing::merge [dict get $options -table] $sizing::table_preamble "# section" decoder \
-            "set ::sizes::decoder {\n    [join $entries "\n    "]\n}" $sizing::order]
-        set report [sizing::merge [dict get $options -report] $sizing::report_preamble ".. section" decoder \
-            [report $choice $corners $lines $simulated $ratios $edges $compared $layout] $sizing::order]
+        sizing::write $options decoder "set ::sizes::decoder {\n    [join $entries "\n    "]\n}" \
+            [report $choice $corners $lines $simulated $ratios $edges $compared $layout]
     }
-    sizing::write_all [list [dict get $options -table] $table [dict get $options -report] $report]
     puts "decoder: fan-out [dict get $choice fanout], [format %.3f [expr {[dict get $choice delay] * 1e9}]] ns predicted at [dict get $choice corner]"
 }
 

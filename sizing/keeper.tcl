@@ -255,26 +255,9 @@ Sizes tried:
 
 # MAIN
 
-proc keeper::defaults {} {
-    set root $sizing::root
-    return [dict create \
-        -corners [file join $root signoff readout_column.limits.toml] \
-        -netlist [file join $root build netlist readout_cell.spice] \
-        -table [file join $root sizing sizes.tcl] \
-        -report [file join $root doc sizing.rst] \
-        -work [file join $root build sizing keeper] \
-        -only {} \
-        -jobs 4]
-}
-
 proc keeper::run {options} {
     set points [sizing::grid [sizing::read_corners [dict get $options -corners]]]
-    if {[llength [dict get $options -only]]} {
-        set points [sizing::pick $points [dict get $options -only]]
-    }
-    set library [sizing::model_library]
-    sizing::check_processes $points $library
-    sizing::ngspice
+    lassign [sizing::prepare $options $points] points library
 
     set pulldowns [sizing::transistors [dict get $options -netlist] readout_cell \
         {expr {"hitor" in [list [dict get $device drain] [dict get $device source]]}}]
@@ -296,16 +279,13 @@ proc keeper::run {options} {
 }
 
 proc keeper::main {argv} {
-    set options [sizing::options [defaults] $argv]
+    set options [sizing::options [sizing::defaults keeper] $argv]
     set result [run $options]
     dict with result {
         set size [dict get $judged $chosen]
-        set table [sizing::merge [dict get $options -table] $sizing::table_preamble "# section" keeper \
-            "set ::sizes::keeper {w [dict get $size w] l [dict get $size l]}" $sizing::order]
-        set report [sizing::merge [dict get $options -report] $sizing::report_preamble ".. section" keeper \
-            [report $points $measured $judged $chosen $pulldown $leakiest $difference] $sizing::order]
+        sizing::write $options keeper "set ::sizes::keeper {w [dict get $size w] l [dict get $size l]}" \
+            [report $points $measured $judged $chosen $pulldown $leakiest $difference]
     }
-    sizing::write_all [list [dict get $options -table] $table [dict get $options -report] $report]
     puts "keeper: W = [dict get $size w] um, L = [dict get $size l] um, hold margin [sizing::number [dict get $size margin]] at [dict get $size margin_at], fight ratio [sizing::number [dict get $size ratio]] at [dict get $size ratio_at]"
 }
 
