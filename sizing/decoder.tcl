@@ -472,6 +472,16 @@ proc decoder::compare {predicted simulated} {
     return $ratios
 }
 
+proc decoder::check_budget {simulated} {
+    variable budget
+    dict for {corner values} $simulated {
+        set path [worst [dict filter $values key *_sel *_selb]]
+        if {[dict get $values $path] > $budget} {
+            error "the sized decoder takes [format %.4f [expr {[dict get $values $path] * 1e9}]] ns on $path at $corner in the transient, over [sizing::number [expr {$budget * 1e9}]] ns"
+        }
+    }
+}
+
 # Each stage's rising and falling delays must match the transient better
 # than they would with the edges swapped, which paths alone can't show,
 # because every path alternates its edges.
@@ -513,7 +523,7 @@ proc decoder::report {choice corners lines simulated ratios edges compared layou
     set rows {}
     dict for {corner delays} [dict get $choice delays] {
         set worst [worst $delays]
-        set sim [dict get $simulated $corner]
+        set sim [dict filter [dict get $simulated $corner] key *_sel *_selb]
         set slowest [worst $sim]
         lappend rows [list $corner [format %.3f [expr {[dict get $delays $worst] * 1e9}]] $worst \
             [format %.3f [expr {[dict get $sim $slowest] * 1e9}]] $slowest \
@@ -578,7 +588,6 @@ Paths alternate their edges, so a model with rising and falling drive swapped wo
 proc decoder::run {options} {
     variable fanouts
     variable compared
-    variable budget
     set points [sizing::read_corners [dict get $options -corners]]
     lassign [sizing::prepare $options $points] points library
 
@@ -622,12 +631,7 @@ proc decoder::run {options} {
     set ratios [compare [dict get $choice delays $compared] [dict get $simulated $compared]]
     set edges [compare_edges [stage_delays [dict get $choice sizes] [dict get $corners $compared] \
         [dict get $lines $compared]] [dict get $simulated $compared]]
-    dict for {corner values} $simulated {
-        set path [worst $values]
-        if {[dict get $values $path] > $budget} {
-            error "the sized decoder takes [sizing::number [expr {[dict get $values $path] * 1e9}]] ns on $path at $corner in the transient, over [sizing::number [expr {$budget * 1e9}]] ns"
-        }
-    }
+    check_budget $simulated
     return [dict create choice $choice corners $corners lines $lines simulated $simulated \
         ratios $ratios edges $edges compared $compared layout $layout]
 }
@@ -641,7 +645,8 @@ proc decoder::main {argv} {
         dict for {stage gate} [dict get $choice sizes] {
             lappend entries "$stage {wn [dict get $gate wn] wp [dict get $gate wp]}"
         }
-        sizing::write $options decoder "set ::sizes::decoder {\n    [join $entries "\n    "]\n}" \
+        set delay [format %.3f [expr {[dict get $choice delay] * 1e9}]]
+        sizing::write $options decoder "set ::sizes::decoder {\n    [join $entries "\n    "]\n}\nset ::sizes::decoder_predicted_ns $delay" \
             [report $choice $corners $lines $simulated $ratios $edges $compared $layout]
     }
     puts "decoder: fan-out [dict get $choice fanout], [format %.3f [expr {[dict get $choice delay] * 1e9}]] ns predicted at [dict get $choice corner]"

@@ -14,3 +14,4 @@ set ::sizes::decoder {
     address_true {wn 3.43 wp 6.78}
     address_comp {wn 4.67 wp 9.25}
 }
+set ::sizes::decoder_predicted_ns 1.899

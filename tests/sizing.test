@@ -97,19 +97,19 @@ test corners-missing {a missing corner file fails} -body {
 # PRINTED VALUES
 
 test values-clean {printed values are read as numbers} -body {
-    sizing::read_values [read_file [file join $cases clean_op.log]] {pd_off pd_on bus_15}
+    sizing::read_values [read_file [file join $cases clean_op.txt]] {pd_off pd_on bus_15}
 } -result {pd_off 2.73892e-12 pd_on 0.0001823601 bus_15 4.10838e-11}
 
 test values-garbled {a garbled operating-point line fails} -body {
-    sizing::read_values [read_file [file join $cases garbled_op.log]] {pd_off pd_on bus_15}
+    sizing::read_values [read_file [file join $cases garbled_op.txt]] {pd_off pd_on bus_15}
 } -returnCodes error -result {cannot read value of pd_on in line 'pd_on = 1.8236O1e-04'}
 
 test values-missing {a value that was not printed fails} -body {
-    sizing::read_values [read_file [file join $cases clean_op.log]] {pd_off pd_on k0_hold}
+    sizing::read_values [read_file [file join $cases clean_op.txt]] {pd_off pd_on k0_hold}
 } -returnCodes error -result {value k0_hold not printed}
 
 test values-twice {a value printed twice fails} -body {
-    sizing::read_values [read_file [file join $cases twice_op.log]] {pd_off pd_on bus_15}
+    sizing::read_values [read_file [file join $cases twice_op.txt]] {pd_off pd_on bus_15}
 } -returnCodes error -result {value pd_off printed twice}
 
 test log-empty {an empty log is a failed run} -body {
@@ -342,6 +342,61 @@ test decoder-pin {a decoder whose address pin is loaded too much fails} -body {
     set f [corner_figures 1.0]
     decoder::choose [dict create slow $f] [dict create slow [corner_lines $f]] {1.2}
 } -returnCodes error -result {no fan-out keeps an address input within 20 fF}
+
+# The delay scales with one over the currents and the sizes do not, so a
+# corner can be put just past the share.
+proc at_share {factor} {
+    set f [corner_figures 1.0]
+    set lines [dict create slow [corner_lines $f]]
+    set delay [dict get [decoder::choose [dict create slow $f] $lines {3}] delay]
+    set scale [expr {$delay / (2e-9 * $factor)}]
+    set f [corner_figures $scale]
+    return [decoder::choose [dict create slow $f] [dict create slow [corner_lines $f]] {3}]
+}
+
+test decoder-share-over {a decoder predicted 0.1 % over its share fails} -body {
+    at_share 1.001
+} -returnCodes error -result {no fan-out gives a decoder within 2 ns, the fastest is 2 ns at slow}
+
+test decoder-share-under {a decoder predicted 0.1 % under its share passes} -body {
+    format %.4f [expr {[dict get [at_share 0.999] delay] * 1e9}]
+} -result 1.9980
+
+proc at_pin {factor} {
+    set f [corner_figures 1.0]
+    set lines [dict create slow [corner_lines $f]]
+    set load [dict get [decoder::choose [dict create slow $f] $lines {3}] pin]
+    set saved $decoder::pin
+    set decoder::pin [expr {$load * $factor}]
+    try {
+        return [dict get [decoder::choose [dict create slow $f] $lines {3}] fanout]
+    } finally {
+        set decoder::pin $saved
+    }
+}
+
+test decoder-pin-over {an address pin 0.1 % over its limit fails} -body {
+    at_pin 0.999
+} -returnCodes error -match glob -result {no fan-out keeps an address input within * fF}
+
+test decoder-pin-under {an address pin 0.1 % under its limit passes} -body {
+    at_pin 1.001
+} -result 3
+
+test decoder-fanout-order {the fastest fan-out wins in either order of the list} -body {
+    set f [corner_figures 1.0]
+    set corners [dict create slow $f]
+    set lines [dict create slow [corner_lines $f]]
+    list [dict get [decoder::choose $corners $lines {3 4}] fanout] [dict get [decoder::choose $corners $lines {4 3}] fanout]
+} -result {3 3}
+
+test decoder-transient-over {a transient 0.1 % over the share fails} -body {
+    decoder::check_budget {tt {a_sel 1e-9 a_selb 1.2e-9 address_comp_rise 3e-9} slow {a_sel 2.002e-9 a_selb 1e-9}}
+} -returnCodes error -result {the sized decoder takes 2.0020 ns on a_sel at slow in the transient, over 2 ns}
+
+test decoder-transient-under {a transient 0.1 % under the share passes, stage delays aside} -body {
+    decoder::check_budget {tt {a_sel 1e-9 a_selb 1.998e-9 address_comp_rise 3e-9}}
+} -result {}
 
 test decoder-figure {a device figure that is not positive fails} -body {
     decoder::figures {n_high 1e-5 n_low 1e-6 p_high 1e-5 p_low 1e-6 stack_high 1e-5 stack_low 1e-6
