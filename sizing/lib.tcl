@@ -87,7 +87,7 @@ proc sizing::read_corners {path} {
         }
         if {[regexp {^"([^"]*)"$} $value -> string]} {
             set value $string
-        } elseif {![string is double -strict $value]} {
+        } elseif {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "$path:$number: cannot read value of $key in '$line'"
         }
         dict set current $key $value
@@ -324,7 +324,7 @@ proc sizing::read_values {text names} {
         if {[dict exists $values $name]} {
             error "value $name printed twice"
         }
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "cannot read value of $name in line '$line'"
         }
         dict set values $name [expr {double($value)}]

@@ -104,6 +104,14 @@ test values-garbled {a garbled operating-point line fails} -body {
     sizing::read_values [read_file [file join $cases garbled_op.txt]] {pd_off pd_on bus_15}
 } -returnCodes error -result {cannot read value of pd_on in line 'pd_on = 1.8236O1e-04'}
 
+test values-nan {a value that is not a finite number fails} -body {
+    sizing::read_values "pd_off = nan\npd_on = 1e-4\n" {pd_off pd_on}
+} -returnCodes error -result {cannot read value of pd_off in line 'pd_off = nan'}
+
+test values-infinite {an infinite value fails} -body {
+    sizing::read_values "pd_off = 1e-9\npd_on = -inf\n" {pd_off pd_on}
+} -returnCodes error -result {cannot read value of pd_on in line 'pd_on = -inf'}
+
 test values-missing {a value that was not printed fails} -body {
     sizing::read_values [read_file [file join $cases clean_op.txt]] {pd_off pd_on k0_hold}
 } -returnCodes error -result {value k0_hold not printed}
