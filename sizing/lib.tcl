@@ -224,6 +224,9 @@ proc sizing::ngspice {} {
 proc sizing::run_decks {work decks jobs} {
     variable running
     variable results
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "the number of parallel runs must be a whole number of at least 1, not '$jobs'"
+    }
     set program [ngspice]
     array unset results
     set running 0

@@ -139,6 +139,10 @@ test ngspice-fails {a deck that ngspice rejects fails the run} -body {
         [dict create broken "* broken deck\nx1 a b nothere\n.control\nop\n.endc"] 1
 } -returnCodes error -match glob -result {ngspice runs failed in *broken: *}
 
+test ngspice-jobs {no parallel runs at all is refused before anything runs} -body {
+    sizing::run_decks [file join $work nothing] [dict create one "* one\n.control\nop\n.endc"] 0
+} -returnCodes error -result {the number of parallel runs must be a whole number of at least 1, not '0'}
+
 test ngspice-missing-keeper {without ngspice the keeper script fails and writes nothing} -body {
     set saved $env(PATH)
     set env(PATH) [bare_path]
