@@ -417,7 +417,6 @@ proc decoder::transient_deck {point library sizes loads layout} {
     }
 
     set half {vdd/2}
-    set at [list 2e-9 8e-9]
     set names {}
     lappend lines ".control" "tran 10p 14n"
     lappend lines "meas tran t_rise when v(a0)=\{$half\} rise=1" "meas tran t_fall when v(a0)=\{$half\} fall=1"
