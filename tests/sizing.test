@@ -468,8 +468,8 @@ test decoder-edges-swapped {stage delays that fit better swapped fail} -body {
 
 # SECOND SIMULATIONS
 # At tt, the currents and capacitances that the scripts take from operating
-# points are measured again from transients: the keeper charging 100 fF
-# across the hold point, the pull-down discharging 1 pF across vdd/2, and
+# points are measured again from transients: the keeper charging 1 pF across
+# the hold point (its own channel adds some fF), the pull-down discharging 1 pF across vdd/2, and
 # the charge into an inverter's input over a full swing.
 
 set tt [sizing::pick [sizing::read_corners $lock] tt]
@@ -485,14 +485,14 @@ lassign [decoder::measure_deck [lindex $tt 0] $library $row_loads] decoder_deck 
 
 set header [sizing::header "second simulation" [lindex $tt 0] $library]
 set charge [join [list $header \
-    "cload h 0 100f" \
+    "cload h 0 1p" \
     [keeper::pfet xkeep h [dict get $keeper_size w] [dict get $keeper_size l]] \
     ".ic v(h)={0.85*vdd}" \
-    ".control" "tran 0.1n 400n uic" \
+    ".control" "tran 1n 4u uic" \
     "meas tran t_low when v(h)={0.88*vdd} rise=1" \
     "meas tran t_high when v(h)={0.92*vdd} rise=1" \
     "meas tran supply find v(vdd) at=1n" \
-    "let hold_current = 100e-15 * 0.04 * supply / (t_high - t_low)" \
+    "let hold_current = 1e-12 * 0.04 * supply / (t_high - t_low)" \
     "print hold_current" ".endc"] \n]
 set discharge [join [list $header \
     "cload bus 0 1p" \
