@@ -29,7 +29,7 @@ First review
      - Corners named by the library header pair the wrong keeper and leakage.
      - major
      - Corners are defined by the measured direction of each device.
-     - The locked corners are used by every run. ``sizing/keeper.tcl`` measures the pull-down's leakage and the keeper's currents at the locked corners and the crossing grid (21 points) and names the deciding corners from the numbers: in ``doc/sizing.rst``, which every sign-off run rebuilds and compares, ``ff_hot`` leaks most and ``sf_hot_low`` leaves the least hold margin. ``tests/sizing.test`` gives the decision two sets that differ only in which corner leaks most (``keeper-leak-sf``, ``keeper-leak-ff``). ``spec:no_false_hitor`` at ``sf_hot_low`` is open with the keeper cell.
+     - The locked corners are used by every run. ``sizing/keeper.tcl`` measures the pull-down's leakage and the keeper's currents at the locked corners and the crossing grid (21 points) and names the deciding corners from the numbers: in ``doc/sizing.rst``, which every sign-off run rebuilds and compares (last in the run by ``.ci/run`` on a clean clone at ba6bcb1), ``ff_hot`` leaks most and ``sf_hot_low`` leaves the least hold margin. ``tests/sizing.test`` gives the decision two sets that differ only in which corner leaks most (``keeper-leak-sf``, ``keeper-leak-ff``). ``spec:no_false_hitor`` at ``sf_hot_low`` is open with the keeper cell.
    * - 4
      - Dead-time budget without fixed delays and MiM corners.
      - major

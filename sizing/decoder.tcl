@@ -584,21 +584,27 @@ Paths alternate their edges, so a model with rising and falling drive swapped wo
 
 # MAIN
 
-proc decoder::run {options} {
-    variable fanouts
-    variable compared
-    set points [sizing::read_corners [dict get $options -corners]]
-    lassign [sizing::prepare $options $points] points library
-
+# The devices of one cell whose gates hang on each row line.
+proc decoder::row_loads {netlist} {
     set loads {}
     foreach line {row_sel row_sel_b} {
-        set found [sizing::transistors [dict get $options -netlist] readout_cell \
+        set found [sizing::transistors $netlist readout_cell \
             [list expr "\[dict get \$device gate\] eq \"$line\""]]
         if {![llength $found]} {
             error "no gate on $line in readout_cell"
         }
         dict set loads $line $found
     }
+    return $loads
+}
+
+proc decoder::run {options} {
+    variable fanouts
+    variable compared
+    set points [sizing::read_corners [dict get $options -corners]]
+    lassign [sizing::prepare $options $points] points library
+
+    set loads [row_loads [dict get $options -netlist]]
     set layout [sizing::mag_size [dict get $options -layout]]
 
     set decks {}

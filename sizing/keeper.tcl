@@ -255,23 +255,26 @@ Sizes tried:
 
 # MAIN
 
+proc keeper::pulldown {netlist} {
+    set found [sizing::transistors $netlist readout_cell \
+        {expr {"hitor" in [list [dict get $device drain] [dict get $device source]]}}]
+    if {[llength $found] != 1} {
+        error "expected one device on hitor in readout_cell, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
 proc keeper::run {options} {
     set points [sizing::grid [sizing::read_corners [dict get $options -corners]]]
     lassign [sizing::prepare $options $points] points library
 
-    set pulldowns [sizing::transistors [dict get $options -netlist] readout_cell \
-        {expr {"hitor" in [list [dict get $device drain] [dict get $device source]]}}]
-    if {[llength $pulldowns] != 1} {
-        error "expected one device on hitor in readout_cell, found [llength $pulldowns]"
-    }
-    set pulldown [lindex $pulldowns 0]
-
+    set pulldown [pulldown [dict get $options -netlist]]
     set candidates [candidates]
     set measured [measure $points $library $pulldown $candidates [dict get $options -work] [dict get $options -jobs]]
     check_currents $measured
+    set differences [dict map {point values} $measured { check_sum $measured $point }]
     set leakiest [leakiest $measured]
-    set difference [check_sum $measured $leakiest]
-    dict for {point values} $measured { check_sum $measured $point }
+    set difference [dict get $differences $leakiest]
     set judged [judge $measured $candidates]
     set chosen [choose $judged]
     return [dict create points $points measured $measured judged $judged chosen $chosen \

@@ -474,14 +474,10 @@ test decoder-edges-swapped {stage delays that fit better swapped fail} -body {
 
 set tt [sizing::pick [sizing::read_corners $lock] tt]
 set library [sizing::model_library]
-set pulldown [lindex [sizing::transistors $netlist readout_cell {expr {[dict get $device drain] eq "hitor"}}] 0]
+set pulldown [keeper::pulldown $netlist]
 set keeper_size [dict create w [dict get $::sizes::keeper w] l [dict get $::sizes::keeper l]]
 lassign [keeper::deck [lindex $tt 0] $library $pulldown [list k0 $keeper_size]] keeper_deck keeper_names
-set row_loads {}
-foreach line {row_sel row_sel_b} {
-    dict set row_loads $line [sizing::transistors $netlist readout_cell [list expr "\[dict get \$device gate\] eq \"$line\""]]
-}
-lassign [decoder::measure_deck [lindex $tt 0] $library $row_loads] decoder_deck decoder_names
+lassign [decoder::measure_deck [lindex $tt 0] $library [decoder::row_loads $netlist]] decoder_deck decoder_names
 
 set header [sizing::header "second simulation" [lindex $tt 0] $library]
 set charge [join [list $header \
