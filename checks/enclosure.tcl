@@ -1,7 +1,21 @@
+# Types as Magic's long names. Devices are the types that the kit writes to
+# the diffusion layer (65/20), as in its cifoutput section.
 namespace eval enclosure {
-    variable well_types {nwell}
-    variable tap_types {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
+    variable well_aliases {nwell}
+    variable tap_aliases {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
+    variable device_aliases {allnactivenontap allpactivenontap allactiveres}
     variable folder ""
+}
+
+proc enclosure::types {aliases} {
+    set result {}
+    foreach alias $aliases {
+        if {[catch {tech layers $alias} names] || ![llength $names]} {
+            fail "the technology has no type $alias"
+        }
+        lappend result {*}$names
+    }
+    return [lsort -unique $result]
 }
 
 proc enclosure::fail {reason} {
@@ -171,8 +185,10 @@ proc enclosure::read_mag {path layers} {
     set paint 0
     set uses {}
     set rects [dict create]
-    foreach layer $layers {
-        dict set rects $layer {}
+    if {$layers ne "*"} {
+        foreach layer $layers {
+            dict set rects $layer {}
+        }
     }
 
     foreach line [split $text \n] {
@@ -180,7 +196,7 @@ proc enclosure::read_mag {path layers} {
             if {$section ni {"" checkpaint}} {
                 incr paint
             }
-            if {$section in $layers} {
+            if {$layers eq "*" || $section in $layers} {
                 if {[scan $line "rect %d %d %d %d%s" x0 y0 x1 y1 rest] != 4} {
                     fail "$path has a bad line '$line'"
                 }
@@ -378,13 +394,15 @@ proc enclosure::mark {grid rects xindex yindex nx} {
 }
 
 # The outline is cut into a grid at every edge of well and tap inside it,
-# so the grid is exact at any gap width. A square of the grid is ring where
-# both well and tap cover it. The ring is closed when no 4-connected path of
-# other squares leads from the centre to the outline. Coordinates here are
-# relative to the outline's lower left corner.
-proc enclosure::inspect {width height wells taps} {
-    set xs [list 0 $width]
-    set ys [list 0 $height]
+# with one more row and column of free squares all round for the outside.
+# A square is ring where both well and tap cover it. The search runs from
+# the outside over free squares, diagonals included, so ring pieces that
+# meet only at a corner leave a way through. The ring is closed when no
+# device square is reached. Coordinates are relative to the outline's lower
+# left corner.
+proc enclosure::inspect {width height wells taps devices} {
+    set xs [list -1 0 $width [expr {$width + 1}]]
+    set ys [list -1 0 $height [expr {$height + 1}]]
     foreach rect [concat $wells $taps] {
         lassign $rect rx0 ry0 rx1 ry1
         lappend xs $rx0 $rx1
@@ -394,131 +412,105 @@ proc enclosure::inspect {width height wells taps} {
     set ys [lsort -integer -unique $ys]
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
-    set xindex [dict create]
-    set yindex [dict create]
-    set n 0
-    foreach x $xs {
-        dict set xindex $x $n
-        incr n
-    }
-    set n 0
-    foreach y $ys {
-        dict set yindex $y $n
-        incr n
-    }
 
     set empty [lrepeat [expr {$nx * $ny}] 0]
-    set well [mark $empty $wells $xindex $yindex $nx]
-    set tap [mark $empty $taps $xindex $yindex $nx]
+    set well [mark $empty $wells $xs $ys $nx]
+    set tap [mark $empty $taps $xs $ys $nx]
     set ring {}
     foreach w $well t $tap {
         lappend ring [expr {$w && $t}]
     }
+    set device [mark $empty $devices $xs $ys $nx]
 
-    # square holding the centre
-    set ci 0
-    while {$ci < $nx - 1 && 2 * [lindex $xs [expr {$ci + 1}]] <= $width} {
-        incr ci
-    }
-    set cj 0
-    while {$cj < $ny - 1 && 2 * [lindex $ys [expr {$cj + 1}]] <= $height} {
-        incr cj
-    }
-    set centre [expr {$cj * $nx + $ci}]
-
-    # A centre on ring material starts the search from the free square
-    # nearest to it.
-    set start $centre
-    if {[lindex $ring $centre]} {
-        set start [nearest_free $ring $xs $ys [expr {$width / 2.0}] [expr {$height / 2.0}]]
-        if {$start < 0} {
-            return [list undecided "ring material covers the whole outline"]
+    set free_devices 0
+    foreach d $device r $ring {
+        if {$d && !$r} {
+            incr free_devices
         }
     }
+    if {!$free_devices} {
+        return [list undecided "no device inside the outline"]
+    }
 
-    set reached [flood $ring $nx $ny $start leak]
-    if {$leak < 0} {
+    set reached [flood $ring $device $nx $ny found]
+    if {$found < 0} {
         return closed
     }
 
-    # The gap is placed at the first square beside ring material on the way
-    # back from the outline, or at the outline where no ring is met.
-    set gap $leak
-    for {set k $leak} {$k >= 0} {set k [dict get $reached $k]} {
-        if {[beside_ring $ring $k $nx $ny]} {
-            set gap $k
-            break
-        }
+    set path {}
+    for {set k $found} {$k >= 0} {set k [dict get $reached $k]} {
+        set path [linsert $path 0 $k]
     }
-    set i [expr {$gap % $nx}]
-    set j [expr {$gap / $nx}]
-    set gx [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
-    set gy [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
-    return [list open $gx $gy]
+    lassign [gap $ring $path $nx $ny $xs $ys] gx gy
+    lassign [centre $found $nx $xs $ys] dx dy
+    return [list open $gx $gy $dx $dy]
 }
 
-proc enclosure::nearest_free {ring xs ys x y} {
-    set nx [expr {[llength $xs] - 1}]
-    set best -1
-    set best_distance 0
-    set k 0
-    foreach material $ring {
-        if {!$material} {
-            set i [expr {$k % $nx}]
-            set j [expr {$k / $nx}]
-            set dx [expr {max([lindex $xs $i] - $x, $x - [lindex $xs [expr {$i + 1}]], 0)}]
-            set dy [expr {max([lindex $ys $j] - $y, $y - [lindex $ys [expr {$j + 1}]], 0)}]
-            set distance [expr {$dx * $dx + $dy * $dy}]
-            if {$best < 0 || $distance < $best_distance} {
-                set best $k
-                set best_distance $distance
+proc enclosure::centre {k nx xs ys} {
+    set i [expr {$k % $nx}]
+    set j [expr {$k / $nx}]
+    list [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}] \
+        [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+}
+
+# Squares that a rect covers with some area. Rects lie on the grid's edges
+# except devices, which may cover part of a square.
+proc enclosure::mark {grid rects xs ys nx} {
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set i0 [lsearch -integer -sorted -bisect $xs $x0]
+        set i1 [lsearch -integer -sorted -bisect $xs [expr {$x1 - 1}]]
+        set j0 [lsearch -integer -sorted -bisect $ys $y0]
+        set j1 [lsearch -integer -sorted -bisect $ys [expr {$y1 - 1}]]
+        for {set j $j0} {$j <= $j1} {incr j} {
+            for {set i $i0} {$i <= $i1} {incr i} {
+                lset grid [expr {$j * $nx + $i}] 1
             }
         }
-        incr k
     }
-    return $best
+    return $grid
 }
 
 proc enclosure::neighbours {k nx ny} {
     set i [expr {$k % $nx}]
     set j [expr {$k / $nx}]
     set result {}
-    if {$i > 0} {lappend result [expr {$k - 1}]}
-    if {$i < $nx - 1} {lappend result [expr {$k + 1}]}
-    if {$j > 0} {lappend result [expr {$k - $nx}]}
-    if {$j < $ny - 1} {lappend result [expr {$k + $nx}]}
+    foreach {di dj} {-1 0 1 0 0 -1 0 1 -1 -1 1 -1 -1 1 1 1} {
+        set a [expr {$i + $di}]
+        set b [expr {$j + $dj}]
+        if {$a >= 0 && $a < $nx && $b >= 0 && $b < $ny} {
+            lappend result [expr {$b * $nx + $a}]
+        }
+    }
     return $result
 }
 
-proc enclosure::on_outline {k nx ny} {
+proc enclosure::outside {k nx ny} {
     set i [expr {$k % $nx}]
     set j [expr {$k / $nx}]
-    return [expr {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1}]
+    expr {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1}
 }
 
-proc enclosure::beside_ring {ring k nx ny} {
-    foreach m [neighbours $k $nx $ny] {
-        if {[lindex $ring $m]} {
-            return 1
+# Breadth-first search over free squares from every square outside the
+# outline. Returns a dict of each reached square to the one it was reached
+# from, and sets foundVar to the first device square reached, or -1.
+proc enclosure::flood {ring device nx ny foundVar} {
+    upvar 1 $foundVar found
+    set found -1
+    set reached [dict create]
+    set queue {}
+    for {set k 0} {$k < $nx * $ny} {incr k} {
+        if {[outside $k $nx $ny]} {
+            dict set reached $k -1
+            lappend queue $k
         }
     }
-    return 0
-}
-
-# Breadth-first search over free squares from start. Returns a dict of each
-# reached square to the one it was reached from, and sets leakVar to the
-# first square on the outline reached, or -1 when none is.
-proc enclosure::flood {ring nx ny start leakVar} {
-    upvar 1 $leakVar leak
-    set leak -1
-    set reached [dict create $start -1]
-    set queue [list $start]
     set head 0
     while {$head < [llength $queue]} {
         set k [lindex $queue $head]
         incr head
-        if {[on_outline $k $nx $ny]} {
-            set leak $k
+        if {[lindex $device $k]} {
+            set found $k
             return $reached
         }
         foreach m [neighbours $k $nx $ny] {
@@ -531,6 +523,70 @@ proc enclosure::flood {ring nx ny start leakVar} {
     return $reached
 }
 
+# The gap is where the path squeezes between ring material: a diagonal
+# step between two ring squares, or else the square whose free run across
+# it, ended by ring on both sides, is the narrowest, the first one on the
+# way in among equals. Failing both, it is where the path enters the outline.
+proc enclosure::gap {ring path nx ny xs ys} {
+    set previous -1
+    set entry -1
+    set best -1
+    set best_width 0
+    foreach k $path {
+        set i [expr {$k % $nx}]
+        set j [expr {$k / $nx}]
+        if {$previous >= 0} {
+            set pi [expr {$previous % $nx}]
+            set pj [expr {$previous / $nx}]
+            if {$pi != $i && $pj != $j
+                    && [lindex $ring [expr {$pj * $nx + $i}]]
+                    && [lindex $ring [expr {$j * $nx + $pi}]]} {
+                return [list [lindex $xs [expr {max($i, $pi)}]] [lindex $ys [expr {max($j, $pj)}]]]
+            }
+        }
+        set previous $k
+        if {[outside $k $nx $ny]} {
+            continue
+        }
+        if {$entry < 0} {
+            set entry $k
+        }
+        foreach width [list [span $ring $i $j 1 0 $nx $ny $xs] [span $ring $i $j 0 1 $nx $ny $ys]] {
+            if {$width ne "" && ($best < 0 || $width < $best_width)} {
+                set best $k
+                set best_width $width
+            }
+        }
+    }
+    if {$best >= 0} {
+        return [centre $best $nx $xs $ys]
+    }
+    return [centre $entry $nx $xs $ys]
+}
+
+# Length of the free run through square (i, j) along the axis (di, dj)
+# between ring squares at both ends, or "" where it reaches the outside.
+proc enclosure::span {ring i j di dj nx ny edges} {
+    set ends {}
+    foreach sign {-1 1} {
+        set a $i
+        set b $j
+        while 1 {
+            incr a [expr {$sign * $di}]
+            incr b [expr {$sign * $dj}]
+            if {[outside [expr {$b * $nx + $a}] $nx $ny]} {
+                return ""
+            }
+            if {[lindex $ring [expr {$b * $nx + $a}]]} {
+                break
+            }
+        }
+        lappend ends [expr {$di ? $a : $b}]
+    }
+    lassign $ends low high
+    expr {[lindex $edges $high] - [lindex $edges [expr {$low + 1}]]}
+}
+
 # REPORT
 proc enclosure::microns {value} {
     variable micron
@@ -541,8 +597,9 @@ proc enclosure::run {} {
     variable folder
     variable cells
     variable micron
-    variable well_types
-    variable tap_types
+    variable well_aliases
+    variable tap_aliases
+    variable device_aliases
 
     set layout [setting LAYOUT]
     set top [setting TOP readout_column]
@@ -563,15 +620,25 @@ proc enclosure::run {} {
     foreach cell [cells_below $top] {
         dict set cells $cell [read_mag [file join $folder $cell.mag] {}]
     }
-    set flat_data [read_mag [file join $folder $flat.mag] [concat $well_types $tap_types]]
+    set flat_data [read_mag [file join $folder $flat.mag] *]
 
+    set well_types [types $well_aliases]
+    set tap_types [types $tap_aliases]
+    set device_types [types $device_aliases]
     set wells {}
-    foreach type $well_types {
-        lappend wells {*}[dict get $flat_data rects $type]
-    }
     set taps {}
-    foreach type $tap_types {
-        lappend taps {*}[dict get $flat_data rects $type]
+    set devices {}
+    dict for {section rects} [dict get $flat_data rects] {
+        if {[catch {tech layers $section} type] || [llength $type] != 1} {
+            fail "the flat cell has paint of unknown type $section"
+        }
+        if {$type in $well_types} {
+            lappend wells {*}$rects
+        } elseif {$type in $tap_types} {
+            lappend taps {*}$rects
+        } elseif {$type in $device_types} {
+            lappend devices {*}$rects
+        }
     }
 
     set reasons {}
@@ -602,13 +669,16 @@ proc enclosure::run {} {
     set size 2000
     set well_bins [bin_rects $wells $size]
     set tap_bins [bin_rects $taps $size]
+    set device_bins [bin_rects $devices $size]
     set results [dict create]
     set open {}
+    set undecided {}
     foreach instance $found {
         lassign $instance name box
         lassign $box x0 y0 x1 y1
         set key [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
-            [clip $well_bins $size $box] [clip $tap_bins $size $box]]
+            [clip $well_bins $size $box] [clip $tap_bins $size $box] \
+            [clip $device_bins $size $box]]
         if {![dict exists $results $key]} {
             dict set results $key [inspect {*}$key]
         }
@@ -617,19 +687,23 @@ proc enclosure::run {} {
         switch [lindex $result 0] {
             closed {}
             open {
-                lassign $result - gx gy
+                lassign $result - gx gy dx dy
                 set place "[microns [expr {$x0 + $gx}]] [microns [expr {$y0 + $gy}]]"
-                puts "open: $name outline $outline gap at $place"
+                set reach "[microns [expr {$x0 + $dx}]] [microns [expr {$y0 + $dy}]]"
+                puts "open: $name outline $outline gap at $place reaches a device at $reach"
                 lappend open "$name gap at $place"
             }
             undecided {
                 puts "undecided: $name outline $outline, [lindex $result 1]"
-                lappend open "$name undecided, [lindex $result 1]"
+                lappend undecided "$name, [lindex $result 1]"
             }
         }
     }
     if {[llength $open]} {
         lappend reasons "[llength $open] of $count $target rings not closed, first [lindex $open 0]"
+    }
+    if {[llength $undecided]} {
+        lappend reasons "[llength $undecided] of $count $target rings undecided, first [lindex $undecided 0]"
     }
 
     if {[llength $reasons]} {

@@ -3,6 +3,7 @@ import sys
 import klayout.db as db
 
 NWELL = (64, 20)
+DIFF = (65, 20)
 TAP = (65, 44)
 NSDM = (93, 44)
 
@@ -30,19 +31,24 @@ def instance_boxes(layout, top, target):
     return boxes
 
 
-# The ring is closed when the free area holding the centre does not touch
-# the outline.
-def enclosed(ring, box):
+# The free area is everything in and just around the outline that is not
+# ring. Merged with corner points joined, it lets a way through where two
+# ring pieces meet only at a corner. The ring is closed when the part of the
+# free area that holds the frame outside the outline holds no device.
+def enclosed(ring, devices, box):
     outline = db.Region(box)
-    outline.min_coherence = True
-    free = outline - (ring & outline)
-    free.min_coherence = True
-    frame = outline - db.Region(box.enlarged(-1, -1))
-    centre = box.center()
+    around = db.Region(box.enlarged(1, 1))
+    frame = around - outline
+    inside = devices & outline
+    if inside.is_empty():
+        raise Failure(f"no device inside the outline {box}")
+    free = around - (ring & outline)
+    free.min_coherence = False
     for polygon in free.each_merged():
-        if polygon.inside(centre):
-            return (db.Region(polygon) & frame).is_empty()
-    raise Failure(f"centre of the cell at {box} lies on the ring")
+        piece = db.Region(polygon)
+        if not (piece & frame).is_empty():
+            return (piece & inside).is_empty()
+    raise Failure(f"no free area around the outline {box}")
 
 
 def check(path, top_name, cell_name, expected):
@@ -60,8 +66,8 @@ def check(path, top_name, cell_name, expected):
     print(f"instances: {len(boxes)}")
 
     ring = region(layout, top, NWELL) & (region(layout, top, TAP) & region(layout, top, NSDM))
-    ring.min_coherence = True
-    open_boxes = [box for box in boxes if not enclosed(ring, box)]
+    devices = region(layout, top, DIFF)
+    open_boxes = [box for box in boxes if not enclosed(ring, devices, box)]
     for box in open_boxes:
         print(f"open: outline {box.to_dtype(layout.dbu)}")
 

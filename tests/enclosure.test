@@ -26,7 +26,7 @@ proc in_folder {folder script} {
 # Every layout is drawn by one Magic run, made at the first request.
 set drawn 0
 set cases {clean clean.mag gap no_tap short deep single north south east west
-    well_cut tap_cut patched_left patched_right island island_north spoke spoke_south empty}
+    well_cut tap_cut patched_left patched_right island island_north spoke spoke_south bare empty}
 
 proc layout {case {format gds}} {
     if {!$::drawn} {
@@ -302,7 +302,7 @@ test enclosure-5.11 {Magic cells without the readout_cell file fail} -setup {
     file delete [file join $folder readout_cell.mag]
 } -body {
     outcome [enclosure LAYOUT=[file join $folder readout_column.mag] COUNT=64]
-} -match glob -result {1 {ENCLOSURE FAIL: cell readout_cell is empty; 64 of 64 readout_cell rings not closed*}}
+} -match glob -result {1 {ENCLOSURE FAIL: cell readout_cell is empty; 64 of 64 readout_cell rings undecided, first * no device inside the outline}}
 
 # COUNT
 test enclosure-6.1 {63 cells against COUNT=64 fail} -body {
@@ -340,5 +340,116 @@ foreach {number case} {1 clean 2 gap 3 short} {
 test enclosure-7.4 {KLayout fails on a missing file} -body {
     dict get [klayout [file join $work missing.gds] 64] code
 } -result 1
+
+# THE BUILT CELL
+# Copies of build/gds/readout_cell.gds, changed by real.tcl. Single cells sit
+# at (5, 10) in the top cell. The inner n-tap strip runs at y = 11.7 to
+# 12.1 um of the cell, so cuts above it leave the lower half closed.
+set real_cases {
+    clean        1 pass {}
+    array        8 pass {}
+    strip_cut    1 pass {}
+    edge_touch   1 pass {}
+    deep         1 pass {}
+    north        1 fail {15 29 15.2 30}
+    south        1 fail {15 10 15.2 11}
+    east_high    1 fail {29 26 30 26.2}
+    east_low     1 fail {29 17 30 17.2}
+    west_high    1 fail {5 26 6 26.2}
+    west_low     1 fail {5 17 6 17.2}
+    north_east   1 fail {28.8 28.8 30 30}
+    north_west   1 fail {5 28.8 6.2 30}
+    south_east   1 fail {28.8 10 30 11.2}
+    south_west   1 fail {5 10 6.2 11.2}
+    tap_north    1 fail {5.84 29 29.16 30}
+    corner_touch 1 fail {15 29.4 15 29.4}
+    device_out   1 fail {}
+    array_north  8 fail {10 19 10.2 20}
+    outside_ring 1 fail {15 10 15.2 11}
+    deep_south   1 fail {}
+}
+set real_drawn 0
+
+proc real {case} {
+    if {!$::real_drawn} {
+        set ::real_drawn 1
+        set source [file join $::root build gds readout_cell.gds]
+        if {![file exists $source]} {
+            error "$source is not built"
+        }
+        set names [lmap {name count verdict box} $::real_cases {set name}]
+        file mkdir [file join $::work real]
+        in_folder $::work {
+            exec env SOURCE=$source CASES=$names OUT=[file join $::work real] \
+                {*}$::magic [file join $::root tests cases enclosure real.tcl] \
+                < /dev/null > real.out 2>@1
+        }
+    }
+    set path [file join $::work real $case.gds]
+    if {![file exists $path]} {
+        error "real.tcl wrote no $path"
+    }
+    return $path
+}
+
+set number 0
+foreach {case count verdict box} $real_cases {
+    set code [expr {$verdict eq "fail"}]
+    test enclosure-8.[incr number] "both methods $verdict the built cell: $case" -body {
+        set path [real $case]
+        list [dict get [enclosure LAYOUT=$path COUNT=$count] code] \
+            [dict get [klayout $path $count] code]
+    } -result [list $code $code]
+
+    if {[llength $box]} {
+        test enclosure-8.[incr number] "the gap of $case is placed at the cut" -body {
+            set result [enclosure LAYOUT=[real $case] COUNT=$count]
+            gap_near [dict get $result last] {*}$box
+        } -result 1
+    }
+}
+
+test enclosure-9.1 {all eight rings of the cut array are named open} -body {
+    outcome [enclosure LAYOUT=[real array_north] COUNT=8]
+} -match glob -result {1 {ENCLOSURE FAIL: 8 of 8 readout_cell rings not closed, first readout_cell_0\[0\]\[0\] gap at *}}
+
+test enclosure-9.2 {KLayout names all eight rings of the cut array open} -body {
+    dict get [klayout [real array_north] 8] last
+} -result {KLAYOUT FAIL: 8 of 8 readout_cell rings not closed}
+
+foreach {number count} {3 7 4 9} {
+    test enclosure-9.$number "KLayout fails the array of eight against COUNT=$count" -body {
+        dict get [klayout [real array] $count] last
+    } -result "KLAYOUT FAIL: found 8 readout_cell instances below readout_column, expected $count"
+}
+
+test enclosure-9.5 {KLayout fails a file of text named .gds} -body {
+    set path [file join $work garbled_klayout.gds]
+    set file [open $path w]
+    puts $file "not a layout"
+    close $file
+    outcome [klayout $path 1]
+} -match glob -result {1 {KLAYOUT FAIL: cannot read *garbled_klayout.gds*}}
+
+test enclosure-9.6 {KLayout fails a GDS file cut short} -body {
+    set file [open [real clean] rb]
+    set data [read $file]
+    close $file
+    set path [file join $work truncated_klayout.gds]
+    set file [open $path wb]
+    puts -nonewline $file [string range $data 0 [expr {[string length $data] / 2}]]
+    close $file
+    outcome [klayout $path 1]
+} -match glob -result {1 {KLAYOUT FAIL: cannot read *truncated_klayout.gds*}}
+
+test enclosure-9.7 {KLayout fails an empty file} -body {
+    set path [file join $work zero_klayout.gds]
+    close [open $path w]
+    outcome [klayout $path 1]
+} -match glob -result {1 {KLAYOUT FAIL: cannot read *zero_klayout.gds*}}
+
+test enclosure-9.8 {a closed ring around no device fails in both methods} -body {
+    list [outcome [enclosure LAYOUT=[layout bare] COUNT=1]] [outcome [klayout [layout bare] 1]]
+} -match glob -result {{1 {ENCLOSURE FAIL: 1 of 1 readout_cell rings undecided, first readout_cell_0, no device inside the outline}} {1 {KLAYOUT FAIL: no device inside the outline *}}}
 
 cleanupTests

@@ -52,6 +52,10 @@ proc readout_cell {with_tap} {
     rect nsubdiff 4.5 4.5 5.2 5.2
     rect locali 12 3 13 17
     rect metal1 11 8 14 12
+
+    # devices in the lower right and upper left
+    rect ndiff 16 4 18 6
+    rect pdiff 6 13 8 15
 }
 
 # Cuts one grid step (0.005 um) wide across the ring band of one side.
@@ -220,6 +224,11 @@ proc draw {case} {
         }
         patched_right {
             patched_pair right
+        }
+        bare {
+            readout_cell 1
+            cut {ndiff pdiff} 0 0 25 20
+            top_of readout_cell 3 7
         }
         empty {
             new_cell readout_column
