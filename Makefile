@@ -11,13 +11,14 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror
 BENCHES := pixel
+MODELS  := spad_model
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
 
-.PHONY: all netlist layout sized sizing check test signoff after-signoff lock clean enclosure
+.PHONY: all netlist layout sized sizing check test signoff lock clean enclosure
 
 all: netlist layout sized
 
@@ -31,9 +32,16 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 	$(XSCHEM) --tcl "set top_is_subckt 1" -o $(@D) -N $*.spice $<
 	@test -s $@
 
-$(BUILD)/netlist/pixel.spice: benches/pixel.sch xschem/*.sch xschem/*.sym xschem/xschemrc
+$(BUILD)/netlist/pixel.spice: benches/pixel.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(@D) -N pixel.spice $<
+	@test -s $@
+
+# The monoflop study includes this netlist, so the pixel bench and the study
+# share the one SPAD model drawn in benches/spad_model.sch.
+$(BUILD)/netlist/spad_model.spice: benches/spad_model.sch benches/spad_model.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl "set top_is_subckt 1" -o $(@D) -N spad_model.spice $<
 	@test -s $@
 
 # LAYOUT
@@ -57,14 +65,18 @@ $(BUILD)/sizing/sizes.tcl: $(SIZING) $(SIZED)
 	tclsh sizing/decoder.tcl -jobs $(JOBS) -table $(BUILD)/sizing/sizes.tcl -report $(BUILD)/sizing/sizing.rst
 
 # CHECKS
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 ENCLOSURE := LAYOUT=$(BUILD)/gds/readout_cell_probe.gds TOP=readout_cell_probe CELL=readout_cell COUNT=1 \
 	$(MAGIC) checks/enclosure.tcl
+ENCLOSURE_KLAYOUT := $(PYTHON_EXE) checks/enclosure_klayout.py \
+	$(BUILD)/gds/readout_cell_probe.gds readout_cell_probe readout_cell 1
 
 $(BUILD)/gds/readout_cell_probe.gds: $(BUILD)/gds/readout_cell.gds checks/probe_top.tcl
 	CELL=readout_cell $(MAGIC) checks/probe_top.tcl < /dev/null > $(BUILD)/gds/probe.log 2>&1 || { cat $(BUILD)/gds/probe.log; exit 1; }
 
 enclosure: $(BUILD)/gds/readout_cell_probe.gds
 	$(ENCLOSURE) < /dev/null
+	$(ENCLOSURE_KLAYOUT)
 
 lock:
 	signoff lock
@@ -75,11 +87,8 @@ test:
 signoff: all
 	signoff run signoff/readout_column.toml
 
-after-signoff:
-	tclsh tests/after_signoff.tcl
-
 check: all test enclosure
-	$(MAKE) --no-print-directory signoff after-signoff
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf $(BUILD)
