@@ -188,7 +188,8 @@ proc readout_cell::place {floorplan width height} {
     }
     set width [snap [expr {max($width, $needed + 1.18)}]]
 
-    # Rows spread no further than the band of column tracks at the right edge.
+    # Islands are spread out to 5 um short of the right edge. A row that
+    # needs more runs on under the metal 2 column tracks.
     set limit [expr {$width - 5.0}]
     set plans {}
     set index 0

@@ -20,7 +20,7 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 ## Commands
 
     make          # every netlist, layout and view, from source, into build/
-    make check    # own tests, then signoff run signoff/readout_column.toml, then the checks that read its results
+    make check    # own tests and the enclosure check, then signoff run signoff/readout_column.toml
     make sizing   # rewrites the size table sizing/sizes.tcl and its report doc/sizing.rst
 
 `.ci/run` installs what it needs and runs `make check`.
@@ -29,12 +29,12 @@ The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decod
 
 ## Own checks
 
-The guard-ring enclosure check runs in Magic on a GDS or Magic layout and needs exactly the expected number of `readout_cell` instances, each inside a closed n-well ring with tap within its own outline:
+The guard-ring enclosure check runs in Magic on a GDS or Magic layout. It needs exactly the expected number of `readout_cell` instances, and for each one it searches from outside the instance's outline inward, over everything that is not n-well covered by n-tap, and fails if the search reaches a device (any diffusion other than tap) inside the outline. Ring pieces that meet only at a corner count as open, and an instance with no device fails:
 
     LAYOUT=build/gds/readout_column.gds TOP=readout_column CELL=readout_cell COUNT=64 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/enclosure.tcl
 
-`make enclosure` runs it on the drawn `readout_cell` in a one-instance wrapper. `checks/enclosure_klayout.py` is a second method in KLayout, compared with the first in the tests. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
+`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions, and `tests/enclosure.test` runs both on drawn test cells and on cut copies of the built `readout_cell`. `make enclosure` runs both on the built `readout_cell` in a one-instance wrapper. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
 
 ## Layout of the repository
 
@@ -47,5 +47,5 @@ The guard-ring enclosure check runs in Magic on a GDS or Magic layout and needs 
 | `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `study/` | design studies run outside CI |
-| `doc/` | notes, the design review table and the datasheet |
+| `doc/` | notes and the design review table (the datasheet comes with the column) |
 | `tests/` | own tests, with their inputs in `tests/cases/` |
