@@ -26,7 +26,7 @@ proc in_folder {folder script} {
 # Every layout is drawn by one Magic run, made at the first request.
 set drawn 0
 set cases {clean clean.mag gap no_tap short deep single north south east west
-    well_cut tap_cut patched_left patched_right island island_north spoke spoke_south bare empty}
+    well_cut tap_cut patched_left patched_right island island_north spoke spoke_south slit bare empty}
 
 proc layout {case {format gds}} {
     if {!$::drawn} {
@@ -207,6 +207,11 @@ test enclosure-2.15 {a closed ring joined to ring material on the centre passes}
 test enclosure-2.16 {a cut ring joined to ring material on the centre fails} -body {
     set result [enclosure LAYOUT=[layout spoke_south] COUNT=1]
     list [dict get $result code] [gap_near [dict get $result last] 21 7 21.005 8.5]
+} -result {1 1}
+
+test enclosure-2.17 {a narrow slit behind a wide cut is named as the gap} -body {
+    set result [enclosure LAYOUT=[layout slit] COUNT=1]
+    list [dict get $result code] [gap_near [dict get $result last] 11 24 11.1 24.7]
 } -result {1 1}
 
 # NO TAP

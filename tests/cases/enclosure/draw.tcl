@@ -82,6 +82,17 @@ proc centre_spoke {} {
     rect nsubdiff 12.2 9.8 12.8 19.6
 }
 
+# A 2 um cut in the north side with a barrier of ring material behind it,
+# open only through a 0.1 um slit.
+proc slit {} {
+    load readout_cell
+    cut {nwell nsubdiff nsubdiffcont} 7 18.5 9 20
+    foreach {x0 x1} {1.1 8 8.1 23.9} {
+        rect nwell $x0 17 $x1 17.7
+        rect nsubdiff $x0 17 $x1 17.7
+    }
+}
+
 # HIERARCHY
 proc row {name count} {
     new_cell $name
@@ -224,6 +235,11 @@ proc draw {case} {
         }
         patched_right {
             patched_pair right
+        }
+        slit {
+            readout_cell 1
+            slit
+            top_of readout_cell 3 7
         }
         bare {
             readout_cell 1
