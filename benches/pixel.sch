@@ -85,15 +85,25 @@ meas tran hit_after_long_reset max v(xdut.hit) from=345n to=380n
 meas tran anode_after_long_reset max v(spad) from=370n to=380n
 let event_in_reset_ignored = (hit_after_long_reset lt half_vdd) and (anode_after_long_reset lt vdd_level/10)
 
+* anode held up by the inhibition pfet
+* The window runs from halfway through the dead time, where pass B fires its
+* second event, to the fall of busy. Earlier the anode is still settling. At
+* 1.0 V it dips for about a nanosecond while the pfet turns on, and at 1.4 V the
+* pfet is still lifting it from about 1.0 V, where the avalanche leaves it.
+let t_half = t_event + (t_rearm - t_event)/2
+meas tran t_busy_end when v(xdut.busy)=\{vdd/2\} fall=1 from=102n
+meas tran anode_held min v(spad) from=$&t_half to=$&t_busy_end
+let anode_drop_mv = 1e3*(vdd_level - anode_held)
+
 print event_to_hit_ns
 print dead_time_ns
 print idle_current_ua
 print reset_clears_hit
 print event_in_reset_ignored
+print anode_drop_mv
 
 * PASS B: SECOND EVENT HALFWAY THROUGH THE DEAD TIME
 * vectors do not survive into the next plot, so pass values on as variables
-let t_half = t_event + (t_rearm - t_event)/2
 set first_rearm = $&t_rearm
 set half_time = $&t_half
 set armed_time = $&t_armed
