@@ -21,7 +21,7 @@ seven locked corners after extraction.
 
 Every simulated figure below comes from one run of
 ``python3 study/monoflop/run.py`` on the schematics of commit 932291b, unless
-it is marked as coming from an earlier run.
+it is marked as coming from another run.
 
 Variants
 --------
@@ -79,17 +79,18 @@ bias_mirror     Mpd, Mpm    8 / 8           ``ibias_dead``
 bias_mirror     Mnr         2 / 6           ``vbias_dead``
 ==============  ==========  ==============  ==================
 
-``bias_mirror`` sinks 1.0 uA and supplies both ``vbias_dead`` and
-``vref_dead`` to the one cell of the bench. The anode carries the bench SPAD
-model of the datasheet (150 fF, 1.0 V excess bias, 2 kOhm, 20 uA latching
-current). ``reset`` is pulsed from 10 to 30 ns, a 1 ns event starts at 50 ns,
-and the transient runs to 600 ns with steps of at most 0.1 ns. The dead time is
-the event at 50 % to the anode falling below 0.1 ``vdd``. A point whose anode is
-not re-armed by 600 ns while busy is still high would be reported as ``no
-trip``, and any failed run or unreadable measure is reported as a failure,
-never as a number. The process corners are built from the kit's ``continuous``
-parameter files with the MiM parameter file swapped for the low and high
-corners and the resistors nominal.
+``bias_mirror`` sinks 1.0 uA and supplies both ``vbias_dead`` and ``vref_dead``
+to the one cell of the bench. The anode carries the bench SPAD model drawn in
+``benches/spad_model.sch`` (150 fF, 1.0 V excess bias, 2 kOhm, 20 uA latching
+current), which the build netlists for the study. The runs at 932291b used an
+equivalent copy of it in the study folder. ``reset`` is pulsed from 10 to 30
+ns, a 1 ns event starts at 50 ns, and the transient runs to 600 ns with steps
+of at most 0.1 ns. The dead time is the event at 50 % to the anode falling
+below 0.1 ``vdd``. A point whose anode is not re-armed by 600 ns while busy is
+still high would be reported as ``no trip``, and any failed run or unreadable
+measure is reported as a failure, never as a number. The process corners are
+built from the kit's ``continuous`` parameter files with the MiM parameter file
+swapped for the low and high corners and the resistors nominal.
 
 Results
 -------
@@ -178,12 +179,16 @@ outside is short, 31.2 ns at sf, 1.0 V, 125 C with the MiM low.
 Hand check
 ----------
 
-At tt, 1.2 V, 27 C with the nominal MiM the drawn cell gives 39.3 ns. The kit
-models ``cap_mim_m3_1`` as ca (W + dw)(L + dw) with ca = 2 fF/um² and
-dw = 0.15 um at the nominal corner. We estimated the other capacitance of
-``ramp`` from the lvt model cards at tt, with junctions at zero bias and Mc1
-taken as saturated. The fixed delays are read from the waveform of the same
-run.
+At tt, 1.2 V, 27 C with the nominal MiM the drawn cell gives 39.3 ns. We
+estimate the ramp and the three fixed delays by hand and compare them with the
+phases of the same simulated point, split at ``busy``, at the crossing of
+``vref_dead`` and at the fall of ``trip_b``.
+
+The ramp is C (vdd - ``vref_dead``) / I, with ``vref_dead`` at 2/3 ``vdd`` and
+the design current of 1.0 uA. The kit models ``cap_mim_m3_1`` as
+ca (W + dw)(L + dw) with ca = 2 fF/um² and dw = 0.15 um at the nominal corner.
+The other capacitance of ``ramp`` comes from the lvt model cards at tt, with
+junctions at zero bias and Mc1 taken as saturated.
 
 =========================================  ==========
 item                                       value
@@ -194,27 +199,114 @@ Mt2 drain                                  0.9 fF
 Mt3 channel and drain                      2.1 fF
 Mt3 source and Mt4 drain                   2.2 fF
 timing node                                98.9 fF
-``vref_dead`` (from the run)               0.800 V
+``vref_dead``, 2/3 ``vdd``                 0.800 V
 ramp, 98.9 fF x 0.400 V / 1.0 uA           39.5 ns
-event to ``busy``                          1.4 ns
-crossing to ``trip_b`` fall                5.9 ns
-``trip_b`` fall to re-armed anode          3.3 ns
-dead time, hand                            50.2 ns
-dead time, simulated                       39.3 ns
 =========================================  ==========
 
-The rows are rounded, and the hand sum is taken before rounding. The hand value
-is 27.6 % above the simulation, and the whole difference is in the ramp, which
-is 39.5 ns in the hand estimate against 28.7 ns simulated. About half of it is the current.
-When the cell fires, ``vbias_dead`` steps from 0.588 V to as much as 0.619 V,
-and it averages 0.605 V over the middle half of the ramp, where Mt4 sinks
-1.200 uA rather than 1.0 uA. The same deck with ``vbias_dead`` held at 0.588 V
-by an ideal source gives 0.996 uA there, a ramp of 34.1 ns and a dead time of
-45.1 ns, so the step shortens the dead time by 5.8 ns. The other half is our
-capacitance estimate. The slope of the ramp implies 86.1 fF on the node (86.8 fF
-with the bias held), 13 % less than our 98.9 fF, most likely because the
-junctions are reverse biased and the source of Mc1 follows its gate. A factor
-of 2 in the capacitance or the current would show at once.
+Each fixed delay is a chain of stages, and each stage takes C dV / I:
+
+- The load C is the gate capacitance (Cox W L and both overlaps) of every
+  device that the node gates, plus the junction and overlap of every drain or
+  source on the node, from the same model-card values. The anode adds the
+  150 fF of the SPAD.
+- The driver is the series path of nfets to ``vss`` for a falling node, or of
+  pfets to ``vdd`` for a rising one, that contains the device gated by the
+  stage input. It is found in the netlist of ``readout_cell``, which also gives
+  every size.
+- The input is taken as a step, so every driver has its full gate drive. The
+  current is read from the device's output curve at 1.2 V on the gate, series
+  devices add as resistors, and C dV / I is summed over 60 steps of the swing.
+- Logic nodes swing to ``vdd``/2. The anode falls to 0.1 ``vdd``, where the
+  bench counts it as re-armed.
+
+Two stages are not gates. The SPAD charges the anode through 2 kOhm towards
+its 1.0 V excess bias, so the anode reaches ``vdd``/2 after R C ln(1.0 / 0.4).
+The comparator output ``cmpo`` is discharged by the input pair. Past the
+crossing the ramp unbalances the pair by S t, with S = 1.0 uA / 98.9 fF, so
+the current out of ``cmpo`` grows as gm S t until the whole tail current is
+steered. ``cmpo`` starts at ``vdd`` and must reach the threshold of the
+inverter Mc8, Mc9. The tail current is that of Mc6 at the gate voltage at which
+Mt4 sinks 1.0 uA, and gm is that of Mc2 at half of it.
+
+The pair, the tail and the sink carry only a few uA, well below the range of a
+square law, and most drivers are 0.15 um nfets, so we did not use one. The
+drain currents come from one DC run of ngspice per device (17 sizes) on the
+kit's models at tt, 27 C, made by ``python3 study/monoflop/drive.py`` with the
+deck ``study/monoflop/drive.sp`` and recorded in
+``tests/fixtures/monoflop_drive_tt.txt`` at commit 866238e.
+
+==========  ==========  ====  =============  ======  ======  =====
+path        node        edge  driver         C (fF)  dV (V)  ns
+==========  ==========  ====  =============  ======  ======  =====
+event       anode       rise  SPAD, 2 kOhm   159.6   0.60    0.292
+event       ``det_b``   fall  Mcn            8.4     0.60    0.016
+event       ``det``     rise  Mdp2, Mdp1     20.4    0.60    0.336
+event       ``set_b``   fall  Ms4, Ms5, Ms6  13.7    0.60    0.097
+event       ``busy``    rise  Mb1            39.7    0.60    0.526
+comparator  ``cmpo``    fall  Mc2, tail Mc6  12.9    0.58    6.706
+comparator  ``trip``    rise  Mc8            2.8     0.60    0.123
+comparator  ``trip_b``  fall  Mc11           3.3     0.60    0.026
+re-arm      ``busy_b``  rise  Mb7            5.7     0.60    0.154
+re-arm      ``busy``    fall  Mb3, Mb4       39.7    0.60    0.621
+re-arm      ``arm``     rise  Ma2, Ma1       43.4    0.60    0.634
+re-arm      ``hold``    fall  Mo2            13.2    0.60    0.048
+re-arm      ``rearm``   rise  Mo6, Mo5       9.7     0.60    0.365
+re-arm      anode       fall  Mrea           159.6   1.08    1.033
+==========  ==========  ====  =============  ======  ======  =====
+
+For ``cmpo`` the tail current is 2.97 uA at a ``vbias_dead`` of 0.589 V, gm
+is 33.0 uS, S is 10.1 mV/ns and the inverter threshold is 0.619 V.
+
+==================================  ========  =========  =====
+phase                               hand      simulated  ratio
+==================================  ========  =========  =====
+event to ``busy``                   1.27 ns   1.45 ns    0.88
+ramp                                39.54 ns  28.69 ns   1.38
+crossing to ``trip_b`` fall         6.86 ns   5.90 ns    1.16
+``trip_b`` fall to re-armed anode   2.85 ns   3.28 ns    0.87
+dead time                           50.52 ns  39.31 ns   1.29
+==================================  ========  =========  =====
+
+The simulated column is the reference point of
+``python3 study/monoflop/run.py --reference tests/fixtures/monoflop_tt_reference.txt``
+at commit 866238e, with the hand check of this section still uncommitted in
+the working tree. It writes the measures of that run to the named file, which
+is committed, and prints the hand figures from the two fixtures. The
+schematics are those of 932291b, and the run gives the 39.31 ns of the study
+run.
+
+The unit tests of the study (``test_hand``) require every fixed delay and the
+dead time to lie within a factor of 1.4 of the simulation, either way. Since
+1.4² is below 2, a figure that is doubled or halved always falls outside, and
+the tests show this for each of the four. All four are inside. The ramp is not
+checked on its own.
+
+The model tells the edges apart, because a rising node is driven by pfets and a
+falling one by nfets, but a swapped edge shows only where that stage carries
+much of its path. ``busy`` rising in the re-arm path (through the keeper Mb2,
+W = 0.42 um, L = 1 um) puts the re-arm at 1.65 times the simulation, the re-arm
+path with all five gate edges swapped at 1.55 times and the event path with all
+four swapped at 1.46 times, so all three fall outside the bound. The first and
+the last are unit tests. Every other single swap, and the comparator path with
+both inverter edges swapped, stays inside the bound (0.73 to 1.33 times on the
+path concerned). The anode has no rising driver gated by ``rearm``, so that
+edge cannot be swapped.
+
+The comparator comes out long partly because the hand ramp is slow. The
+simulated ramp falls at 13.9 mV/ns (1.200 uA on 86.1 fF, below), and with that
+slope the ``cmpo`` stage would take 5.7 ns rather than 6.7 ns.
+
+The ramp carries 10.8 ns of the 11.2 ns by which the hand dead time exceeds
+the simulation. The rest of this section comes from the study run at 932291b.
+About half of the ramp difference is the current. When the cell fires,
+``vbias_dead`` steps from 0.588 V to as much as 0.619 V, and it averages
+0.605 V over the middle half of the ramp, where Mt4 sinks 1.200 uA rather than
+1.0 uA. The same deck with ``vbias_dead`` held at 0.588 V by an ideal source
+gives 0.996 uA there, a ramp of 34.1 ns and a dead time of 45.1 ns, so the step
+shortens the dead time by 5.8 ns. The other half is our capacitance estimate.
+The slope of the ramp implies 86.1 fF on the node (86.8 fF with the bias held),
+13 % less than our 98.9 fF, most likely because the junctions are reverse
+biased and the source of Mc1 follows its gate.
 
 The step of ``vbias_dead`` is a property of this bench, which hangs one cell on
 ``bias_mirror``. In the column the same charge is shared by the gates of 64
@@ -327,8 +419,8 @@ Limits of this run:
   wiring in ``readout_column``, and one cell loads ``bias_mirror`` as in the
   schematic bench.
 - The layout is that of commit bb2527f. Commit 432cdad later changed the tile
-  set-up in ``layout/kaklet/logic.tcl``, which neither cell uses, and a KLayout
-  XOR of both cells' GDS before and after that commit found no difference.
+  set-up of the inverter and transmission gate in ``layout/kaklet/logic.tcl``,
+  which neither cell's generator calls.
 - Resistors are nominal and no mismatch is applied.
 
 The run was ``python3 study/monoflop/run.py --extracted
@@ -377,10 +469,22 @@ Limits of this study:
 Reproducing
 -----------
 
-``python3 study/monoflop/run.py`` (with ``PDK_ROOT`` set) builds the two
-netlists, prints the commit and the drawn sizes of the timing path, runs the
-hand check with and without the held bias, the inverter thresholds, the three
-centring searches and the 160 grid runs with at most four ngspice processes,
-and writes ``build/study/monoflop/results.txt``. It exits with status 1 if any
-run failed. It took 4 minutes here. The tests of the measurement code run with
-``python3 -m unittest discover -s study/monoflop``.
+``python3 study/monoflop/run.py`` (with ``PDK_ROOT`` set) builds the netlists
+of the cell, the bias mirror and the SPAD model, prints the commit and the
+drawn sizes of the timing path, runs the hand check with and without the held
+bias, the inverter thresholds, the three centring searches and the 160 grid
+runs with at most four ngspice processes, and writes
+``build/study/monoflop/results.txt``. It exits with status 1 if any run failed.
+It took 4 minutes here.
+
+``python3 study/monoflop/run.py --reference FILE`` runs the reference point
+alone in ``build/study/monoflop_reference/``, writes its measures to FILE and
+prints the hand check. ``python3 study/monoflop/drive.py`` runs the DC sweeps
+in ``build/study/monoflop_drive/`` and rewrites
+``tests/fixtures/monoflop_drive_tt.txt``. Both fixtures must be made again
+after a change to the cell.
+
+The tests of the measurement code and of the hand check run with
+``python3 -m unittest discover -s study/monoflop``. The own tests run them
+through ``tests/monoflop_study.test``, which fails if fewer tests ran than the
+number it names, or if any test was skipped, failed or raised.

@@ -20,6 +20,9 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 OUT = ROOT / "build" / "study" / "monoflop"
 EXTRACTED = ROOT / "build" / "study" / "monoflop_extracted"
+REFERENCE_RUN = ROOT / "build" / "study" / "monoflop_reference"
+DRIVE = ROOT / "tests" / "fixtures" / "monoflop_drive_tt.txt"
+SPAD = ROOT / "build" / "netlist" / "spad_model.spice"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (1.0, 1.4)
@@ -33,7 +36,6 @@ VARIANTS = ("differential", "first_load", "inverter", "half_reference")
 DIFFERENTIAL = ("differential", "first_load", "half_reference")
 FIRST_GUESS = {"inverter": (5.2, 5.6), "half_reference": (5.2, 5.6)}
 WIDTH_GRID = 0.005
-RAMP_CURRENT = 1e-6
 
 EVENT = 50
 STOP = 600
@@ -79,7 +81,7 @@ def deck(variant, point, width, held=None, source=SCHEMATIC):
     values = dict(
         variant=variant, process=process, vdd=vdd, temp=temp, cap=cap, wcap=width,
         kind=source.kind, sink=source.sink,
-        models=models(), netlist=source.folder / "netlist" / f"{variant}.spice", spad=HERE / "spad_model.sp",
+        models=models(), netlist=source.folder / "netlist" / f"{variant}.spice", spad=SPAD,
         event=EVENT, event_rise=EVENT + 0.1, event_fall=EVENT + 1, event_end=EVENT + 1.1,
         stop=STOP, settle=STOP - 2, half=vdd / 2, low=0.1 * vdd, crossing="",
         mirror="vbias_dead", held="")
@@ -122,14 +124,15 @@ def threshold(point):
         raise RunFailure(f"{folder.name}: {problem}") from problem
 
 
-def netlists():
+def netlists(folder=OUT):
     targets = ["build/netlist/readout_cell.spice", "build/netlist/bias_mirror.spice"]
-    subprocess.run(["make", "-C", str(ROOT), *targets], check=True, stdout=subprocess.DEVNULL)
+    subprocess.run(["make", "-C", str(ROOT), *targets, str(SPAD.relative_to(ROOT))], check=True,
+                   stdout=subprocess.DEVNULL)
     cell, bias = [(ROOT / target).read_text() for target in targets]
-    (OUT / "netlist").mkdir(parents=True, exist_ok=True)
+    (folder / "netlist").mkdir(parents=True, exist_ok=True)
     for variant in VARIANTS:
         cell_text, bias_text = netlist.build(variant, cell, bias)
-        (OUT / "netlist" / f"{variant}.spice").write_text(cell_text + bias_text)
+        (folder / "netlist" / f"{variant}.spice").write_text(cell_text + bias_text)
     return netlist.Subckt(cell, "readout_cell"), netlist.Subckt(bias, "bias_mirror")
 
 
@@ -169,39 +172,61 @@ def label(point):
     return f"{process} {vdd:.1f} V {temp} C {cap}"
 
 
-def comparison(cell, values, outcome, held_values, held, report):
-    for run in (values, held_values):
-        missing = [key for key in measure.CROSSING if run[key] is FAILED]
-        if missing:
-            raise SystemExit(f"reference point: {', '.join(missing)} failed")
+def hand_check(cell, values, report):
     hand.released_by_busy(cell)
-    steps = hand.phases(values)
     vdd = REFERENCE[1]
+    drive = hand.Drive(DRIVE.read_text())
+    if drive.vdd != vdd:
+        raise SystemExit(f"{relative(DRIVE)} is for {drive.vdd} V, not {vdd} V")
+    spad = hand.spad_model(SPAD.read_text())
     parameters = (models() / "parameters_cap_nom.spice").read_text()
     width, length = cell.find("XCcap").parameter("W"), cell.find("XCcap").parameter("L")
     capacitor = hand.mim(parameters, width, length)
     devices = hand.timing_node(cell)
-    total = capacitor + sum(value for _, value in devices)
-    ramp = hand.dead_time(total, vdd, values["vref"], RAMP_CURRENT, 0)
-    estimate = ramp + steps["start"] + steps["comparator"] + steps["rearm"]
+    figures, steps = hand.estimate(cell, spad, drive, capacitor)
+    simulated = hand.simulated(values)
+    outside = hand.misses(figures, simulated)
+
+    rows = [(f"MiM {width:g} x {length:g} um, kit parameters", capacitor, "fF")]
+    rows += [(text, value, "fF") for text, value in devices]
+    rows += [
+        ("timing node, hand", capacitor + sum(value for _, value in devices), "fF"),
+        ("vref_dead, hand", hand.DIVIDER * vdd, "V"),
+        ("ramp, hand, at 1.0 uA", figures["ramp"], "ns"),
+    ]
+    report("HAND ESTIMATE, differential as drawn, tt 1.2 V 27 C, MiM nominal")
+    report(f"  drain currents from {relative(DRIVE)}")
+    for text, value, unit in rows:
+        digits = 3 if unit in ("V", "uA", "") else 1
+        report(f"  {text:40s}{value:8.{digits}f} {unit}".rstrip())
+    report(f"  {'stage':26s}{'drivers':22s}{'load fF':>8s}{'swing V':>9s}{'ns':>7s}")
+    for phase, path in steps.items():
+        for step in path:
+            report(f"  {phase + ' ' + step.node + ' ' + step.edge:26s}{' '.join(step.drivers):22s}"
+                   f"{step.load:8.1f}{step.swing:9.2f}{step.delay:7.3f}")
+            if step.detail:
+                report(f"    {step.detail}")
+    report(f"  {'phase':26s}{'hand ns':>10s}{'simulated':>10s}{'ratio':>8s}   bound 1/{hand.BOUND:g} to {hand.BOUND:g}")
+    for phase in ("start", "ramp", "comparator", "rearm", "dead"):
+        mark = "outside" if phase in outside else ("" if phase in hand.CHECKED else "not checked")
+        report(f"  {phase:26s}{figures[phase]:10.2f}{simulated[phase]:10.2f}"
+               f"{figures[phase] / simulated[phase]:8.2f}   {mark}".rstrip())
+
+
+def comparison(cell, values, held_values, held, report):
+    for run in (values, held_values):
+        missing = [key for key in measure.CROSSING if run[key] is FAILED]
+        if missing:
+            raise SystemExit(f"reference point: {', '.join(missing)} failed")
+    hand_check(cell, values, report)
+    vdd = REFERENCE[1]
 
     def implied(run):
         slope = (vdd - run["vref"]) / 2 / (run["t_lower"] - run["t_upper"])
         return run["i_ramp"] / slope * 1e15
 
-    rows = [(f"MiM {width:g} x {length:g} um, kit parameters", capacitor, "fF")]
-    rows += [(text, value, "fF") for text, value in devices]
-    rows += [
-        ("timing node, hand", total, "fF"),
-        ("vref_dead", values["vref"], "V"),
-        ("ramp, hand, at 1.0 uA", ramp, "ns"),
-        ("event to busy (precharge off)", steps["start"], "ns"),
-        ("crossing to trip_b (comparator)", steps["comparator"], "ns"),
-        ("trip_b to anode at 0.1 vdd (re-arm)", steps["rearm"], "ns"),
-        ("dead time, hand", estimate, "ns"),
-        ("dead time, simulated", outcome.dead, "ns"),
-        ("hand minus simulated", (estimate / outcome.dead - 1) * 100, "%"),
-        ("ramp, simulated", steps["ramp"], "ns"),
+    rows = [
+        ("vref_dead, simulated", values["vref"], "V"),
         ("vbias_dead before the event", values["vbias"], "V"),
         ("vbias_dead peak after the event", values["vbias_peak"], "V"),
         ("vbias_dead, middle half of the ramp", values["vbias_ramp"], "V"),
@@ -213,7 +238,6 @@ def comparison(cell, values, outcome, held_values, held, report):
         ("Mt4 current, middle half, held", held_values["i_ramp"] * 1e6, "uA"),
         ("timing node implied, held", implied(held_values), "fF"),
     ]
-    report("HAND ESTIMATE, differential as drawn, tt 1.2 V 27 C, MiM nominal")
     for text, value, unit in rows:
         digits = 3 if unit in ("V", "uA", "") else 1
         report(f"  {text:40s}{value:8.{digits}f} {unit}".rstrip())
@@ -396,12 +420,45 @@ def extracted_grid(folder):
     return 1 if failures else 0
 
 
+# REFERENCE
+def reference(path):
+    cell, _ = netlists(REFERENCE_RUN)
+    width = cell.find("XCcap").parameter("W")
+    source = Source("schematic", REFERENCE_RUN)
+    values, outcome = simulate("differential", REFERENCE, width, source=source)
+    if not outcome.ok:
+        raise SystemExit(f"reference point: {outcome}")
+    failed = [key for key, value in values.items() if value is FAILED]
+    if failed:
+        raise SystemExit(f"reference point: {', '.join(failed)} failed")
+    head, circuit = commit("xschem", "benches/spad_model.sch")
+    _, study = commit("study/monoflop")
+    process, vdd, temp, cap = REFERENCE
+    lines = [
+        f"# Measures of the monoflop reference point, differential trip as drawn (MiM {width:g} um),",
+        f"# schematic netlists, {process} {vdd} V {temp} C, MiM {cap}, in seconds, volts and amperes.",
+        f"# Generated by python3 study/monoflop/run.py --reference {relative(path)}",
+        f"# at commit {head}, xschem/ and benches/spad_model.sch {circuit}, study/monoflop/ {study}.",
+        "# Do not edit; rerun the generator after changing the cell or the bench.",
+    ]
+    lines += [f"{key} = {value:.6e}" for key, value in values.items()]
+    lines.append(measure.END_MARK)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"dead time {outcome}, written to {relative(path)}\n")
+    hand_check(cell, values, reporter()[1])
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--extracted", metavar="FOLDER", type=Path,
                         help="run only the drawn design on the extracted readout_cell.spice and "
                              "bias_mirror.spice in FOLDER")
+    parser.add_argument("--reference", metavar="FILE", type=Path,
+                        help="run only the drawn design at tt 1.2 V 27 C and write its measures to FILE")
     options = parser.parse_args(arguments)
+    if options.reference is not None:
+        return reference(options.reference)
     if options.extracted is not None:
         return extracted_grid(options.extracted)
     return study()
@@ -423,7 +480,7 @@ def study():
     held_values, held = simulate("differential", REFERENCE, drawn, held=reference_values["vbias"])
     if not held.ok:
         raise SystemExit(f"reference point, vbias_dead held: {held}")
-    comparison(cell, reference_values, reference, held_values, held, report)
+    comparison(cell, reference_values, held_values, held, report)
     thresholds(report)
 
     widths = {"differential": drawn}

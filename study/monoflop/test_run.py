@@ -4,8 +4,11 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
+import hand
+import measure
 import run
 from netlist import NetlistError
+from test_measure import TRIPPED
 from test_netlist import EXTRACTED_BIAS, EXTRACTED_CELL
 
 POINT = ("tt", 1.2, 27, "nom")
@@ -93,6 +96,47 @@ class ExtractedInput(unittest.TestCase):
         self.write(EXTRACTED_CELL, "")
         with self.assertRaises(NetlistError):
             run.extracted_netlists(self.folder)
+
+
+class Reference(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.path = Path(folder.name) / "reference.txt"
+        cell = mock.Mock()
+        cell.find.return_value.parameter.return_value = 6.2
+        for target, value in (("netlists", (cell, None)), ("commit", ("abc1234", "as committed")),
+                              ("hand_check", None)):
+            patch = mock.patch.object(run, target, return_value=value)
+            patch.start()
+            self.addCleanup(patch.stop)
+
+    def simulate(self, text):
+        values = measure.parse(text, run.STOP * 1e-9, measure.TIMES + measure.CROSSING)
+        return mock.patch.object(run, "simulate", return_value=(values, measure.classify(values, 1.2)))
+
+    def test_written_figures_read_back(self):
+        with self.simulate(TRIPPED):
+            self.assertEqual(run.reference(self.path), 0)
+        text = self.path.read_text()
+        self.assertIn("run.py --reference", text)
+        self.assertIn("commit abc1234", text)
+        values = measure.parse(text, run.STOP * 1e-9, measure.TIMES + measure.CROSSING)
+        self.assertAlmostEqual(hand.simulated(values)["dead"], 49.79971)
+
+    def test_failed_measure_writes_nothing(self):
+        failed = TRIPPED.replace("t_cross             =  8.857177e-08",
+                                 " meas tran t_cross when v(xcell.ramp)=v(vref_dead) fall=1 failed!")
+        with self.simulate(failed):
+            with self.assertRaises(SystemExit):
+                run.reference(self.path)
+        self.assertFalse(self.path.exists())
+
+    def test_no_trip_writes_nothing(self):
+        with mock.patch.object(run, "simulate", return_value=({}, measure.Outcome("no trip"))):
+            with self.assertRaises(SystemExit):
+                run.reference(self.path)
+        self.assertFalse(self.path.exists())
 
 
 if __name__ == "__main__":

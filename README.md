@@ -41,7 +41,7 @@ The guard-ring enclosure check runs in Magic on a GDS or Magic layout. It needs 
 | folder | content |
 |---|---|
 | `xschem/` | cell schematics and symbols |
-| `benches/` | testbenches and the bench-only SPAD model |
+| `benches/` | testbenches and the SPAD model, which the build also netlists for the monoflop study |
 | `layout/` | Magic Tcl generators, `layout/kaklet/` is the primitive package |
 | `checks/` | own checks, such as the guard-ring enclosure check |
 | `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
