@@ -19,12 +19,12 @@ First review
      - Monoflop latch set by the comparator level never re-arms, or never releases.
      - blocker
      - Both latches are set by an edge pulse of about 1 ns from the anode comparator. The trip comparator output is held at its idle level while its tail is off. ``reset`` clears both latches.
-     - ``spec:dead_time`` of the pixel bench, whose figure exists only if the re-arm completes, and the pixel bench's ``second_event_ignored`` figure, checked by ``checks/pixel_flags.tcl`` in ``tests/after_signoff.tcl`` after the sign-off run.
+     - ``spec:dead_time`` of the pixel bench, whose figure exists only if the re-arm completes, and own rows ``spec:second_event_ignored`` at every corner and ``spec:second_event_ignored_mismatch`` in 40 mismatch samples at ``tt``.
    * - 2
      - Hit latch set by the monoflop level counts a photon again after ``reset``.
      - major
      - The hit latch is set by the same edge pulse, and the pulse is gated by ``reset``.
-     - The pixel bench's ``reset_clears_hit`` figure (event 20 ns before ``reset`` falls), checked by ``checks/pixel_flags.tcl`` after the sign-off run.
+     - Own rows ``spec:reset_clears_hit`` (event 20 ns before ``reset`` falls) at every corner and ``spec:reset_clears_hit_mismatch`` in 40 mismatch samples at ``tt``.
    * - 3
      - Corners named by the library header pair the wrong keeper and leakage.
      - major
@@ -48,8 +48,8 @@ First review
    * - 7
      - At 1.0 V the inhibition device lets the anode sag below the trigger level, so a second photon avalanches.
      - major
-     - The inhibition pfet is sized to hold the anode within 20 mV of ``vdd`` at ``sf_hot_low`` and ``ff_hot_low``.
-     - The pixel bench's ``second_event_ignored`` figure at every locked corner, ``sf_hot_low`` included.
+     - The inhibition pfet is sized to hold the anode within 20 mV of ``vdd`` against the hold-down at every corner.
+     - Own rows ``spec:anode_hold`` (anode below ``vdd`` from halfway through the dead time to the fall of ``busy``, at most 20 mV) and ``spec:second_event_ignored`` at every locked corner. On the schematic (``signoff sim signoff/readout_column.toml pixel --schematic`` at each corner, with the bench of the commit that added the row) the drop is 15.1 mV at ``sf_hot_low`` and 8.6 mV at ``ff_hot_low``. The row's window leaves out the first nanosecond after the pfet turns on, when at 1.0 V the anode dips up to 73 mV below ``vdd`` (``ff_hot_low``), still 27 mV above the model's 0.9 V trigger level. No bench fires an event in that nanosecond, and ``kaklet:anode_handover_dip`` keeps it open.
    * - 8
      - CI time of the column benches.
      - major
@@ -58,12 +58,12 @@ First review
    * - 9
      - Own checks that pass on missing input.
      - major
-     - The enclosure check searches the whole hierarchy and needs exactly the expected number of instances. The Verilog comparison fails on a missing or short sequence.
-     - ``tests/enclosure.test`` (empty layout, missing file, a count one short and one long, cells one level deeper). The Verilog comparison is open.
+     - The enclosure check searches the whole hierarchy, needs exactly the expected number of instances, and searches each instance from outside its outline inward for a device, so that an inner tap strip cannot hide a cut. The Verilog comparison, not built yet, is to fail on a missing or short sequence.
+     - ``tests/enclosure.test``: empty layout, missing, garbled, truncated and empty files, a count one short and one long, cells one level deeper, a cell with no device (``enclosure-9.8``), and both methods on cut copies of the built ``readout_cell`` (``enclosure-8.*``: each side cut above and below the inner strip, each corner removed, the north tap removed, tap pieces meeting at a corner, a device outside the ring, a 4 x 2 array with a north cut, a closed ring outside the outline, and a cut cell two levels down and rotated). The ``guard_ring_gap`` and ``guard_ring_gap_upper`` faults (cuts below and above the inner strip) run in every sign-off run. ``tests/monoflop_study.test`` fails unless the study's known number of tests ran with none skipped. The Verilog comparison is open (``kaklet:pattern_compare``).
    * - 10
      - Hit-OR precharge gated by the active-high ``reset``.
      - minor
-     - The precharge gate is driven by the inverted ``reset`` inside ``hitor_keeper``.
+     - The precharge gate is to be driven by the inverted ``reset`` inside ``hitor_keeper``, which is not built yet.
      - Open, with ``hitor_keeper``, ``spec:hitor_fall`` and the open-precharge fault.
    * - 11
      - Stacked divider pfets in one well do not divide evenly.
@@ -73,7 +73,7 @@ First review
    * - 12
      - Dead-time spread at minimum-area devices.
      - minor
-     - Ramp source 6 um², comparator loads 3 um² and inputs 2 um².
+     - Ramp source 12 um² (W = 2 um, L = 6 um), comparator loads 3 um² and inputs 2 um².
      - ``spec:dead_time_spread`` (stretch), 40 mismatch samples at ``tt``.
    * - 13
      - Keeper margin counted against 15 pull-downs instead of 16.
