@@ -49,7 +49,7 @@ First review
      - At 1.0 V the inhibition device lets the anode sag below the trigger level, so a second photon avalanches.
      - major
      - The inhibition pfet is sized to hold the anode within 20 mV of ``vdd`` against the hold-down at every corner.
-     - Own rows ``spec:anode_hold`` (anode below ``vdd`` from halfway through the dead time to the fall of ``busy``, at most 20 mV) and ``spec:second_event_ignored`` at every locked corner. On the schematic (``signoff sim signoff/readout_column.toml pixel --schematic`` at each corner, with the bench of the commit that added the row) the drop is 15.1 mV at ``sf_hot_low`` and 8.6 mV at ``ff_hot_low``. The row's window leaves out the first nanosecond after the pfet turns on, when at 1.0 V the anode dips up to 73 mV below ``vdd`` (``ff_hot_low``), still 27 mV above the model's 0.9 V trigger level. No bench fires an event in that nanosecond, and ``kaklet:anode_handover_dip`` keeps it open.
+     - Own rows ``spec:anode_hold`` (anode below ``vdd`` from halfway through the dead time to the fall of ``busy``, at most 20 mV) and ``spec:second_event_ignored`` at every locked corner. After extraction the drop is at most 16.0 mV, at ``sf_hot_low`` (``make signoff`` on the tree of commit 16f939d). On the schematic (``signoff sim signoff/readout_column.toml pixel --schematic`` at each corner, same bench) it is 15.1 mV at ``sf_hot_low`` and 8.6 mV at ``ff_hot_low``. The row's window leaves out the first nanosecond after the pfet turns on, when at 1.0 V the anode dips up to 73 mV below ``vdd`` (``ff_hot_low``), still 27 mV above the model's 0.9 V trigger level. No bench fires an event in that nanosecond, and ``kaklet:anode_handover_dip`` keeps it open.
    * - 8
      - CI time of the column benches.
      - major
