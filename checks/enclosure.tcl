@@ -196,7 +196,7 @@ proc enclosure::read_mag {path layers} {
             if {$section ni {"" checkpaint}} {
                 incr paint
             }
-            if {$layers eq "*" || $section in $layers} {
+            if {($layers eq "*" && $section ni {"" checkpaint}) || $section in $layers} {
                 if {[scan $line "rect %d %d %d %d%s" x0 y0 x1 y1 rest] != 4} {
                     fail "$path has a bad line '$line'"
                 }
