@@ -68,7 +68,7 @@ $(BUILD)/sizing/sizes.tcl: $(SIZING) $(SIZED)
 PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 ENCLOSURE := LAYOUT=$(BUILD)/gds/readout_cell_probe.gds TOP=readout_cell_probe CELL=readout_cell COUNT=1 \
 	$(MAGIC) checks/enclosure.tcl
-ENCLOSURE_KLAYOUT := $(PYTHON_EXE) checks/enclosure_klayout.py \
+ENCLOSURE_KLAYOUT = $(PYTHON_EXE) checks/enclosure_klayout.py \
 	$(BUILD)/gds/readout_cell_probe.gds readout_cell_probe readout_cell 1
 
 $(BUILD)/gds/readout_cell_probe.gds: $(BUILD)/gds/readout_cell.gds checks/probe_top.tcl

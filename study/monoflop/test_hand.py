@@ -9,12 +9,10 @@ import measure
 from measure import MeasureError
 from netlist import NetlistError, Subckt
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent.parent
-DRIVE = ROOT / "tests" / "fixtures" / "monoflop_drive_tt.txt"
+from run import DRIVE, ROOT, SPAD
+
 RECORDED = ROOT / "tests" / "fixtures" / "monoflop_tt_reference.txt"
 CELL = ROOT / "build" / "netlist" / "readout_cell.spice"
-SPAD = ROOT / "build" / "netlist" / "spad_model.spice"
 STOP = 600e-9
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"

@@ -10,27 +10,7 @@ set ring_layers {nwell nsubdiff nsubdiffcont}
 set tap_layers {nsubdiff nsubdiffcont}
 
 # DRAWING
-proc cut {layers x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    foreach layer $layers {
-        erase $layer
-    }
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc place {cell x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell {*}$args
-}
-
-proc new_cell {name} {
-    load $name
-    box values 0 0 0 0
-}
+source [file join [file dirname [info script]] drawing.tcl]
 
 # A fresh flat copy of the source, named readout_cell
 proc cell {} {
