@@ -4,7 +4,8 @@ namespace eval bias_mirror {
 
 # divider_pfet X Y SOURCE: diode-connected W 0.42 L 8 pfet, diffusion from (X, Y), in its own n-well tapped to the source strip on side SOURCE; returns met1 pads source and drain
 proc bias_mirror::divider_pfet {x y source} {
-    set device [device [- $x 0.18] [- $y 0.21] -type pfet_01v8_lvt -w 0.42 -l 8]
+    set tapwidth [rule contacted_tap]
+    set device [device [- $x [rule nwell_pdiff]] [- $y 0.21] -type pfet_01v8_lvt -w 0.42 -l 8]
     set pins [dict get $device pins]
     set gate [lrange [dict get $pins g] 1 end]
     set left [lrange [dict get $pins s] 1 end]
@@ -13,14 +14,15 @@ proc bias_mirror::divider_pfet {x y source} {
 
     # WELL TAP
     if {$source eq "left"} {
-        set tapx [- $x 0.68]
+        set tapx [- $x [snap [+ $tapwidth [rule diff_space]]]]
         lassign [list $left $right] strip drain
     } else {
-        set tapx [+ [lindex $right 2] 0.33]
+        set tapx [+ [lindex $right 2] [snap [+ [rule licon_diff] [rule diff_space]]]]
         lassign [list $right $left] strip drain
     }
-    set tap [tap ntap $tapx $y [+ $tapx 0.41] [+ $y 0.42] -m1 1]
-    rect nwell [min $x0 [- $tapx 0.18]] $y0 [max $x1 [+ $tapx 0.59]] [+ $y 0.63]
+    set tap [tap ntap $tapx $y [+ $tapx $tapwidth] [+ $y 0.42] -m1 1]
+    set well [rule nwell_ntap]
+    rect nwell [min $x0 [- $tapx $well]] $y0 [max $x1 [+ $tapx [snap [+ $tapwidth $well]]]] [+ $y 0.63]
     lassign [dict get $tap li] tx0 ly0 tx1 ly1
     set centres [list [/ [+ $tx0 $tx1] 2.0] [/ [+ [lindex $strip 0] [lindex $strip 2]] 2.0]]
     rect li [min {*}$centres] $ly0 [max {*}$centres] $ly1
@@ -47,6 +49,14 @@ namespace eval bias_mirror {
     set mirrorsize {-w 2 -l 6 -fingers 2 -dummies 1}
     set decapsize {-w 4 -l 4 -nf 2}
 
+    # RULES
+    set enclosure [rule nwell_pdiff]
+    set tapwidth [rule contacted_tap]
+    set space [rule diff_space]
+    set tapstep [snap [+ $tapwidth $space]]
+    set padhalf [/ [snap [+ [rule via1] [* 2 [rule m2_via1]]]] 2.0]
+    set railmetal [snap [- [rule licon_diff] [rule m1_mcon_side]]]
+
     # BOTTOM ROW
     # Mdr, Mnr and Mdb share one substrate tap row. Mnr's dummy poly contacts stay 0.235 above
     # that tap, because licon.9 counts a p-tap as p-diffusion.
@@ -61,18 +71,20 @@ namespace eval bias_mirror {
     set pair [cc_pair 0.8 [+ $bottomtop 0.4] -type pfet_01v8_lvt {*}$pairsize]
     set pins [dict get $pair pins]
     lassign [dict get $pins nwell] - wx0 wy0 wx1 wy1
-    set diffx0 [+ $wx0 0.18]
-    set diffx1 [- $wx1 0.18]
-    set diffy0 [+ $wy0 0.18]
-    set diffy1 [- $wy1 0.18]
+    set diffx0 [+ $wx0 $enclosure]
+    set diffx1 [- $wx1 $enclosure]
+    set diffy0 [+ $wy0 $enclosure]
+    set diffy1 [- $wy1 $enclosure]
     set taps {}
-    foreach tapx [list [- $diffx0 0.68] [+ $diffx1 0.27]] {
-        lappend taps [dict get [tap ntap $tapx $diffy0 [+ $tapx 0.41] $diffy1 -m1 1] m1]
+    foreach tapx [list [- $diffx0 $tapstep] [+ $diffx1 $space]] {
+        lappend taps [dict get [tap ntap $tapx $diffy0 [+ $tapx $tapwidth] $diffy1 -m1 1] m1]
     }
     # The row above keeps every p-diffusion of the long pair within 15 um of an n-tap (LU.3).
-    set row [dict get [tap ntap [- $diffx0 0.68] [+ $diffy1 0.65] [+ $diffx1 0.68] [+ $diffy1 1.06] -m1 1] m1]
-    set welltop [+ $diffy1 1.24]
-    rect nwell [- $diffx0 0.86] $wy0 [+ $diffx1 0.86] $welltop
+    set rowtop [snap [+ 0.65 $tapwidth]]
+    set row [dict get [tap ntap [- $diffx0 $tapstep] [+ $diffy1 0.65] [+ $diffx1 $tapstep] [+ $diffy1 $rowtop] -m1 1] m1]
+    set welltop [+ $diffy1 [snap [+ $rowtop [rule nwell_ntap]]]]
+    set wellside [snap [+ $tapstep [rule nwell_ntap]]]
+    rect nwell [- $diffx0 $wellside] $wy0 [+ $diffx1 $wellside] $welltop
     lassign [dict get $pins sa] - - y0 - y1
     rect m1 [lindex $taps 0 0] $y0 [lindex $taps 1 2] $y1
     rect m1 [lindex $taps 0 0] [lindex $row 1] [lindex $taps 1 2] [lindex $row 3]
@@ -82,15 +94,15 @@ namespace eval bias_mirror {
     }
 
     lassign [dict get $pins ga] - gx0 gy0 gx1 gy1
-    set strip [+ $diffx0 0.06]
-    rect li $strip [- $diffy1 0.02] [+ $strip 0.17] $gy1
+    set strip [+ $diffx0 [rule licon_diff]]
+    rect li $strip [- $diffy1 0.02] [+ $strip [rule licon]] $gy1
     rect li $strip $gy0 $gx0 $gy1
     lassign [dict get $pins gb] - bx0 by0 bx1 by1
     rect li [+ $strip 0.23] $by0 $bx0 $by1
 
     # DIVIDER
     # Mvt, Mvm and Mvb form a chain, each well 1.27 from the next.
-    set dividery [+ $welltop 1.27 0.21]
+    set dividery [+ $welltop [rule nwell_space] 0.21]
     set mvt [divider_pfet $diffx0 $dividery left]
     set mvm [divider_pfet [+ $diffx0 10.89] $dividery left]
     set mvb [divider_pfet [+ $diffx0 21.78] $dividery left]
@@ -109,51 +121,52 @@ namespace eval bias_mirror {
     set vref [lindex $chain 0]
 
     # SUBSTRATE TAP AND VSS
-    set railtap [tap ptap 0.3 0 [- $width 0.3] 0.41 -m1 1]
-    set vss [rect m1 0 0.03 $width 0.38]
+    set railtap [tap ptap 0.3 0 [- $width 0.3] $tapwidth -m1 1]
+    set vss [rect m1 0 $railmetal $width [snap [- $tapwidth $railmetal]]]
     foreach decap [list $mdr $mdb] {
         lassign [dict get $decap pins d] - x0 - x1 y1
-        rect m1 $x0 0.03 $x1 $y1
+        rect m1 $x0 $railmetal $x1 $y1
     }
     lassign [dict get $mnr pins s] - x0 y0 x1 y1
     rect li $x0 [lindex [dict get $railtap li] 1] $x1 $y0
-    rect m1 $x0 0.03 $x1 $y1
+    rect m1 $x0 $railmetal $x1 $y1
 
     lassign [dict get $mvb drain] x0 y0 x1 y1
     set top [via1 [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0]]
-    set bottom [via1 [- $width 0.4] 0.205]
+    set bottom [via1 [- $width 0.4] [/ $tapwidth 2.0]]
     rect m2 [lindex $top 0] [lindex $top 1] [lindex $bottom 2] [lindex $top 3]
     rect m2 [lindex $bottom 0] [lindex $bottom 1] [lindex $bottom 2] [lindex $top 3]
 
     # VREF_DEAD
     # Mdr's gate bar reaches right to a met2 column under the Mvt and Mvm junction.
     lassign [dict get $mdr pins g] - gx0 gy0 gx1 gy1
-    set column [+ [lindex $vref 0] 0.16]
+    set column [+ [lindex $vref 0] $padhalf]
     rect li $gx1 $gy0 [+ $column 0.2] $gy1
     set bottom [via_stack $column [/ [+ $gy0 $gy1] 2.0]]
-    set top [via1 $column [- [lindex $vref 3] 0.16]]
+    set top [via1 $column [- [lindex $vref 3] $padhalf]]
     rect m2 [lindex $bottom 0] [lindex $bottom 1] [lindex $top 2] [lindex $top 3]
 
     # VBIAS_DEAD
     # One met2 track at the height of Mnr's gate bar joins Mnr, the pair's drain B and Mdb's gate.
     lassign [dict get $mnr pins d] - dx0 dy0 - -
     lassign [dict get $mnr pins g] - - gy0 - gy1
-    set mirrorx [+ $dx0 0.145]
+    set centre [snap [+ [rule m1_mcon] [/ [rule mcon] 2.0]]]
+    set mirrorx [+ $dx0 $centre]
     set track [/ [+ $gy0 $gy1] 2.0]
     set pad [mcon $mirrorx $track]
     rect m1 [lindex $pad 0] $dy0 [lindex $pad 2] [lindex $pad 3]
     set mirrorvia [via1 $mirrorx $track]
 
     lassign [dict get $pins db] - dx0 dy0 - -
-    set pairx [+ $dx0 0.145]
-    set pairvia [via1 $pairx [+ $dy0 0.16]]
+    set pairx [+ $dx0 $centre]
+    set pairvia [via1 $pairx [+ $dy0 $padhalf]]
     lassign [dict get $mdb pins g] - gx0 gy0 - gy1
     set decapvia [via_stack [+ $gx0 0.22] [/ [+ $gy0 $gy1] 2.0]]
 
     set left [min $mirrorx $pairx]
     set right [lindex $decapvia 2]
-    set vbias [rect m2 [- $left 0.16] [lindex $mirrorvia 1] $right [lindex $mirrorvia 3]]
-    rect m2 [- $pairx 0.16] [lindex $mirrorvia 1] [+ $pairx 0.16] [lindex $pairvia 3]
+    set vbias [rect m2 [- $left $padhalf] [lindex $mirrorvia 1] $right [lindex $mirrorvia 3]]
+    rect m2 [- $pairx $padhalf] [lindex $mirrorvia 1] [+ $pairx $padhalf] [lindex $pairvia 3]
     rect m2 [lindex $decapvia 0] [lindex $mirrorvia 1] [lindex $decapvia 2] [lindex $decapvia 3]
 
     # PORTS

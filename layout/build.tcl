@@ -55,11 +55,14 @@ proc make_ports {cell order} {
         }
         set port [lsearch -inline -exact -index 0 $kaklet::ports $name]
         if {$port ne ""} {
-            kaklet::set_box {*}[lrange $port 2 end]
+            kaklet::set_box {*}[lrange $port 2 5]
         } elseif {![find_label $name]} {
             error "$cell port $name has no label"
         }
         port make $index
+        if {[lindex $port 6] ne ""} {
+            port use [lindex $port 6]
+        }
     }
     set index 0
     foreach name $order {

@@ -13,6 +13,7 @@ proc kaklet::finger_width {width count} {
 # type_rules TYPE WIDTH LENGTH: rules of a device type, after checking the finger size
 proc kaklet::type_rules {type width length} {
     variable types
+    variable grid
     if {![dict exists $types $type]} {
         error "unknown device type $type, expected one of [dict keys $types]"
     }
@@ -20,12 +21,12 @@ proc kaklet::type_rules {type width length} {
     if {$length < [dict get $rules lmin] - 1e-9} {
         error "$type length $length is below [dict get $rules lmin]"
     }
-    if {$width < 0.42 - 1e-9} {
-        error "$type finger width $width is below 0.42"
+    if {$width < [rule fet_width] - 1e-9} {
+        error "$type finger width $width is below [rule fet_width]"
     }
     foreach value [list $width $length] {
         if {abs([snap $value] - $value) > 1e-6} {
-            error "$type size $value is off the 0.005 grid"
+            error "$type size $value is off the $grid grid"
         }
     }
     return $rules
@@ -34,20 +35,24 @@ proc kaklet::type_rules {type width length} {
 # fingers TYPE WIDTH LENGTH GATES ?SLOT?: record a finger row from (0, 0), GATES a list of {side net} with side top, bottom or none (neighbours on one side and net share poly), strips spaced as for length SLOT
 proc kaklet::fingers {type width length gates {slot 0}} {
     set rules [type_rules $type $width $length]
+    set strip [rule contacted_diff]
+    set contact [rule licon]
+    set inside [rule licon_diff]
+    set reach [snap [- [rule li_licon] $inside]]
     set slot [max $slot $length]
-    set pitch [+ $slot 0.29]
+    set pitch [+ $slot $strip]
     set inset [snap [/ [- $slot $length] 2.0]]
     set count [llength $gates]
-    set right [+ [* $count $pitch] 0.29]
+    set right [+ [* $count $pitch] $strip]
     set gap [dict get $rules polygap]
     rect [dict get $rules diff] 0 0 $right $width
 
     # SOURCE AND DRAIN STRIPS
     set strips {}
     for {set i 0} {$i <= $count} {incr i} {
-        set x0 [snap [+ [* $i $pitch] 0.06]]
-        rect [dict get $rules contact] $x0 0.06 [+ $x0 0.17] [- $width 0.06]
-        lappend strips [rect li $x0 -0.02 [+ $x0 0.17] [+ $width 0.02]]
+        set x0 [snap [+ [* $i $pitch] $inside]]
+        rect [dict get $rules contact] $x0 $inside [+ $x0 $contact] [- $width $inside]
+        lappend strips [rect li $x0 [- $reach] [+ $x0 $contact] [+ $width $reach]]
     }
 
     # GATES
@@ -56,40 +61,43 @@ proc kaklet::fingers {type width length gates {slot 0}} {
     set polypads {}
     foreach gate $gates {
         lassign $gate side
-        set x0 [snap [+ 0.29 $inset [* [llength $columns] $pitch]]]
+        set x0 [snap [+ $strip $inset [* [llength $columns] $pitch]]]
         set x1 [+ $x0 $length]
+        set endcap [rule poly_endcap]
+        set end [rule licon_poly_end]
+        set cover [rule li_licon]
         rect [dict get $rules gate] $x0 0 $x1 $width
         lappend columns [list $x0 0 $x1 $width]
         if {$side eq "none"} {
-            rect poly $x0 -0.13 $x1 [+ $width 0.13]
+            rect poly $x0 [- $endcap] $x1 [+ $width $endcap]
             lappend pads {}
             lappend polypads {}
             continue
         }
-        if {$length >= 0.33} {
-            set cx0 [+ $x0 0.08]
-            set cx1 [- $x1 0.08]
+        if {$length >= [snap [+ $contact [* 2 $end]]]} {
+            set cx0 [+ $x0 $end]
+            set cx1 [- $x1 $end]
         } else {
-            set cx0 [snap [- [/ [+ $x0 $x1] 2.0] 0.085]]
-            set cx1 [+ $cx0 0.17]
+            set cx0 [snap [- [/ [+ $x0 $x1] 2.0] [/ $contact 2.0]]]
+            set cx1 [+ $cx0 $contact]
         }
         switch -- $side {
             top {
-                set cut [list $cx0 [+ $width $gap] $cx1 [+ $width $gap 0.17]]
-                lappend pads [list [- $cx0 0.08] [lindex $cut 1] [+ $cx1 0.08] [+ [lindex $cut 3] 0.02]]
-                rect poly $x0 -0.13 $x1 [lindex $cut 1]
+                set cut [list $cx0 [+ $width $gap] $cx1 [+ $width $gap $contact]]
+                lappend pads [list [- $cx0 $cover] [lindex $cut 1] [+ $cx1 $cover] [+ [lindex $cut 3] 0.02]]
+                rect poly $x0 [- $endcap] $x1 [lindex $cut 1]
             }
             bottom {
-                set cut [list $cx0 [- 0 $gap 0.17] $cx1 [- 0 $gap]]
-                lappend pads [list [- $cx0 0.08] [- [lindex $cut 1] 0.02] [+ $cx1 0.08] [lindex $cut 3]]
-                rect poly $x0 [lindex $cut 3] $x1 [+ $width 0.13]
+                set cut [list $cx0 [- 0 $gap $contact] $cx1 [- 0 $gap]]
+                lappend pads [list [- $cx0 $cover] [- [lindex $cut 1] 0.02] [+ $cx1 $cover] [lindex $cut 3]]
+                rect poly $x0 [lindex $cut 3] $x1 [+ $width $endcap]
             }
             default {
                 error "gate side $side is not top, bottom or none"
             }
         }
         rect pc {*}$cut
-        lappend polypads [rect poly {*}[grow $cut 0.08]]
+        lappend polypads [rect poly {*}[grow $cut $end]]
         rect li {*}[lindex $pads end]
     }
 
@@ -107,9 +115,9 @@ proc kaklet::fingers {type width length gates {slot 0}} {
 
 # well_around BOX: record the n-well that encloses p-diffusion BOX by 0.18, at least 0.84 wide
 proc kaklet::well_around {box} {
-    lassign [grow $box 0.18] x0 y0 x1 y1
-    set dx [snap [/ [max 0 [- 0.84 [- $x1 $x0]]] 2.0]]
-    set dy [snap [/ [max 0 [- 0.84 [- $y1 $y0]]] 2.0]]
+    lassign [grow $box [rule nwell_pdiff]] x0 y0 x1 y1
+    set dx [snap [/ [max 0 [- [rule nwell_width] [- $x1 $x0]]] 2.0]]
+    set dy [snap [/ [max 0 [- [rule nwell_width] [- $y1 $y0]]] 2.0]]
     return [rect nwell {*}[grow [list $x0 $y0 $x1 $y1] $dx $dy]]
 }
 
@@ -117,16 +125,18 @@ proc kaklet::well_around {box} {
 proc kaklet::strap {strips indices y} {
     set first [lindex $strips [lindex $indices 0]]
     set last [lindex $strips [lindex $indices end]]
+    set contact [rule mcon]
+    set side [rule m1_mcon_side]
     foreach i $indices {
         set x0 [lindex $strips $i 0]
-        rect viali $x0 [+ $y 0.03] [+ $x0 0.17] [+ $y 0.2]
+        rect viali $x0 [+ $y $side] [+ $x0 $contact] [snap [+ $y $side $contact]]
     }
-    set x0 [- [lindex $first 0] 0.06]
-    set x1 [+ [lindex $last 2] 0.06]
+    set x0 [- [lindex $first 0] [rule m1_mcon]]
+    set x1 [+ [lindex $last 2] [rule m1_mcon]]
     if {$x1 - $x0 < 0.4} {
         set x1 [+ $x0 0.4]
     }
-    return [rect m1 $x0 $y $x1 [+ $y 0.23]]
+    return [rect m1 $x0 $y $x1 [snap [+ $y $side $contact $side]]]
 }
 
 # li_bar BOXES: li bar spanning the given li boxes horizontally, at the height of the first

@@ -10,15 +10,17 @@ namespace eval kaklet {
     # Paint order. Gate types go over diffusion and poly, contacts over their residues.
     variable order {
         nwell ndiff pdiff mvndiff psubdiff nsubdiff poly nfetlvt pfetlvt nnfet
-        ndc pdc mvndc psc nsc pc li viali m1 via1 m2 via2 m3
+        ndc pdc mvndc psc nsc pc li viali m1 via1 m2 via2 m3 mimcap via3 mimcc m4
     }
 
     # DEVICE TYPES
-    variable types {
-        nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndc well {} lmin 0.15 polygap 0.20}
-        pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdc well nwell lmin 0.35 polygap 0.24}
-        nfet_03v3_nvt {gate nnfet diff mvndiff contact mvndc well {} lmin 0.5 polygap 0.20}
-    }
+    variable types [dict create \
+        nfet_01v8_lvt [dict create gate nfetlvt diff ndiff contact ndc well {} \
+            lmin [rule nfet_length] polygap 0.20] \
+        pfet_01v8_lvt [dict create gate pfetlvt diff pdiff contact pdc well nwell \
+            lmin [rule pfet_length] polygap 0.24] \
+        nfet_03v3_nvt [dict create gate nnfet diff mvndiff contact mvndc well {} \
+            lmin [rule nvt_length] polygap 0.20]]
 }
 
 # snap a length in microns to the manufacturing grid
@@ -180,22 +182,18 @@ proc kaklet::centre {box} {
 
 # mcon cx cy: one li-to-met1 contact; returns the met1 pad (0.29 x 0.29)
 proc kaklet::mcon {cx cy} {
-    set cx [snap $cx]
-    set cy [snap $cy]
-    set cut [list [- $cx 0.085] [- $cy 0.085] [+ $cx 0.085] [+ $cy 0.085]]
+    set cut [grow [list [snap $cx] [snap $cy] [snap $cx] [snap $cy]] [/ [rule mcon] 2.0]]
     rect li {*}$cut
     rect viali {*}$cut
-    return [rect m1 {*}[grow $cut 0.06]]
+    return [rect m1 {*}[grow $cut [rule m1_mcon]]]
 }
 
 # via1 cx cy: one met1-to-met2 via; returns the met2 pad (0.32 x 0.32)
 proc kaklet::via1 {cx cy} {
-    set cx [snap $cx]
-    set cy [snap $cy]
-    set cut [list [- $cx 0.13] [- $cy 0.13] [+ $cx 0.13] [+ $cy 0.13]]
-    rect m1 {*}[grow $cut 0.03]
+    set cut [grow [list [snap $cx] [snap $cy] [snap $cx] [snap $cy]] [/ [rule via1] 2.0]]
+    rect m1 {*}[grow $cut [rule m1_via1]]
     rect via1 {*}$cut
-    return [rect m2 {*}[grow $cut 0.03]]
+    return [rect m2 {*}[grow $cut [rule m2_via1]]]
 }
 
 # li_to_m1 BOX: mcon at the centre of an li rectangle; returns the met1 pad
@@ -210,9 +208,14 @@ proc kaklet::m1_to_m2 {box} {
 
 # PORTS
 
-# port NAME LAYER x0 y0 x1 y1: paint and label a port on metal; the build numbers ports in the schematic's order
-proc kaklet::port {name layer x0 y0 x1 y1} {
+# port NAME LAYER x0 y0 x1 y1 ?-use power|ground?: paint and label a port on metal; the build numbers ports in the schematic's order
+proc kaklet::port {name layer x0 y0 x1 y1 args} {
     variable ports
+    set options [options $args {-use {}}]
+    set use [dict get $options -use]
+    if {$use ni {{} power ground}} {
+        error "port $name use $use is not power or ground"
+    }
     if {$layer ni {m1 m2 m3 m4 met1 met2 met3 met4}} {
         error "port $name must be labelled on metal, not $layer"
     }
@@ -221,7 +224,7 @@ proc kaklet::port {name layer x0 y0 x1 y1} {
     }
     paint_box $layer $x0 $y0 $x1 $y1
     magic::label $name c $layer
-    lappend ports [list $name $layer $x0 $y0 $x1 $y1]
+    lappend ports [list $name $layer $x0 $y0 $x1 $y1 $use]
 }
 
 # pin_port NAME PIN: label a port on a pin {LAYER x0 y0 x1 y1}

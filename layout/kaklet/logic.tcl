@@ -1,11 +1,17 @@
 # rails WIDTH BOTTOM TOP LEFT RIGHT: p-tap row at BOTTOM and n-tap row at TOP, 0.41 high from LEFT to RIGHT, met1 rails across WIDTH; returns the vss and vdd rails
 proc kaklet::rails {width bottom top left right} {
-    tap ptap $left $bottom $right [+ $bottom 0.41]
-    tap ntap $left $top $right [+ $top 0.41]
-    set vss [rect m1 0 [+ $bottom 0.03] $width [+ $bottom 0.38]]
-    set vdd [rect m1 0 [+ $top 0.03] $width [+ $top 0.38]]
-    rect viali [+ $left 0.12] [+ $bottom 0.06] [- $right 0.12] [+ $bottom 0.35]
-    rect viali [+ $left 0.12] [+ $top 0.06] [- $right 0.12] [+ $top 0.35]
+    set height [rule contacted_tap]
+    set end [rule licon_tap]
+    set side [rule licon_diff]
+    set metal [snap [- $side [rule m1_mcon_side]]]
+    set vss [list 0 [+ $bottom $metal] $width [snap [- [+ $bottom $height] $metal]]]
+    set vdd [list 0 [+ $top $metal] $width [snap [- [+ $top $height] $metal]]]
+    tap ptap $left $bottom $right [+ $bottom $height]
+    tap ntap $left $top $right [+ $top $height]
+    rect m1 {*}$vss
+    rect m1 {*}$vdd
+    rect viali [+ $left $end] [+ $bottom $side] [- $right $end] [snap [- [+ $bottom $height] $side]]
+    rect viali [+ $left $end] [+ $top $side] [- $right $end] [snap [- [+ $top $height] $side]]
     return [list $vss $vdd]
 }
 
@@ -13,31 +19,36 @@ proc kaklet::rails {width bottom top left right} {
 proc kaklet::diffusion {type x0 y0 x1 y1 left right} {
     variable types
     set rules [dict get $types $type]
+    set contact [rule licon]
+    set inside [rule licon_diff]
+    set reach [snap [- [rule li_licon] $inside]]
     rect [dict get $rules diff] $x0 $y0 $x1 $y1
     set strips {}
     foreach x [list $left $right] {
-        rect [dict get $rules contact] $x [+ $y0 0.06] [+ $x 0.17] [- $y1 0.06]
-        lappend strips [rect li $x [- $y0 0.02] [+ $x 0.17] [+ $y1 0.02]]
+        rect [dict get $rules contact] $x [+ $y0 $inside] [+ $x $contact] [- $y1 $inside]
+        lappend strips [rect li $x [- $y0 $reach] [+ $x $contact] [+ $y1 $reach]]
     }
     return $strips
 }
 
 # stack NTOP PGAP TAPGAP WP WELL HEIGHT: pfet bottom, n-well edge and n-tap row of a two-row tile, raised to WELL and HEIGHT when given
 proc kaklet::stack {ntop pgap tapgap wp well height} {
+    set enclosure [rule nwell_pdiff]
+    set tile [snap [+ [rule contacted_tap] [rule nwell_ntap]]]
     set pbottom [snap [+ $ntop $pgap]]
     if {$well eq ""} {
-        set well [- $pbottom 0.18]
-    } elseif {$well < $pbottom - 0.18 - 1e-9} {
-        error "-well $well is below the minimum [- $pbottom 0.18] of this tile"
+        set well [- $pbottom $enclosure]
+    } elseif {$well < $pbottom - $enclosure - 1e-9} {
+        error "-well $well is below the minimum [- $pbottom $enclosure] of this tile"
     } else {
-        set pbottom [+ $well 0.18]
+        set pbottom [+ $well $enclosure]
     }
     set taprow [+ $pbottom $wp $tapgap]
     if {$height ne ""} {
-        if {$height < $taprow + 0.59 - 1e-9} {
-            error "-height $height is below the minimum [+ $taprow 0.59] of this tile"
+        if {$height < $taprow + $tile - 1e-9} {
+            error "-height $height is below the minimum [+ $taprow $tile] of this tile"
         }
-        set taprow [- $height 0.59]
+        set taprow [- $height $tile]
     }
     return [list $pbottom $well $taprow]
 }
@@ -49,9 +60,9 @@ proc kaklet::logic_tile {arguments} {
     type_rules nfet_01v8_lvt ${-wn} ${-ln}
     type_rules pfet_01v8_lvt ${-wp} ${-lp}
     set length [max ${-ln} ${-lp}]
-    set left 0.18
-    set right [+ $left $length 0.58]
-    set width [+ $right 0.18]
+    set left [rule nwell_pdiff]
+    set right [+ $left $length [* 2 [rule contacted_diff]]]
+    set width [+ $right [rule nwell_pdiff]]
     return [dict merge $tile [dict create length $length left $left right $right width $width]]
 }
 
@@ -59,11 +70,15 @@ proc kaklet::logic_tile {arguments} {
 proc kaklet::inverter {x y args} {
     set tile [logic_tile $args]
     dict with tile {}
-    set source [+ $left 0.06]
-    set drain [+ $left $length 0.35]
+    set inside [rule licon_diff]
+    set strip [rule contacted_diff]
+    set endcap [rule poly_endcap]
+    set tapcut [snap [- [rule contacted_tap] $inside]]
+    set source [+ $left $inside]
+    set drain [+ $left $length [snap [+ $strip $inside]]]
     set nbottom 0.68
     set ntop [+ $nbottom ${-wn}]
-    lassign [stack $ntop 0.61 0.27 ${-wp} ${-well} ${-height}] pbottom well taprow
+    lassign [stack $ntop 0.61 [rule diff_space] ${-wp} ${-well} ${-height}] pbottom well taprow
     set ptop [+ $pbottom ${-wp}]
     record
 
@@ -71,8 +86,8 @@ proc kaklet::inverter {x y args} {
     lassign [diffusion nfet_01v8_lvt $left $nbottom $right $ntop $source $drain] nsource ndrain
     lassign [diffusion pfet_01v8_lvt $left $pbottom $right $ptop $source $drain] psource pdrain
     set split [+ $ntop 0.3]
-    foreach {length bottom top gate} [list ${-ln} [- $nbottom 0.13] $split nfetlvt ${-lp} $split [+ $ptop 0.13] pfetlvt] {
-        set x0 [snap [+ $left 0.29 [/ [- [max ${-ln} ${-lp}] $length] 2.0]]]
+    foreach {length bottom top gate} [list ${-ln} [- $nbottom $endcap] $split nfetlvt ${-lp} $split [+ $ptop $endcap] pfetlvt] {
+        set x0 [snap [+ $left $strip [/ [- [max ${-ln} ${-lp}] $length] 2.0]]]
         rect poly $x0 $bottom [+ $x0 $length] $top
         if {$gate eq "nfetlvt"} {
             rect $gate $x0 $nbottom [+ $x0 $length] $ntop
@@ -80,20 +95,20 @@ proc kaklet::inverter {x y args} {
             rect $gate $x0 $pbottom [+ $x0 $length] $ptop
         }
     }
-    rect nwell 0 $well $width [+ $taprow 0.59]
+    rect nwell 0 $well $width [+ $taprow [snap [+ [rule contacted_tap] [rule nwell_ntap]]]]
 
     # GATE CONTACT
-    set padright [- $drain 0.17]
+    set padright [- $drain [rule li_space]]
     # The pad reaches left so that met1 pads on in and out keep their spacing.
     set pad [rect li [- $padright 0.45] [+ $ntop 0.2] $padright [+ $ntop 0.39]]
-    set cut [list [- $padright 0.37] [+ $ntop 0.2] [- $padright 0.08] [+ $ntop 0.37]]
+    set cut [list [- $padright 0.37] [+ $ntop 0.2] [- $padright [rule li_licon]] [+ $ntop 0.37]]
     rect pc {*}$cut
-    rect poly {*}[grow $cut 0.08]
+    rect poly {*}[grow $cut [rule licon_poly_end]]
 
     # WIRING
     lassign [rails $width 0 $taprow $left $right] vss vdd
-    rect li [lindex $nsource 0] 0.06 [lindex $nsource 2] [lindex $nsource 3]
-    rect li [lindex $psource 0] [lindex $psource 1] [lindex $psource 2] [+ $taprow 0.35]
+    rect li [lindex $nsource 0] $inside [lindex $nsource 2] [lindex $nsource 3]
+    rect li [lindex $psource 0] [lindex $psource 1] [lindex $psource 2] [+ $taprow $tapcut]
     set out [rect li [lindex $ndrain 0] [lindex $ndrain 1] [lindex $ndrain 2] [lindex $pdrain 3]]
 
     return [finish $x $y [dict create in [list li {*}$pad] out [list li {*}$out] \
@@ -113,7 +128,7 @@ proc kaklet::tgate {x y args} {
     # TRANSISTORS
     set nrow [at $left $nbottom {fingers nfet_01v8_lvt ${-wn} ${-ln} {{bottom gn}} $length}]
     set prow [at $left $pbottom {fingers pfet_01v8_lvt ${-wp} ${-lp} {{top gp}} $length}]
-    rect nwell 0 $well $width [+ $taprow 0.59]
+    rect nwell 0 $well $width [+ $taprow [snap [+ [rule contacted_tap] [rule nwell_ntap]]]]
 
     # WIRING
     lassign [rails $width 0 $taprow $left $right] vss vdd

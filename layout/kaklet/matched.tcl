@@ -57,10 +57,12 @@ proc kaklet::cc_pair {x y args} {
     set gb [li_bar $padsb]
 
     # STRAPS
-    set base [snap [/ [- $finger 0.97] 2.0]]
+    set height [snap [+ [rule mcon] [* 2 [rule m1_mcon_side]]]]
+    set pitch [snap [+ $height [rule m1_space]]]
+    set base [snap [/ [- $finger [snap [+ $pitch $pitch $height]]] 2.0]]
     set da [strap $strips [lsort -integer $drains_a] $base]
-    set sa [strap $strips $sources [+ $base 0.37]]
-    set db [strap $strips $drains_b [+ $base 0.74]]
+    set sa [strap $strips $sources [+ $base $pitch]]
+    set db [strap $strips $drains_b [+ $base [* 2 $pitch]]]
 
     set pins [dict create da [list m1 {*}$da] db [list m1 {*}$db] sa [list m1 {*}$sa] sb [list m1 {*}$sa] \
         ga [list li {*}$ga] gb [list li {*}$gb]]
@@ -110,13 +112,16 @@ proc kaklet::mirror {x y args} {
     set left [lindex $strips 0 0]
     set right [lindex $strips end 2]
     set edge [- $gap]
+    set contact [rule mcon]
+    set side [rule m1_mcon_side]
+    set cut [- $edge 0.31]
     rect li $left [- $edge 0.36] $right $edge
     foreach i $rail {
         lassign [lindex $strips $i] x0 - x1
         rect li $x0 $edge $x1 0
     }
-    rect viali [+ $left 0.06] [- $edge 0.31] [- $right 0.06] [- $edge 0.14]
-    set s [rect m1 $left [- $edge 0.34] $right [- $edge 0.11]]
+    rect viali [+ $left [rule m1_mcon]] $cut [- $right [rule m1_mcon]] [snap [+ $cut $contact]]
+    set s [rect m1 $left [snap [- $cut $side]] $right [snap [+ $cut $contact $side]]]
 
     # GATE AND DRAIN
     set g [li_bar [lrange $pads ${-dummies} end-${-dummies}]]

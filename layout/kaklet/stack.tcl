@@ -93,8 +93,10 @@ proc kaklet::stack_orient {fingers} {
     return $result
 }
 
-# stack_columns KIND FINGERS X PITCH EXTRA: source and drain columns and gates from X, islands EXTRA further apart than 0.69
+# stack_columns KIND FINGERS X PITCH EXTRA: source and drain columns and gates from X, islands EXTRA further apart than one contact level
 proc kaklet::stack_columns {kind fingers xstart pitch extra} {
+    set strip [rule contacted_diff]
+    set step [level_step $pitch]
     set columns {}
     set gates {}
     set islands 0
@@ -107,7 +109,7 @@ proc kaklet::stack_columns {kind fingers xstart pitch extra} {
             lappend columns [dict create x $x net [dict get $finger left] left -1 right 0]
             incr islands
         } elseif {[dict get $finger split] || $model ne $previous} {
-            set x [snap [expr {$x + 0.69 + $extra}]]
+            set x [snap [expr {$x + $step + $extra}]]
             lappend columns [dict create x $x net [dict get $finger left] left -1 right $index]
             incr islands
         } else {
@@ -115,11 +117,11 @@ proc kaklet::stack_columns {kind fingers xstart pitch extra} {
             dict set last right $index
             lset columns end $last
         }
-        set step [snap [expr {$pitch * ceil(([dict get $finger l] + 0.29) / $pitch - 1e-6)}]]
-        dict set finger x [snap [expr {$x + $step / 2.0}]]
+        set width [snap [expr {$pitch * ceil(([dict get $finger l] + $strip) / $pitch - 1e-6)}]]
+        dict set finger x [snap [expr {$x + $width / 2.0}]]
         set previous $model
         lappend gates $finger
-        set x [snap [expr {$x + $step}]]
+        set x [snap [expr {$x + $width}]]
         lappend columns [dict create x $x net [dict get $finger right] left $index right -1]
         incr index
     }
@@ -128,23 +130,34 @@ proc kaklet::stack_columns {kind fingers xstart pitch extra} {
     foreach finger $gates {
         set widest [expr {max($widest, [dict get $finger w])}]
     }
+    set gap [rule [expr {$kind eq "p" ? "pc_pdiff" : "pc_ndiff"}]]
     return [dict create kind $kind columns $columns gates $gates width $widest islands $islands \
-        head [expr {$kind eq "p" ? 0.32 : 0.275}] left [expr {$xstart - 0.145}] right [expr {$x + 0.145}]]
+        head [snap [+ $gap [/ [rule licon] 2.0]]] step $step \
+        left [expr {$xstart - $strip / 2.0}] right [expr {$x + $strip / 2.0}]]
 }
 
-# head_rects FINGER LEVEL HEAD: poly of a gate contact head at LEVEL and of its neck, in stack coordinates
-proc kaklet::head_rects {finger level head} {
-    set y [expr {$head + 0.69 * $level}]
+# level_step PITCH: rise from one gate contact level to the next, the fewest tracks that clear a contact head and the poly space
+proc kaklet::level_step {pitch} {
+    set head [snap [+ [rule licon] [* 2 [rule licon_poly_end]]]]
+    return [snap [expr {$pitch * ceil(($head + [rule poly_space]) / $pitch - 1e-6)}]]
+}
+
+# head_rects FINGER LEVEL HEAD STEP: poly of a gate contact head at LEVEL and of its neck, in stack coordinates
+proc kaklet::head_rects {finger level head step} {
+    set y [expr {$head + $step * $level}]
     set node [dict get $finger node]
     set x [dict get $finger x]
     set half [expr {[dict get $finger l] / 2.0}]
-    return [list [list [expr {$node - 0.135}] [expr {$y - 0.165}] [expr {$node + 0.135}] [expr {$y + 0.165}]] \
+    set across [/ [snap [+ [rule licon] [* 2 [rule licon_poly]]]] 2.0]
+    set along [/ [snap [+ [rule licon] [* 2 [rule licon_poly_end]]]] 2.0]
+    return [list [list [expr {$node - $across}] [expr {$y - $along}] [expr {$node + $across}] [expr {$y + $along}]] \
         [list [expr {$x - $half}] 0.0 [expr {$x + $half}] $y]]
 }
 
 # stack_heads PLAN PITCH ORIGIN: put each gate contact on a track at the lowest level where it fits
 proc kaklet::stack_heads {plan pitch origin} {
     set head [dict get $plan head]
+    set step [dict get $plan step]
     set placed {}
     set result {}
     foreach finger [dict get $plan gates] {
@@ -157,17 +170,17 @@ proc kaklet::stack_heads {plan pitch origin} {
         for {set level 0} {$level < 4 && !$done} {incr level} {
             foreach node $candidates {
                 dict set finger node $node
-                set mine [head_rects $finger $level $head]
+                set mine [head_rects $finger $level $head $step]
                 set clash 0
                 foreach other $placed {
                     lassign $other otherlevel othernode otherpoly
-                    if {$otherlevel == $level && abs($othernode - $node) < 0.69 - 1e-6} {
+                    if {$otherlevel == $level && abs($othernode - $node) < $step - 1e-6} {
                         set clash 1
                         break
                     }
                     foreach a $mine {
                         foreach b $otherpoly {
-                            if {[separation $a $b] < 0.21 - 1e-6} {
+                            if {[separation $a $b] < [rule poly_space] - 1e-6} {
                                 set clash 1
                             }
                         }
@@ -197,9 +210,15 @@ proc kaklet::stack_heads {plan pitch origin} {
     return $plan
 }
 
-# plan_stack n|p FINGERS X ?-pitch P? ?-origin O? ?-limit L?: one row of fingers from X sharing diffusion, islands spread up to L, gate contacts on the tracks; returns the plan (width, levels, head, islands, left, right)
+# plan_stack n|p FINGERS X ?-pitch P? ?-origin O? ?-limit L?: one row of fingers from X sharing diffusion, islands spread up to L, gate contacts on the tracks (the router's unless given); returns the plan (width, levels, head, step, islands, left, right)
 proc kaklet::plan_stack {kind fingers xstart args} {
-    set options [options $args {-pitch 0.23 -origin 0.42 -limit {}}]
+    set options [options $args {-pitch {} -origin {} -limit {}}]
+    if {[dict get $options -pitch] eq ""} {
+        dict set options -pitch [grid_pitch]
+    }
+    if {[dict get $options -origin] eq ""} {
+        dict set options -origin [grid_origin]
+    }
     dict with options {}
     if {$kind ni {n p}} {
         error "stack kind $kind is not n or p"
@@ -229,10 +248,11 @@ proc kaklet::stack_rect {layer x0 y0 x1 y1 edge direction} {
 proc kaklet::stack_tracks {plan y0 y1} {
     set pitch [dict get $plan pitch]
     set origin [dict get $plan origin]
+    set half [/ [rule li_width] 2.0]
     set rows {}
     for {set row [track_of $y0 $pitch $origin]} {[track_at $row $pitch $origin] <= $y1} {incr row} {
         set y [track_at $row $pitch $origin]
-        if {$y - 0.085 >= $y0 - 1e-6 && $y + 0.085 <= $y1 + 1e-6} {
+        if {$y - $half >= $y0 - 1e-6 && $y + $half <= $y1 + 1e-6} {
             lappend rows $y
         }
     }
@@ -244,7 +264,14 @@ proc kaklet::draw_stack {plan edge direction rail railnet} {
     variable types
     set kind [dict get $plan kind]
     set head [dict get $plan head]
+    set step [dict get $plan step]
     set gates [dict get $plan gates]
+    set endcap [rule poly_endcap]
+    set cut [/ [rule licon] 2.0]
+    set pad [snap [+ $cut [rule li_licon]]]
+    set strip [/ [rule contacted_diff] 2.0]
+    set inside [rule licon_diff]
+    set reach [snap [- [rule li_licon] $inside]]
     set pins {}
     record
 
@@ -255,14 +282,14 @@ proc kaklet::draw_stack {plan edge direction rail railnet} {
         set half [expr {[dict get $finger l] / 2.0}]
         set width [dict get $finger w]
         stack_rect [dict get $rules gate] [expr {$x - $half}] [expr {-$width}] [expr {$x + $half}] 0 $edge $direction
-        stack_rect poly [expr {$x - $half}] [expr {-$width - 0.13}] [expr {$x + $half}] 0 $edge $direction
-        foreach box [head_rects $finger [dict get $finger level] $head] {
+        stack_rect poly [expr {$x - $half}] [expr {-$width - $endcap}] [expr {$x + $half}] 0 $edge $direction
+        foreach box [head_rects $finger [dict get $finger level] $head $step] {
             stack_rect poly {*}$box $edge $direction
         }
         set node [dict get $finger node]
-        set y [expr {$head + 0.69 * [dict get $finger level]}]
-        stack_rect pc [expr {$node - 0.085}] [expr {$y - 0.085}] [expr {$node + 0.085}] [expr {$y + 0.085}] $edge $direction
-        stack_rect li [expr {$node - 0.165}] [expr {$y - 0.085}] [expr {$node + 0.165}] [expr {$y + 0.085}] $edge $direction
+        set y [expr {$head + $step * [dict get $finger level]}]
+        stack_rect pc [expr {$node - $cut}] [expr {$y - $cut}] [expr {$node + $cut}] [expr {$y + $cut}] $edge $direction
+        stack_rect li [expr {$node - $pad}] [expr {$y - $cut}] [expr {$node + $pad}] [expr {$y + $cut}] $edge $direction
         set absolute [snap [expr {$edge + $direction * $y}]]
         lappend pins [dict create net [dict get $finger gate] nodes [list [list $node $absolute]] \
             owner [dict get $finger name]]
@@ -274,8 +301,8 @@ proc kaklet::draw_stack {plan edge direction rail railnet} {
         set left [dict get $column left]
         set right [dict get $column right]
         set heights {}
-        set leftedge [expr {$x - 0.145}]
-        set rightedge [expr {$x + 0.145}]
+        set leftedge [expr {$x - $strip}]
+        set rightedge [expr {$x + $strip}]
         if {$left >= 0} {
             set finger [lindex $gates $left]
             lappend heights [dict get $finger w]
@@ -302,16 +329,16 @@ proc kaklet::draw_stack {plan edge direction rail railnet} {
             set start [expr {$left >= 0 ? $leftedge + 0.075 : $leftedge}]
             stack_rect $diffusion $start [expr {-[dict get [lindex $gates $right] w]}] $rightedge 0 $edge $direction
         }
-        stack_rect [dict get $rules contact] [expr {$x - 0.085}] [expr {-$low + 0.06}] [expr {$x + 0.085}] -0.06 $edge $direction
-        stack_rect li [expr {$x - 0.085}] [expr {-$low - 0.02}] [expr {$x + 0.085}] 0.02 $edge $direction
+        stack_rect [dict get $rules contact] [expr {$x - $cut}] [expr {-$low + $inside}] [expr {$x + $cut}] [- $inside] $edge $direction
+        stack_rect li [expr {$x - $cut}] [expr {-$low - $reach}] [expr {$x + $cut}] $reach $edge $direction
 
         # strap to rail or pin
         set net [dict get $column net]
         if {$net eq $railnet} {
-            rect li [expr {$x - 0.085}] $rail [expr {$x + 0.085}] [expr {$edge - $direction * ($low + 0.02)}]
+            rect li [expr {$x - $cut}] $rail [expr {$x + $cut}] [expr {$edge - $direction * ($low + $reach)}]
         } else {
-            set ya [expr {$edge - $direction * ($low + 0.02)}]
-            set yb [expr {$edge + $direction * 0.02}]
+            set ya [expr {$edge - $direction * ($low + $reach)}]
+            set yb [expr {$edge + $direction * $reach}]
             set nodes {}
             foreach y [stack_tracks $plan [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]] {
                 lappend nodes [list $x $y]
