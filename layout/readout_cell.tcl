@@ -303,13 +303,15 @@ proc readout_cell::generate {netlist edgesfile} {
 
     # FLOORPLAN
     # An entry {NAME N} folds that device into N fingers. The folds keep the
-    # p rows of the first two pairs low enough for the 20 um outline.
+    # p rows of the first two pairs low enough for the 20 um outline. The
+    # comparator loads Mc3 and Mc4 keep the three 1 um fingers of the
+    # signed-off layout.
     set floorplan {
         {p {XMr1 XMr2 XMh1 XMh2 XMh5 XMh6 XMb1 XMb2 XMb5 XMb6 XMb7 {XMa1 2} {XMa2 2}}
          n {XMr4 XMr3 XMor1 XMh3 XMh4 XMh8 XMh7 XMb3 XMb4 XMb10 XMb9 XMb8 XMa3 XMa4}}
         {n {XMrea XMcn XMhd XMrn XMln XMdn1 XMdn2 XMs6 XMs5 XMs4 XMc9 XMc11}
          p {XMcp {XMinh 4} {XMdp1 2} XMdp2 XMlp XMrp XMs1 XMs2 XMs3 XMc8 XMc10}}
-        {p {XMo1 XMo3 XMo5 XMo6 XMc7 XMc3 XMc4 XMt1 XMt2}
+        {p {XMo1 XMo3 XMo5 XMo6 XMc7 {XMc3 3} {XMc4 3} XMt1 XMt2}
          n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4}}
     }
     set layout [place $floorplan 25.0 20.0]

@@ -20,7 +20,7 @@ proc kaklet::separation {a b} {
 # fold NAME DEVICE ?COUNT?: COUNT fingers of a device {nodes {d g s b} model w l}, by default the fewest of at most 2 um on the grid
 proc kaklet::fold {name device {count 0}} {
     lassign [dict get $device nodes] drain gate source
-    set total [dict get $device w]
+    set total [double [dict get $device w]]
     if {$count == 0} {
         set count [expr {int(ceil($total / 2.0 - 1e-9))}]
         while {abs([snap [expr {$total / $count}]] * $count - $total) > 1e-6} {
@@ -28,6 +28,12 @@ proc kaklet::fold {name device {count 0}} {
         }
     }
     set width [snap [expr {$total / double($count)}]]
+    if {abs($width * $count - $total) > 1e-6} {
+        error "$name: width $total does not split into $count fingers on the grid"
+    }
+    if {$width < [rule fet_width] - 1e-9} {
+        error "$name: width $total folds into $count fingers of $width, below [rule fet_width]"
+    }
     set result {}
     for {set i 0} {$i < $count} {incr i} {
         lappend result [dict create name $name gate $gate nets [list $drain $source] \
@@ -44,16 +50,17 @@ proc kaklet::dummy_finger {net template} {
 
 # abba_pair NAMEA DEVICEA NAMEB DEVICEB: fingers of a matched pair for a stack, dummy A B B A dummy with each device in two halves and the dummies shorted to A's drain
 proc kaklet::abba_pair {namea devicea nameb deviceb} {
-    foreach key {w l model} {
-        if {[dict get $devicea $key] ne [dict get $deviceb $key]} {
+    foreach key {w l} {
+        if {abs([dict get $devicea $key] - [dict get $deviceb $key]) > 1e-6} {
             error "abba_pair $namea and $nameb differ in $key"
         }
     }
+    if {[dict get $devicea model] ne [dict get $deviceb model]} {
+        error "abba_pair $namea and $nameb differ in model"
+    }
     set halves {}
     foreach name [list $namea $nameb] device [list $devicea $deviceb] {
-        set finger [lindex [fold $name $device 1] 0]
-        dict set finger w [snap [expr {[dict get $finger w] / 2.0}]]
-        lappend halves $finger
+        lappend halves [lindex [fold $name $device 2] 0]
     }
     lassign $halves a b
     set outer [lindex [dict get $a nets] 0]
@@ -227,8 +234,8 @@ proc kaklet::plan_stack {kind fingers xstart args} {
     set gaps [expr {[dict get $plan islands] - 1}]
     if {${-limit} ne ""} {
         set slack [expr {${-limit} - [dict get $plan right]}]
-        if {$gaps > 0 && $slack > ${-pitch}} {
-            set extra [expr {${-pitch} * floor($slack / $gaps / ${-pitch})}]
+        if {$gaps > 0 && $slack >= ${-pitch} - 1e-6} {
+            set extra [expr {${-pitch} * floor($slack / $gaps / ${-pitch} + 1e-6)}]
             set plan [stack_columns $kind $fingers $xstart ${-pitch} $extra]
         }
     }
