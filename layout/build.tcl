@@ -1,23 +1,6 @@
 set layout [file dirname [file normalize [info script]]]
 set root [file dirname $layout]
 
-# subckt_ports FILE CELL: port names of CELL in a SPICE netlist, continuation lines joined
-proc subckt_ports {file cell} {
-    set channel [open $file r]
-    set text [string map {"\n+" " "} [read $channel]]
-    close $channel
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            return [lmap word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} break
-                set word
-            }]
-        }
-    }
-    error "no .subckt $cell in $file"
-}
-
 # find_label NAME: put the box on the top cell's label NAME and check that it sits on metal
 proc find_label {name} {
     box values -1 -1 -1 -1
@@ -88,10 +71,9 @@ if {[catch {
             error "cannot read $file"
         }
     }
-    set order [subckt_ports $netlist $cell]
-
     lappend auto_path [file join $layout kaklet]
     package require kaklet
+    set order [kaklet::subckt_ports $netlist $cell]
     random seed 1
     drc off
 

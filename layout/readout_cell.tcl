@@ -8,36 +8,15 @@ namespace eval readout_cell {
 
 # NETLIST
 
+# The floorplan folds every device itself, so the schematic must draw each one
+# as a single device.
 proc readout_cell::read_netlist {path} {
     variable devices
-    if {![file readable $path]} {
-        error "readout_cell: netlist $path not found, build it with make first"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-
-    set devices {}
-    foreach line [split $text \n] {
-        if {![regexp {^(X\S+)\s+(.*)$} $line - name rest]} continue
-        set nodes {}
-        set model ""
-        set parameters {}
-        foreach token [regexp -all -inline {\S+} $rest] {
-            if {$model eq ""} {
-                if {[string match sky130_fd_pr__* $token]} {
-                    set model [string range $token 14 end]
-                } else {
-                    lappend nodes [string tolower $token]
-                }
-            } elseif {[regexp {^(\w+)=(.*)$} $token - key value]} {
-                dict set parameters [string tolower $key] $value
-            }
+    set devices [kaklet::read_devices $path readout_cell]
+    dict for {name record} $devices {
+        if {[dict get $record nf] != 1 || [dict get $record m] != 1} {
+            error "readout_cell: $name has nf=[dict get $record nf] m=[dict get $record m], the floorplan expects one device"
         }
-        if {$model eq ""} continue
-        dict set devices $name [dict create nodes $nodes model $model \
-            w [dict get $parameters w] l [dict get $parameters l]]
     }
     return $devices
 }
