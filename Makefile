@@ -9,18 +9,19 @@ export PDK
 BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := readout_cell bias_mirror
+CELLS   := readout_cell bias_mirror readout_tile
 BENCHES := pixel
 MODELS  := spad_model
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
+SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
 
-.PHONY: all netlist layout sized sizing check test signoff lock clean enclosure
+.PHONY: all netlist layout sized sizing check test misses signoff lock clean enclosure schematics svg
 
-all: netlist layout sized
+all: netlist layout sized svg
 
 netlist: $(NETLISTS)
 
@@ -44,11 +45,34 @@ $(BUILD)/netlist/spad_model.spice: benches/spad_model.sch benches/spad_model.sym
 	$(XSCHEM) --tcl "set top_is_subckt 1" -o $(@D) -N spad_model.spice $<
 	@test -s $@
 
+# SCHEMATIC DRAWINGS
+# `make schematics` redraws the committed sheets from xschem/draw/.
+schematics:
+	python3 xschem/draw/readout_cell.py
+	python3 xschem/draw/bias_mirror.py
+	python3 xschem/draw/readout_tile.py
+
+svg: $(SVGS)
+
+# xschem looks a relative schematic name up in its library path first, so the
+# paths it gets here are absolute.
+$(BUILD)/doc/%.svg: xschem/%.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	rm -f $@
+	xschem -q -x --rcfile xschem/xschemrc --tcl "set dark_colorscheme 0" --svg --plotfile $(abspath $@) $(abspath $<)
+	@grep -q '</svg>' $@ || { echo "xschem wrote no SVG for $<"; exit 1; }
+
 # LAYOUT
 $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl $(BUILD)/netlist/%.spice
 	@mkdir -p $(@D) $(BUILD)/mag
 	CELL=$* $(MAGIC) layout/build.tcl < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 	@test -s $@
+
+$(BUILD)/netlist/readout_tile.spice: xschem/readout_cell.sch
+
+# Cells read their own edges file, and the tile places copies of the built cell against it.
+$(BUILD)/gds/readout_cell.gds: layout/readout_cell.edges
+$(BUILD)/gds/readout_tile.gds: $(BUILD)/gds/readout_cell.gds layout/readout_cell.edges
 
 # SIZING
 # `make sizing` rewrites the committed size table and report; the build makes
@@ -74,15 +98,22 @@ ENCLOSURE_KLAYOUT = $(PYTHON_EXE) checks/enclosure_klayout.py \
 $(BUILD)/gds/readout_cell_probe.gds: $(BUILD)/gds/readout_cell.gds checks/probe_top.tcl
 	CELL=readout_cell $(MAGIC) checks/probe_top.tcl < /dev/null > $(BUILD)/gds/probe.log 2>&1 || { cat $(BUILD)/gds/probe.log; exit 1; }
 
-enclosure: $(BUILD)/gds/readout_cell_probe.gds
+enclosure: $(BUILD)/gds/readout_cell_probe.gds $(BUILD)/gds/readout_tile.gds
 	$(ENCLOSURE) < /dev/null
 	$(ENCLOSURE_KLAYOUT)
+	LAYOUT=$(BUILD)/gds/readout_tile.gds TOP=readout_tile CELL=readout_cell COUNT=4 $(MAGIC) checks/enclosure.tcl < /dev/null
+	$(PYTHON_EXE) checks/enclosure_klayout.py $(BUILD)/gds/readout_tile.gds readout_tile readout_cell 4
 
 lock:
 	signoff lock
 
 test:
 	tclsh tests/all.tcl
+
+# Listed misses are tests that fail on the present design. They are skipped by
+# `make test` and stand as kaklet rows in signoff/pending.
+misses:
+	tclsh tests/all.tcl -constraints miss -file stack.test
 
 signoff: all
 	signoff run signoff/readout_column.toml

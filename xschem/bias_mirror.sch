@@ -4,14 +4,60 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=ibias_dead}
-C {devices/opin.sym} -200 -380 0 0 {name=p2 lab=vbias_dead}
-C {devices/opin.sym} -200 -360 0 0 {name=p3 lab=vref_dead}
-C {devices/iopin.sym} -200 -340 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -200 -320 0 0 {name=p5 lab=vss}
-T {bias_mirror} -200 -480 0 0 0.6 0.6 {}
-T {dead-time bias} 0 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -200 0 0 {name=Mpd
+T {bias_mirror} -180 -140 0 0 0.6 0.6 {}
+T {drawn by xschem/draw/bias_mirror.py from xschem/draw/bias_mirror.devices} -180 -80 0 0 0.3 0.3 {}
+T {mirror} 0 0 0 0 0.4 0.4 {}
+T {divider} 720 0 0 0 0.4 0.4 {}
+T {decoupling} 1180 0 0 0 0.4 0.4 {}
+N 100 140 100 110 {}
+N 100 110 100 90 {}
+N 300 140 300 110 {}
+N 300 110 300 90 {}
+N 300 240 300 270 {}
+N 300 270 300 290 {}
+N 100 170 100 220 {}
+N 100 190 40 190 {}
+N 40 190 40 60 {}
+N 40 60 240 60 {}
+N 240 60 240 140 {}
+N 240 140 260 140 {}
+N 60 140 40 140 {}
+N 300 170 300 210 {}
+N 260 240 230 240 {}
+N 230 240 230 190 {}
+N 230 190 300 190 {}
+N 300 190 420 190 {}
+N 780 150 780 190 {}
+N 780 250 780 290 {}
+N 780 120 780 90 {}
+N 780 220 780 190 {}
+N 780 320 780 290 {}
+N 780 90 780 70 {}
+N 740 120 720 120 {}
+N 720 120 720 170 {}
+N 720 170 780 170 {}
+N 740 220 720 220 {}
+N 720 220 720 270 {}
+N 720 270 780 270 {}
+N 740 320 720 320 {}
+N 720 320 720 370 {}
+N 720 370 780 370 {}
+N 780 350 780 370 {}
+N 780 170 900 170 {}
+N 1400 120 1400 150 {}
+N 1400 150 1400 170 {}
+N 1400 90 1400 70 {}
+N 1360 120 1280 120 {}
+N 1400 280 1400 310 {}
+N 1400 310 1400 330 {}
+N 1400 250 1400 230 {}
+N 1360 280 1280 280 {}
+C {devices/iopin.sym} -140 60 0 1 {name=p1 lab=ibias_dead}
+C {devices/opin.sym} 1620 60 0 0 {name=p2 lab=vbias_dead}
+C {devices/opin.sym} 1620 100 0 0 {name=p3 lab=vref_dead}
+C {devices/iopin.sym} -140 100 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} -140 140 0 1 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 140 0 0 {name=Mpd
 W=8
 L=8
 nf=1
@@ -24,11 +70,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -170 0 1 {name=l1 sig_type=std_logic lab=ibias_dead}
-C {devices/lab_pin.sym} 80 -230 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 -200 0 0 {name=l3 sig_type=std_logic lab=ibias_dead}
-C {devices/lab_pin.sym} 80 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -90 0 0 {name=Mpm
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 140 0 0 {name=Mpm
 W=8
 L=8
 nf=1
@@ -41,11 +83,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -60 0 1 {name=l5 sig_type=std_logic lab=vbias_dead}
-C {devices/lab_pin.sym} 80 -120 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 -90 0 0 {name=l7 sig_type=std_logic lab=ibias_dead}
-C {devices/lab_pin.sym} 80 -90 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 20 0 0 {name=Mnr
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 240 0 0 {name=Mnr
 W=2
 L=6
 nf=1
@@ -58,11 +96,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -10 0 1 {name=l9 sig_type=std_logic lab=vbias_dead}
-C {devices/lab_pin.sym} 80 50 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 20 0 0 {name=l11 sig_type=std_logic lab=vbias_dead}
-C {devices/lab_pin.sym} 80 20 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 130 0 0 {name=Mdb
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 120 0 0 {name=Mdb
 W=4
 L=4
 nf=1
@@ -75,12 +109,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 80 100 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 160 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 130 0 0 {name=l15 sig_type=std_logic lab=vbias_dead}
-C {devices/lab_pin.sym} 80 130 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {trip reference} 300 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -200 0 0 {name=Mvt
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 120 0 0 {name=Mvt
 W=0.42
 L=8
 nf=1
@@ -93,11 +122,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -170 0 1 {name=l17 sig_type=std_logic lab=vref_dead}
-C {devices/lab_pin.sym} 380 -230 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 340 -200 0 0 {name=l19 sig_type=std_logic lab=vref_dead}
-C {devices/lab_pin.sym} 380 -200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -90 0 0 {name=Mvm
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 220 0 0 {name=Mvm
 W=0.42
 L=8
 nf=1
@@ -110,11 +135,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -60 0 1 {name=l21 sig_type=std_logic lab=div_m}
-C {devices/lab_pin.sym} 380 -120 0 1 {name=l22 sig_type=std_logic lab=vref_dead}
-C {devices/lab_pin.sym} 340 -90 0 0 {name=l23 sig_type=std_logic lab=div_m}
-C {devices/lab_pin.sym} 380 -90 0 1 {name=l24 sig_type=std_logic lab=vref_dead}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 20 0 0 {name=Mvb
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 320 0 0 {name=Mvb
 W=0.42
 L=8
 nf=1
@@ -127,11 +148,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 50 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 -10 0 1 {name=l26 sig_type=std_logic lab=div_m}
-C {devices/lab_pin.sym} 340 20 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 20 0 1 {name=l28 sig_type=std_logic lab=div_m}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 130 0 0 {name=Mdr
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 280 0 0 {name=Mdr
 W=4
 L=4
 nf=1
@@ -144,7 +161,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 100 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 160 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 340 130 0 0 {name=l31 sig_type=std_logic lab=vref_dead}
-C {devices/lab_pin.sym} 380 130 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 90 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 90 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 290 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 220 0 0 {name=l4 sig_type=std_logic lab=ibias_dead}
+C {devices/lab_pin.sym} 420 190 0 1 {name=l5 sig_type=std_logic lab=vbias_dead}
+C {devices/lab_pin.sym} 780 70 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 370 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 270 0 1 {name=l8 sig_type=std_logic lab=div_m}
+C {devices/lab_pin.sym} 900 170 0 1 {name=l9 sig_type=std_logic lab=vref_dead}
+C {devices/lab_pin.sym} 1400 170 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 70 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 120 0 0 {name=l12 sig_type=std_logic lab=vbias_dead}
+C {devices/lab_pin.sym} 1400 330 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 230 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 280 0 0 {name=l15 sig_type=std_logic lab=vref_dead}
