@@ -1,0 +1,80 @@
+Layout package
+==============
+
+Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that every cell shares, so the periphery cells are drawn with the same router, rules and rails as the readout cell.
+
+Package
+-------
+
+==============  ====================================================================================
+file            content
+==============  ====================================================================================
+``rules.tcl``   the design rules the generators use, by name (``kaklet::rule m2_space``), each with the kit rule it stands for
+``draw.tcl``    snap to the 5 nm grid, rectangles recorded or painted in one paint order, contacts, vias, ports
+``device.tcl``  single transistors with their pins as boxes
+``matched.tcl`` common-centroid pair and mirror with dummies
+``logic.tcl``   inverter and transmission-gate tiles
+``ring.tcl``    taps and the n-well guard ring
+``stack.tcl``   rows of fingers sharing diffusion (``fold``, ``abba_pair``, ``plan_stack``, ``draw_stack``), gate contacts on the routing grid
+``route.tcl``   routing grid, shape store, tapped rails, the A* router over metal 1 and 2, via2 landings and probe labels
+``edges.tcl``   reader of cell edges files
+``netlist.tcl`` ports and device sizes of a subcircuit in the schematic netlist
+==============  ====================================================================================
+
+The boxed primitives return their pins as rectangles, and the stacks return theirs as nodes of the routing grid. The router joins both. Its grid has a 0.23 um pitch, set by a 0.32 um metal square and the 0.14 um metal space, so two squares either overlap or are legally apart. ``router_reset`` starts a cell with its outline and the position of the first track, ``route_setup`` turns pins and drawn metal into terminals, and ``route_order`` takes the cell's own priority groups (the readout cell routes the supplies first, then the timing node and the comparator). Nets that fail are routed first in the next pass.
+
+Cell edges
+----------
+
+A cell that others abut declares its edges in a plain file, read by ``kaklet::read_edges``. The cell's own generator reads the same file. It draws its tracks there and stops when its placement does not land on them, so a neighbour never has to read labels back from a built cell.
+
+===========================================  ======================================================
+record                                       meaning
+===========================================  ======================================================
+``outline WIDTH HEIGHT``                     the cell's outline from (0, 0)
+``vertical NET LAYER X0 X1``                 a track from the bottom edge to the top edge
+``horizontal NET LAYER Y0 Y1``               a track from the left edge to the right edge
+``band NET LAYER INSET0 INSET1``             a closed band along all four edges, between these distances from the outline
+``pin NET LAYER X0 Y0 X1 Y1``                a port inside the outline
+===========================================  ======================================================
+
+The reader fails on an unknown record, a wrong field count, a value that is not a number, a missing or repeated outline, a shape outside the outline, and two shapes on one layer that overlap or stand closer than the layer's minimum space.
+
+``layout/readout_cell.edges`` declares the readout cell (25.0 x 20.0 um):
+
+===============  =====  ===================  ==========================
+net              layer  kind                 position (um)
+===============  =====  ===================  ==========================
+``vref_dead``    m2     vertical             x 19.35 to 19.67
+``vbias_dead``   m2     vertical             x 20.04 to 20.36
+``reset``        m2     vertical             x 20.73 to 21.05
+``data_b``       m2     vertical             x 21.42 to 21.74
+``hitor``        m2     vertical             x 22.11 to 22.43
+``vdd``          m2     vertical             x 22.80 to 23.35
+``vss``          m2     vertical             x 23.72 to 24.27
+``row_sel_b``    m3     horizontal           y 2.405 to 2.805
+``row_sel``      m3     horizontal           y 3.325 to 3.725
+``vdd``          nwell  band (guard ring)    0 to 0.84 from the outline
+``vdd``          m1     band (guard ring)    0.275 to 0.565 from the outline
+``spad``         m2     pin                  x 1.18 to 1.50, y 6.93 to 8.17
+===============  =====  ===================  ==========================
+
+The row decoder, the Hit-OR keepers and the column mux will place their tracks against these positions.
+
+Readout tile
+------------
+
+``readout_tile`` is a 2 x 2 array of ``readout_cell``, drawn by ``layout/readout_tile.tcl`` from the edges file and signed off as a cell of its own, so DRC and LVS of the abutment are proven before the column is drawn. The cells abut without flips. Each column track meets its copy at the shared edge, each row track runs through both cells of its row, and the guard rings share their n-well.
+
+================================  ======================================================
+port                              connection
+================================  ======================================================
+``spad_0`` to ``spad_3``          the SPAD pad of cell 2r + c (row r from the bottom, column c from the left)
+``row_sel_r``, ``row_sel_b_r``    row select of row r, labelled at the left edge
+``hitor_c``, ``data_b_c``         Hit-OR and data line of column c, labelled at the bottom edge
+``reset``, ``vbias_dead``,        labelled on the track of each column
+``vref_dead``
+``vdd``, ``vss``                  labelled on the track of each column
+================================  ======================================================
+
+The tile has no periphery, so the two column tracks of ``reset``, ``vbias_dead`` and ``vref_dead`` are not joined inside it. The configuration lists them as joined by the level above, where the column periphery will join them. The two ``vdd`` tracks meet through the shared n-well of the guard rings and the two ``vss`` tracks through the substrate, which is how the extraction joins them. In the column the periphery straps both in metal.
