@@ -1,18 +1,17 @@
-# rails WIDTH BOTTOM TOP LEFT RIGHT: p-tap row at BOTTOM and n-tap row at TOP, 0.41 high from LEFT to RIGHT, met1 rails across WIDTH; returns the vss and vdd rails
+# rails WIDTH BOTTOM TOP LEFT RIGHT: p-tap row from BOTTOM and n-tap row from TOP, 0.41 high from LEFT to RIGHT, met1 rails across WIDTH; returns the vss and vdd rails
 proc kaklet::rails {width bottom top left right} {
-    set height [rule contacted_tap]
-    set end [rule licon_tap]
-    set side [rule licon_diff]
-    set metal [snap [- $side [rule m1_mcon_side]]]
-    set vss [list 0 [+ $bottom $metal] $width [snap [- [+ $bottom $height] $metal]]]
-    set vdd [list 0 [+ $top $metal] $width [snap [- [+ $top $height] $metal]]]
-    tap ptap $left $bottom $right [+ $bottom $height]
-    tap ntap $left $top $right [+ $top $height]
-    rect m1 {*}$vss
-    rect m1 {*}$vdd
-    rect viali [+ $left $end] [+ $bottom $side] [- $right $end] [snap [- [+ $bottom $height] $side]]
-    rect viali [+ $left $end] [+ $top $side] [- $right $end] [snap [- [+ $top $height] $side]]
-    return [list $vss $vdd]
+    set across [/ [rule contacted_tap] 2.0]
+    set result {}
+    foreach type {ptap ntap} base [list $bottom $top] {
+        foreach item [rail_rects $type [+ $base $across] $left $right -metal [list 0 $width]] {
+            rect {*}$item
+            switch -- [lindex $item 0] {
+                nsubdiff {rect nwell {*}[grow [lrange $item 1 end] [rule nwell_ntap]]}
+                m1 {lappend result [lrange $item 1 end]}
+            }
+        }
+    }
+    return $result
 }
 
 # diffusion TYPE x0 y0 x1 y1 LEFT RIGHT: contacted source/drain diffusion with strips at LEFT and RIGHT; returns the two li strips

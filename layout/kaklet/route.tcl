@@ -647,8 +647,8 @@ proc kaklet::landing {net x y direction} {
     return $middle
 }
 
-# tapped_rail NET ptap|ntap Y X0 X1 ?-cut INSET? ?-metal {LEFT RIGHT}?: contacted tap row centred on Y from X0 to X1, contacts INSET in from its ends, and a metal 1 rail of NET one routing node high
-proc kaklet::tapped_rail {net type y x0 x1 args} {
+# rail_rects ptap|ntap Y X0 X1 ?-cut INSET? ?-metal {LEFT RIGHT}?: rectangles {LAYER x0 y0 x1 y1} of a contacted tap row centred on Y from X0 to X1, contacts INSET in from its ends, and its metal 1 rail one via1 pad high
+proc kaklet::rail_rects {type y x0 x1 args} {
     set options [options $args [list -cut [rule licon_tap] -metal [list $x0 $x1]]]
     switch -- $type {
         ptap {lassign {psubdiff psc} tap contact}
@@ -660,10 +660,23 @@ proc kaklet::tapped_rail {net type y x0 x1 args} {
     set across [/ [rule contacted_tap] 2.0]
     set cut [/ [rule licon] 2.0]
     set li [snap [+ $cut [rule li_licon]]]
-    set half [grid_half]
-    shape $tap $x0 [expr {$y - $across}] $x1 [expr {$y + $across}]
-    shape $contact [expr {$x0 + $inset}] [expr {$y - $cut}] [expr {$x1 - $inset}] [expr {$y + $cut}]
-    shape li $x0 [expr {$y - $li}] $x1 [expr {$y + $li}]
-    shape viali [expr {$x0 + $inset}] [expr {$y - $cut}] [expr {$x1 - $inset}] [expr {$y + $cut}]
-    metal m1 $net $left [expr {$y - $half}] $right [expr {$y + $half}]
+    set half [/ [snap [+ [rule via1] [* 2 [rule m1_via1]]]] 2.0]
+    return [list \
+        [list $tap $x0 [expr {$y - $across}] $x1 [expr {$y + $across}]] \
+        [list $contact [expr {$x0 + $inset}] [expr {$y - $cut}] [expr {$x1 - $inset}] [expr {$y + $cut}]] \
+        [list li $x0 [expr {$y - $li}] $x1 [expr {$y + $li}]] \
+        [list viali [expr {$x0 + $inset}] [expr {$y - $cut}] [expr {$x1 - $inset}] [expr {$y + $cut}]] \
+        [list m1 $left [expr {$y - $half}] $right [expr {$y + $half}]]]
+}
+
+# tapped_rail NET ptap|ntap Y X0 X1 ?-cut INSET? ?-metal {LEFT RIGHT}?: a rail of rail_rects kept in the shape store, its metal known to the router as NET
+proc kaklet::tapped_rail {net type y x0 x1 args} {
+    foreach item [rail_rects $type $y $x0 $x1 {*}$args] {
+        lassign $item layer
+        if {$layer eq "m1"} {
+            metal m1 $net {*}[lrange $item 1 end]
+        } else {
+            shape {*}$item
+        }
+    }
 }
