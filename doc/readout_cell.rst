@@ -1,7 +1,7 @@
 Readout cell
 ============
 
-``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 69 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. No array of it has been drawn yet. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
+``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 69 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. ``readout_tile``, a 2 x 2 array of it, is clean in DRC and LVS (``doc/layout.rst``). The schematic is drawn by ``xschem/draw/readout_cell.py`` from the device list ``xschem/draw/readout_cell.devices``, and ``make`` exports it as ``build/doc/readout_cell.svg``. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
 
 Ports
 -----

@@ -1,6 +1,6 @@
 # kaklet
 
-kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell` and its `bias_mirror` through layout and sign-off. The column periphery follows, and `signoff/pending` lists what is not built yet.
+kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell`, its `bias_mirror` and `readout_tile`, a 2 x 2 array of the cell that proves the abutment, through layout and sign-off. The column periphery follows, and `signoff/pending` lists what is not built yet.
 
 ## Tools
 
@@ -19,9 +19,11 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 
 ## Commands
 
-    make          # every netlist, layout and view, from source, into build/
-    make check    # own tests and the enclosure check, then signoff run signoff/readout_column.toml
-    make sizing   # rewrites the size table sizing/sizes.tcl and its report doc/sizing.rst
+    make             # every netlist, layout and view, from source, into build/ (schematic SVGs in build/doc/)
+    make check       # own tests and the enclosure check, then signoff run signoff/readout_column.toml
+    make sizing      # rewrites the size table sizing/sizes.tcl and its report doc/sizing.rst
+    make schematics  # redraws the committed schematics from xschem/draw/
+    make misses      # runs the tests kept as listed misses, which make test skips
 
 `.ci/run` installs what it needs and runs `make check`.
 
@@ -34,15 +36,15 @@ The guard-ring enclosure check runs in Magic on a GDS or Magic layout. It needs 
     LAYOUT=build/gds/readout_column.gds TOP=readout_column CELL=readout_cell COUNT=64 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/enclosure.tcl
 
-`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions, and `tests/enclosure.test` runs both on drawn test cells and on cut copies of the built `readout_cell`. `make enclosure` runs both on the built `readout_cell` in a one-instance wrapper. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
+`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions, and `tests/enclosure.test` runs both on drawn test cells and on cut copies of the built `readout_cell`. `make enclosure` runs both on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| `xschem/` | cell schematics and symbols |
+| `xschem/` | cell schematics and symbols; the schematics are drawn by `xschem/draw/` from the device lists there, so edit the lists and run `make schematics` |
 | `benches/` | testbenches and the SPAD model, which the build also netlists for the monoflop study |
-| `layout/` | Magic Tcl generators, `layout/kaklet/` is the primitive package |
+| `layout/` | Magic Tcl generators and the cells' edges files; `layout/kaklet/` holds the primitives, the router, the rule table and the edges reader (`doc/layout.rst`) |
 | `checks/` | own checks, such as the guard-ring enclosure check |
 | `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
 | `signoff/` | configuration, the locked specification and the pending list |
