@@ -79,4 +79,4 @@ port                              connection
 
 The tile has no periphery, so the two column tracks of ``reset``, ``vbias_dead`` and ``vref_dead`` are not joined inside it. The configuration lists them as joined by the level above, where the column periphery will join them. The two ``vdd`` tracks meet through the shared n-well of the guard rings and the two ``vss`` tracks through the substrate, which is how the extraction joins them. In the column the periphery straps both in metal.
 
-In ``signoff run`` at commit 6fc4170, run by ``.ci/run`` on a clean clone, the tile's 280 devices and 17 ports match in LVS and it has no DRC violation. Both methods of the enclosure check find its four cells inside closed rings. The fault ``tile_gap`` moves the right column 0.2 um away from the left one, and it fails LVS in every sign-off run. The readout cell and the bias mirror were drawn to the same GDS as before the router moved into the package (compared by XOR in KLayout), so their figures in that run are unchanged: event to hit at most 3.44 ns (``ss_cold``), dead time 38.4 to 58.4 ns, idle current 0.70 uA (``ff_hot``).
+In ``signoff run`` at commit 6fc4170, run by ``.ci/run`` on a clean clone, the tile's 280 devices and 17 ports match in LVS and it has no DRC violation. Both methods of the enclosure check find its four cells inside closed rings. The fault ``tile_gap`` moves the right column 0.2 um away from the left one, and it fails LVS in every sign-off run. The readout cell and the bias mirror are drawn to the same shapes and labels as at commit 3b076fb, before the router moved into the package (a layer-by-layer XOR in KLayout, run once outside the repository and empty for both cells). Their figures in that run are unchanged: event to hit at most 3.44 ns (``ss_cold``), dead time 38.4 to 58.4 ns, idle current 0.70 uA (``ff_hot``).
