@@ -1,9 +1,4 @@
-set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-lappend auto_path [file join $root layout kaklet]
-
-proc set_box {box} {
-    magic::box values {*}[lmap value $box {format %.3fum $value}]
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic.tcl]
 
 # bbox of LAYER inside BOX, or {} where there is none
 proc extent {layer box} {
@@ -55,13 +50,7 @@ proc run {} {
         dict with pin {}
         lappend results [list pin $net - $box [extent $layer $box]]
     }
-    set file [open $env(OUT) w]
-    puts $file $results
-    close $file
+    write_results $env(OUT) $results
 }
 
-if {[catch run message]} {
-    puts stderr "tracks.tcl: $message"
-    exit 1
-}
-exit 0
+main tracks.tcl

@@ -1,25 +1,4 @@
-set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-lappend auto_path [file join $root layout kaklet]
-
-# SHAPES
-proc cell_box {} {
-    select top cell
-    set box [box values]
-    select clear
-    return $box
-}
-
-proc cell_layers {} {
-    select top cell
-    select area
-    set layers [lsort [lindex [what -list] 0]]
-    select clear
-    return $layers
-}
-
-proc set_box {box} {
-    magic::box values {*}[lmap value $box {format %.3fum $value}]
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic.tcl]
 
 # pin layer extent inside each pin box
 proc pin_extents {pins} {
@@ -69,39 +48,15 @@ proc run {} {
         if {$code == 0} {
             dict set entry pins [pin_extents [dict get $result pins]]
             label_pins [dict get $result pins]
-            save $cell
-            extract all
-            ext2spice lvs
-            ext2spice
-            dict set entry spice [file join $folder $cell.spice]
+            dict set entry spice [extract_cell $cell $folder]
         }
         dict set results $cell $entry
     }
 
     # DRC
-    # A drc(full) check of a cell before its extraction drops its nfet_03v3_nvt
-    # from the extracted netlist (Magic 8.3.629), so every cell is extracted first.
-    drc style drc(full)
-    dict for {cell entry} $results {
-        if {[dict get $entry code]} {
-            continue
-        }
-        load $cell
-        set_box [kaklet::grow [cell_box] 2.0]
-        drc check
-        drc catchup
+    set results [full_drc $results]
 
-        # Plain drc count total only prints the count, the listall form returns it.
-        dict set results $cell drc [dict create style [drc list style] total [drc listall count total] why [drc listall why]]
-    }
-
-    set file [open [file join $folder results.tcl] w]
-    puts $file $results
-    close $file
+    write_results [file join $folder results.tcl] $results
 }
 
-if {[catch run message]} {
-    puts stderr "draw.tcl: $message"
-    exit 1
-}
-exit 0
+main draw.tcl

@@ -1,5 +1,4 @@
-set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-lappend auto_path [file join $root layout kaklet]
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic.tcl]
 
 # layers under a 10 nm square at (x, y)
 proc layers_at {x y} {
@@ -35,13 +34,7 @@ proc run {} {
     kaklet::shape nolayer 1 1 2 2
     dict set results unordered [list [catch kaklet::paint_store message] $message [layers_at 0.75 0.75]]
 
-    set file [open $env(OUT) w]
-    puts $file $results
-    close $file
+    write_results $env(OUT) $results
 }
 
-if {[catch run message]} {
-    puts stderr "paint.tcl: $message"
-    exit 1
-}
-exit 0
+main paint.tcl
