@@ -42,16 +42,7 @@ proc kaklet::read_edges {file} {
                 lappend outlines [list $number $width $height]
             }
             vertical - horizontal - band {
-                if {[llength $words] != 5} {
-                    error "$where: $keyword takes NET LAYER LOW HIGH, found [expr {[llength $words] - 1}] fields"
-                }
-                lassign $words - net layer
-                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
-                    error "$where: $net is not a net name"
-                }
-                if {![dict exists $edge_layers $layer]} {
-                    error "$where: layer $layer is not one of [join [dict keys $edge_layers] {, }]"
-                }
+                lassign [edge_fields $where $words {NET LAYER LOW HIGH}] net layer
                 lassign [edge_numbers $where [lrange $words 3 4]] low high
                 if {$low >= $high} {
                     error "$where: $keyword $net low edge $low is not below high edge $high"
@@ -59,16 +50,7 @@ proc kaklet::read_edges {file} {
                 lappend records [list $keyword $number $net $layer $low $high]
             }
             pin {
-                if {[llength $words] != 7} {
-                    error "$where: pin takes NET LAYER X0 Y0 X1 Y1, found [expr {[llength $words] - 1}] fields"
-                }
-                lassign $words - net layer
-                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
-                    error "$where: $net is not a net name"
-                }
-                if {![dict exists $edge_layers $layer]} {
-                    error "$where: layer $layer is not one of [join [dict keys $edge_layers] {, }]"
-                }
+                lassign [edge_fields $where $words {NET LAYER X0 Y0 X1 Y1}] net layer
                 set box [edge_numbers $where [lrange $words 3 6]]
                 lassign $box x0 y0 x1 y1
                 if {$x0 >= $x1 || $y0 >= $y1} {
@@ -192,6 +174,22 @@ proc kaklet::edge_shapes {kind low high width height} {
         }
     }
     error "no shapes for $kind"
+}
+
+# edge_fields WHERE WORDS FIELDS: net and layer of a record after its field count, net name and layer are checked
+proc kaklet::edge_fields {where words fields} {
+    variable edge_layers
+    lassign $words keyword net layer
+    if {[llength $words] != [llength $fields] + 1} {
+        error "$where: $keyword takes [join $fields], found [expr {[llength $words] - 1}] fields"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+        error "$where: $net is not a net name"
+    }
+    if {![dict exists $edge_layers $layer]} {
+        error "$where: layer $layer is not one of [join [dict keys $edge_layers] {, }]"
+    }
+    return [list $net $layer]
 }
 
 proc kaklet::edge_numbers {where words} {
