@@ -19,7 +19,7 @@ LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
 
-.PHONY: all netlist layout sized sizing check test misses signoff lock clean enclosure schematics svg
+.PHONY: all netlist layout sized sizing check test misses signoff lock clean enclosure schematics svg xor
 
 all: netlist layout sized svg
 
@@ -103,6 +103,22 @@ enclosure: $(BUILD)/gds/readout_cell_probe.gds $(BUILD)/gds/readout_tile.gds
 	$(ENCLOSURE_KLAYOUT)
 	LAYOUT=$(BUILD)/gds/readout_tile.gds TOP=readout_tile CELL=readout_cell COUNT=4 $(MAGIC) checks/enclosure.tcl < /dev/null
 	$(PYTHON_EXE) checks/enclosure_klayout.py $(BUILD)/gds/readout_tile.gds readout_tile readout_cell 4
+
+# LAYOUT COMPARISON
+# `make xor BASE=<commit>` builds the layouts of that commit in build/xor/ and
+# compares them with this tree's, shapes and labels, layer by layer.
+XOR_CELLS := readout_cell bias_mirror readout_tile
+
+xor: layout
+	@test -n "$(BASE)" || { echo "set BASE to the commit to compare with"; exit 1; }
+	rm -rf $(BUILD)/xor && mkdir -p $(BUILD)/xor/base
+	git archive $(BASE) | tar -x -C $(BUILD)/xor/base
+	$(MAKE) --no-print-directory -C $(BUILD)/xor/base layout > $(BUILD)/xor/base.log 2>&1 || { tail -20 $(BUILD)/xor/base.log; exit 1; }
+	@echo "layout comparison with $$(git rev-parse --short $(BASE))"
+	@status=0; for cell in $(XOR_CELLS); do \
+		result=$$($(PYTHON_EXE) checks/layout_xor.py $(BUILD)/xor/base/$(BUILD)/gds/$$cell.gds $(BUILD)/gds/$$cell.gds $$cell) || status=1; \
+		echo "$$cell: $$(echo "$$result" | tail -1)"; \
+	done; exit $$status
 
 lock:
 	signoff lock
