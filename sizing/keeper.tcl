@@ -143,8 +143,8 @@ proc keeper::judge {measured candidates} {
     return $judged
 }
 
-# The keeper that leaves the same factor of room against both bounds; of
-# equal ones, the smaller gate.
+# The keeper whose smaller factor of room, hold margin over its bound or
+# fight bound over the ratio, is largest; of equal ones, the smaller gate.
 proc keeper::choose {judged} {
     variable margin
     variable fight
@@ -228,6 +228,8 @@ proc keeper::report {points measured judged chosen pulldown leakiest difference}
         @MARGIN@ $margin @FIGHT@ $fight @CELLS@ $cells @DROOP@ [expr {round((1 - $droop) * 100)}] \
         @LEAKIEST@ $leakiest @HOLDAT@ [dict get $result margin_at] @FIGHTAT@ [dict get $result ratio_at] \
         @LEAST@ [sizing::number [dict get $result margin]] @LARGEST@ [sizing::number [dict get $result ratio]] \
+        @HOLDROOM@ [sizing::number [expr {[dict get $result margin] / $margin}]] \
+        @FIGHTROOM@ [sizing::number [expr {$fight / [dict get $result ratio]}]] \
         @BUS@ [sizing::number [expr {$bus * 1e9}] 4] \
         @SUM@ [sizing::number [expr {$stated * [dict get $measured $leakiest pd_off] * 1e9}] 4] \
         @PERCENT@ $percent @TABLE@ $table @SURVEY@ $survey] {
@@ -241,7 +243,7 @@ Two bounds are held at every corner below, the locked corners and the crossing g
 * hold: the keeper's current with the bus at @DROOP@ % of ``vdd`` is at least @MARGIN@ times the off current (Vgs = 0, Vds = ``vdd``) of all @CELLS@ pull-downs of a bus;
 * fight: the keeper's current with the bus at ``vdd``/2 is at most @FIGHT@ of one pull-down's on current at the same bus voltage.
 
-Of the sizes that meet both, the one with the same factor of room against both bounds is chosen. The hold margin is least at @HOLDAT@ (@LEAST@) and the fight ratio largest at @FIGHTAT@ (@LARGEST@). The leakiest corner by measurement is @LEAKIEST@.
+Of the sizes that meet both, the one whose smaller factor of room is largest is chosen, where the factors are the least hold margin over its bound and the fight bound over the largest fight ratio. The hold margin is least at @HOLDAT@ (@LEAST@, @HOLDROOM@ times its bound) and the fight ratio largest at @FIGHTAT@ (@LARGEST@, @FIGHTROOM@ times below its bound). The leakiest corner by measurement is @LEAKIEST@.
 
 @TABLE@
 
