@@ -1,7 +1,7 @@
 Layout package
 ==============
 
-Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that every cell shares, so the periphery cells are drawn with the same router, rules and rails as the readout cell.
+Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. No periphery cell is drawn yet.
 
 Package
 -------
