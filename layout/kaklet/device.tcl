@@ -153,7 +153,7 @@ proc kaklet::li_bar {boxes} {
 
 # device x y -type nfet_01v8_lvt|pfet_01v8_lvt|nfet_03v3_nvt -w W -l L ?-nf N?: W is the total width, N fingers of W/N
 proc kaklet::device {x y args} {
-    set options [options $args {-type nfet_01v8_lvt -w 0.42 -l 0.15 -nf 1}]
+    set options [options $args [list -type nfet_01v8_lvt -w [rule fet_width] -l [rule nfet_length] -nf 1]]
     dict with options {}
     set finger [finger_width ${-w} ${-nf}]
     set rules [type_rules ${-type} $finger ${-l}]
@@ -175,10 +175,14 @@ proc kaklet::device {x y args} {
             lassign [lindex $strips $i] x0 - x1
             rect li $x0 -0.42 $x1 0
         }
+        # The source bar keeps the li space from the ends of the drain strips.
+        set reach [snap [- [rule li_licon] [rule licon_diff]]]
+        set bar [- [snap [+ $reach [rule li_space]]]]
+        set height [snap [+ [rule mcon] [* 2 [rule m1_mcon_side]]]]
         set first [lindex $strips [lindex $sources 0]]
         set last [lindex $strips [lindex $sources end]]
-        dict set pins s [list li {*}[rect li [lindex $first 0] -0.42 [lindex $last 2] -0.19]]
-        dict set pins d [list m1 {*}[strap $strips $drains [snap [- [/ $finger 2.0] 0.115]]]]
+        dict set pins s [list li {*}[rect li [lindex $first 0] -0.42 [lindex $last 2] $bar]]
+        dict set pins d [list m1 {*}[strap $strips $drains [snap [- [/ $finger 2.0] [/ $height 2.0]]]]]
         dict set pins g [list li {*}[li_bar [dict get $row pads]]]
     }
     if {[dict get $rules well] ne ""} {

@@ -16,11 +16,11 @@ namespace eval kaklet {
     # DEVICE TYPES
     variable types [dict create \
         nfet_01v8_lvt [dict create gate nfetlvt diff ndiff contact ndc well {} \
-            lmin [rule nfet_length] polygap 0.20] \
+            lmin [rule nfet_length] polygap [rule pc_ndiff_drawn]] \
         pfet_01v8_lvt [dict create gate pfetlvt diff pdiff contact pdc well nwell \
-            lmin [rule pfet_length] polygap 0.24] \
+            lmin [rule pfet_length] polygap [rule pc_pdiff_drawn]] \
         nfet_03v3_nvt [dict create gate nnfet diff mvndiff contact mvndc well {} \
-            lmin [rule nvt_length] polygap 0.20]]
+            lmin [rule nvt_length] polygap [rule pc_ndiff_drawn]]]
 }
 
 # snap a length in microns to the manufacturing grid

@@ -54,7 +54,8 @@ proc kaklet::stack {ntop pgap tapgap wp well height} {
 
 # logic_tile ARGUMENTS: options of an inverter or transmission-gate tile after the type checks, with the poly length, diffusion edges left and right, and tile width added
 proc kaklet::logic_tile {arguments} {
-    set tile [options $arguments {-wn 0.42 -ln 0.15 -wp 0.42 -lp 0.35 -well {} -height {}}]
+    set tile [options $arguments [list -wn [rule fet_width] -ln [rule nfet_length] \
+        -wp [rule fet_width] -lp [rule pfet_length] -well {} -height {}]]
     dict with tile {}
     type_rules nfet_01v8_lvt ${-wn} ${-ln}
     type_rules pfet_01v8_lvt ${-wp} ${-lp}
@@ -75,9 +76,13 @@ proc kaklet::inverter {x y args} {
     set tapcut [snap [- [rule contacted_tap] $inside]]
     set source [+ $left $inside]
     set drain [+ $left $length [snap [+ $strip $inside]]]
-    set nbottom 0.68
+    set nbottom [snap [+ [rule contacted_tap] [rule diff_space]]]
     set ntop [+ $nbottom ${-wn}]
-    lassign [stack $ntop 0.61 [rule diff_space] ${-wp} ${-well} ${-height}] pbottom well taprow
+    # The gate contact between the rows keeps the gate gaps of the devices.
+    set low [+ $ntop [rule pc_ndiff_drawn]]
+    set high [+ $low [rule licon]]
+    set pgap [snap [+ [rule pc_ndiff_drawn] [rule licon] [rule pc_pdiff_drawn]]]
+    lassign [stack $ntop $pgap [rule diff_space] ${-wp} ${-well} ${-height}] pbottom well taprow
     set ptop [+ $pbottom ${-wp}]
     record
 
@@ -99,8 +104,8 @@ proc kaklet::inverter {x y args} {
     # GATE CONTACT
     set padright [- $drain [rule li_space]]
     # The pad reaches left so that met1 pads on in and out keep their spacing.
-    set pad [rect li [- $padright 0.45] [+ $ntop 0.2] $padright [+ $ntop 0.39]]
-    set cut [list [- $padright 0.37] [+ $ntop 0.2] [- $padright [rule li_licon]] [+ $ntop 0.37]]
+    set pad [rect li [- $padright 0.45] $low $padright [+ $high 0.02]]
+    set cut [list [- $padright 0.37] $low [- $padright [rule li_licon]] $high]
     rect pc {*}$cut
     rect poly {*}[grow $cut [rule licon_poly_end]]
 
@@ -118,9 +123,14 @@ proc kaklet::inverter {x y args} {
 proc kaklet::tgate {x y args} {
     set tile [logic_tile $args]
     dict with tile {}
-    set nbottom 1.02
+    # The n gate contact below keeps the p gap from the p-tap row, which
+    # licon.9 counts as p-diffusion, and the p gate contact above keeps
+    # licon.14 from the n-tap row.
+    set nbottom [snap [+ [rule contacted_tap] [rule pc_pdiff_drawn] [rule licon] [rule pc_ndiff_drawn]]]
     set ntop [+ $nbottom ${-wn}]
-    lassign [stack $ntop 0.52 0.6 ${-wp} ${-well} ${-height}] pbottom well taprow
+    set pgap [snap [+ [rule nwell_ndiff] [rule nwell_pdiff]]]
+    set tapgap [snap [+ [rule pc_pdiff_drawn] [rule licon] [rule pc_ndiff]]]
+    lassign [stack $ntop $pgap $tapgap ${-wp} ${-well} ${-height}] pbottom well taprow
     set ptop [+ $pbottom ${-wp}]
     record
 

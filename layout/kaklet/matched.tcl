@@ -15,8 +15,12 @@ proc kaklet::cc_pair {x y args} {
     }
     set finger [finger_width ${-w} ${-fingers}]
     set rules [type_rules ${-type} $finger ${-l}]
-    if {$finger < 0.93 - 1e-9} {
-        error "cc_pair finger width $finger is below 0.93, the room for three met1 straps"
+    set height [snap [+ [rule mcon] [* 2 [rule m1_mcon_side]]]]
+    set pitch [snap [+ $height [rule m1_space]]]
+    set reach [snap [- [rule li_licon] [rule licon_diff]]]
+    set room [snap [- [+ $pitch $pitch $height] [* 2 $reach]]]
+    if {$finger < $room - 1e-9} {
+        error "cc_pair finger width $finger is below $room, the room for three met1 straps"
     }
     if {${-l} < 0.25 - 1e-9} {
         error "cc_pair length ${-l} is below 0.25"
@@ -57,8 +61,6 @@ proc kaklet::cc_pair {x y args} {
     set gb [li_bar $padsb]
 
     # STRAPS
-    set height [snap [+ [rule mcon] [* 2 [rule m1_mcon_side]]]]
-    set pitch [snap [+ $height [rule m1_space]]]
     set base [snap [/ [- $finger [snap [+ $pitch $pitch $height]]] 2.0]]
     set da [strap $strips [lsort -integer $drains_a] $base]
     set sa [strap $strips $sources [+ $base $pitch]]
@@ -125,7 +127,8 @@ proc kaklet::mirror {x y args} {
 
     # GATE AND DRAIN
     set g [li_bar [lrange $pads ${-dummies} end-${-dummies}]]
-    set d [strap $strips $drains [snap [- [/ $finger 2.0] 0.115]]]
+    set height [snap [+ $contact [* 2 $side]]]
+    set d [strap $strips $drains [snap [- [/ $finger 2.0] [/ $height 2.0]]]]
 
     set pins [dict create d [list m1 {*}$d] g [list li {*}$g] s [list m1 {*}$s]]
     if {[dict get $rules well] ne ""} {

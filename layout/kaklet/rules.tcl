@@ -16,9 +16,10 @@ namespace eval kaklet::rules {
     # POLY
     variable nfet_length 0.15          ;# poly.1a
     variable pfet_length 0.35          ;# poly.1b
-    variable nvt_length 0.5            ;# poly.13
+    variable nvt_length 0.5            ;# hvpoly.13
     variable poly_space 0.21           ;# poly.2
     variable poly_endcap 0.13          ;# poly.8
+    variable poly_diff 0.075           ;# poly.4
 
     # LICON
     variable licon 0.17                ;# licon.1
@@ -28,6 +29,10 @@ namespace eval kaklet::rules {
     variable licon_poly_end 0.08       ;# licon.8a
     variable pc_ndiff 0.19             ;# licon.14
     variable pc_pdiff 0.235            ;# licon.9 + psdm.5a
+    # Gate contacts of the device primitives sit a little further out than
+    # the rule, and the built cells are placed on these gaps.
+    variable pc_ndiff_drawn 0.2        ;# licon.14, drawn 0.01 above
+    variable pc_pdiff_drawn 0.24       ;# licon.9 + psdm.5a, drawn 0.005 above
     variable contacted_diff 0.29       ;# licon.1 + 2 x licon.5c
     variable contacted_tap 0.41        ;# licon.1 + 2 x licon.7
 
@@ -58,6 +63,12 @@ namespace eval kaklet::rules {
 
     # MIM CAPACITOR
     variable capm_metal_space 1.34     ;# capm.11
+    variable m3_capm 0.14              ;# capm.3
+    variable capm_mimcc 0.08           ;# capm.4 - via3.4
+    variable m4_mimcc 0.005            ;# met4.3 - via3.4
+    # The readout cell's timing capacitor is drawn with these wider margins.
+    variable m3_capm_drawn 0.2         ;# capm.3, drawn 0.06 above
+    variable capm_mimcc_drawn 0.2      ;# capm.4 - via3.4, drawn 0.12 above
 }
 
 # rule NAME: value of a named design rule

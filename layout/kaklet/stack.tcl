@@ -279,6 +279,7 @@ proc kaklet::draw_stack {plan edge direction rail railnet} {
     set strip [/ [rule contacted_diff] 2.0]
     set inside [rule licon_diff]
     set reach [snap [- [rule li_licon] $inside]]
+    set back [rule poly_diff]
     set pins {}
     record
 
@@ -327,13 +328,13 @@ proc kaklet::draw_stack {plan edge direction rail railnet} {
         stack_rect $diffusion $leftedge [expr {-$low}] $rightedge 0 $edge $direction
 
         # Between fingers of unequal width the wider diffusion steps back by
-        # 0.075 um from the narrower gate, whose poly end runs past it.
+        # the poly.4 space from the narrower gate, whose poly end runs past it.
         if {$left >= 0 && [dict get [lindex $gates $left] w] > $low} {
-            set stop [expr {$right >= 0 ? $rightedge - 0.075 : $rightedge}]
+            set stop [expr {$right >= 0 ? $rightedge - $back : $rightedge}]
             stack_rect $diffusion $leftedge [expr {-[dict get [lindex $gates $left] w]}] $stop 0 $edge $direction
         }
         if {$right >= 0 && [dict get [lindex $gates $right] w] > $low} {
-            set start [expr {$left >= 0 ? $leftedge + 0.075 : $leftedge}]
+            set start [expr {$left >= 0 ? $leftedge + $back : $leftedge}]
             stack_rect $diffusion $start [expr {-[dict get [lindex $gates $right] w]}] $rightedge 0 $edge $direction
         }
         stack_rect [dict get $rules contact] [expr {$x - $cut}] [expr {-$low + $inside}] [expr {$x + $cut}] [- $inside] $edge $direction
