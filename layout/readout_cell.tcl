@@ -41,10 +41,15 @@ proc readout_cell::ring {width height} {
 }
 
 # tapped supply rail
+# A vdd rail runs into the ring, its tap and metal ending half their width
+# short of the ring's centre line and its contacts clear of the ring's.
 proc readout_cell::rail {net y width} {
+    variable origin
     if {$net eq "vdd"} {
-        kaklet::tapped_rail vdd ntap $y 0.215 [expr {$width - 0.215}] -cut 0.58 \
-            -metal [list 0.26 [expr {$width - 0.26}]]
+        set tap [expr {$origin - [kaklet::rule contacted_tap] / 2.0}]
+        set metal [expr {$origin - [kaklet::grid_half]}]
+        kaklet::tapped_rail vdd ntap $y $tap [expr {$width - $tap}] -cut 0.58 \
+            -metal [list $metal [expr {$width - $metal}]]
     } else {
         kaklet::tapped_rail vss ptap $y 1.0 [expr {$width - 1.0}] \
             -metal [list 0.8 [expr {$width - 0.8}]]
@@ -219,7 +224,7 @@ proc readout_cell::row_track {edges net y width} {
 # TIMING CAPACITOR
 
 # The bottom plate reaches over the vss track and drops onto it through via2.
-# The top plate leaves on metal 4 for a via stack at least 1.34 um from capm.
+# The top plate leaves on metal 4 for a via stack clear of capm by the capm.11 space.
 proc readout_cell::capacitor {name right top vsstrack rampnode} {
     set record [device $name]
     set w [dict get $record w]
@@ -233,10 +238,13 @@ proc readout_cell::capacitor {name right top vsstrack rampnode} {
     set y0 [expr {$y1 - $l}]
 
     # plates
-    kaklet::shape m3 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {max($x1 + 0.2, $tx1)}] [expr {$y1 + 0.2}]
+    set margin [kaklet::rule m3_capm_drawn]
+    set inset [kaklet::rule capm_mimcc_drawn]
+    set plate [expr {$inset - [kaklet::rule m4_mimcc]}]
+    kaklet::shape m3 [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {max($x1 + $margin, $tx1)}] [expr {$y1 + $margin}]
     kaklet::shape mimcap $x0 $y0 $x1 $y1
-    kaklet::shape mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-    kaklet::shape m4 [expr {$x0 + 0.195}] [expr {$y0 + 0.195}] [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]
+    kaklet::shape mimcc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    kaklet::shape m4 [expr {$x0 + $plate}] [expr {$y0 + $plate}] [expr {$x1 - $plate}] [expr {$y1 - $plate}]
     set center [expr {($tx0 + $tx1) / 2.0}]
     for {set y [expr {$y0 + 0.3}]} {$y + $via2 < $y1 - 0.3} {set y [expr {$y + 0.6}]} {
         kaklet::shape via2 [expr {$center - $via2}] [expr {$y - $via2}] [expr {$center + $via2}] [expr {$y + $via2}]
@@ -250,7 +258,7 @@ proc readout_cell::capacitor {name right top vsstrack rampnode} {
     kaklet::shape m4 [expr {$rx - 0.3}] [expr {$middle - 0.3}] [expr {$x0 + 1.0}] [expr {$middle + 0.3}]
     if {$middle < $y0 + 0.5 || $middle > $y1 - 0.5} {
         set ym [expr {min(max($middle, $y0 + 0.5), $y1 - 0.5)}]
-        kaklet::shape m4 [expr {$x0 + 0.195}] [expr {min($middle, $ym) - 0.3}] [expr {$x0 + 1.0}] [expr {max($middle, $ym) + 0.3}]
+        kaklet::shape m4 [expr {$x0 + $plate}] [expr {min($middle, $ym) - 0.3}] [expr {$x0 + 1.0}] [expr {max($middle, $ym) + 0.3}]
     }
     return [list $x0 $y0 $x1 $y1]
 }
