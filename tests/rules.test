@@ -56,4 +56,39 @@ test rules-1.5 {every rule value lies on the 5 nm grid} -body {
     set off
 } -result {}
 
+# drawn_below DECLARATIONS: names of NAME_drawn entries that lie below the entry NAME or have none
+proc drawn_below {declarations} {
+    set values {}
+    foreach item $declarations {
+        lassign $item name value
+        if {![string is double -strict $value]} {
+            error "rule $name has the value $value, not a number"
+        }
+        dict set values $name $value
+    }
+    set result {}
+    dict for {name value} $values {
+        if {![regexp {^(\w+)_drawn$} $name - minimum]} {
+            continue
+        }
+        if {![dict exists $values $minimum] || $value < [dict get $values $minimum] - 1e-9} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+test rules-1.6 {every value drawn above a kit rule lies at or above the rule in the table} -body {
+    set drawn [lsearch -all -inline -regexp [lmap item [declarations] {lindex $item 0}] {_drawn$}]
+    list [llength $drawn] [drawn_below [declarations]]
+} -result {4 {}}
+
+test rules-1.7 {a drawn value 5 nm below its rule or without one is found, one equal to it is not} -body {
+    drawn_below {{gap 0.2} {gap_drawn 0.195} {space 0.2} {space_drawn 0.2} {width_drawn 0.3}}
+} -result {gap_drawn width_drawn}
+
+test rules-1.8 {a garbled drawn value fails} -body {
+    drawn_below {{gap 0.2} {gap_drawn 0.2x}}
+} -returnCodes error -result {rule gap_drawn has the value 0.2x, not a number}
+
 cleanupTests
