@@ -32,7 +32,7 @@ test netlist-devices {devices of one cell only, with their sizes} -body {
     kaklet::read_devices [case two] inv
 } -result {XMn {nodes {y a vss vss} model nfet_01v8_lvt w 0.42 l 0.15 nf 1 m 1} XMp {nodes {y a vdd vdd} model pfet_01v8_lvt w 1 l 0.35 nf 1 m 1}}
 
-test netlist-continued {a continued line keeps its parameters, and a subcircuit instance is not a device} -body {
+test netlist-continued {a continued line keeps its parameters, quoted expressions among them} -body {
     kaklet::read_devices [case two] pair
 } -result {XMa {nodes {out in vss vss} model nfet_01v8_lvt w 4 l 0.5 nf 2 m 3}}
 
@@ -47,5 +47,65 @@ test netlist-garbled-width {a W that is not a number fails} -body {
 test netlist-no-devices {a cell with no kit devices fails} -body {
     kaklet::read_devices [case empty_cell] top
 } -returnCodes error -match glob -result {*has no kit devices}
+
+# REFUSED LINES
+
+proc refusal {name cell} {
+    if {![catch {kaklet::read_devices [case $name] $cell} message]} {
+        return "read without error"
+    }
+    return [string map [list [case $name] $name] $message]
+}
+
+test netlist-instance {a subcircuit instance beside a kit device fails} -body {
+    refusal instance buffer
+} -result {instance: x1 is an instance of inv, not a kit device: x1 a y vdd vss inv}
+
+test netlist-instance-parameters {a subcircuit instance with a parameter, ahead of a kit device, fails} -body {
+    refusal instance scaled
+} -result {instance: x2 is an instance of inv, not a kit device: x2 a y vdd vss inv SCALE=2}
+
+test netlist-instance-cell {the cell of the instance reads on its own} -body {
+    dict keys [kaklet::read_devices [case instance] inv]
+} -result {XMn XMp}
+
+foreach {number cell line} {
+    1 resistor {R1 y vdd 10k}
+    2 capacitor {C1 y vss 1f}
+    3 mosfet {M1 y a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1}
+    4 source {Vprobe y a 0}
+} {
+    test netlist-element-$number "a bare element in .subckt $cell fails" -body {
+        refusal elements $cell
+    } -result "elements: [lindex $line 0] in .subckt $cell is not a kit device: $line"
+}
+
+test netlist-garbled-word {a word after the model that is not KEY=VALUE fails} -body {
+    refusal garbled word
+} -result {garbled: XMa has "fast" where a KEY=VALUE parameter belongs: XMa y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1 fast}
+
+test netlist-garbled-quote {an unclosed quote fails} -body {
+    refusal garbled quote
+} -match glob -result {garbled: XMa has "\*" where a KEY=VALUE parameter belongs: *}
+
+test netlist-garbled-card {a control card inside the cell fails} -body {
+    refusal garbled card
+} -result {garbled: cannot read this line of .subckt card: .param wide=2}
+
+test netlist-garbled-symbol {a line that starts with neither a letter nor a comment fails} -body {
+    refusal garbled symbol
+} -match glob -result {garbled: cannot read this line of .subckt symbol: =XMb y a *}
+
+test netlist-garbled-bare {an instance name alone fails} -body {
+    refusal garbled bare
+} -result {garbled: XMb names no kit device: XMb}
+
+test netlist-garbled-nodes {a kit device with one node fails} -body {
+    refusal garbled nodes
+} -result {garbled: XMa has 1 nodes: XMa y sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1}
+
+test netlist-garbled-twice {a device name given twice fails} -body {
+    refusal garbled twice
+} -result {garbled: XMa is given twice}
 
 cleanupTests

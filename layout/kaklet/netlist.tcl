@@ -39,26 +39,53 @@ proc kaklet::subckt_ports {file cell} {
 }
 
 # read_devices FILE CELL: the kit devices of CELL as a dict of name {nodes model w l nf m}, model without its sky130_fd_pr__ prefix
+# Every other card in the cell is refused, so that a subcircuit instance or a bare element cannot go missing from a layout unseen.
 proc kaklet::read_devices {file cell} {
     set devices {}
     foreach line [lrange [subckt_lines $file $cell] 1 end] {
-        if {![regexp {^([Xx]\S+)\s+(.*)$} $line - name rest]} continue
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {![regexp {^[Xx]} $line]} {
+            if {[regexp {^[A-Za-z]\S*} $line element]} {
+                error "$file: $element in .subckt $cell is not a kit device: $line"
+            }
+            error "$file: cannot read this line of .subckt $cell: $line"
+        }
+
+        # quoted values stay one token
+        set tokens [regexp -all -inline {[^\s=]+='[^']*'|[^\s=]+="[^"]*"|\S+} $line]
+        set name [lindex $tokens 0]
         set nodes {}
         set model ""
         set parameters {nf 1 m 1}
-        foreach token [regexp -all -inline {\S+} $rest] {
+        foreach token [lrange $tokens 1 end] {
             if {$model eq ""} {
                 if {[string match sky130_fd_pr__* $token]} {
                     set model [string range $token 14 end]
+                } elseif {[string first = $token] >= 0} {
+                    break
                 } else {
-                    lappend nodes [string tolower $token]
+                    lappend nodes $token
                 }
-            } elseif {[regexp {^(\w+)=(.*)$} $token - key value]} {
+            } elseif {[regexp {^(\w+)=(.+)$} $token - key value]} {
                 dict set parameters [string tolower $key] $value
+            } else {
+                error "$file: $name has \"$token\" where a KEY=VALUE parameter belongs: $line"
             }
         }
-        if {$model eq ""} continue
-        set record [dict create nodes $nodes model $model]
+        if {$model eq ""} {
+            if {[llength $nodes] < 2} {
+                error "$file: $name names no kit device: $line"
+            }
+            error "$file: $name is an instance of [lindex $nodes end], not a kit device: $line"
+        }
+        if {[llength $nodes] < 2} {
+            error "$file: $name has [llength $nodes] nodes: $line"
+        }
+        if {[dict exists $devices $name]} {
+            error "$file: $name is given twice"
+        }
+        set record [dict create nodes [string tolower $nodes] model $model]
         foreach key {w l nf m} {
             if {![dict exists $parameters $key]} {
                 error "$file: $name has no [string toupper $key]"

@@ -1,3 +1,3 @@
 .subckt top a b
-x1 a b inv
+* nothing inside
 .ends
