@@ -67,6 +67,37 @@ proc readout_cell::expand {entries} {
     return $fingers
 }
 
+# check_floorplan FLOORPLAN OTHERS: every netlist device placed exactly once, by the floorplan or by name in OTHERS
+proc readout_cell::check_floorplan {floorplan others} {
+    variable devices
+    set placed {}
+    foreach pair $floorplan {
+        foreach {kind entries} $pair {
+            foreach entry $entries {
+                if {[lindex $entry 0] eq "pair"} {
+                    lappend placed {*}[lrange $entry 1 end]
+                } else {
+                    lappend placed [lindex $entry 0]
+                }
+            }
+        }
+    }
+    lappend placed {*}$others
+    set seen {}
+    foreach name $placed {
+        if {[dict exists $seen $name]} {
+            error "readout_cell: $name is named twice in the floorplan"
+        }
+        device $name
+        dict set seen $name 1
+    }
+    foreach name [dict keys $devices] {
+        if {![dict exists $seen $name]} {
+            error "readout_cell: $name of the netlist has no place in the floorplan"
+        }
+    }
+}
+
 proc readout_cell::report_side {label plan} {
     puts [format "readout_cell: %-3s %5.2f .. %5.2f um, %d islands, widest %.2f um, %d contact levels" \
         $label [dict get $plan left] [dict get $plan right] [dict get $plan islands] \
@@ -293,6 +324,7 @@ proc readout_cell::generate {netlist edgesfile} {
         {p {XMo1 XMo3 XMo5 XMo6 XMc7 {XMc3 3} {XMc4 3} XMt1 XMt2}
          n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4}}
     }
+    check_floorplan $floorplan XCcap
     set layout [place $floorplan 25.0 20.0]
     set placed [list [dict get $layout width] [dict get $layout height]]
     puts "readout_cell: outline [join $placed { x }] um"

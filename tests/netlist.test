@@ -3,8 +3,14 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases netlist]
+set work [file join $root build tests netlist]
+set magic [list magic -dnull -noconsole \
+    -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 namespace eval kaklet {}
 source [file join $root layout kaklet netlist.tcl]
+
+file delete -force $work
+file mkdir $work
 
 proc case {name} {
     return [file join $::cases $name.spice]
@@ -107,5 +113,74 @@ test netlist-garbled-nodes {a kit device with one node fails} -body {
 test netlist-garbled-twice {a device name given twice fails} -body {
     refusal garbled twice
 } -result {garbled: XMa is given twice}
+
+# GENERATORS
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# edit PATH REPLACEMENTS: each OLD, found exactly once in the file, replaced by NEW
+proc edit {path replacements} {
+    set text [read_file $path]
+    foreach {old new} $replacements {
+        set count [regexp -all -- "***=$old" $text]
+        if {$count != 1} {
+            error "\"$old\" is in [file tail $path] $count times, not once"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Builds CELL in a copy of the layout folder and the built netlist, after the
+# edits {FILE {OLD NEW ...} ...} to files of the copy; returns the exit status
+# and the build's error line.
+proc build_copy {name cell edits} {
+    set tree [file join $::work $name]
+    file delete -force $tree
+    file mkdir [file join $tree build netlist]
+    file copy [file join $::root layout] [file join $tree layout]
+    file copy [file join $::root build netlist $cell.spice] [file join $tree build netlist]
+    foreach {file replacements} $edits {
+        edit [file join $tree $file] $replacements
+    }
+    set log [file join $tree build.log]
+    set status [catch {exec env CELL=$cell {*}$::magic [file join $tree layout build.tcl] \
+        < /dev/null >& $log}]
+    set last {}
+    foreach line [split [read_file $log] \n] {
+        if {[string match "build: *" $line]} {
+            set last $line
+            break
+        }
+    }
+    return [list $status $last]
+}
+
+set cell_netlist build/netlist/readout_cell.spice
+set floorplan layout/readout_cell.tcl
+set extra "XMextra spad vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1\n"
+
+test netlist-floorplan-1 {readout_cell stops on a netlist device that the floorplan leaves out} -body {
+    build_copy added_device readout_cell [list $cell_netlist [list "XMhd spad" "${extra}XMhd spad"]]
+} -result {1 {build: readout_cell: XMextra of the netlist has no place in the floorplan}}
+
+test netlist-floorplan-2 {readout_cell stops when a floorplan entry is removed} -body {
+    build_copy removed_entry readout_cell [list $floorplan [list "XMc9 XMc11\}" "XMc9\}"]]
+} -result {1 {build: readout_cell: XMc11 of the netlist has no place in the floorplan}}
+
+test netlist-floorplan-3 {readout_cell stops when the floorplan names a device twice} -body {
+    build_copy twice_entry readout_cell [list $floorplan [list "XMc9 XMc11\}" "XMc9 XMc11 XMc9\}"]]
+} -result {1 {build: readout_cell: XMc9 is named twice in the floorplan}}
+
+test netlist-floorplan-4 {readout_cell stops on a subcircuit instance in its netlist} -body {
+    build_copy added_instance readout_cell [list $cell_netlist [list "XMhd spad" "x1 spad vss inv\nXMhd spad"]]
+} -match glob -result {1 {build: *readout_cell.spice: x1 is an instance of inv, not a kit device: x1 spad vss inv}}
 
 cleanupTests
