@@ -1,11 +1,79 @@
 namespace eval bias_mirror {
     namespace path {::kaklet ::tcl::mathop ::tcl::mathfunc}
+
+    # Placement and routing were checked with these devices and sizes only, so
+    # the build stops on other sizes in the netlist until the placement is
+    # redone and DRC and LVS are run on it. Devices of one group must match.
+    variable checked {
+        pair    {XMpd XMpm}      {model pfet_01v8_lvt w 8 l 8}
+        mirror  {XMnr}           {model nfet_01v8_lvt w 2 l 6}
+        divider {XMvt XMvm XMvb} {model pfet_01v8_lvt w 0.42 l 8}
+        decap   {XMdb XMdr}      {model nfet_01v8_lvt w 4 l 4}
+    }
 }
 
-# divider_pfet X Y SOURCE: diode-connected W 0.42 L 8 pfet, diffusion from (X, Y), in its own n-well tapped to the source strip on side SOURCE; returns met1 pads source and drain
-proc bias_mirror::divider_pfet {x y source} {
+# NETLIST
+
+# read_sizes PATH: model, W and L of each device group, from the netlist
+proc bias_mirror::read_sizes {path} {
+    variable checked
+    set devices [read_devices $path bias_mirror]
+    set listed {}
+    foreach {group names size} $checked {
+        lappend listed {*}$names
+    }
+    dict for {name record} $devices {
+        if {$name ni $listed} {
+            error "bias_mirror: $name of the netlist has no place in the layout"
+        }
+        if {[dict get $record nf] != 1 || [dict get $record m] != 1} {
+            error "bias_mirror: $name has nf=[dict get $record nf] m=[dict get $record m], the layout folds each device itself"
+        }
+    }
+    set sizes {}
+    foreach {group names size} $checked {
+        set found {}
+        foreach name $names {
+            if {![dict exists $devices $name]} {
+                error "bias_mirror: device $name missing from the netlist"
+            }
+            set record [dict get $devices $name]
+            set found [dict create model [dict get $record model] w [dict get $record w] l [dict get $record l]]
+            if {![dict exists $sizes $group]} {
+                dict set sizes $group $found
+                set first $name
+            } elseif {![same $found [dict get $sizes $group]]} {
+                error "bias_mirror: the $group devices must match, $first is [describe [dict get $sizes $group]] and $name is [describe $found]"
+            }
+        }
+        if {![same $found $size]} {
+            error "bias_mirror: the $group is [describe $found] in the netlist, the layout was checked at [describe $size] only"
+        }
+    }
+    return $sizes
+}
+
+proc bias_mirror::same {size other} {
+    return [expr {[dict get $size model] eq [dict get $other model]
+        && abs([dict get $size w] - [dict get $other w]) < 1e-6
+        && abs([dict get $size l] - [dict get $other l]) < 1e-6}]
+}
+
+proc bias_mirror::describe {size} {
+    return "[dict get $size model] W=[dict get $size w] L=[dict get $size l]"
+}
+
+# size_options SIZE ?OPTION VALUE ...?: options of a kaklet device for SIZE, which W gives in total over all fingers
+proc bias_mirror::size_options {size args} {
+    return [list -type [dict get $size model] -w [dict get $size w] -l [dict get $size l] {*}$args]
+}
+
+# DEVICES
+
+# divider_pfet X Y SOURCE OPTIONS: diode-connected W 0.42 pfet of OPTIONS, diffusion from (X, Y), in its own n-well tapped to the source strip on side SOURCE; returns met1 pads source and drain
+proc bias_mirror::divider_pfet {x y source options} {
     set tapwidth [rule contacted_tap]
-    set device [device [- $x [rule nwell_pdiff]] [- $y 0.21] -type pfet_01v8_lvt -w 0.42 -l 8]
+    set device [device [- $x [rule nwell_pdiff]] [- $y 0.21] {*}$options]
     set pins [dict get $device pins]
     set gate [lrange [dict get $pins g] 1 end]
     set left [lrange [dict get $pins s] 1 end]
@@ -44,10 +112,11 @@ proc bias_mirror::via_stack {x y} {
 namespace eval bias_mirror {
 
     # SIZES
-    # The placement and routing below were checked for these sizes only, so rerun DRC and LVS after a change.
-    set pairsize {-w 8 -l 8 -fingers 2}
-    set mirrorsize {-w 2 -l 6 -fingers 2 -dummies 1}
-    set decapsize {-w 4 -l 4 -nf 2}
+    set sizes [read_sizes [file join [file dirname [file dirname [file normalize [info script]]]] build netlist bias_mirror.spice]]
+    set pairsize [size_options [dict get $sizes pair] -fingers 2]
+    set mirrorsize [size_options [dict get $sizes mirror] -fingers 2 -dummies 1]
+    set decapsize [size_options [dict get $sizes decap] -nf 2]
+    set dividersize [size_options [dict get $sizes divider]]
 
     # RULES
     set enclosure [rule nwell_pdiff]
@@ -60,15 +129,15 @@ namespace eval bias_mirror {
     # BOTTOM ROW
     # Mdr, Mnr and Mdb share one substrate tap row. Mnr's dummy poly contacts stay 0.235 above
     # that tap, because licon.9 counts a p-tap as p-diffusion.
-    set mdr [device 0.3 0.26 -type nfet_01v8_lvt {*}$decapsize]
+    set mdr [device 0.3 0.26 {*}$decapsize]
     set mnrx [+ [lindex [dict get $mdr bbox] 2] 0.6]
-    set mnr [mirror $mnrx 0.52 -type nfet_01v8_lvt {*}$mirrorsize]
-    set mdb [device [+ [lindex [dict get $mnr bbox] 2] 0.6] 0.26 -type nfet_01v8_lvt {*}$decapsize]
+    set mnr [mirror $mnrx 0.52 {*}$mirrorsize]
+    set mdb [device [+ [lindex [dict get $mnr bbox] 2] 0.6] 0.26 {*}$decapsize]
     set bottomtop [lindex [dict get $mdb bbox] 3]
 
     # PFET PAIR
     # Mpd is device A, so the dummies sit on ibias_dead with both gates and A's drain.
-    set pair [cc_pair 0.8 [+ $bottomtop 0.4] -type pfet_01v8_lvt {*}$pairsize]
+    set pair [cc_pair 0.8 [+ $bottomtop 0.4] {*}$pairsize]
     set pins [dict get $pair pins]
     lassign [dict get $pins nwell] - wx0 wy0 wx1 wy1
     set diffx0 [+ $wx0 $enclosure]
@@ -103,9 +172,9 @@ namespace eval bias_mirror {
     # DIVIDER
     # Mvt, Mvm and Mvb form a chain, each well 1.27 from the next.
     set dividery [+ $welltop [rule nwell_space] 0.21]
-    set mvt [divider_pfet $diffx0 $dividery left]
-    set mvm [divider_pfet [+ $diffx0 10.89] $dividery left]
-    set mvb [divider_pfet [+ $diffx0 21.78] $dividery left]
+    set mvt [divider_pfet $diffx0 $dividery left $dividersize]
+    set mvm [divider_pfet [+ $diffx0 10.89] $dividery left $dividersize]
+    set mvb [divider_pfet [+ $diffx0 21.78] $dividery left $dividersize]
     set width [+ [lindex $taps 1 2] 0.8]
 
     lassign [dict get $mvt source] x0 y0 x1

@@ -183,4 +183,65 @@ test netlist-floorplan-4 {readout_cell stops on a subcircuit instance in its net
     build_copy added_instance readout_cell [list $cell_netlist [list "XMhd spad" "x1 spad vss inv\nXMhd spad"]]
 } -match glob -result {1 {build: *readout_cell.spice: x1 is an instance of inv, not a kit device: x1 spad vss inv}}
 
+set mirror_netlist build/netlist/bias_mirror.spice
+set pd "XMpd ibias_dead ibias_dead vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 "
+set pm "XMpm vbias_dead ibias_dead vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 "
+set nr "XMnr vbias_dead vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=6 W=2 "
+set vt "XMvt vref_dead vref_dead vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 "
+set vm "XMvm div_m div_m vref_dead vref_dead sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 "
+set vb "XMvb vss vss div_m div_m sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 "
+set db "XMdb vss vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 "
+set dr "XMdr vss vref_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 "
+
+# the bias_mirror netlist with each device line start OLD changed to NEW
+proc mirror_edits {args} {
+    set replacements {}
+    foreach {old new} $args {
+        lappend replacements $old $new
+    }
+    return [list $::mirror_netlist $replacements]
+}
+
+test netlist-mirror-1 {bias_mirror builds from its netlist as it stands} -body {
+    build_copy mirror_unedited bias_mirror {}
+} -result {0 {build: wrote bias_mirror with ports ibias_dead vbias_dead vref_dead vdd vss}}
+
+foreach {number name edits message} [list \
+    2 pair_first [mirror_edits $pd [string map {W=8 W=6} $pd]] \
+        {the pair devices must match, XMpd is pfet_01v8_lvt W=6 L=8 and XMpm is pfet_01v8_lvt W=8 L=8} \
+    3 pair_second [mirror_edits $pm [string map {L=8 L=7.995} $pm]] \
+        {the pair devices must match, XMpd is pfet_01v8_lvt W=8 L=8 and XMpm is pfet_01v8_lvt W=8 L=7.995} \
+    4 pair_wider [mirror_edits $pd [string map {W=8 W=8.01} $pd] $pm [string map {W=8 W=8.01} $pm]] \
+        {the pair is pfet_01v8_lvt W=8.01 L=8 in the netlist, the layout was checked at pfet_01v8_lvt W=8 L=8 only} \
+    5 pair_model [mirror_edits $pd [string map {_lvt ""} $pd] $pm [string map {_lvt ""} $pm]] \
+        {the pair is pfet_01v8 W=8 L=8 in the netlist, the layout was checked at pfet_01v8_lvt W=8 L=8 only} \
+    6 mirror_longer [mirror_edits $nr [string map {L=6 L=6.005} $nr]] \
+        {the mirror is nfet_01v8_lvt W=2 L=6.005 in the netlist, the layout was checked at nfet_01v8_lvt W=2 L=6 only} \
+    7 mirror_narrower [mirror_edits $nr [string map {W=2 W=1.99} $nr]] \
+        {the mirror is nfet_01v8_lvt W=1.99 L=6 in the netlist, the layout was checked at nfet_01v8_lvt W=2 L=6 only} \
+    8 divider_top [mirror_edits $vt [string map {L=8 L=7.99} $vt]] \
+        {the divider devices must match, XMvt is pfet_01v8_lvt W=0.42 L=7.99 and XMvm is pfet_01v8_lvt W=0.42 L=8} \
+    9 divider_bottom [mirror_edits $vb [string map {W=0.42 W=0.5} $vb]] \
+        {the divider devices must match, XMvt is pfet_01v8_lvt W=0.42 L=8 and XMvb is pfet_01v8_lvt W=0.5 L=8} \
+    10 divider_longer [mirror_edits $vt [string map {L=8 L=8.005} $vt] $vm [string map {L=8 L=8.005} $vm] \
+        $vb [string map {L=8 L=8.005} $vb]] \
+        {the divider is pfet_01v8_lvt W=0.42 L=8.005 in the netlist, the layout was checked at pfet_01v8_lvt W=0.42 L=8 only} \
+    11 decap_first [mirror_edits $db [string map {W=4 W=4.005} $db]] \
+        {the decap devices must match, XMdb is nfet_01v8_lvt W=4.005 L=4 and XMdr is nfet_01v8_lvt W=4 L=4} \
+    12 decap_second [mirror_edits $dr [string map {L=4 L=3} $dr]] \
+        {the decap devices must match, XMdb is nfet_01v8_lvt W=4 L=4 and XMdr is nfet_01v8_lvt W=4 L=3} \
+    13 decap_shorter [mirror_edits $db [string map {L=4 L=3.995} $db] $dr [string map {L=4 L=3.995} $dr]] \
+        {the decap is nfet_01v8_lvt W=4 L=3.995 in the netlist, the layout was checked at nfet_01v8_lvt W=4 L=4 only} \
+    14 extra_device [mirror_edits $dr "XMextra vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 m=1\n$dr"] \
+        {XMextra of the netlist has no place in the layout} \
+    15 missing_device [mirror_edits $nr "*$nr"] \
+        {device XMnr missing from the netlist} \
+    16 folded_device [mirror_edits "${dr}nf=1" "${dr}nf=2"] \
+        {XMdr has nf=2 m=1, the layout folds each device itself} \
+] {
+    test netlist-mirror-$number "bias_mirror stops on netlist sizes it does not take: $name" -body {
+        build_copy mirror_$name bias_mirror $edits
+    } -result [list 1 "build: bias_mirror: $message"]
+}
+
 cleanupTests
