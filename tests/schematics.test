@@ -4,6 +4,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases schematics]
 set work [file join $root build tests schematics run]
+namespace eval kaklet {}
+source [file join $root layout kaklet netlist.tcl]
 
 file delete -force $work
 file mkdir $work
@@ -109,5 +111,90 @@ test schematics-2.3 {a device list that the drawing contradicts is refused} -bod
     draw readout_cell --devices [file join $copy xschem draw readout_cell.devices] \
         --output [file join $work contradicted.sch]
 } -returnCodes error -result {readout_cell: Mcn.D is drawn on det_b, the device list has det}
+
+# SIZE TABLE
+
+set note " with sizes from sizing/sizes.tcl"
+
+# Draws bias_mirror from a case device list as NAME/bias_mirror.sch, which netlists as bias_mirror.
+proc draw_sized {name devices table} {
+    file mkdir [file join $::work $name]
+    set output [file join $::work $name bias_mirror.sch]
+    draw bias_mirror --devices [file join $::cases $devices.devices] --sizes $table --output $output
+    return $output
+}
+
+# properties of the device NAME on a drawn sheet, as a dict
+proc drawn_device {path name} {
+    if {![regexp "\\{name=$name\n(\[^\}\]*)\\}" [read_file $path] - body]} {
+        error "no device $name on $path"
+    }
+    set properties {}
+    foreach line [split $body \n] {
+        if {[regexp {^(\w+)=(\S+)$} $line - key value]} {
+            dict set properties $key $value
+        }
+    }
+    return $properties
+}
+
+test schematics-3.1 {a device list that names table sizes draws the sheet of the same numbers, noting the table} -body {
+    set drawn [draw_sized sized sized [file join $cases sizes.tcl]]
+    set text [read_file $drawn]
+    set count [llength [regexp -all -inline $note $text]]
+    set stripped [file join $work sized_stripped.sch]
+    set channel [open $stripped w]
+    puts -nonewline $channel [string map [list $note ""] $text]
+    close $channel
+    list $count [compare $stripped [file join $root xschem bias_mirror.sch]]
+} -result {1 same}
+
+test schematics-3.2 {a new table value reaches the sheet and its netlist} -body {
+    set table [file join $work sizes_resized.tcl]
+    set channel [open $table w]
+    puts -nonewline $channel [string map {"pair {w 8 l 8}" "pair {w 6 l 7.5}"} [read_file [file join $cases sizes.tcl]]]
+    close $channel
+    set drawn [draw_sized resized sized $table]
+    set netlist [file dirname $drawn]
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $netlist -N bias_mirror.spice $drawn 2>@1
+    set devices [kaklet::read_devices [file join $netlist bias_mirror.spice] bias_mirror]
+    lmap name {XMpd XMpm XMnr} {
+        list $name [dict get $devices $name w] [dict get $devices $name l]
+    }
+} -result {{XMpd 6 7.5} {XMpm 6 7.5} {XMnr 2 6}}
+
+test schematics-3.3 {the committed size table is read as Tcl reads it} -body {
+    set drawn [draw_sized table table [file join $root sizing sizes.tcl]]
+    set expected [interp create]
+    $expected eval [list source [file join $root sizing sizes.tcl]]
+    set result [list \
+        [expr {[dict get [drawn_device $drawn Mvt] W] eq [$expected eval {dict get $::sizes::keeper w}]}] \
+        [expr {[dict get [drawn_device $drawn Mvt] L] eq [$expected eval {dict get $::sizes::keeper l}]}] \
+        [expr {[dict get [drawn_device $drawn Mpd] W] eq [$expected eval {dict get $::sizes::decoder row_nand wn}]}] \
+        [expr {[dict get [drawn_device $drawn Mpd] L] eq [$expected eval {dict get $::sizes::decoder row_nand wp}]}]]
+    interp delete $expected
+    set result
+} -result {1 1 1 1}
+
+test schematics-3.4 {a size that the table lacks is refused} -body {
+    draw_sized missing_key missing_key [file join $cases sizes.tcl]
+} -returnCodes error -match glob -result {bias_mirror: *missing_key.devices:8: W={mirror.pair.width}: *sizes.tcl: mirror.pair has no key width}
+
+test schematics-3.5 {a missing size table is refused} -body {
+    draw_sized no_table sized [file join $work nowhere.tcl]
+} -returnCodes error -match glob -result {bias_mirror: *sized.devices:7: W={mirror.pair.w}: *nowhere.tcl: size table not found}
+
+foreach {number table message} {
+    6 brace {*sizes_brace.tcl:4: the brace opened here is not closed}
+    7 command {*sizes_command.tcl:11: '\[list' is not read}
+    8 odd {*sizes_odd.tcl: mirror.pair is not a dictionary}
+    9 value {*sizes_value.tcl: mirror.pair.w is '8x', not a number}
+    10 twice {*sizes_twice.tcl: mirror gives a key twice}
+} {
+    test schematics-3.$number "a garbled size table is refused: $table" -body {
+        draw_sized garbled_$table sized [file join $cases sizes_$table.tcl]
+    } -returnCodes error -match glob -result "bias_mirror: *sized.devices:7: W=\\{mirror.pair.w\\}: $message"
+}
 
 cleanupTests

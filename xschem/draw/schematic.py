@@ -41,7 +41,10 @@ PARAMETERS = {"nmos": ("W", "L", "nf", "mult"), "pmos": ("W", "L", "nf", "mult")
               "capacitor": ("W", "L", "MF")}
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+SIZE_REFERENCE = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*(?:\.[A-Za-z_][A-Za-z0-9_]*)*)\}$")
+SIZES = os.path.join(ROOT, "sizing", "sizes.tcl")
 SYMBOLS = {}
+TABLES = {}
 
 # Text extents per unit of xschem's text size, as measured on its SVG output
 CHARACTER_WIDTH = 27
@@ -123,9 +126,10 @@ class Device:
 
 
 class Circuit:
-    def __init__(self, devices, ports):
+    def __init__(self, devices, ports, sized=False):
         self.devices = devices
         self.ports = ports
+        self.sized = sized
 
 
 def number(text):
@@ -136,13 +140,129 @@ def number(text):
     return re.fullmatch(r"[0-9.eE+-]+", text) is not None
 
 
-def read_devices(path):
+# SIZE TABLE
+
+def tcl_words(text, where, comments=True):
+    """Words of a Tcl script as (line, words) commands, for braced and bare words only."""
+    for line, content in enumerate(text.split("\n"), 1):
+        for character in "\\;":
+            if character in content:
+                raise DrawingError(f"{where}:{line}: {character!r} is not read")
+    commands = []
+    words = []
+    line = 1
+    start = 1
+    index = 0
+    while index < len(text):
+        character = text[index]
+        if character == "\n":
+            if words:
+                commands.append((start, words))
+                words = []
+            line += 1
+            index += 1
+        elif character in " \t\r":
+            index += 1
+        elif character == "#" and comments and not words:
+            while index < len(text) and text[index] != "\n":
+                index += 1
+        elif character == "{":
+            depth = 0
+            first = index
+            begin = line
+            while index < len(text):
+                if text[index] == "\n":
+                    line += 1
+                depth += {"{": 1, "}": -1}.get(text[index], 0)
+                index += 1
+                if depth == 0:
+                    break
+            if depth:
+                raise DrawingError(f"{where}:{begin}: the brace opened here is not closed")
+            if index < len(text) and text[index] not in " \t\r\n":
+                raise DrawingError(f"{where}:{line}: text follows a closing brace")
+            if not words:
+                start = begin
+            words.append(text[first + 1:index - 1])
+        else:
+            first = index
+            while index < len(text) and text[index] not in " \t\r\n":
+                index += 1
+            word = text[first:index]
+            if re.search(r'[$\[\]"{}]', word):
+                raise DrawingError(f"{where}:{line}: {word!r} is not read")
+            if not words:
+                start = line
+            words.append(word)
+    if words:
+        commands.append((start, words))
+    return commands
+
+
+def tcl_list(text, where):
+    words = []
+    for _, command in tcl_words(text.replace("\n", " "), where, comments=False):
+        words += command
+    return words
+
+
+def read_sizes(path):
+    """Tables of a size file, as written by the sizing scripts: name to Tcl value."""
+    if path in TABLES:
+        return TABLES[path]
+    if not os.path.isfile(path):
+        raise DrawingError(f"{path}: size table not found")
+    with open(path) as handle:
+        text = handle.read()
+    tables = {}
+    for line, words in tcl_words(text, path):
+        if words == ["namespace", "eval", "::sizes", ""]:
+            continue
+        name = words[1][len("::sizes::"):] if len(words) == 3 and words[1].startswith("::sizes::") else ""
+        if words[0] != "set" or not NAME.match(name):
+            raise DrawingError(f"{path}:{line}: not a 'set ::sizes::NAME VALUE' line")
+        if name in tables:
+            raise DrawingError(f"{path}:{line}: ::sizes::{name} set twice")
+        tables[name] = words[2]
+    if not tables:
+        raise DrawingError(f"{path}: no sizes")
+    TABLES[path] = tables
+    return tables
+
+
+def look_up(reference, path):
+    """Value of a reference TABLE.KEY... in the size table at path, which must be a number."""
+    keys = reference.split(".")
+    tables = read_sizes(path)
+    if keys[0] not in tables:
+        raise DrawingError(f"{path} has no ::sizes::{keys[0]}")
+    value = tables[keys[0]]
+    for depth, key in enumerate(keys[1:], 1):
+        owner = ".".join(keys[:depth])
+        words = tcl_list(value, f"{path} ({owner})")
+        if len(words) % 2:
+            raise DrawingError(f"{path}: {owner} is not a dictionary")
+        entries = dict(zip(words[0::2], words[1::2]))
+        if len(entries) != len(words) // 2:
+            raise DrawingError(f"{path}: {owner} gives a key twice")
+        if key not in entries:
+            raise DrawingError(f"{path}: {owner} has no key {key}")
+        value = entries[key]
+    if not number(value):
+        raise DrawingError(f"{path}: {reference} is {value!r}, not a number")
+    return value
+
+
+# DEVICE LIST
+
+def read_devices(path, sizes=SIZES):
     if not os.path.isfile(path):
         raise DrawingError(f"{path}: device list not found")
     with open(path) as handle:
         lines = handle.read().splitlines()
     devices = {}
     ports = []
+    sized = False
     for index, line in enumerate(lines, 1):
         where = f"{path}:{index}"
         words = line.split("#", 1)[0].split()
@@ -176,7 +296,14 @@ def read_devices(path):
                     raise DrawingError(f"{where}: {value!r} is not a net name")
                 nets[key] = value
             elif key in PARAMETERS[symbol.kind]:
-                if not number(value):
+                reference = SIZE_REFERENCE.match(value)
+                if reference:
+                    try:
+                        value = look_up(reference.group(1), sizes)
+                    except DrawingError as error:
+                        raise DrawingError(f"{where}: {key}={reference.group(0)}: {error}")
+                    sized = True
+                elif not number(value):
                     raise DrawingError(f"{where}: {key}={value} is not a number")
                 parameters[key] = value
             else:
@@ -190,7 +317,7 @@ def read_devices(path):
         raise DrawingError(f"{path}: no devices")
     if not ports:
         raise DrawingError(f"{path}: no ports")
-    return Circuit(devices, ports)
+    return Circuit(devices, ports, sized)
 
 
 # GEOMETRY
@@ -414,6 +541,8 @@ class Sheet:
         script = f"xschem/draw/{self.cell}.py"
         source = f"xschem/draw/{self.cell}.devices" if self.circuit.devices else None
         note = f"drawn by {script}" + (f" from {source}" if source else "")
+        if self.circuit.sized:
+            note += " with sizes from sizing/sizes.tcl"
         self.texts.append((note, edge_left - 40, snap(y0) - 140, 0.3))
 
     def lines(self):
@@ -582,12 +711,13 @@ def main(cell, draw, devices=True, symbol=False):
     parser = argparse.ArgumentParser(description=f"Draws xschem/{cell}.sch.")
     if devices:
         parser.add_argument("--devices", default=os.path.join(ROOT, "xschem", "draw", f"{cell}.devices"))
+        parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--output", default=os.path.join(ROOT, "xschem", f"{cell}.sch"))
     if symbol:
         parser.add_argument("--symbol", default=os.path.join(ROOT, "xschem", f"{cell}.sym"))
     arguments = parser.parse_args()
     try:
-        circuit = read_devices(arguments.devices) if devices else None
+        circuit = read_devices(arguments.devices, arguments.sizes) if devices else None
         sheet = draw(circuit)
         sheet.write(arguments.output)
         if symbol:
