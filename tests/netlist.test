@@ -3,8 +3,14 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases netlist]
+set work [file join $root build tests netlist]
+set magic [list magic -dnull -noconsole \
+    -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 namespace eval kaklet {}
 source [file join $root layout kaklet netlist.tcl]
+
+file delete -force $work
+file mkdir $work
 
 proc case {name} {
     return [file join $::cases $name.spice]
@@ -32,7 +38,7 @@ test netlist-devices {devices of one cell only, with their sizes} -body {
     kaklet::read_devices [case two] inv
 } -result {XMn {nodes {y a vss vss} model nfet_01v8_lvt w 0.42 l 0.15 nf 1 m 1} XMp {nodes {y a vdd vdd} model pfet_01v8_lvt w 1 l 0.35 nf 1 m 1}}
 
-test netlist-continued {a continued line keeps its parameters, and a subcircuit instance is not a device} -body {
+test netlist-continued {a continued line keeps its parameters, quoted expressions among them} -body {
     kaklet::read_devices [case two] pair
 } -result {XMa {nodes {out in vss vss} model nfet_01v8_lvt w 4 l 0.5 nf 2 m 3}}
 
@@ -47,5 +53,195 @@ test netlist-garbled-width {a W that is not a number fails} -body {
 test netlist-no-devices {a cell with no kit devices fails} -body {
     kaklet::read_devices [case empty_cell] top
 } -returnCodes error -match glob -result {*has no kit devices}
+
+# REFUSED LINES
+
+proc refusal {name cell} {
+    if {![catch {kaklet::read_devices [case $name] $cell} message]} {
+        return "read without error"
+    }
+    return [string map [list [case $name] $name] $message]
+}
+
+test netlist-instance {a subcircuit instance beside a kit device fails} -body {
+    refusal instance buffer
+} -result {instance: x1 is an instance of inv, not a kit device: x1 a y vdd vss inv}
+
+test netlist-instance-parameters {a subcircuit instance with a parameter, ahead of a kit device, fails} -body {
+    refusal instance scaled
+} -result {instance: x2 is an instance of inv, not a kit device: x2 a y vdd vss inv SCALE=2}
+
+test netlist-instance-cell {the cell of the instance reads on its own} -body {
+    dict keys [kaklet::read_devices [case instance] inv]
+} -result {XMn XMp}
+
+foreach {number cell line} {
+    1 resistor {R1 y vdd 10k}
+    2 capacitor {C1 y vss 1f}
+    3 mosfet {M1 y a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1}
+    4 source {Vprobe y a 0}
+} {
+    test netlist-element-$number "a bare element in .subckt $cell fails" -body {
+        refusal elements $cell
+    } -result "elements: [lindex $line 0] in .subckt $cell is not a kit device: $line"
+}
+
+test netlist-garbled-word {a word after the model that is not KEY=VALUE fails} -body {
+    refusal garbled word
+} -result {garbled: XMa has "fast" where a KEY=VALUE parameter belongs: XMa y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1 fast}
+
+test netlist-garbled-quote {an unclosed quote fails} -body {
+    refusal garbled quote
+} -match glob -result {garbled: XMa has "\*" where a KEY=VALUE parameter belongs: *}
+
+test netlist-garbled-card {a control card inside the cell fails} -body {
+    refusal garbled card
+} -result {garbled: cannot read this line of .subckt card: .param wide=2}
+
+test netlist-garbled-symbol {a line that starts with neither a letter nor a comment fails} -body {
+    refusal garbled symbol
+} -match glob -result {garbled: cannot read this line of .subckt symbol: =XMb y a *}
+
+test netlist-garbled-bare {an instance name alone fails} -body {
+    refusal garbled bare
+} -result {garbled: XMb names no kit device: XMb}
+
+test netlist-garbled-nodes {a kit device with one node fails} -body {
+    refusal garbled nodes
+} -result {garbled: XMa has 1 nodes: XMa y sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1}
+
+test netlist-garbled-twice {a device name given twice fails} -body {
+    refusal garbled twice
+} -result {garbled: XMa is given twice}
+
+# GENERATORS
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# edit PATH REPLACEMENTS: each OLD, found exactly once in the file, replaced by NEW
+proc edit {path replacements} {
+    set text [read_file $path]
+    foreach {old new} $replacements {
+        set count [regexp -all -- "***=$old" $text]
+        if {$count != 1} {
+            error "\"$old\" is in [file tail $path] $count times, not once"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Builds CELL in a copy of the layout folder and the built netlist, after the
+# edits {FILE {OLD NEW ...} ...} to files of the copy; returns the exit status
+# and the build's error line.
+proc build_copy {name cell edits} {
+    set tree [file join $::work $name]
+    file delete -force $tree
+    file mkdir [file join $tree build netlist]
+    file copy [file join $::root layout] [file join $tree layout]
+    file copy [file join $::root build netlist $cell.spice] [file join $tree build netlist]
+    foreach {file replacements} $edits {
+        edit [file join $tree $file] $replacements
+    }
+    set log [file join $tree build.log]
+    set status [catch {exec env CELL=$cell {*}$::magic [file join $tree layout build.tcl] \
+        < /dev/null >& $log}]
+    set last {}
+    foreach line [split [read_file $log] \n] {
+        if {[string match "build: *" $line]} {
+            set last $line
+            break
+        }
+    }
+    return [list $status $last]
+}
+
+set cell_netlist build/netlist/readout_cell.spice
+set floorplan layout/readout_cell.tcl
+set extra "XMextra spad vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1\n"
+
+test netlist-floorplan-1 {readout_cell stops on a netlist device that the floorplan leaves out} -body {
+    build_copy added_device readout_cell [list $cell_netlist [list "XMhd spad" "${extra}XMhd spad"]]
+} -result {1 {build: readout_cell: XMextra of the netlist has no place in the floorplan}}
+
+test netlist-floorplan-2 {readout_cell stops when a floorplan entry is removed} -body {
+    build_copy removed_entry readout_cell [list $floorplan [list "XMc9 XMc11\}" "XMc9\}"]]
+} -result {1 {build: readout_cell: XMc11 of the netlist has no place in the floorplan}}
+
+test netlist-floorplan-3 {readout_cell stops when the floorplan names a device twice} -body {
+    build_copy twice_entry readout_cell [list $floorplan [list "XMc9 XMc11\}" "XMc9 XMc11 XMc9\}"]]
+} -result {1 {build: readout_cell: XMc9 is named twice in the floorplan}}
+
+test netlist-floorplan-4 {readout_cell stops on a subcircuit instance in its netlist} -body {
+    build_copy added_instance readout_cell [list $cell_netlist [list "XMhd spad" "x1 spad vss inv\nXMhd spad"]]
+} -match glob -result {1 {build: *readout_cell.spice: x1 is an instance of inv, not a kit device: x1 spad vss inv}}
+
+set mirror_netlist build/netlist/bias_mirror.spice
+set pd "XMpd ibias_dead ibias_dead vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 "
+set pm "XMpm vbias_dead ibias_dead vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 "
+set nr "XMnr vbias_dead vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=6 W=2 "
+set vt "XMvt vref_dead vref_dead vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 "
+set vm "XMvm div_m div_m vref_dead vref_dead sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 "
+set vb "XMvb vss vss div_m div_m sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 "
+set db "XMdb vss vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 "
+set dr "XMdr vss vref_dead vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 "
+
+# the bias_mirror netlist with each device line start OLD changed to NEW
+proc mirror_edits {args} {
+    set replacements {}
+    foreach {old new} $args {
+        lappend replacements $old $new
+    }
+    return [list $::mirror_netlist $replacements]
+}
+
+test netlist-mirror-1 {bias_mirror builds from its netlist as it stands} -body {
+    build_copy mirror_unedited bias_mirror {}
+} -result {0 {build: wrote bias_mirror with ports ibias_dead vbias_dead vref_dead vdd vss}}
+
+foreach {number name edits message} [list \
+    2 pair_first [mirror_edits $pd [string map {W=8 W=6} $pd]] \
+        {the pair devices must match, XMpd is pfet_01v8_lvt W=6 L=8 and XMpm is pfet_01v8_lvt W=8 L=8} \
+    3 pair_second [mirror_edits $pm [string map {L=8 L=7.995} $pm]] \
+        {the pair devices must match, XMpd is pfet_01v8_lvt W=8 L=8 and XMpm is pfet_01v8_lvt W=8 L=7.995} \
+    4 pair_wider [mirror_edits $pd [string map {W=8 W=8.01} $pd] $pm [string map {W=8 W=8.01} $pm]] \
+        {the pair is pfet_01v8_lvt W=8.01 L=8 in the netlist, the layout was checked at pfet_01v8_lvt W=8 L=8 only} \
+    5 pair_model [mirror_edits $pd [string map {_lvt ""} $pd] $pm [string map {_lvt ""} $pm]] \
+        {the pair is pfet_01v8 W=8 L=8 in the netlist, the layout was checked at pfet_01v8_lvt W=8 L=8 only} \
+    6 mirror_longer [mirror_edits $nr [string map {L=6 L=6.005} $nr]] \
+        {the mirror is nfet_01v8_lvt W=2 L=6.005 in the netlist, the layout was checked at nfet_01v8_lvt W=2 L=6 only} \
+    7 mirror_narrower [mirror_edits $nr [string map {W=2 W=1.99} $nr]] \
+        {the mirror is nfet_01v8_lvt W=1.99 L=6 in the netlist, the layout was checked at nfet_01v8_lvt W=2 L=6 only} \
+    8 divider_top [mirror_edits $vt [string map {L=8 L=7.99} $vt]] \
+        {the divider devices must match, XMvt is pfet_01v8_lvt W=0.42 L=7.99 and XMvm is pfet_01v8_lvt W=0.42 L=8} \
+    9 divider_bottom [mirror_edits $vb [string map {W=0.42 W=0.5} $vb]] \
+        {the divider devices must match, XMvt is pfet_01v8_lvt W=0.42 L=8 and XMvb is pfet_01v8_lvt W=0.5 L=8} \
+    10 divider_longer [mirror_edits $vt [string map {L=8 L=8.005} $vt] $vm [string map {L=8 L=8.005} $vm] \
+        $vb [string map {L=8 L=8.005} $vb]] \
+        {the divider is pfet_01v8_lvt W=0.42 L=8.005 in the netlist, the layout was checked at pfet_01v8_lvt W=0.42 L=8 only} \
+    11 decap_first [mirror_edits $db [string map {W=4 W=4.005} $db]] \
+        {the decap devices must match, XMdb is nfet_01v8_lvt W=4.005 L=4 and XMdr is nfet_01v8_lvt W=4 L=4} \
+    12 decap_second [mirror_edits $dr [string map {L=4 L=3} $dr]] \
+        {the decap devices must match, XMdb is nfet_01v8_lvt W=4 L=4 and XMdr is nfet_01v8_lvt W=4 L=3} \
+    13 decap_shorter [mirror_edits $db [string map {L=4 L=3.995} $db] $dr [string map {L=4 L=3.995} $dr]] \
+        {the decap is nfet_01v8_lvt W=4 L=3.995 in the netlist, the layout was checked at nfet_01v8_lvt W=4 L=4 only} \
+    14 extra_device [mirror_edits $dr "XMextra vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 m=1\n$dr"] \
+        {XMextra of the netlist has no place in the layout} \
+    15 missing_device [mirror_edits $nr "*$nr"] \
+        {device XMnr missing from the netlist} \
+    16 folded_device [mirror_edits "${dr}nf=1" "${dr}nf=2"] \
+        {XMdr has nf=2 m=1, the layout folds each device itself} \
+] {
+    test netlist-mirror-$number "bias_mirror stops on netlist sizes it does not take: $name" -body {
+        build_copy mirror_$name bias_mirror $edits
+    } -result [list 1 "build: bias_mirror: $message"]
+}
 
 cleanupTests
