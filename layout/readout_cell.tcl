@@ -137,12 +137,15 @@ proc readout_cell::place {floorplan width height} {
     }
 
     # row heights
-    # The ring's tap reaches 0.035 um further in than a rail's tap, so the
-    # first row keeps its diffusion 0.51 um from the ring's centre line.
+    # The ring's tap reaches further in than a rail's tap (0.035 um for the
+    # 0.84 um ring), so the first row keeps its diffusion that much further
+    # from the ring's centre line.
+    variable origin
     set tap [expr {[kaklet::rule contacted_tap] / 2.0}]
     set spacing [kaklet::snap [expr {$tap + [kaklet::rule diff_space]}]]
     set rail [kaklet::grid_at 0]
-    set clearance [kaklet::snap [expr {$spacing + 0.035}]]
+    set ringtap [expr {$origin - [kaklet::rule nwell_ntap]}]
+    set clearance [kaklet::snap [expr {$spacing + $ringtap - $tap}]]
     set rows {}
     foreach pair $plans {
         lassign $pair lower upper
@@ -362,8 +365,8 @@ proc readout_cell::generate {netlist edgesfile} {
     lassign [dict get $tracks vss] vssx0
     set capright [expr {$vssx0 - 0.1}]
     set capleft [expr {$capright - [dict get [device XCcap] w]}]
-    # rightmost ramp gate contact
-    set limit [expr {$capleft - 1.64}]
+    # rightmost ramp gate contact, its 0.6 um via stack pad clear of capm
+    set limit [expr {$capleft - [kaklet::rule capm_metal_space] - 0.3}]
     set rampnode {}
     foreach node [find_pins $pins XMc1] {
         if {$rampnode eq "" || [lindex $node 0] > [lindex $rampnode 0]} {
