@@ -132,6 +132,39 @@ test edges-2.9 {a net name that is not an identifier fails} -body {
     case_error net
 } -result {net.edges line 2: 2vss is not a net name}
 
+# NUMBERS
+
+test edges-2.10 {a value 0.1 nm off the 5 nm grid fails} -body {
+    case_error off_grid
+} -result {off_grid.edges line 2: 8.0001 is off the 0.005 um manufacturing grid}
+
+test edges-2.11 {values on the grid are read exactly, whatever their form} -body {
+    set edges [read_case on_grid]
+    list [dict get $edges outline] {*}[lmap kind {vertical horizontal band} {
+        lmap track [dict get $edges $kind] {dict values $track}
+    }]
+} -result {{25.0 20.0} {{hitor m2 22.115 22.435}} {{sel m3 2.805 3.205}} {{vdd m1 0.275 0.565}}}
+
+test edges-2.12 {an outline of Inf fails} -body {
+    case_error inf
+} -result {inf.edges line 1: Inf is not a number}
+
+test edges-2.13 {a track edge of NaN fails} -body {
+    case_error nan
+} -result {nan.edges line 2: NaN is not a number}
+
+test edges-2.14 {a value too large for a double fails} -body {
+    case_error huge
+} -result {huge.edges line 1: 1e309 is not a finite number}
+
+test edges-2.15 {a value too small for a double fails as off the grid, not as zero} -body {
+    case_error tiny
+} -result {tiny.edges line 2: 1e-400 is off the 0.005 um manufacturing grid}
+
+test edges-2.16 {a hexadecimal value fails} -body {
+    case_error hex
+} -result {hex.edges line 2: 0x8 is not a number}
+
 # TRACKS
 
 test edges-3.1 {a track 5 nm past the right edge fails} -body {

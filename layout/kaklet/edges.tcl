@@ -192,13 +192,43 @@ proc kaklet::edge_fields {where words fields} {
     return [list $net $layer]
 }
 
+# edge_numbers WHERE WORDS: the words as doubles, each a finite decimal number on the manufacturing grid
 proc kaklet::edge_numbers {where words} {
+    variable grid
+    set step [expr {round($grid * 1000)}]
+    set numbers {}
     foreach word $words {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
+        if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:[eE]([-+]?)([0-9]+))?$} $word - \
+                sign whole fraction exponentsign exponent] || "$whole$fraction" eq ""} {
             error "$where: $word is not a number"
         }
+
+        # The word is DIGITS x 10^SHIFT nm. The grid test works on these
+        # decimal digits, because 0.005 has no exact binary value.
+        set digits [string trimleft $whole$fraction 0]
+        set shift [expr {3 - [string length $fraction]}]
+        set exponent [string trimleft $exponent 0]
+        if {$exponent ne ""} {
+            set shift [expr {$exponentsign eq "-" ? $shift - $exponent : $shift + $exponent}]
+        }
+        if {$digits eq ""} {
+            lappend numbers 0.0
+            continue
+        }
+        set value [expr {double("$sign${digits}e[expr {$shift - 3}]")}]
+        if {abs($value) == Inf} {
+            error "$where: $word is not a finite number"
+        }
+        while {[string index $digits end] eq "0"} {
+            set digits [string range $digits 0 end-1]
+            set shift [expr {$shift + 1}]
+        }
+        if {$shift < 0 || ($digits * 10 ** $shift) % $step != 0} {
+            error "$where: $word is off the $grid um manufacturing grid"
+        }
+        lappend numbers $value
     }
-    return [lmap word $words {expr {double($word)}}]
+    return $numbers
 }
 
 # edge_pin EDGES NET: box of the one pin of NET
