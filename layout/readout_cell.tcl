@@ -31,9 +31,64 @@ proc readout_cell::device {name} {
 
 # RING AND RAILS
 
-proc readout_cell::ring {width height} {
+# The ring is drawn from the n-well band of the edges file. The build stops
+# when a drawn loop leaves its declared band, and when the ring's centre line
+# is not the origin that the rails and the routing start from.
+proc readout_cell::ring {edges} {
     variable fixed
-    set ring [kaklet::guard_ring 0 0 $width $height -width 0.84]
+    variable origin
+    lassign [dict get $edges outline] width height
+
+    # DECLARED BANDS
+    set bands {}
+    foreach band [dict get $edges band] {
+        dict with band {}
+        if {$net ne "vdd" || $layer ni {nwell m1}} {
+            error "readout_cell: the edges file declares a $net band on $layer, the ring draws vdd bands on nwell and m1 only"
+        }
+        if {[dict exists $bands $layer]} {
+            error "readout_cell: the edges file declares more than one vdd band on $layer"
+        }
+        dict set bands $layer [list $low $high]
+    }
+    foreach layer {nwell m1} {
+        if {![dict exists $bands $layer]} {
+            error "readout_cell: the edges file declares no vdd band on $layer for the ring"
+        }
+    }
+
+    lassign [dict get $bands nwell] inset reach
+    set ring [kaklet::guard_ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}] \
+        -width [expr {$reach - $inset}]]
+
+    # DRAWN LOOPS
+    lassign [dict get $ring bbox] x0 y0 x1 y1
+    lassign [dict get $ring well] wx0 wy0 wx1 wy1
+    set loops [list nwell [dict create bottom [list $x0 $y0 $x1 $wy0] top [list $x0 $wy1 $x1 $y1] \
+        left [list $x0 $y0 $wx0 $y1] right [list $wx1 $y0 $x1 $y1]] m1 [dict get $ring sides]]
+    foreach {layer sides} $loops {
+        lassign [dict get $bands $layer] low high
+        dict for {side rect} $sides {
+            lassign $rect rx0 ry0 rx1 ry1
+            switch -- $side {
+                bottom {set drawn [list $ry0 $ry1]}
+                top {set drawn [list [expr {$height - $ry1}] [expr {$height - $ry0}]]}
+                left {set drawn [list $rx0 $rx1]}
+                right {set drawn [list [expr {$width - $rx1}] [expr {$width - $rx0}]]}
+            }
+            if {abs([lindex $drawn 0] - $low) > 1e-6 || abs([lindex $drawn 1] - $high) > 1e-6} {
+                error [format "readout_cell: the ring's %s lies %.3f to %.3f um from the outline on the %s side, the edges file declares its vdd band at %.3f to %.3f um" \
+                    $layer {*}$drawn $side $low $high]
+            }
+        }
+    }
+    lassign [dict get $bands m1] low high
+    set centre [expr {($low + $high) / 2.0}]
+    if {abs($centre - $origin) > 1e-6} {
+        error [format "readout_cell: the ring's centre line lies %.3f um from the outline, the rails and the routing start at %.3f um" \
+            $centre $origin]
+    }
+
     dict for {side rect} [dict get $ring sides] {
         lappend fixed [list m1 vdd {*}$rect]
     }
@@ -300,7 +355,7 @@ proc readout_cell::generate {netlist edgesfile} {
         error "readout_cell: the placed outline is [join $placed { x }] um, the edges file declares $width x $height um"
     }
 
-    ring $width $height
+    ring $edges
     foreach shape $fixed {
         kaklet::fixed_metal {*}$shape
     }

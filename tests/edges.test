@@ -306,4 +306,28 @@ test edges-6.5 {readout_cell stops when the SPAD pad is declared elsewhere} -bod
     build_copy spad {"pin spad m2 1.18 6.93 1.5 8.17" "pin spad m2 1.18 7.16 1.5 8.4"}
 } -result {1 {build: readout_cell: the spad pad is at 1.180 6.930 1.500 8.170 um, the edges file declares 1.18 7.16 1.5 8.4 um}}
 
+test edges-6.15 {readout_cell stops when the n-well band is declared 1.5 um wide} -body {
+    build_copy nwell_wide {"band vdd nwell 0 0.84" "band vdd nwell 0 1.5"}
+} -result {1 {build: readout_cell: the ring's m1 lies 0.605 to 0.895 um from the outline on the bottom side, the edges file declares its vdd band at 0.275 to 0.565 um}}
+
+test edges-6.16 {readout_cell stops when the m1 band is declared away from the ring} -body {
+    build_copy m1_moved {"band vdd m1 0.275 0.565" "band vdd m1 0.9 1.2"}
+} -result {1 {build: readout_cell: the ring's m1 lies 0.275 to 0.565 um from the outline on the bottom side, the edges file declares its vdd band at 0.900 to 1.200 um}}
+
+test edges-6.17 {readout_cell stops when a wider ring matches both bands but not the rails} -body {
+    build_copy ring_wide {"band vdd nwell 0 0.84" "band vdd nwell 0 1.5" "band vdd m1 0.275 0.565" "band vdd m1 0.605 0.895"}
+} -result {1 {build: readout_cell: the ring's centre line lies 0.750 um from the outline, the rails and the routing start at 0.420 um}}
+
+test edges-6.18 {readout_cell stops when the m1 band is missing} -body {
+    build_copy m1_missing {"band vdd m1 0.275 0.565" ""}
+} -result {1 {build: readout_cell: the edges file declares no vdd band on m1 for the ring}}
+
+test edges-6.19 {readout_cell stops on a band that the ring does not draw} -body {
+    build_copy li_band {"band vdd m1 0.275 0.565" "band vdd m1 0.275 0.565\nband vdd li 0.335 0.505"}
+} -result {1 {build: readout_cell: the edges file declares a vdd band on li, the ring draws vdd bands on nwell and m1 only}}
+
+test edges-6.20 {readout_cell stops on a column track 2.5 nm off the grid} -body {
+    build_copy hitor_off_grid {"vertical hitor m2 22.11 22.43" "vertical hitor m2 22.1125 22.4325"}
+} -match glob -result {1 {build: */layout/readout_cell.edges line 16: 22.1125 is off the 0.005 um manufacturing grid}}
+
 cleanupTests
