@@ -260,39 +260,82 @@ test edges-5.4 {edge_pin gives the one pin of a net and fails for a net without 
 
 # READOUT CELL
 
-# Records {kind net side box extent} from tracks.tcl on the built cell,
-# those whose extent differs from the declared box as {kind net side}.
-proc measure {edges} {
-    set out [file join $::work [file rootname [file tail $edges]].out]
-    exec env CELL=readout_cell MAG=[file join $::root build mag] EDGES=$edges OUT=$out \
-        {*}$::magic [file join $::cases tracks.tcl] < /dev/null >& [file join $::work tracks.log]
-    set records [read_file $out]
-    set bad {}
-    foreach record $records {
-        lassign $record kind net side box extent
-        if {[llength $extent] != 4} {
-            lappend bad [list $kind $net $side]
-            continue
-        }
-        foreach want $box have $extent {
-            if {abs($want - $have) > 1e-6} {
-                lappend bad [list $kind $net $side]
-                break
-            }
+set gds [file join $root build gds readout_cell.gds]
+set coverage [file join $cases coverage.py]
+
+# records of an edges file as coverage.py reads them, with the space of each layer in use
+proc write_records {edges path} {
+    set edges [kaklet::read_edges $edges]
+    set lines [list "outline [dict get $edges outline]"]
+    set layers {}
+    foreach kind {vertical horizontal band} {
+        foreach record [dict get $edges $kind] {
+            dict with record {}
+            lappend layers $layer
+            lappend lines "$kind $net $layer $low $high"
         }
     }
-    list [llength $records] $bad
+    foreach pin [dict get $edges pin] {
+        dict with pin {}
+        lappend layers $layer
+        lappend lines "pin $net $layer $box"
+    }
+    foreach layer [lsort -unique $layers] {
+        lappend lines "space $layer [kaklet::rule [lindex [dict get $kaklet::edge_layers $layer] 1]]"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
-test edges-6.1 {the built readout_cell covers every declared track and band and has the declared outline} -body {
-    measure $declared
-} -result {19 {}}
+proc coverage {gds records} {
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set"
+    }
+    if {[catch {exec $::env(PYTHON_EXE) $::coverage $gds readout_cell $records} output]} {
+        error [string map {"\nchild process exited abnormally" ""} $output]
+    }
+    return $output
+}
+
+# Claims {kind net layer side claim} of coverage.py on the built readout_cell:
+# their count, then those that do not hold.
+proc measure {edges {gds ""}} {
+    if {$gds eq ""} {
+        set gds $::gds
+    }
+    set records [file join $::work [file rootname [file tail $edges]].records]
+    write_records $edges $records
+    set count 0
+    set bad {}
+    foreach line [split [coverage $gds $records] \n] {
+        if {![regexp {^(\S+) (\S+) (\S+) (\S+) (bbox|cover|wider) (ok|differs)$} $line - kind net layer side claim result]} {
+            error "coverage.py gave the unparsed line '$line'"
+        }
+        incr count
+        if {$result eq "differs"} {
+            lappend bad [list $kind $net $layer $side $claim]
+        }
+    }
+    list $count $bad
+}
+
+# claims matching PATTERN that do not hold for the readout_cell edges with every OLD line replaced by NEW
+proc differing {name replacements pattern} {
+    set path [file join $::work $name.edges]
+    edited_edges $path $replacements
+    lsearch -all -inline -glob [lindex [measure $path] 1] $pattern
+}
+
+# The m1 band's outer side is left to edges-6.14.
+test edges-6.1 {the built readout_cell has the declared outline, covers every declared track, band and pin, and its tracks are no wider at the edges} -body {
+    lassign [measure $declared] count bad
+    list $count [lsearch -all -inline -not -glob $bad {band * * * wider}]
+} -result {41 {}}
 
 test edges-6.2 {the measurement finds a row track declared one track off the built one} -body {
-    set moved [file join $work moved.edges]
-    edited_edges $moved {"horizontal row_sel m3 3.325 3.725" "horizontal row_sel m3 3.555 3.955"}
-    measure $moved
-} -result {19 {{horizontal row_sel -}}}
+    differing moved {"horizontal row_sel m3 3.325 3.725" "horizontal row_sel m3 3.555 3.955"} {horizontal *}
+} -result {{horizontal row_sel m3 - cover} {horizontal row_sel m3 left wider} {horizontal row_sel m3 right wider}}
 
 test edges-6.3 {readout_cell stops when row_sel is declared one track off its landing} -body {
     build_copy row_sel {"horizontal row_sel m3 3.325 3.725" "horizontal row_sel m3 3.555 3.955"}
@@ -305,6 +348,46 @@ test edges-6.4 {readout_cell stops when the declared outline is not the one it p
 test edges-6.5 {readout_cell stops when the SPAD pad is declared elsewhere} -body {
     build_copy spad {"pin spad m2 1.18 6.93 1.5 8.17" "pin spad m2 1.18 7.16 1.5 8.4"}
 } -result {1 {build: readout_cell: the spad pad is at 1.180 6.930 1.500 8.170 um, the edges file declares 1.18 7.16 1.5 8.4 um}}
+
+# The cell's other n-well fills the bottom side of a 1.5 um band, so only the
+# other three sides show it.
+test edges-6.6 {the measurement finds an n-well band declared 1.5 um wide} -body {
+    differing nwell_wide {"band vdd nwell 0 0.84" "band vdd nwell 0 1.5"} {band vdd nwell *}
+} -result {{band vdd nwell top cover} {band vdd nwell left cover} {band vdd nwell right cover}}
+
+test edges-6.7 {the measurement finds a column track declared 5 nm wider than the built one} -body {
+    differing hitor_wide {"vertical hitor m2 22.11 22.43" "vertical hitor m2 22.11 22.435"} {vertical hitor *}
+} -result {{vertical hitor m2 - cover}}
+
+test edges-6.8 {the measurement finds a column track declared 5 nm narrower than the built one} -body {
+    differing hitor_narrow {"vertical hitor m2 22.11 22.43" "vertical hitor m2 22.115 22.43"} {vertical hitor *}
+} -result {{vertical hitor m2 bottom wider} {vertical hitor m2 top wider}}
+
+test edges-6.9 {the measurement finds the m1 band declared 5 nm further out than the built ring} -body {
+    differing m1_out {"band vdd m1 0.275 0.565" "band vdd m1 0.27 0.565"} {band vdd m1 * cover}
+} -result {{band vdd m1 bottom cover} {band vdd m1 top cover} {band vdd m1 left cover} {band vdd m1 right cover}}
+
+test edges-6.10 {the measurement finds the m1 band declared 5 nm further in than the built ring} -body {
+    differing m1_in {"band vdd m1 0.275 0.565" "band vdd m1 0.28 0.565"} {band vdd m1 * wider}
+} -result {{band vdd m1 bottom wider} {band vdd m1 top wider} {band vdd m1 left wider} {band vdd m1 right wider}}
+
+test edges-6.11 {the measurement fails on a missing layout} -body {
+    measure $declared [file join $work missing.gds]
+} -returnCodes error -match glob -result {coverage: cannot read */missing.gds: *}
+
+test edges-6.12 {the measurement fails on a layout that is not GDS} -body {
+    measure $declared $declared
+} -returnCodes error -match glob -result {coverage: cannot read */readout_cell.edges: *}
+
+test edges-6.13 {the measurement fails on a record it cannot read} -body {
+    coverage $gds [file join $cases garbled.records]
+} -returnCodes error -match glob -result {coverage: */garbled.records line 2: layer poly has no GDS layer here}
+
+# The vdd rails' m1 ends 0.26 um from the left and right edges, 15 nm
+# outside the m1 band. A listed miss, run by `make misses`.
+test edges-6.14 {the built readout_cell has no m1 between its outline and the m1 band} -constraints miss -body {
+    lsearch -all -inline -glob [lindex [measure $declared] 1] {band * * * wider}
+} -result {}
 
 test edges-6.15 {readout_cell stops when the n-well band is declared 1.5 um wide} -body {
     build_copy nwell_wide {"band vdd nwell 0 0.84" "band vdd nwell 0 1.5"}
