@@ -38,7 +38,9 @@ record                                       meaning
 ``pin NET LAYER X0 Y0 X1 Y1``                a port inside the outline
 ===========================================  ======================================================
 
-The reader fails on an unknown record, a wrong field count, a value that is not a number, a missing or repeated outline, a shape outside the outline, and two shapes on one layer that overlap or stand closer than the layer's minimum space.
+The reader fails on an unknown record, a wrong field count, a missing or repeated outline, and a shape given high edge first, outside the outline or narrower than its layer's minimum width. Every value must be a finite decimal number on the 5 nm manufacturing grid. The grid test works on the decimal digits as written, so ``22.1125`` fails in the reader instead of being snapped 2.5 nm by Magic, and ``Inf``, ``NaN``, ``1e309`` and ``1e-400`` fail as well.
+
+On one layer, two records of the same kind (two vertical tracks, two horizontal tracks or two bands) must not overlap and must stand at least the layer's minimum space apart, whatever their nets. A vertical track, a horizontal track and a band always cross, so records of different kinds on one layer are accepted only when they carry the same net, and then they may overlap (a vdd band and a vdd track on m1, for example). A pin must keep the layer's minimum space from every track, band and pin of another net on its layer.
 
 ``layout/readout_cell.edges`` declares the readout cell (25.0 x 20.0 um):
 
@@ -58,6 +60,10 @@ net              layer  kind                 position (um)
 ``vdd``          m1     band (guard ring)    0.275 to 0.565 from the outline
 ``spad``         m2     pin                  x 1.18 to 1.50, y 6.93 to 8.17
 ===============  =====  ===================  ==========================
+
+The readout cell generator draws its guard ring from the n-well band, whose width it passes to ``kaklet::guard_ring``. It stops when the drawn n-well or m1 loop lies elsewhere than its declared band, when a band is missing or is one that the ring does not draw, and when the ring's centre line is not the 0.42 um origin of the rails and the routing.
+
+``tests/edges.test`` measures the built readout cell against the file. The layer must cover every declared shape, a track must be no wider than declared within one minimum space of each edge it crosses, and between the outline and a band only declared shapes of the band's layer may lie. Shapes of the same net may join a band on its inner side, as the p rows' n-well does along the bottom edge. The vdd rails' m1 ends 0.26 um from the left and right edges, 15 nm outside the m1 band, and stands as a listed miss.
 
 The row decoder, the Hit-OR keepers and the column mux will place their tracks against these positions.
 
