@@ -1,21 +1,10 @@
-# Types as Magic's long names. Devices are the types that the kit writes to
-# the diffusion layer (65/20), as in its cifoutput section.
+# The rule's layers are read from the GDS as drawn, through a technology of
+# their own (checks/enclosure.tech), because the kit's input rules merge a
+# tap without its implant, and an n+ diffusion in n-well, into n-tap.
 namespace eval enclosure {
-    variable well_aliases {nwell}
-    variable tap_aliases {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
-    variable device_aliases {allnactivenontap allpactivenontap allactiveres}
+    variable technology [file join [file dirname [file normalize [info script]]] enclosure.tech]
+    variable layers {nwell tap nsdm diff}
     variable folder ""
-}
-
-proc enclosure::types {aliases} {
-    set result {}
-    foreach alias $aliases {
-        if {[catch {tech layers $alias} names] || ![llength $names]} {
-            fail "the technology has no type $alias"
-        }
-        lappend result {*}$names
-    }
-    return [lsort -unique $result]
 }
 
 proc enclosure::fail {reason} {
@@ -33,7 +22,11 @@ proc enclosure::setting {name {default ""}} {
 }
 
 # READING
+# Magic cells are judged as the GDS that Magic writes from them.
 proc enclosure::read_layout {path top} {
+    variable folder
+    variable technology
+
     if {![file exists $path]} {
         fail "layout $path does not exist"
     }
@@ -44,32 +37,81 @@ proc enclosure::read_layout {path top} {
         fail "layout $path is an empty file"
     }
 
+    set stream $path
     switch -nocase -- [file extension $path] {
         .gds - .gds2 - .gdsii {
-            check_gds $path
-            # A site setup may flatten small cells on input, which would
-            # dissolve a simple readout_cell into its parent.
-            gds flatten no
-            gds flatglob none
-            gds readonly no
-            gds read $path
+            set data [read_stream $stream]
         }
         .mag {
             load [file rootname $path]
+            if {$top ni [cellname list allcells]} {
+                fail "cell $top is not in $path"
+            }
+            load $top
+            set stream [file join $folder written.gds]
+            gds write $stream
+            if {[catch {read_stream $stream} data]} {
+                fail "Magic could not write cell $top of $path as GDS"
+            }
+            clear_cells
         }
         default {
             fail "layout $path is neither GDS nor a Magic cell"
         }
     }
 
+    set unfolded [unfold_arrays $data]
+    if {$unfolded ne $data} {
+        set stream [file join $folder unfolded.gds]
+        set file [open $stream wb]
+        puts -nonewline $file $unfolded
+        close $file
+    }
+
+    if {![file readable $technology]} {
+        fail "technology file $technology cannot be read"
+    }
+    tech load $technology -noprompt
+    if {[tech name] ne "enclosure"} {
+        fail "Magic did not load $technology"
+    }
+
+    # A site setup may flatten small cells on input, which would
+    # dissolve a simple readout_cell into its parent.
+    gds flatten no
+    gds flatglob none
+    gds readonly no
+    gds read $stream
+
     if {$top ni [cellname list allcells]} {
         fail "cell $top is not in $path"
     }
 }
 
+# Cells left from the kit's technology would be read in the check's own,
+# type by type number, so they go before it is loaded. A cell in use can
+# only go after its parents.
+proc enclosure::clear_cells {} {
+    load (UNNAMED)
+    set others [lsearch -all -inline -not -exact [cellname list topcells] (UNNAMED)]
+    while {[llength $others]} {
+        foreach cell $others {
+            cellname delete $cell -noprompt
+        }
+        set left [lsearch -all -inline -not -exact [cellname list topcells] (UNNAMED)]
+        if {$left eq $others} {
+            break
+        }
+        set others $left
+    }
+    if {[cellname list allcells] ne "(UNNAMED)"} {
+        fail "Magic kept cells [cellname list allcells] of the kit's technology"
+    }
+}
+
 # Magic reports a broken stream only on its console and reads on, so the
 # record framing is walked here first.
-proc enclosure::check_gds {path} {
+proc enclosure::read_stream {path} {
     set file [open $path rb]
     set data [read $file]
     close $file
@@ -98,6 +140,142 @@ proc enclosure::check_gds {path} {
     if {$first != 0 || $last != 4} {
         fail "layout $path is not a complete GDS library"
     }
+    return $data
+}
+
+# GDS real: sign bit, excess-64 power of 16, 56-bit fraction
+proc enclosure::real8 {bytes} {
+    binary scan $bytes cucu7 head fraction
+    set value 0.0
+    foreach byte [lreverse $fraction] {
+        set value [expr {($value + $byte) / 256.0}]
+    }
+    set value [expr {$value * 16.0 ** (($head & 0x7f) - 64)}]
+    expr {$head & 0x80 ? -$value : $value}
+}
+
+# Magic reads a reference's magnification and angle rounded to an integer
+# and to a multiple of 90 degrees, with a note on its console only, and it
+# keeps of an array's lattice only the step along each axis of the child.
+# References that Magic would misread fail here. Arrays that Magic cannot
+# hold are written out as single references, in a copy of the stream.
+proc enclosure::unfold_arrays {data} {
+    set size [string length $data]
+    set position 0
+    set result ""
+    set element {}
+    while {$position + 4 <= $size} {
+        binary scan $data @${position}Sucu length type
+        if {$length == 0} {
+            break
+        }
+        set record [string range $data $position [expr {$position + $length - 1}]]
+        incr position $length
+        if {$type == 0x0a || $type == 0x0b} {
+            set element [list $record]
+        } elseif {[llength $element]} {
+            lappend element $record
+            if {$type == 0x11} {
+                append result [reference $element]
+                set element {}
+            }
+        } else {
+            append result $record
+            if {$type == 4} {
+                break
+            }
+        }
+    }
+    append result [join $element ""] [string range $data $position end]
+    return $result
+}
+
+# GDS record kinds: 0a SREF, 0b AREF, 10 XY, 11 ENDEL, 12 SNAME, 13 COLROW,
+# 1a STRANS, 1b MAG, 1c ANGLE, 2b PROPATTR, 2c PROPVALUE
+proc enclosure::kind {record} {
+    binary scan $record @2cu type
+    format %02x $type
+}
+
+proc enclosure::reference {records} {
+    set name ?
+    set flags 0
+    set magnification 1.0
+    set angle 0.0
+    set columns 1
+    set rows 1
+    set points {}
+    foreach record $records {
+        set body [string range $record 4 end]
+        switch [kind $record] {
+            12 {set name [string trimright $body \0]}
+            1a {binary scan $body Su flags}
+            1b {set magnification [real8 $body]}
+            1c {set angle [real8 $body]}
+            13 {binary scan $body SS columns rows}
+            10 {binary scan $body I* points}
+        }
+    }
+    set array [expr {[kind [lindex $records 0]] eq "0b"}]
+
+    if {$flags & 0x0006} {
+        fail "a reference to $name has an absolute magnification or angle, which Magic ignores"
+    }
+    if {$magnification < 1 || abs($magnification - round($magnification)) > 1e-9} {
+        fail "a reference to $name has magnification $magnification, which Magic rounds"
+    }
+    set quarter [expr {round($angle / 90.0)}]
+    if {abs($angle - 90.0 * $quarter) > 1e-9} {
+        fail "a reference to $name is turned by $angle degrees, which Magic rounds"
+    }
+    if {[llength $points] != ($array ? 6 : 2) || ($array && ($columns < 1 || $rows < 1))} {
+        fail "a reference to $name has a garbled placement"
+    }
+    if {!$array} {
+        return [join $records ""]
+    }
+
+    # lattice steps as the child sees them: turned back, then unmirrored
+    lassign $points x0 y0 x1 y1 x2 y2
+    set steps [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {$x2 - $x0}] [expr {$y2 - $y0}]]
+    set local {}
+    foreach {x y} $steps {
+        for {set k 0} {$k < $quarter % 4} {incr k} {
+            lassign [list $y [expr {-$x}]] x y
+        }
+        if {$flags & 0x8000} {
+            set y [expr {-$y}]
+        }
+        lappend local $x $y
+    }
+    lassign $local cx cy rx ry
+    if {round($magnification) == 1 && $cy == 0 && $rx == 0
+            && $cx % $columns == 0 && $ry % $rows == 0} {
+        return [join $records ""]
+    }
+
+    lassign $steps cx cy rx ry
+    if {$cx % $columns || $cy % $columns || $rx % $rows || $ry % $rows} {
+        fail "an array of $name has a lattice that does not divide into $columns x $rows"
+    }
+    set kept {}
+    foreach record [lrange $records 1 end] {
+        if {[kind $record] ni {13 10 2b 2c}} {
+            lappend kept $record
+        }
+    }
+    set end [lindex $kept end]
+    set kept [lrange $kept 0 end-1]
+    set result ""
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {$x0 + $c * $cx / $columns + $r * $rx / $rows}]
+            set y [expr {$y0 + $c * $cy / $columns + $r * $ry / $rows}]
+            append result [binary format SS 4 0x0a00] [join $kept ""] \
+                [binary format SSII 12 0x1003 $x $y] $end
+        }
+    }
+    return $result
 }
 
 proc enclosure::cells_below {top} {
@@ -115,26 +293,13 @@ proc enclosure::cells_below {top} {
     return $cells
 }
 
-proc enclosure::unused_name {base} {
-    set name $base
-    set n 0
-    while {$name in [cellname list allcells]} {
-        set name ${base}_[incr n]
-    }
-    return $name
-}
-
-# Every cell of the hierarchy and a flat copy of the top are written as
-# .mag files into the scratch folder and read back as text.
+# Every cell of the hierarchy is written as a .mag file into the scratch
+# folder and read back as text.
 proc enclosure::dump {top} {
     variable folder
 
-    set flat [unused_name enclosure_flat]
-    load $top
-    flatten -nolabels $flat
-
     # A save to a path would rename the cell, so the path is set first.
-    set cells [concat [cells_below $top] [list $flat]]
+    set cells [cells_below $top]
     foreach cell $cells {
         cellname filepath $cell $folder
     }
@@ -144,7 +309,7 @@ proc enclosure::dump {top} {
             fail "Magic did not write cell $cell"
         }
     }
-    return $flat
+    return $cells
 }
 
 # Internal units per .mag file unit, which depends on the file's magscale
@@ -174,6 +339,8 @@ proc enclosure::to_internal {values scale} {
     return $result
 }
 
+# Magic writes non-Manhattan pieces as triangles, which the search does not
+# take, so they fail on the rule's layers.
 proc enclosure::read_mag {path layers} {
     set file [open $path r]
     set text [read $file]
@@ -185,27 +352,30 @@ proc enclosure::read_mag {path layers} {
     set paint 0
     set uses {}
     set rects [dict create]
-    if {$layers ne "*"} {
-        foreach layer $layers {
-            dict set rects $layer {}
-        }
+    foreach layer $layers {
+        dict set rects $layer {}
     }
 
     foreach line [split $text \n] {
-        if {[string match "rect *" $line]} {
-            if {$section ni {"" checkpaint}} {
-                incr paint
-            }
-            if {($layers eq "*" && $section ni {"" checkpaint}) || $section in $layers} {
-                if {[scan $line "rect %d %d %d %d%s" x0 y0 x1 y1 rest] != 4} {
-                    fail "$path has a bad line '$line'"
-                }
-                dict lappend rects $section [to_internal [list $x0 $y0 $x1 $y1] $scale]
-            }
-            continue
-        }
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
+            rect {
+                if {$section ni {"" checkpaint}} {
+                    incr paint
+                }
+                if {$section in $layers} {
+                    if {[scan $line "rect %d %d %d %d%s" x0 y0 x1 y1 rest] != 4} {
+                        fail "$path has a bad line '$line'"
+                    }
+                    dict lappend rects $section [to_internal [list $x0 $y0 $x1 $y1] $scale]
+                }
+            }
+            tri {
+                if {$section in $layers} {
+                    fail "$path has non-Manhattan $section, which the check does not read"
+                }
+                incr paint
+            }
             magscale {
                 set scale [file_scale [lindex $words 1] [lindex $words 2]]
             }
@@ -335,6 +505,34 @@ proc enclosure::walk {cell transform path target} {
     return $found
 }
 
+# Rects of the rule's layers of a cell and everything below it, in the
+# cell's coordinates. Magic's own flatten drops a use's magnification, so
+# the transforms are applied here.
+proc enclosure::flat {cell} {
+    variable cells
+    variable flats
+    if {[dict exists $flats $cell]} {
+        return [dict get $flats $cell]
+    }
+    if {![dict exists $cells $cell]} {
+        fail "no data for cell $cell"
+    }
+    set result [dict get $cells $cell rects]
+    foreach use [dict get $cells $cell uses] {
+        set below [flat [dict get $use child]]
+        foreach {name offset} [elements [dict get $use id] [dict get $use array]] {
+            set element [compose [dict get $use transform] $offset]
+            dict for {layer rects} $below {
+                foreach rect $rects {
+                    dict lappend result $layer [transform_box $element $rect]
+                }
+            }
+        }
+    }
+    dict set flats $cell $result
+    return $result
+}
+
 # RING
 proc enclosure::bin_rects {rects size} {
     set bins [dict create]
@@ -381,29 +579,17 @@ proc enclosure::clip {bins size box} {
     return [lsort $result]
 }
 
-proc enclosure::mark {grid rects xindex yindex nx} {
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        for {set j [dict get $yindex $y0]} {$j < [dict get $yindex $y1]} {incr j} {
-            for {set i [dict get $xindex $x0]} {$i < [dict get $xindex $x1]} {incr i} {
-                lset grid [expr {$j * $nx + $i}] 1
-            }
-        }
-    }
-    return $grid
-}
-
-# The outline is cut into a grid at every edge of well and tap inside it,
-# with one more row and column of free squares all round for the outside.
-# A square is ring where both well and tap cover it. The search runs from
+# The outline is cut into a grid at every edge of well, tap and implant
+# inside it, with one more row and column of free squares all round for the
+# outside. A square is ring where all three cover it. The search runs from
 # the outside over free squares, diagonals included, so ring pieces that
 # meet only at a corner leave a way through. The ring is closed when no
 # device square is reached. Coordinates are relative to the outline's lower
 # left corner.
-proc enclosure::inspect {width height wells taps devices} {
+proc enclosure::inspect {width height wells taps implants devices} {
     set xs [list -1 0 $width [expr {$width + 1}]]
     set ys [list -1 0 $height [expr {$height + 1}]]
-    foreach rect [concat $wells $taps] {
+    foreach rect [concat $wells $taps $implants] {
         lassign $rect rx0 ry0 rx1 ry1
         lappend xs $rx0 $rx1
         lappend ys $ry0 $ry1
@@ -416,9 +602,10 @@ proc enclosure::inspect {width height wells taps devices} {
     set empty [lrepeat [expr {$nx * $ny}] 0]
     set well [mark $empty $wells $xs $ys $nx]
     set tap [mark $empty $taps $xs $ys $nx]
+    set implant [mark $empty $implants $xs $ys $nx]
     set ring {}
-    foreach w $well t $tap {
-        lappend ring [expr {$w && $t}]
+    foreach w $well t $tap i $implant {
+        lappend ring [expr {$w && $t && $i}]
     }
     set device [mark $empty $devices $xs $ys $nx]
 
@@ -525,8 +712,9 @@ proc enclosure::flood {ring device nx ny foundVar} {
 
 # The gap is where the path squeezes between ring material: a diagonal
 # step between two ring squares, or else the square whose free run across
-# it, ended by ring on both sides, is the narrowest, the first one on the
-# way in among equals. Failing both, it is where the path enters the outline.
+# it, along an axis or a diagonal and ended by ring on both sides, is the
+# narrowest, the first one on the way in among equals. Failing both, it is
+# where the path enters the outline.
 proc enclosure::gap {ring path nx ny xs ys} {
     set previous -1
     set entry -1
@@ -551,7 +739,8 @@ proc enclosure::gap {ring path nx ny xs ys} {
         if {$entry < 0} {
             set entry $k
         }
-        foreach width [list [span $ring $i $j 1 0 $nx $ny $xs] [span $ring $i $j 0 1 $nx $ny $ys]] {
+        foreach {di dj} {1 0 0 1 1 1 1 -1} {
+            set width [span $ring $i $j $di $dj $nx $ny $xs $ys]
             if {$width ne "" && ($best < 0 || $width < $best_width)} {
                 set best $k
                 set best_width $width
@@ -564,9 +753,10 @@ proc enclosure::gap {ring path nx ny xs ys} {
     return [centre $entry $nx $xs $ys]
 }
 
-# Length of the free run through square (i, j) along the axis (di, dj)
-# between ring squares at both ends, or "" where it reaches the outside.
-proc enclosure::span {ring i j di dj nx ny edges} {
+# Free run through square (i, j) along the step (di, dj) between ring
+# squares at both ends, as the distance between their facing corners, or
+# "" where it reaches the outside.
+proc enclosure::span {ring i j di dj nx ny xs ys} {
     set ends {}
     foreach sign {-1 1} {
         set a $i
@@ -581,10 +771,12 @@ proc enclosure::span {ring i j di dj nx ny edges} {
                 break
             }
         }
-        lappend ends [expr {$di ? $a : $b}]
+        lappend ends $a $b
     }
-    lassign $ends low high
-    expr {[lindex $edges $high] - [lindex $edges [expr {$low + 1}]]}
+    lassign $ends a0 b0 a1 b1
+    set dx [expr {$di ? [lindex $xs [expr {max($a0, $a1)}]] - [lindex $xs [expr {min($a0, $a1) + 1}]] : 0}]
+    set dy [expr {$dj ? [lindex $ys [expr {max($b0, $b1)}]] - [lindex $ys [expr {min($b0, $b1) + 1}]] : 0}]
+    expr {hypot($dx, $dy)}
 }
 
 # REPORT
@@ -596,10 +788,9 @@ proc enclosure::microns {value} {
 proc enclosure::run {} {
     variable folder
     variable cells
+    variable flats
     variable micron
-    variable well_aliases
-    variable tap_aliases
-    variable device_aliases
+    variable layers
 
     set layout [setting LAYOUT]
     set top [setting TOP readout_column]
@@ -610,39 +801,23 @@ proc enclosure::run {} {
     }
     puts "enclosure: layout $layout, top $top, cell $target, count $expected"
 
+    set folder [exec mktemp -d -t enclosure.XXXXXX]
     read_layout [file normalize $layout] $top
     set micron [expr {round([cif scale out] * 1e7) / 1e7}]
 
-    set folder [exec mktemp -d -t enclosure.XXXXXX]
-    set flat [dump $top]
-
     set cells [dict create]
-    foreach cell [cells_below $top] {
-        dict set cells $cell [read_mag [file join $folder $cell.mag] {}]
+    foreach cell [dump $top] {
+        dict set cells $cell [read_mag [file join $folder $cell.mag] $layers]
     }
-    set flat_data [read_mag [file join $folder $flat.mag] *]
-
-    set well_types [types $well_aliases]
-    set tap_types [types $tap_aliases]
-    set device_types [types $device_aliases]
-    set wells {}
-    set taps {}
-    set devices {}
-    dict for {section rects} [dict get $flat_data rects] {
-        if {[catch {tech layers $section} type] || [llength $type] != 1} {
-            fail "the flat cell has paint of unknown type $section"
-        }
-        if {$type in $well_types} {
-            lappend wells {*}$rects
-        } elseif {$type in $tap_types} {
-            lappend taps {*}$rects
-        } elseif {$type in $device_types} {
-            lappend devices {*}$rects
-        }
-    }
+    set flats [dict create]
+    set geometry [flat $top]
+    set wells [dict get $geometry nwell]
+    set taps [dict get $geometry tap]
+    set implants [dict get $geometry nsdm]
+    set devices [dict get $geometry diff]
 
     set reasons {}
-    if {![dict get $flat_data paint] && ![llength [dict get $cells $top uses]]} {
+    if {![dict get $cells $top paint] && ![llength [dict get $cells $top uses]]} {
         lappend reasons "cell $top is empty"
     }
 
@@ -669,6 +844,7 @@ proc enclosure::run {} {
     set size 2000
     set well_bins [bin_rects $wells $size]
     set tap_bins [bin_rects $taps $size]
+    set implant_bins [bin_rects $implants $size]
     set device_bins [bin_rects $devices $size]
     set results [dict create]
     set open {}
@@ -678,7 +854,7 @@ proc enclosure::run {} {
         lassign $box x0 y0 x1 y1
         set key [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
             [clip $well_bins $size $box] [clip $tap_bins $size $box] \
-            [clip $device_bins $size $box]]
+            [clip $implant_bins $size $box] [clip $device_bins $size $box]]
         if {![dict exists $results $key]} {
             dict set results $key [inspect {*}$key]
         }

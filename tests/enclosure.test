@@ -307,7 +307,7 @@ test enclosure-5.11 {Magic cells without the readout_cell file fail} -setup {
     file delete [file join $folder readout_cell.mag]
 } -body {
     outcome [enclosure LAYOUT=[file join $folder readout_column.mag] COUNT=64]
-} -match glob -result {1 {ENCLOSURE FAIL: cell readout_cell is empty; 64 of 64 readout_cell rings undecided, first * no device inside the outline}}
+} -match glob -result {1 {ENCLOSURE FAIL: Magic could not write cell readout_column of */missing_cell/readout_column.mag as GDS}}
 
 # COUNT
 test enclosure-6.1 {63 cells against COUNT=64 fail} -body {
@@ -347,31 +347,40 @@ test enclosure-7.4 {KLayout fails on a missing file} -body {
 } -result 1
 
 # THE BUILT CELL
-# Copies of build/gds/readout_cell.gds, changed by real.tcl. Single cells sit
-# at (5, 10) in the top cell. The inner n-tap strip runs at y = 11.7 to
-# 12.1 um of the cell, so cuts above it leave the lower half closed.
+# Copies of build/gds/readout_cell.gds, changed by real.tcl, or by stream.py
+# where Magic's kit cannot draw the change. Single cells sit at (5, 10) in
+# the top cell. The inner n-tap strip runs at y = 11.7 to 12.1 um of the
+# cell, so cuts above it leave the lower half closed.
+set stream_cases {implant_north skewed skewed_north skewed_uneven magnified
+    magnified_north magnified_odd magnified_absolute turned triangle}
 set real_cases {
-    clean        1 pass {}
-    array        8 pass {}
-    strip_cut    1 pass {}
-    edge_touch   1 pass {}
-    deep         1 pass {}
-    north        1 fail {15 29 15.2 30}
-    south        1 fail {15 10 15.2 11}
-    east_high    1 fail {29 26 30 26.2}
-    east_low     1 fail {29 17 30 17.2}
-    west_high    1 fail {5 26 6 26.2}
-    west_low     1 fail {5 17 6 17.2}
-    north_east   1 fail {28.8 28.8 30 30}
-    north_west   1 fail {5 28.8 6.2 30}
-    south_east   1 fail {28.8 10 30 11.2}
-    south_west   1 fail {5 10 6.2 11.2}
-    tap_north    1 fail {5.84 29 29.16 30}
-    corner_touch 1 fail {15 29.4 15 29.4}
-    device_out   1 fail {}
-    array_north  8 fail {10 19 10.2 20}
-    outside_ring 1 fail {15 10 15.2 11}
-    deep_south   1 fail {}
+    clean           1 pass {}
+    array           8 pass {}
+    strip_cut       1 pass {}
+    edge_touch      1 pass {}
+    deep            1 pass {}
+    north           1 fail {15 29 15.2 30}
+    south           1 fail {15 10 15.2 11}
+    east_high       1 fail {29 26 30 26.2}
+    east_low        1 fail {29 17 30 17.2}
+    west_high       1 fail {5 26 6 26.2}
+    west_low        1 fail {5 17 6 17.2}
+    north_east      1 fail {28.8 28.8 30 30}
+    north_west      1 fail {5 28.8 6.2 30}
+    south_east      1 fail {28.8 10 30 11.2}
+    south_west      1 fail {5 10 6.2 11.2}
+    tap_north       1 fail {5.84 29 29.16 30}
+    corner_touch    1 fail {15 29.4 15 29.4}
+    device_out      1 fail {}
+    array_north     8 fail {10 19 10.2 20}
+    outside_ring    1 fail {15 10 15.2 11}
+    deep_south      1 fail {}
+    ndiff_west      1 fail {5 25 5.2 25.5}
+    implant_north   1 fail {15 29 15.2 30}
+    skewed          4 pass {}
+    skewed_north    4 fail {15 29 15.2 30}
+    magnified       1 pass {}
+    magnified_north 1 fail {25 48 25.4 50}
 }
 set real_drawn 0
 
@@ -382,12 +391,20 @@ proc real {case} {
         if {![file exists $source]} {
             error "$source is not built"
         }
-        set names [lmap {name count verdict box} $::real_cases {set name}]
-        file mkdir [file join $::work real]
+        set names {}
+        foreach {name count verdict box} $::real_cases {
+            if {$name ni $::stream_cases} {
+                lappend names $name
+            }
+        }
+        set out [file join $::work real]
+        set cases [file join $::root tests cases enclosure]
+        file mkdir $out
         in_folder $::work {
-            exec env SOURCE=$source CASES=$names OUT=[file join $::work real] \
-                {*}$::magic [file join $::root tests cases enclosure real.tcl] \
-                < /dev/null > real.out 2>@1
+            exec env SOURCE=$source CASES=$names OUT=$out \
+                {*}$::magic [file join $cases real.tcl] < /dev/null > real.out 2>@1
+            exec env SOURCE=$source CASES=$::stream_cases OUT=$out \
+                $::env(PYTHON_EXE) [file join $cases stream.py] > stream.out 2>@1
         }
     }
     set path [file join $::work real $case.gds]
@@ -456,5 +473,59 @@ test enclosure-9.7 {KLayout fails an empty file} -body {
 test enclosure-9.8 {a closed ring around no device fails in both methods} -body {
     list [outcome [enclosure LAYOUT=[layout bare] COUNT=1]] [outcome [klayout [layout bare] 1]]
 } -match glob -result {{1 {ENCLOSURE FAIL: 1 of 1 readout_cell rings undecided, first readout_cell_0, no device inside the outline}} {1 {KLAYOUT FAIL: no device inside the outline *}}}
+
+# PLACEMENTS
+# Outlines of open rings as each method prints them, in um
+proc open_outlines {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^open: \S+ outline (\S+) (\S+) (\S+) (\S+) } $line - x0 y0 x1 y1]
+                || [regexp {^open: outline \(([^,]+),([^;]+);([^,]+),([^)]+)\)$} $line - x0 y0 x1 y1]} {
+            lappend result [lmap value [list $x0 $y0 $x1 $y1] {format %g $value}]
+        }
+    }
+    lsort $result
+}
+
+test enclosure-10.1 {both methods place the cells of a skewed array} -body {
+    set path [real skewed_north]
+    list [open_outlines [dict get [enclosure LAYOUT=$path COUNT=4] text]] \
+        [open_outlines [dict get [klayout $path 4] text]]
+} -result [lrepeat 2 {{35 15 60 35} {35 40 60 60} {5 10 30 30} {5 35 30 55}}]
+
+test enclosure-10.2 {both methods place a cell magnified 2x} -body {
+    set path [real magnified_north]
+    list [open_outlines [dict get [enclosure LAYOUT=$path COUNT=1] text]] \
+        [open_outlines [dict get [klayout $path 1] text]]
+} -result {{{5 10 55 50}} {{5 10 55 50}}}
+
+foreach {number case message} {
+    3 magnified_odd {a reference to readout_cell has magnification 1.5, which Magic rounds}
+    4 turned {a reference to readout_cell is turned by 45.0 degrees, which Magic rounds}
+    5 magnified_absolute {a reference to readout_cell has an absolute magnification or angle, which Magic ignores}
+    6 skewed_uneven {an array of readout_cell has a lattice that does not divide into 2 x 2}
+    7 triangle {*/readout_cell.mag has non-Manhattan diff, which the check does not read}
+} {
+    test enclosure-10.$number "a placement Magic would misread fails: $case" -body {
+        outcome [enclosure LAYOUT=[real $case] COUNT=[expr {$case eq "skewed_uneven" ? 4 : 1}]]
+    } -match glob -result [list 1 "ENCLOSURE FAIL: $message"]
+}
+
+# OPEN RINGS
+# The sign-off faults look for this phrase, which a wrong count must not print.
+test enclosure-11.1 {both methods name open rings in the same words} -body {
+    set path [real north]
+    list [string match "*readout_cell rings not closed*" [dict get [enclosure LAYOUT=$path COUNT=1] last]] \
+        [string match "*readout_cell rings not closed*" [dict get [klayout $path 1] last]]
+} -result {1 1}
+
+test enclosure-11.2 {neither method names open rings on a wrong count} -body {
+    set path [real clean]
+    set magic_result [enclosure LAYOUT=$path COUNT=2]
+    set klayout_result [klayout $path 2]
+    list [dict get $magic_result code] [dict get $klayout_result code] \
+        [string match "*rings not closed*" [dict get $magic_result text]] \
+        [string match "*rings not closed*" [dict get $klayout_result text]]
+} -result {1 1 0 0}
 
 cleanupTests

@@ -96,6 +96,7 @@ proc draw {case} {
         edge_touch   {cell; edge_touch; single}
         strip_cut    {cell; cut $::ring_layers 12 11.5 12.2 12.3; single}
         device_out   {cell; cut nwell 11.5 19.88 12.8 20; rect ndiff 12 19.9 12.3 20; single}
+        ndiff_west   {cell; rect ndiff 0.03 15 0.15 15.5; single}
         outside_ring {cell; cut_at south; ring_outside}
         deep         {cell; deep_rotated}
         deep_south   {cell; cut_at south; deep_rotated}
