@@ -80,3 +80,25 @@ port                              connection
 The tile has no periphery, so the two column tracks of ``reset``, ``vbias_dead`` and ``vref_dead`` are not joined inside it. The configuration lists them as joined by the level above, where the column periphery will join them. The two ``vdd`` tracks meet through the shared n-well of the guard rings and the two ``vss`` tracks through the substrate, which is how the extraction joins them. In the column the periphery straps both in metal.
 
 In ``signoff run`` at commit 6fc4170, run by ``.ci/run`` on a clean clone, the tile's 280 devices and 17 ports match in LVS and it has no DRC violation. Both methods of the enclosure check find its four cells inside closed rings. The fault ``tile_gap`` moves the right column 0.2 um away from the left one, and it fails LVS in every sign-off run. The readout cell and the bias mirror are drawn to the same shapes and labels as at commit 3b076fb, before the router moved into the package (a layer-by-layer XOR in KLayout, run once outside the repository and empty for both cells). Their figures in that run are unchanged: event to hit at most 3.44 ns (``ss_cold``), dead time 38.4 to 58.4 ns, idle current 0.70 uA (``ff_hot``).
+
+Enclosure rule
+--------------
+
+Every ``readout_cell`` sits inside its own closed n-well guard ring. The enclosure check proves this on the GDS of any cell that places readout cells, with two methods written apart, one in Magic and one in KLayout. Both apply the rule below to the layout read flat, so ring material drawn in a parent counts as much as the cell's own.
+
+=========  ===========================================================================================
+term       meaning
+=========  ===========================================================================================
+ring tap   tap diffusion (65/44) that is covered by n+ implant (nsdm, 93/44) and lies inside n-well (64/20)
+device     any diffusion on 65/20, whatever its implant
+outline    the bounding box of an instance of the cell, on all layers
+=========  ===========================================================================================
+
+A tap without its implant is not ring tap, and an n+ diffusion in the ring's n-well is a device, not tap. For each instance, the search starts outside the outline and runs inward over everything that is not ring tap. Ring pieces that meet only at a corner leave a way through. The ring is closed when the search reaches no device inside the outline. The check fails on an open ring, on an instance with no device inside its outline, and when the number of instances differs from the expected count.
+
+Two layouts decided by this rule, each on a copy of the built cell:
+
+- The n+ implant removed over 0.2 um of the north ring tap leaves the ring open.
+- An n+ diffusion of 0.12 x 0.5 um in the west ring n-well, between the outline and the tap, is a device outside the ring, so the ring is open.
+
+Magic's input rules for the kit read both as n-tap, so the Magic method reads the rule's layers through a technology file of its own (``checks/enclosure.tech``), which keeps every layer on a plane of its own. A Magic cell is judged as the GDS that Magic writes from it. Magic cannot hold an array whose lattice vectors do not run along the axes of the child, nor a magnified array, so the Magic method writes such arrays out as single references before it reads them, and it applies the placements of the cells itself. It fails on what Magic would read rounded or not at all: a magnification that is not an integer, an angle that is not a multiple of 90 degrees, an absolute magnification or angle, and non-Manhattan shapes on the rule's layers.
