@@ -19,7 +19,7 @@ LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
 
-.PHONY: all netlist layout sized sizing check test misses signoff lock clean enclosure schematics svg
+.PHONY: all netlist layout sized sizing check test misses signoff lock clean enclosure enclosure-magic enclosure-klayout schematics svg
 
 all: netlist layout sized svg
 
@@ -90,19 +90,33 @@ $(BUILD)/sizing/sizes.tcl: $(SIZING) $(SIZED)
 
 # CHECKS
 PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
-ENCLOSURE := LAYOUT=$(BUILD)/gds/readout_cell_probe.gds TOP=readout_cell_probe CELL=readout_cell COUNT=1 \
-	$(MAGIC) checks/enclosure.tcl
-ENCLOSURE_KLAYOUT = $(PYTHON_EXE) checks/enclosure_klayout.py \
-	$(BUILD)/gds/readout_cell_probe.gds readout_cell_probe readout_cell 1
+PROBE := $(BUILD)/gds/readout_cell_probe.gds
+TILE  := $(BUILD)/gds/readout_tile.gds
+ENCLOSURE_MAGIC   = $(MAGIC) checks/enclosure.tcl < /dev/null
+ENCLOSURE_KLAYOUT = $(PYTHON_EXE) checks/enclosure_klayout.py
 
-$(BUILD)/gds/readout_cell_probe.gds: $(BUILD)/gds/readout_cell.gds checks/probe_top.tcl
+$(PROBE): $(BUILD)/gds/readout_cell.gds checks/probe_top.tcl
 	CELL=readout_cell $(MAGIC) checks/probe_top.tcl < /dev/null > $(BUILD)/gds/probe.log 2>&1 || { cat $(BUILD)/gds/probe.log; exit 1; }
 
-enclosure: $(BUILD)/gds/readout_cell_probe.gds $(BUILD)/gds/readout_tile.gds
-	$(ENCLOSURE) < /dev/null
-	$(ENCLOSURE_KLAYOUT)
-	LAYOUT=$(BUILD)/gds/readout_tile.gds TOP=readout_tile CELL=readout_cell COUNT=4 $(MAGIC) checks/enclosure.tcl < /dev/null
-	$(PYTHON_EXE) checks/enclosure_klayout.py $(BUILD)/gds/readout_tile.gds readout_tile readout_cell 4
+# Each method checks both layouts even when the first fails, and `make
+# enclosure` runs both methods, so that each one stands on its own.
+enclosure-magic: $(PROBE) $(TILE)
+	@status=0; \
+	LAYOUT=$(PROBE) TOP=readout_cell_probe CELL=readout_cell COUNT=1 $(ENCLOSURE_MAGIC) || status=1; \
+	LAYOUT=$(TILE) TOP=readout_tile CELL=readout_cell COUNT=4 $(ENCLOSURE_MAGIC) || status=1; \
+	exit $$status
+
+enclosure-klayout: $(PROBE) $(TILE)
+	@status=0; \
+	$(ENCLOSURE_KLAYOUT) $(PROBE) readout_cell_probe readout_cell 1 || status=1; \
+	$(ENCLOSURE_KLAYOUT) $(TILE) readout_tile readout_cell 4 || status=1; \
+	exit $$status
+
+enclosure: $(PROBE) $(TILE)
+	@status=0; \
+	$(MAKE) --no-print-directory enclosure-magic || status=1; \
+	$(MAKE) --no-print-directory enclosure-klayout || status=1; \
+	exit $$status
 
 lock:
 	signoff lock

@@ -87,6 +87,7 @@ def main(arguments):
         print("KLAYOUT FAIL: bad arguments")
         return 1
     path, top_name, cell_name, expected = arguments
+    print(f"enclosure: layout {path}, top {top_name}, cell {cell_name}, count {expected}")
     try:
         count = check(path, top_name, cell_name, int(expected))
     except Failure as failure:

@@ -31,12 +31,12 @@ The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decod
 
 ## Own checks
 
-The guard-ring enclosure check runs in Magic on a GDS or Magic layout. It needs exactly the expected number of `readout_cell` instances, and for each one it searches from outside the instance's outline inward, over everything that is not n-well covered by n-tap, and fails if the search reaches a device (any diffusion other than tap) inside the outline. Ring pieces that meet only at a corner count as open, and an instance with no device fails:
+The guard-ring enclosure check applies the rule in Layout package, section Enclosure rule, to a GDS or Magic layout. It needs exactly the expected number of `readout_cell` instances, and for each one it searches from outside the instance's outline inward, over everything that is not ring tap (tap diffusion under n+ implant inside n-well), and fails if the search reaches a device (any diffusion on 65/20) inside the outline. Ring pieces that meet only at a corner count as open, and an instance with no device fails. The Magic method reads the rule's layers as drawn, through its own technology file `checks/enclosure.tech`, and judges Magic cells as the GDS that Magic writes from them:
 
     LAYOUT=build/gds/readout_column.gds TOP=readout_column CELL=readout_cell COUNT=64 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/enclosure.tcl
 
-`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions, and `tests/enclosure.test` runs both on drawn test cells and on cut copies of the built `readout_cell`. `make enclosure` runs both on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
+`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions (`$PYTHON_EXE checks/enclosure_klayout.py LAYOUT TOP CELL COUNT`). Both print `N of M readout_cell rings not closed` for open rings, and a wrong count in other words. `tests/enclosure.test` runs both on drawn test cells and on changed copies of the built `readout_cell` (`tests/cases/enclosure/real.tcl` in Magic, and `stream.py` in KLayout for what Magic's kit cannot draw, such as a tap without its implant or a skewed array). `make enclosure-magic` and `make enclosure-klayout` each run one method on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. `make enclosure` runs both and fails if either fails, and the sign-off faults of the guard ring run each method on its own. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
 
 ## Layout of the repository
 
