@@ -309,6 +309,21 @@ test enclosure-5.11 {Magic cells without the readout_cell file fail} -setup {
     outcome [enclosure LAYOUT=[file join $folder readout_column.mag] COUNT=64]
 } -match glob -result {1 {ENCLOSURE FAIL: Magic could not write cell readout_column of */missing_cell/readout_column.mag as GDS}}
 
+test enclosure-5.12 {a check without its technology file fails} -setup {
+    set folder [file join $work no_technology]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $check $folder
+} -body {
+    set output [file join $work no_technology.out]
+    catch {exec env LAYOUT=[layout single] COUNT=1 {*}$magic [file join $folder enclosure.tcl] \
+        < /dev/null > $output 2>@1}
+    set file [open $output]
+    set last [lindex [split [string trimright [read $file] \n] \n] end]
+    close $file
+    set last
+} -match glob -result {ENCLOSURE FAIL: technology file */no_technology/enclosure.tech cannot be read}
+
 # COUNT
 test enclosure-6.1 {63 cells against COUNT=64 fail} -body {
     outcome [enclosure LAYOUT=[layout short] COUNT=64]
