@@ -59,7 +59,7 @@ First review
      - Own checks that pass on missing input.
      - major
      - The enclosure check searches the whole hierarchy, needs exactly the expected number of instances, and searches each instance from outside its outline inward for a device, so that an inner tap strip cannot hide a cut. The Verilog comparison, not built yet, is to fail on a missing or short sequence.
-     - ``tests/enclosure.test``: empty layout, missing, garbled, truncated and empty files, a count one short and one long, cells one level deeper, a cell with no device (``enclosure-9.8``), and both methods on cut copies of the built ``readout_cell`` (``enclosure-8.*``: each side cut above and below the inner strip, each corner removed, the north tap removed, tap pieces meeting at a corner, a device outside the ring, a 4 x 2 array with a north cut, a closed ring outside the outline, and a cut cell two levels down and rotated). The ``guard_ring_gap`` and ``guard_ring_gap_upper`` faults (cuts below and above the inner strip) run in every sign-off run. ``tests/monoflop_study.test`` fails unless the study's known number of tests ran with none skipped. The Verilog comparison is open (``kaklet:pattern_compare``).
+     - ``tests/enclosure.test``: empty layout, missing, garbled, truncated and empty files, a count one short and one long, cells one level deeper, a cell with no device (``enclosure-9.8``), and both methods on cut copies of the built ``readout_cell`` (``enclosure-8.*``: each side cut above and below the inner strip, each corner removed, the north tap removed, tap pieces meeting at a corner, a device outside the ring, a 4 x 2 array with a north cut, a closed ring outside the outline, and a cut cell two levels down and rotated). Both methods apply one rule, written in the layout note, and agree on an n-tap without its implant, an n+ diffusion in the ring n-well, an array reference with skewed lattice vectors and a magnified cell (``enclosure-8.*`` and ``enclosure-10.*``). The cuts below and above the inner strip run in every sign-off run as four faults, each gap under each method on its own (``guard_ring_gap_magic``, ``guard_ring_gap_klayout``, ``guard_ring_gap_upper_magic``, ``guard_ring_gap_upper_klayout``), caught by the text that names open rings, which a wrong count does not print (``enclosure-11.*``). ``tests/monoflop_study.test`` fails unless the study's known number of tests ran with none skipped. The Verilog comparison is open (``kaklet:pattern_compare``).
    * - 10
      - Hit-OR precharge gated by the active-high ``reset``.
      - minor

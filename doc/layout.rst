@@ -6,20 +6,20 @@ Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``ka
 Package
 -------
 
-==============  ====================================================================================
-file            content
-==============  ====================================================================================
-``rules.tcl``   the design rules the generators use, by name (``kaklet::rule m2_space``), each with the kit rule it stands for
-``draw.tcl``    snap to the 5 nm grid, rectangles recorded or painted in one paint order, contacts, vias, ports
-``device.tcl``  single transistors with their pins as boxes
-``matched.tcl`` common-centroid pair and mirror with dummies
-``logic.tcl``   inverter and transmission-gate tiles
-``ring.tcl``    taps and the n-well guard ring
-``stack.tcl``   rows of fingers sharing diffusion (``fold``, ``abba_pair``, ``plan_stack``, ``draw_stack``), gate contacts on the routing grid
-``route.tcl``   routing grid, shape store, tapped rails, the A* router over metal 1 and 2, via2 landings and probe labels
-``edges.tcl``   reader of cell edges files
-``netlist.tcl`` ports and device sizes of a subcircuit in the schematic netlist, refusing every line that is not a kit device
-==============  ====================================================================================
+===============  ===================================================================================
+file             content
+===============  ===================================================================================
+``rules.tcl``    the design rules the generators use, by name (``kaklet::rule m2_space``), each with the kit rule it stands for
+``draw.tcl``     snap to the 5 nm grid, rectangles recorded or painted in one paint order, contacts, vias, ports
+``device.tcl``   single transistors with their pins as boxes
+``matched.tcl``  common-centroid pair and mirror with dummies
+``logic.tcl``    inverter and transmission-gate tiles
+``ring.tcl``     taps and the n-well guard ring
+``stack.tcl``    rows of fingers sharing diffusion (``fold``, ``abba_pair``, ``plan_stack``, ``draw_stack``), gate contacts on the routing grid
+``route.tcl``    routing grid, shape store, tapped rails, the A* router over metal 1 and 2, via2 landings and probe labels
+``edges.tcl``    reader of cell edges files
+``netlist.tcl``  ports and device sizes of a subcircuit in the schematic netlist, refusing every line that is not a kit device
+===============  ===================================================================================
 
 The boxed primitives return their pins as rectangles, and the stacks return theirs as nodes of the routing grid. The router joins both. Its grid has a 0.23 um pitch, set by a 0.32 um metal square and the 0.14 um metal space, so two squares either overlap or are legally apart. ``router_reset`` starts a cell with its outline and the position of the first track, ``route_setup`` turns pins and drawn metal into terminals, and ``route_order`` takes the cell's own priority groups (the readout cell routes the supplies first, then the timing node and the comparator). Nets that fail are routed first in the next pass.
 
