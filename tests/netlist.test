@@ -139,9 +139,9 @@ proc edit {path replacements} {
 }
 
 # Builds CELL in a copy of the layout folder and the built netlist, after the
-# edits {FILE {OLD NEW ...} ...} to files of the copy; returns the exit status
-# and the build's error line.
-proc build_copy {name cell edits} {
+# edits {FILE {OLD NEW ...} ...} to files of the copy and an optional patch;
+# returns the exit status and the build's error line.
+proc build_copy {name cell edits {patch {}}} {
     set tree [file join $::work $name]
     file delete -force $tree
     file mkdir [file join $tree build netlist]
@@ -149,6 +149,9 @@ proc build_copy {name cell edits} {
     file copy [file join $::root build netlist $cell.spice] [file join $tree build netlist]
     foreach {file replacements} $edits {
         edit [file join $tree $file] $replacements
+    }
+    if {$patch ne ""} {
+        exec patch -s -d $tree -p1 -i $patch
     }
     set log [file join $tree build.log]
     set status [catch {exec env CELL=$cell {*}$::magic [file join $tree layout build.tcl] \
@@ -202,46 +205,146 @@ proc mirror_edits {args} {
     return [list $::mirror_netlist $replacements]
 }
 
+# resized FROM TO LINE ...: each device line start and its copy with FROM changed to TO, for mirror_edits
+proc resized {from to args} {
+    set pairs {}
+    foreach line $args {
+        lappend pairs $line [string map [list $from $to] $line]
+    }
+    return $pairs
+}
+
 test netlist-mirror-1 {bias_mirror builds from its netlist as it stands} -body {
     build_copy mirror_unedited bias_mirror {}
 } -result {0 {build: wrote bias_mirror with ports ibias_dead vbias_dead vref_dead vdd vss}}
 
+# The last four sizes lie just past the limits of the routes, at 0.165 um where
+# the li space is 0.17 um and at 0.455 um where two met2 tracks need 0.46 um.
 foreach {number name edits message} [list \
     2 pair_first [mirror_edits $pd [string map {W=8 W=6} $pd]] \
         {the pair devices must match, XMpd is pfet_01v8_lvt W=6 L=8 and XMpm is pfet_01v8_lvt W=8 L=8} \
     3 pair_second [mirror_edits $pm [string map {L=8 L=7.995} $pm]] \
         {the pair devices must match, XMpd is pfet_01v8_lvt W=8 L=8 and XMpm is pfet_01v8_lvt W=8 L=7.995} \
-    4 pair_wider [mirror_edits $pd [string map {W=8 W=8.01} $pd] $pm [string map {W=8 W=8.01} $pm]] \
-        {the pair is pfet_01v8_lvt W=8.01 L=8 in the netlist, the layout was checked at pfet_01v8_lvt W=8 L=8 only} \
-    5 pair_model [mirror_edits $pd [string map {_lvt ""} $pd] $pm [string map {_lvt ""} $pm]] \
-        {the pair is pfet_01v8 W=8 L=8 in the netlist, the layout was checked at pfet_01v8_lvt W=8 L=8 only} \
-    6 mirror_longer [mirror_edits $nr [string map {L=6 L=6.005} $nr]] \
-        {the mirror is nfet_01v8_lvt W=2 L=6.005 in the netlist, the layout was checked at nfet_01v8_lvt W=2 L=6 only} \
-    7 mirror_narrower [mirror_edits $nr [string map {W=2 W=1.99} $nr]] \
-        {the mirror is nfet_01v8_lvt W=1.99 L=6 in the netlist, the layout was checked at nfet_01v8_lvt W=2 L=6 only} \
-    8 divider_top [mirror_edits $vt [string map {L=8 L=7.99} $vt]] \
+    4 pair_model [mirror_edits {*}[resized _lvt "" $pd $pm]] \
+        {the pair is pfet_01v8 W=8 L=8 in the netlist, the layout draws it as pfet_01v8_lvt} \
+    5 divider_top [mirror_edits $vt [string map {L=8 L=7.99} $vt]] \
         {the divider devices must match, XMvt is pfet_01v8_lvt W=0.42 L=7.99 and XMvm is pfet_01v8_lvt W=0.42 L=8} \
-    9 divider_bottom [mirror_edits $vb [string map {W=0.42 W=0.5} $vb]] \
+    6 divider_bottom [mirror_edits $vb [string map {W=0.42 W=0.5} $vb]] \
         {the divider devices must match, XMvt is pfet_01v8_lvt W=0.42 L=8 and XMvb is pfet_01v8_lvt W=0.5 L=8} \
-    10 divider_longer [mirror_edits $vt [string map {L=8 L=8.005} $vt] $vm [string map {L=8 L=8.005} $vm] \
-        $vb [string map {L=8 L=8.005} $vb]] \
-        {the divider is pfet_01v8_lvt W=0.42 L=8.005 in the netlist, the layout was checked at pfet_01v8_lvt W=0.42 L=8 only} \
-    11 decap_first [mirror_edits $db [string map {W=4 W=4.005} $db]] \
+    7 decap_first [mirror_edits $db [string map {W=4 W=4.005} $db]] \
         {the decap devices must match, XMdb is nfet_01v8_lvt W=4.005 L=4 and XMdr is nfet_01v8_lvt W=4 L=4} \
-    12 decap_second [mirror_edits $dr [string map {L=4 L=3} $dr]] \
+    8 decap_second [mirror_edits $dr [string map {L=4 L=3} $dr]] \
         {the decap devices must match, XMdb is nfet_01v8_lvt W=4 L=4 and XMdr is nfet_01v8_lvt W=4 L=3} \
-    13 decap_shorter [mirror_edits $db [string map {L=4 L=3.995} $db] $dr [string map {L=4 L=3.995} $dr]] \
-        {the decap is nfet_01v8_lvt W=4 L=3.995 in the netlist, the layout was checked at nfet_01v8_lvt W=4 L=4 only} \
-    14 extra_device [mirror_edits $dr "XMextra vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 m=1\n$dr"] \
+    9 extra_device [mirror_edits $dr "XMextra vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 m=1\n$dr"] \
         {XMextra of the netlist has no place in the layout} \
-    15 missing_device [mirror_edits $nr "*$nr"] \
+    10 missing_device [mirror_edits $nr "*$nr"] \
         {device XMnr missing from the netlist} \
-    16 folded_device [mirror_edits "${dr}nf=1" "${dr}nf=2"] \
+    11 folded_device [mirror_edits "${dr}nf=1" "${dr}nf=2"] \
         {XMdr has nf=2 m=1, the layout folds each device itself} \
+    12 mirror_wide [mirror_edits {*}[resized W=2 W=3.23 $nr]] \
+        {Mdr's vref_dead bar crosses Mnr 0.165 um above its strips, less than the li space} \
+    13 mirror_short [mirror_edits {*}[resized "L=6 W=2" "L=1.395 W=3" $nr]] \
+        {Mdr's vref_dead bar ends 0.165 um short of Mnr's gate bar, less than the li space} \
+    14 divider_reaching [mirror_edits {*}[resized L=6 L=0.5 $nr] {*}[resized L=8 L=10.365 $vt $vm $vb]] \
+        {Mdr's vref_dead bar ends 0.165 um short of Mdb's gate bar, less than the li space} \
+    15 pair_short [mirror_edits {*}[resized L=8 L=3.28 $pd $pm]] \
+        {the vref_dead and vbias_dead met2 routes come closer than the met2 space} \
 ] {
-    test netlist-mirror-$number "bias_mirror stops on netlist sizes it does not take: $name" -body {
+    test netlist-mirror-$number "bias_mirror stops on netlist sizes it cannot place: $name" -body {
         build_copy mirror_$name bias_mirror $edits
     } -result [list 1 "build: bias_mirror: $message"]
 }
+
+# SIZED COPIES
+source [file join $cases lvs.tcl]
+set extract_drc [file join $cases extract_drc.tcl]
+
+proc log_tail {path} {
+    if {![file readable $path]} {
+        return "no log"
+    }
+    return [join [lrange [split [string trimright [read_file $path]] \n] end-3 end] \n]
+}
+
+# check_copy NAME: full DRC and LVS of the built copy NAME against its own netlist
+proc check_copy {name} {
+    set tree [file join $::work $name]
+    set log [file join $tree check.log]
+    if {[catch {exec env TREE=$tree {*}$::magic $::extract_drc < /dev/null >& $log}]} {
+        error "Magic check of $name failed: [log_tail $log]"
+    }
+    set entry [dict get [read_file [file join $tree check results.tcl]] bias_mirror]
+    set drc [dict get $entry drc]
+    if {[dict get $drc style] ne "drc(full)"} {
+        error "DRC style [dict get $drc style]"
+    }
+    set total [dict get $drc total]
+    set rules [dict keys [dict get $drc why]]
+    if {$total > 0 && ![llength $rules]} {
+        error "drc count total is $total with no error listed"
+    }
+    lassign [lvs [dict get $entry spice] [file join $tree $::mirror_netlist] bias_mirror [file join $tree check]] dummies verdict
+    return [list drc $total rules $rules dummies $dummies lvs $verdict]
+}
+
+# sized NAME EDITS: builds the copy NAME and checks it
+proc sized {name edits} {
+    set built [build_copy $name bias_mirror $edits]
+    if {[lindex $built 0]} {
+        return $built
+    }
+    return [check_copy $name]
+}
+
+# Each copy keeps its four end dummies, which the LVS drops. The last two copies
+# sit at the limits of the routes.
+set sizes [list \
+    1 divider_six [mirror_edits {*}[resized L=8 L=6 $vt $vm $vb]] \
+    2 divider_ten [mirror_edits {*}[resized L=8 L=10 $vt $vm $vb]] \
+    3 pair_six [mirror_edits {*}[resized "L=8 W=8" "L=6 W=6" $pd $pm]] \
+    4 mirror_three [mirror_edits {*}[resized "L=6 W=2" "L=4 W=3" $nr]] \
+    5 decap_three [mirror_edits {*}[resized "L=4 W=4" "L=3 W=3" $db $dr]] \
+    6 pair_long_divider_wide [mirror_edits {*}[resized L=8 L=12 $pd $pm] {*}[resized W=0.42 W=1 $vt $vm $vb]] \
+    7 mirror_tall_pair_short [mirror_edits {*}[resized "L=6 W=2" "L=1.4 W=3.22" $nr] {*}[resized L=8 L=3.285 $pd $pm]] \
+    8 divider_long_mirror_short [mirror_edits {*}[resized L=6 L=0.5 $nr] {*}[resized L=8 L=10.36 $vt $vm $vb]] \
+]
+foreach {number name edits} $sizes {
+    test netlist-mirror-size-$number "bias_mirror at other sizes is clean in full DRC and matches its netlist: $name" -body {
+        sized mirror_$name $edits
+    } -result {drc 0 rules {} dummies 4 lvs {Circuits match uniquely.}}
+}
+
+# CHECKS OF THE COPIES
+test netlist-mirror-check-1 {a copy with a planted spacing error fails full DRC} -body {
+    set built [build_copy mirror_close bias_mirror {} [file join $cases close_row.patch]]
+    if {[lindex $built 0]} {
+        return $built
+    }
+    set result [check_copy mirror_close]
+    list [expr {[dict get $result drc] > 0}] [lsearch -all -inline -glob [dict get $result rules] *diff/tap.3*]
+} -match glob -result {1 {{*(diff/tap.3)}}}
+
+test netlist-mirror-check-2 {a copy fails LVS against the netlist of other sizes} -body {
+    set tree [file join $work mirror_divider_six]
+    if {![file readable [file join $tree check bias_mirror.spice]]} {
+        sized mirror_divider_six [mirror_edits {*}[resized L=8 L=6 $vt $vm $vb]]
+    }
+    lvs [file join $tree check bias_mirror.spice] [file join $root $mirror_netlist] bias_mirror [file join $tree check]
+} -match glob -result {4 {Circuits match uniquely. Property errors were found. *}}
+
+test netlist-mirror-check-3 {a copy without a built layout fails its check} -body {
+    file mkdir [file join $work mirror_unbuilt]
+    check_copy mirror_unbuilt
+} -returnCodes error -match glob -result {Magic check of mirror_unbuilt failed: *cannot read *bias_mirror.mag}
+
+test netlist-mirror-check-4 {a netgen report without a final result fails} -body {
+    netgen_verdict [file join $cases no_result.txt]
+} -returnCodes error -match glob -result {netgen report *no_result.txt has no final result}
+
+test netlist-mirror-check-5 {a missing extracted netlist fails the LVS} -body {
+    file mkdir [file join $work mirror_unextracted]
+    lvs [file join $work mirror_unextracted bias_mirror.spice] [file join $root $mirror_netlist] bias_mirror \
+        [file join $work mirror_unextracted]
+} -returnCodes error -match glob -result {cannot read *mirror_unextracted/bias_mirror.spice}
 
 cleanupTests

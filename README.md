@@ -27,7 +27,7 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 
 `.ci/run` installs what it needs and runs `make check`.
 
-The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decoder.tcl`, which run ngspice on the kit's models at the locked corners (the keeper also on the crossing grid) and write the size table `sizing/sizes.tcl` with the report `doc/sizing.rst`. `make` builds both again under `build/sizing/`, and the sign-off run fails if they differ from the committed ones, so rerun `make sizing` after changing the readout cell or the scripts. A device list in `xschem/draw/` can give a size as an entry of the table, such as `W={keeper.w}` or `W={decoder.row_nand.wn}`, and the schematic drawer writes the value from `sizing/sizes.tcl` into the schematic. It stops on an entry the table lacks or a table it cannot read. The layout generators take their sizes from the schematic netlist, so `make schematics` after `make sizing` carries new sizes into schematic, layout and LVS together. The periphery cells are meant to name the table this way. The lists of `readout_cell` and `bias_mirror` give plain numbers, and the `bias_mirror` generator stops on sizes other than the ones its placement was checked for.
+The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decoder.tcl`, which run ngspice on the kit's models at the locked corners (the keeper also on the crossing grid) and write the size table `sizing/sizes.tcl` with the report `doc/sizing.rst`. `make` builds both again under `build/sizing/`, and the sign-off run fails if they differ from the committed ones, so rerun `make sizing` after changing the readout cell or the scripts. A device list in `xschem/draw/` can give a size as an entry of the table, such as `W={keeper.w}` or `W={decoder.row_nand.wn}`, and the schematic drawer writes the value from `sizing/sizes.tcl` into the schematic. It stops on an entry the table lacks or a table it cannot read. The layout generators take their sizes from the schematic netlist, so `make schematics` after `make sizing` carries new sizes into schematic, layout and LVS together. The periphery cells are meant to name the table this way. The lists of `readout_cell` and `bias_mirror` give plain numbers. The `bias_mirror` placement follows the sizes it reads, and its generator stops with a named error when a size would bring Mdr's `vref_dead` bar onto another device or two of its met2 routes closer than the met2 space.
 
 ## Own checks
 
