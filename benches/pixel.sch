@@ -41,48 +41,77 @@ C {devices/lab_pin.sym} -40 230 0 1 {name=l26 sig_type=std_logic lab=0}
 C {devices/vsource.sym} 80 200 0 0 {name=Vdata value="\{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 80 170 0 1 {name=l27 sig_type=std_logic lab=data_b}
 C {devices/lab_pin.sym} 80 230 0 1 {name=l28 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 200 200 0 0 {name=Vrow value="pwl(0 \{vdd\} 60n \{vdd\} 60.1n 0)" savecurrent=false}
+C {devices/vsource.sym} 200 200 0 0 {name=Vrow value="pwl(0 \{vdd\} \{t_row_off\} \{vdd\} \{t_row_off+t_edge\} 0)" savecurrent=false}
 C {devices/lab_pin.sym} 200 170 0 1 {name=l29 sig_type=std_logic lab=row_sel}
 C {devices/lab_pin.sym} 200 230 0 1 {name=l30 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 320 200 0 0 {name=Vrowb value="pwl(0 0 60n 0 60.1n \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} 320 200 0 0 {name=Vrowb value="pwl(0 0 \{t_row_off\} 0 \{t_row_off+t_edge\} \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l31 sig_type=std_logic lab=row_sel_b}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l32 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 440 200 0 0 {name=Vreset value="pwl(0 0 10n 0 10.1n \{vdd\} 30n \{vdd\} 30.1n 0 \{t_reset2\} 0 \{t_reset2+0.1n\} \{vdd\} \{t_reset2+10n\} \{vdd\} \{t_reset2+10.1n\} 0 \{t_reset3\} 0 \{t_reset3+0.1n\} \{vdd\} \{t_reset3+80n\} \{vdd\} \{t_reset3+80.1n\} 0)" savecurrent=false}
+C {devices/vsource.sym} 440 200 0 0 {name=Vreset value="pwl(0 0 \{t_reset1\} 0 \{t_reset1+t_edge\} \{vdd\} \{t_reset1+w_reset1\} \{vdd\} \{t_reset1+w_reset1+t_edge\} 0 \{t_reset2\} 0 \{t_reset2+t_edge\} \{vdd\} \{t_reset2+w_reset2\} \{vdd\} \{t_reset2+w_reset2+t_edge\} 0 \{t_reset3\} 0 \{t_reset3+t_edge\} \{vdd\} \{t_reset3+w_reset3\} \{vdd\} \{t_reset3+w_reset3+t_edge\} 0)" savecurrent=false}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l33 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l34 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 560 200 0 0 {name=Vevent value="pwl(0 0 100n 0 100.1n 1 101n 1 101.1n 0 \{t_second\} 0 \{t_second+0.1n\} 1 \{t_second+1n\} 1 \{t_second+1.1n\} 0 \{t_third\} 0 \{t_third+0.1n\} 1 \{t_third+1n\} 1 \{t_third+1.1n\} 0)" savecurrent=false}
+C {devices/vsource.sym} 560 200 0 0 {name=Vevent value="pwl(0 0 \{t_first\} 0 \{t_first+t_edge\} 1 \{t_first+w_event\} 1 \{t_first+w_event+t_edge\} 0 \{t_second\} 0 \{t_second+t_edge\} 1 \{t_second+w_event\} 1 \{t_second+w_event+t_edge\} 0 \{t_third\} 0 \{t_third+t_edge\} 1 \{t_third+w_event\} 1 \{t_third+w_event+t_edge\} 0)" savecurrent=false}
 C {devices/lab_pin.sym} 560 170 0 1 {name=l35 sig_type=std_logic lab=event}
 C {devices/lab_pin.sym} 560 230 0 1 {name=l36 sig_type=std_logic lab=0}
-C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value=".param t_second = 200n
-.param t_third = 300n
+C {devices/code_shown.sym} -400 -600 0 0 {name=models only_toplevel=true value="* Models and supply for a run outside sign-off. signoff drops the library
+* and sets its corner's vdd after this block. A .temp here would override the
+* corner's temperature, so a plain run takes ngspice's default of 27 C.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 1.2
+.option num_threads=1
+"}
+C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="* STIMULUS TIMES
+.param t_reset1 = 10n
+.param w_reset1 = 20n
+.param t_row_off = 60n
+.param t_first = 100n
+.param t_second = 200n
 .param t_reset2 = 210n
+.param w_reset2 = 10n
 .param t_reset3 = 260n
+.param w_reset3 = 80n
+.param t_third = 300n
+.param w_event = 1n
+.param t_edge = 0.1n
+.param t_stop = \{t_reset3+w_reset3+40n\}
+* copies of the times for the measure windows below
+.csparam t_reset1 = t_reset1
+.csparam t_row_off = t_row_off
+.csparam t_first = t_first
+.csparam t_second = t_second
+.csparam t_reset2 = t_reset2
+.csparam w_reset2 = w_reset2
+.csparam t_reset3 = t_reset3
+.csparam w_reset3 = w_reset3
+.csparam t_stop = t_stop
 .option method=gear
 .control
 * PASS A: EVENT, DEAD TIME, IDLE, RESET CASES
-tran 0.2n 380n
+tran 0.2n $&t_stop
 meas tran t_event when v(event)=0.5 rise=1
-meas tran t_hit when v(xdut.hit)=\{vdd/2\} rise=1 from=90n
-meas tran t_rearm when v(spad)=\{vdd/10\} fall=1 from=102n
-meas tran t_armed when v(spad)=0.9 fall=1 from=102n
-meas tran vdd_level avg v(vdd_cell) from=1n to=5n
+meas tran t_hit when v(xdut.hit)=\{vdd/2\} rise=1 from=\{t_first-10n\}
+meas tran t_rearm when v(spad)=\{vdd/10\} fall=1 from=\{t_first+2n\}
+meas tran t_armed when v(spad)=0.9 fall=1 from=\{t_first+2n\}
+meas tran vdd_level avg v(vdd_cell) from=1n to=\{t_reset1-5n\}
 let half_vdd = vdd_level/2
 let event_to_hit_ns = (t_hit - t_event)*1e9
 let dead_time_ns = (t_rearm - t_event)*1e9
 
 let i_cell = -(i(vcell) + i(vhitor) + i(vdata))
-meas tran idle_selected avg i_cell from=45n to=58n
-meas tran idle_unselected avg i_cell from=85n to=98n
+meas tran idle_selected avg i_cell from=\{t_row_off-15n\} to=\{t_row_off-2n\}
+meas tran idle_unselected avg i_cell from=\{t_first-15n\} to=\{t_first-2n\}
 let idle_current_ua = 1e6*(idle_selected + idle_unselected + abs(idle_selected - idle_unselected))/2
 
 * event 20 ns before reset falls
-meas tran hit_before_reset max v(xdut.hit) from=202n to=209n
-meas tran hit_after_reset max v(xdut.hit) from=225n to=255n
+meas tran hit_before_reset max v(xdut.hit) from=\{t_second+2n\} to=\{t_reset2-1n\}
+meas tran hit_after_reset max v(xdut.hit) from=\{t_reset2+w_reset2+5n\} to=\{t_reset3-5n\}
 let reset_clears_hit = (hit_before_reset gt half_vdd) and (hit_after_reset lt half_vdd)
 
 * event while reset is high
-meas tran hit_after_long_reset max v(xdut.hit) from=345n to=380n
-meas tran anode_after_long_reset max v(spad) from=370n to=380n
+* Both windows run to the end of the run. A computed end can fall a rounding
+* step short of the last time point and leave it out.
+meas tran hit_after_long_reset max v(xdut.hit) from=\{t_reset3+w_reset3+5n\}
+meas tran anode_after_long_reset max v(spad) from=\{t_stop-10n\}
 let event_in_reset_ignored = (hit_after_long_reset lt half_vdd) and (anode_after_long_reset lt vdd_level/10)
 
 * anode held up by the inhibition pfet
@@ -91,9 +120,14 @@ let event_in_reset_ignored = (hit_after_long_reset lt half_vdd) and (anode_after
 * 1.0 V it dips for about a nanosecond while the pfet turns on, and at 1.4 V the
 * pfet is still lifting it from about 1.0 V, where the avalanche leaves it.
 let t_half = t_event + (t_rearm - t_event)/2
-meas tran t_busy_end when v(xdut.busy)=\{vdd/2\} fall=1 from=102n
+meas tran t_busy_end when v(xdut.busy)=\{vdd/2\} fall=1 from=\{t_first+2n\}
 meas tran anode_held min v(spad) from=$&t_half to=$&t_busy_end
 let anode_drop_mv = 1e3*(vdd_level - anode_held)
+
+* set pulse of the edge detector
+meas tran t_set_fall when v(xdut.set_b)=\{vdd/2\} fall=1 from=\{t_first-10n\}
+meas tran t_set_rise when v(xdut.set_b)=\{vdd/2\} rise=1 from=$&t_set_fall
+let set_pulse_ns = (t_set_rise - t_set_fall)*1e9
 
 print event_to_hit_ns
 print dead_time_ns
@@ -101,6 +135,7 @@ print idle_current_ua
 print reset_clears_hit
 print event_in_reset_ignored
 print anode_drop_mv
+print set_pulse_ns
 
 * PASS B: SECOND EVENT HALFWAY THROUGH THE DEAD TIME
 * vectors do not survive into the next plot, so pass values on as variables
@@ -108,13 +143,21 @@ set first_rearm = $&t_rearm
 set half_time = $&t_half
 set armed_time = $&t_armed
 set half_level = $&half_vdd
+let second_stop = t_first + 120n
+let afterpulse_stop = t_first + 170n
+set second_stop = $&second_stop
+set afterpulse_stop = $&afterpulse_stop
+
+* the third event and the later resets wait past the end of both passes
+let t_later = 2*t_stop
+let t_latest = 3*t_stop
 alterparam t_second = $half_time
-alterparam t_third = 3u
-alterparam t_reset2 = 2u
-alterparam t_reset3 = 2.5u
+alterparam t_third = $&t_latest
+alterparam t_reset2 = $&t_later
+alterparam t_reset3 = $&t_latest
 reset
-tran 0.2n 220n
-meas tran t_rearm_second when v(spad)=\{vdd/10\} fall=1 from=102n
+tran 0.2n $second_stop
+meas tran t_rearm_second when v(spad)=\{vdd/10\} fall=1 from=\{t_first+2n\}
 let t_window_end = t_rearm_second - 0.5n
 meas tran set_min_second min v(xdut.set_b) from=$half_time to=$&t_window_end
 meas tran avalanche_second max v(xspad.st) from=$half_time to=$&t_window_end
@@ -124,7 +167,7 @@ print second_event_ignored
 * PASS C: AFTERPULSE AS SOON AS THE ANODE IS ARMED
 alterparam t_second = $armed_time
 reset
-tran 0.2n 270n
+tran 0.2n $afterpulse_stop
 meas tran t_afterpulse when v(event)=0.5 rise=2
 meas tran t_rearm_after when v(spad)=\{vdd/10\} fall=1 from=$&t_afterpulse
 let afterpulse_dead_time_ns = (t_rearm_after - t_afterpulse)*1e9

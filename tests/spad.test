@@ -225,6 +225,26 @@ proc bench_lines {} {
     return [string map {\\\{ \{ \\\} \}} [join $lines \n]]
 }
 
+# The stimulus times of the bench's control block, which its windows read.
+proc bench_parameters {} {
+    global bench
+    set lines {}
+    set inside 0
+    foreach line [split [read_file $bench] \n] {
+        if {[string match {*name=control *} $line]} {
+            set inside 1
+        } elseif {$line eq "\"\}"} {
+            set inside 0
+        } elseif {$inside && [regexp {^\.(param|csparam) } $line]} {
+            lappend lines $line
+        }
+    }
+    if {![llength $lines]} {
+        error "$bench: no stimulus times in the control block"
+    }
+    return [string map {\\\{ \{ \\\} \}} [join $lines \n]]
+}
+
 proc anode_drop {name hold {dips {}} {busy_falls 1} {rearmed 1}} {
     global work
     set points [list 0 0 100n 0 101n 0.96 102n 0.97 103n 0.93 108n $hold]
@@ -242,6 +262,7 @@ proc anode_drop {name hold {dips {}} {busy_falls 1} {rearmed 1}} {
     puts $deck "* anode hold measure on drawn waveforms
 .param vdd=1.0
 .option num_threads=1
+[bench_parameters]
 .subckt cell vss
 vbusy busy vss pwl($busy)
 .ends
@@ -300,5 +321,14 @@ test anode-no-measure {a bench without the anode measure} -setup {
 } -cleanup {
     set bench $saved
 } -returnCodes error -match glob -result {*rewrapped.spice: anode hold measure not found}
+
+test anode-no-times {a bench without stimulus times} -setup {
+    set saved $bench
+    set bench [file join $cases rewrapped.spice]
+} -body {
+    bench_parameters
+} -cleanup {
+    set bench $saved
+} -returnCodes error -match glob -result {*rewrapped.spice: no stimulus times in the control block}
 
 cleanupTests
