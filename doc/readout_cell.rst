@@ -9,21 +9,21 @@ Ports
 =============  =========  ==========================================================
 port           direction  function
 =============  =========  ==========================================================
-spad           analog     SPAD anode
+spad           inout      SPAD anode
 vbias_dead     in         gate bias of the ramp sink and the comparator tail
 vref_dead      in         trip reference of the monoflop, 2/3 ``vdd``
 reset          in         clears both latches, holds the anode at ``vdd``, re-arms when it falls
 row_sel        in         read enable
 row_sel_b      in         read enable, inverted
-hitor          out        open-drain pull-down onto the column Hit-OR bus
-data_b         out        inverted hit onto the column data line while the row is selected
-vdd, vss       supply     1.0 to 1.4 V
+hitor          inout      open-drain pull-down onto the column Hit-OR bus
+data_b         inout      inverted hit onto the column data line while the row is selected
+vdd, vss       inout      supply of 1.0 to 1.4 V
 =============  =========  ==========================================================
 
 Normal operation
 ----------------
 
-In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 4 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a set pulse of about 1 ns. The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
+In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 4 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``. On the extracted cell this set pulse is 2.3 ns wide at ``tt``, 4.2 ns at ``ss_cold`` and 1.8 ns at ``ff_hot`` (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). On the schematic at ``tt`` the bench gives 1.48 ns, and the cell simulated alone after an ideal avalanche gives 1.46 ns (``make test``, same commit). The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
 
 ``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (6.2 x 6.2 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
 
