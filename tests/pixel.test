@@ -73,6 +73,9 @@ proc ngspice {folder deck} {
     } finally {
         cd $here
     }
+    set channel [open [file join $folder run.log] w]
+    puts $channel $output
+    close $channel
     return $output
 }
 
@@ -182,9 +185,6 @@ exec make -C $root [file join build netlist pixel.spice] [file join build netlis
 set plain [file join $work plain]
 file mkdir $plain
 set plain_output [ngspice $plain [file join $netlists pixel.spice]]
-set channel [open [file join $plain run.log] w]
-puts $channel $plain_output
-close $channel
 
 test pixel-plain-figures {every figure is printed} -body {
     lmap name {event_to_hit_ns dead_time_ns idle_current_ua reset_clears_hit event_in_reset_ignored
