@@ -23,7 +23,10 @@ proc units {folder minimum} {
     if {![regexp {^Ran (\d+) tests? in } [lsearch -inline -regexp $lines {^Ran \d+ tests? in }] -> count]} {
         return [list "no test count in the output" 0]
     }
-    set verdict [string trim [lindex $lines end]]
+    # A study test may print to stdout, which Python flushes after the
+    # summary on stderr, so the verdict is the first line after the count.
+    set ran [lsearch -regexp $lines {^Ran \d+ tests? in }]
+    set verdict [lsearch -inline -regexp [lrange $lines $ran+1 end] {^(OK|FAILED)}]
     if {$status || $verdict ne "OK"} {
         return [list "$verdict after $count tests" $count]
     }
@@ -67,6 +70,18 @@ test monoflop-study-units-skipped {a skipped test fails the run} -body {
 test monoflop-study-units-error {a test that raises fails the run} -body {
     units [file join $cases error] 2
 } -result {{FAILED (errors=1) after 2 tests} 2}
+
+test monoflop-study-units-printing {a test that prints passes, with stdout buffered or not} -setup {
+    set saved [array get env PYTHONUNBUFFERED]
+} -body {
+    set env(PYTHONUNBUFFERED) 1
+    set unbuffered [units [file join $cases printing] 2]
+    unset env(PYTHONUNBUFFERED)
+    list $unbuffered [units [file join $cases printing] 2]
+} -cleanup {
+    unset -nocomplain env(PYTHONUNBUFFERED)
+    array set env $saved
+} -result {{ok 2} {ok 2}}
 
 test monoflop-study-units-no-folder {a missing folder fails} -body {
     lindex [units [file join $work nokit] 1] 0
