@@ -1,7 +1,7 @@
 Readout cell
 ============
 
-``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 69 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. ``readout_tile``, a 2 x 2 array of it, is clean in DRC and LVS (``doc/layout.rst``). The schematic is drawn by ``xschem/draw/readout_cell.py`` from the device list ``xschem/draw/readout_cell.devices``, and ``make`` exports it as ``build/doc/readout_cell.svg``. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
+``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 69 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. ``readout_tile``, a 2 x 2 array of it, is clean in DRC and LVS in the sign-off run at commit 2a6eddd (``doc/layout.rst``). The schematic is drawn by ``xschem/draw/readout_cell.py`` from the device list ``xschem/draw/readout_cell.devices``, and ``make`` exports it as ``build/doc/readout_cell.svg``. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
 
 Ports
 -----
@@ -42,16 +42,16 @@ Design choices
 Figures
 -------
 
-The figures below come from ``signoff run signoff/readout_column.toml`` at commit 932291b, run by ``.ci/run`` in a clean clone (verdict SIGNOFF OPEN, with only the column rows open). Every figure is from the extracted layout with R and C parasitics, one ``readout_cell`` on one ``bias_mirror``. The idle current row applies at ``ff_hot`` only.
+The figures below come from ``signoff run signoff/readout_column.toml`` at commit 2a6eddd, run by ``.ci/run`` in a clean clone (verdict SIGNOFF OPEN, with only the column rows open). The run at commit 932291b gave the same figures to the digits shown. Every figure is from the extracted layout with R and C parasitics, one ``readout_cell`` on one ``bias_mirror``. The idle current row applies at ``ff_hot`` only.
 
-=================================  ======  ======  =======  =======  ==========  ======  ==========
-figure                             tt      ss_cold ss_hot   fs_cold  sf_hot_low  ff_hot  ff_hot_low
-=================================  ======  ======  =======  =======  ==========  ======  ==========
-event to hit (ns), at most 4       1.76    3.44    2.70     2.47     2.26        1.23    1.78
-dead time (ns), 32.5 to 67.5       44.5    50.3    45.5     48.7     41.0        58.4    38.4
-afterpulse dead time (ns)          41.6    49.6    46.3     48.6     37.7        46.4    37.1
+=================================  ======  =======  ======  =======  ==========  ======  ==========
+figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
+=================================  ======  =======  ======  =======  ==========  ======  ==========
+event to hit (ns), at most 4       1.76    3.44     2.70    2.47     2.26        1.23    1.78
+dead time (ns), 32.5 to 67.5       44.5    50.3     45.5    48.7     41.0        58.4    38.4
+afterpulse dead time (ns)          41.6    49.6     46.3    48.6     37.7        46.4    37.1
 idle current (uA), at most 1                                                     0.70
-=================================  ======  ======  =======  =======  ==========  ======  ==========
+=================================  ======  =======  ======  =======  ==========  ======  ==========
 
 The second event halfway through the dead time, the event 20 ns before ``reset`` falls and the event while ``reset`` is high left no second avalanche, no second dead time and no hit at every corner and in all 40 mismatch samples. The dead-time spread over the 40 mismatch samples at ``tt`` is 2.67 % sigma over mean, against the stretch limit of 3.33 %. The cell is 25.0 x 20.0 um.
 

@@ -24,6 +24,7 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
     make sizing      # rewrites the size table sizing/sizes.tcl and its report doc/sizing.rst
     make schematics  # redraws the committed schematics from xschem/draw/
     make misses      # runs the tests kept as listed misses, which make test skips
+    make xor BASE=c  # builds the layouts of commit c and XORs them with this tree's, shapes and labels
 
 `.ci/run` installs what it needs and runs `make check`.
 
