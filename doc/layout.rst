@@ -85,7 +85,7 @@ port                              connection
 
 The tile has no periphery, so the two column tracks of ``reset``, ``vbias_dead`` and ``vref_dead`` are not joined inside it. The configuration lists them as joined by the level above, where the column periphery will join them. The two ``vdd`` tracks meet through the shared n-well of the guard rings and the two ``vss`` tracks through the substrate, which is how the extraction joins them. In the column the periphery straps both in metal.
 
-In ``signoff run`` at commit 2a6eddd, run by ``.ci/run`` on a clean clone (exit 0 in 1310 s), the tile's 280 devices and 17 ports match in LVS and it has no DRC violation. Both methods of the enclosure check find its four cells inside closed rings. The fault ``tile_gap`` moves the right column 0.2 um away from the left one, and it fails LVS in every sign-off run. The readout cell, the bias mirror and the tile are drawn to the same shapes and labels as at commit 98db7b7, before the rule lengths, the ring bands and the bias mirror's sizes were read from the rule table, the edges file and the netlist: ``make xor BASE=98db7b7`` (``checks/layout_xor.py``) at commit 2a6eddd printed ``XOR EMPTY`` for all three cells. The pixel figures of that sign-off run equal those at 98db7b7 to the printed digits, except the afterpulse dead time at ``ss_hot`` (46.320 ns against 46.324 ns). That difference comes from the pixel bench, whose stimulus times are now written from parameters, since ``signoff sim signoff/readout_column.toml pixel --corner ss_hot --samples 0`` gives 46.324 ns with the bench of 98db7b7 and 46.320 ns with the new one. The figures are event to hit at most 3.44 ns (``ss_cold``), dead time 38.4 to 58.4 ns, idle current 0.70 uA (``ff_hot``).
+In ``signoff run`` at commit 2a6eddd, run by ``.ci/run`` on a clean clone (exit 0 in 1310 s), the tile's 280 devices and 17 ports match in LVS and it has no DRC violation. Both methods of the enclosure check find its four cells inside closed rings. The fault ``tile_gap`` moves the right column 0.2 um away from the left one, and it fails LVS in every sign-off run. The readout cell, the bias mirror and the tile are drawn to the same shapes and labels as at commit 98db7b7, before the rule lengths, the ring bands and the bias mirror's sizes were read from the rule table, the edges file and the netlist: ``make xor BASE=98db7b7`` (``checks/layout_xor.py``) at commit 2a6eddd printed ``XOR EMPTY`` for all three cells. The pixel figures of that sign-off run equal those of ``signoff run`` in a clone of commit 98db7b7 to the printed digits, except the afterpulse dead time at ``ss_hot`` (46.320 ns against 46.324 ns). That difference comes from the pixel bench, whose stimulus times are now written from parameters, since ``signoff sim signoff/readout_column.toml pixel --corner ss_hot --samples 0`` gives 46.324 ns with the bench of 98db7b7 and 46.320 ns with the new one. The figures are event to hit at most 3.44 ns (``ss_cold``), dead time 38.4 to 58.4 ns, idle current 0.70 uA (``ff_hot``).
 
 Enclosure rule
 --------------
