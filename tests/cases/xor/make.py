@@ -1,4 +1,5 @@
 import sys
+from functools import partial
 
 import klayout.db as db
 
@@ -25,10 +26,10 @@ def label(layout, cell, text, x, y):
     cell.shapes(index).insert(db.DText(text, x, y))
 
 
-def plain(layout, top):
+def plain(layout, top, text="vdd", x=0.5, right=3):
     box(layout, top, METAL, 0, 0, 2, 1)
-    box(layout, top, METAL, 3, 0, 4, 4)
-    label(layout, top, "vdd", 0.5, 0.5)
+    box(layout, top, METAL, right, 0, right + 1, 4)
+    label(layout, top, text, x, 0.5)
 
 
 def nested(layout, top):
@@ -47,27 +48,9 @@ def split(layout, top):
     label(layout, top, "vdd", 0.5, 0.5)
 
 
-def moved(layout, top):
-    box(layout, top, METAL, 0, 0, 2, 1)
-    box(layout, top, METAL, 3.005, 0, 4.005, 4)
-    label(layout, top, "vdd", 0.5, 0.5)
-
-
 def extra(layout, top):
     plain(layout, top)
     box(layout, top, VIA, 3.2, 3.2, 3.4, 3.4)
-
-
-def renamed(layout, top):
-    box(layout, top, METAL, 0, 0, 2, 1)
-    box(layout, top, METAL, 3, 0, 4, 4)
-    label(layout, top, "vss", 0.5, 0.5)
-
-
-def shifted(layout, top):
-    box(layout, top, METAL, 0, 0, 2, 1)
-    box(layout, top, METAL, 3, 0, 4, 4)
-    label(layout, top, "vdd", 0.6, 0.5)
 
 
 def twice(layout, top):
@@ -80,8 +63,10 @@ def empty(layout, top):
 
 
 CASES = {
-    "plain": plain, "nested": nested, "split": split, "moved": moved, "extra": extra,
-    "renamed": renamed, "shifted": shifted, "twice": twice, "empty": empty,
+    "plain": plain, "nested": nested, "split": split, "extra": extra, "twice": twice, "empty": empty,
+    "moved": partial(plain, right=3.005),
+    "renamed": partial(plain, text="vss"),
+    "shifted": partial(plain, x=0.6),
 }
 
 if __name__ == "__main__":
