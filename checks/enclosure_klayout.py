@@ -2,14 +2,12 @@ import sys
 
 import klayout.db as db
 
+from layout_read import Failure, read_cell
+
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 NSDM = (93, 44)
-
-
-class Failure(Exception):
-    pass
 
 
 def region(layout, top, layer):
@@ -52,15 +50,7 @@ def enclosed(ring, devices, box):
 
 
 def check(path, top_name, cell_name, expected):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Failure(f"cannot read {path}: {error}")
-
-    top = layout.cell(top_name)
-    if top is None:
-        raise Failure(f"cell {top_name} is not in {path}")
+    layout, top = read_cell(path, top_name)
     target = layout.cell(cell_name)
     boxes = [] if target is None else instance_boxes(layout, top, target)
     print(f"instances: {len(boxes)}")

@@ -3,21 +3,7 @@ from collections import Counter
 
 import klayout.db as db
 
-
-class Failure(Exception):
-    pass
-
-
-def load(path, name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Failure(f"cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Failure(f"{path} has no cell {name}")
-    return layout, cell
+from layout_read import Failure, read_cell
 
 
 def layers(layout):
@@ -49,8 +35,8 @@ def texts(layout, cell, index):
 
 
 def compare(first, second, name):
-    layout_a, cell_a = load(first, name)
-    layout_b, cell_b = load(second, name)
+    layout_a, cell_a = read_cell(first, name)
+    layout_b, cell_b = read_cell(second, name)
     if layout_a.dbu != layout_b.dbu:
         raise Failure(f"database units differ: {layout_a.dbu} and {layout_b.dbu}")
     layers_a = layers(layout_a)

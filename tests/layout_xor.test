@@ -77,7 +77,7 @@ test xor-3.2 {a garbled file fails} -body {
 
 test xor-3.3 {a cell missing from the layouts fails} -body {
     xor plain plain readout_cell
-} -match glob -result {2 {XOR ERROR: *plain.gds has no cell readout_cell}}
+} -match glob -result {2 {XOR ERROR: cell readout_cell is not in *plain.gds}}
 
 test xor-3.4 {an empty cell compares nothing and fails} -body {
     xor empty empty

@@ -1,7 +1,11 @@
 import math
 import sys
+from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "checks"))
+from layout_read import Failure, read_cell  # noqa: E402
 
 # drawing layers of the names an edges file may use
 LAYERS = {
@@ -14,10 +18,6 @@ LAYERS = {
 }
 SIDES = ("bottom", "top", "left", "right")
 FIELDS = {"outline": 2, "space": 2, "vertical": 4, "horizontal": 4, "band": 4, "pin": 6}
-
-
-class Failure(Exception):
-    pass
 
 
 def number(word, where):
@@ -99,14 +99,7 @@ def band_outsides(low, width, height):
 # band's outer edge.
 def measure(gds, name, records_path):
     outline, spaces, records = read_records(records_path)
-    layout = db.Layout()
-    try:
-        layout.read(gds)
-    except Exception as error:
-        raise Failure(f"cannot read {gds}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Failure(f"{gds} has no cell {name}")
+    layout, cell = read_cell(gds, name)
     dbu = layout.dbu
     width, height = outline
 
