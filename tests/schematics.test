@@ -186,8 +186,8 @@ test schematics-3.5 {a missing size table is refused} -body {
 } -returnCodes error -match glob -result {bias_mirror: *sized.devices:7: W={mirror.pair.w}: *nowhere.tcl: size table not found}
 
 foreach {number table message} {
-    6 brace {*sizes_brace.tcl:4: the brace opened here is not closed}
-    7 command {*sizes_command.tcl:11: '\[list' is not read}
+    6 brace {*sizes_brace.tcl: cannot be read: missing close-brace}
+    7 command {*sizes_command.tcl: cannot be read: invalid command name "nokit_sizes"}
     8 odd {*sizes_odd.tcl: mirror.pair is not a dictionary}
     9 value {*sizes_value.tcl: mirror.pair.w is '8x', not a number}
     10 twice {*sizes_twice.tcl: mirror gives a key twice}

@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 
 GRID = 10
@@ -142,112 +143,20 @@ def number(text):
 
 # SIZE TABLE
 
-def tcl_words(text, where, comments=True):
-    """Words of a Tcl script as (line, words) commands, for braced and bare words only."""
-    for line, content in enumerate(text.split("\n"), 1):
-        for character in "\\;":
-            if character in content:
-                raise DrawingError(f"{where}:{line}: {character!r} is not read")
-    commands = []
-    words = []
-    line = 1
-    start = 1
-    index = 0
-    while index < len(text):
-        character = text[index]
-        if character == "\n":
-            if words:
-                commands.append((start, words))
-                words = []
-            line += 1
-            index += 1
-        elif character in " \t\r":
-            index += 1
-        elif character == "#" and comments and not words:
-            while index < len(text) and text[index] != "\n":
-                index += 1
-        elif character == "{":
-            depth = 0
-            first = index
-            begin = line
-            while index < len(text):
-                if text[index] == "\n":
-                    line += 1
-                depth += {"{": 1, "}": -1}.get(text[index], 0)
-                index += 1
-                if depth == 0:
-                    break
-            if depth:
-                raise DrawingError(f"{where}:{begin}: the brace opened here is not closed")
-            if index < len(text) and text[index] not in " \t\r\n":
-                raise DrawingError(f"{where}:{line}: text follows a closing brace")
-            if not words:
-                start = begin
-            words.append(text[first + 1:index - 1])
-        else:
-            first = index
-            while index < len(text) and text[index] not in " \t\r\n":
-                index += 1
-            word = text[first:index]
-            if re.search(r'[$\[\]"{}]', word):
-                raise DrawingError(f"{where}:{line}: {word!r} is not read")
-            if not words:
-                start = line
-            words.append(word)
-    if words:
-        commands.append((start, words))
-    return commands
-
-
-def tcl_list(text, where):
-    words = []
-    for _, command in tcl_words(text.replace("\n", " "), where, comments=False):
-        words += command
-    return words
-
-
-def read_sizes(path):
-    """Tables of a size file, as written by the sizing scripts: name to Tcl value."""
-    if path in TABLES:
-        return TABLES[path]
-    if not os.path.isfile(path):
-        raise DrawingError(f"{path}: size table not found")
-    with open(path) as handle:
-        text = handle.read()
-    tables = {}
-    for line, words in tcl_words(text, path):
-        if words == ["namespace", "eval", "::sizes", ""]:
-            continue
-        name = words[1][len("::sizes::"):] if len(words) == 3 and words[1].startswith("::sizes::") else ""
-        if words[0] != "set" or not NAME.match(name):
-            raise DrawingError(f"{path}:{line}: not a 'set ::sizes::NAME VALUE' line")
-        if name in tables:
-            raise DrawingError(f"{path}:{line}: ::sizes::{name} set twice")
-        tables[name] = words[2]
-    if not tables:
-        raise DrawingError(f"{path}: no sizes")
-    TABLES[path] = tables
-    return tables
-
-
+# The table is Tcl, written by the sizing scripts, so tclsh reads it.
 def look_up(reference, path):
     """Value of a reference TABLE.KEY... in the size table at path, which must be a number."""
-    keys = reference.split(".")
-    tables = read_sizes(path)
-    if keys[0] not in tables:
-        raise DrawingError(f"{path} has no ::sizes::{keys[0]}")
-    value = tables[keys[0]]
-    for depth, key in enumerate(keys[1:], 1):
-        owner = ".".join(keys[:depth])
-        words = tcl_list(value, f"{path} ({owner})")
-        if len(words) % 2:
-            raise DrawingError(f"{path}: {owner} is not a dictionary")
-        entries = dict(zip(words[0::2], words[1::2]))
-        if len(entries) != len(words) // 2:
-            raise DrawingError(f"{path}: {owner} gives a key twice")
-        if key not in entries:
-            raise DrawingError(f"{path}: {owner} has no key {key}")
-        value = entries[key]
+    if (reference, path) not in TABLES:
+        try:
+            run = subprocess.run(["tclsh", os.path.join(ROOT, "xschem", "draw", "size.tcl"), path, reference],
+                                 capture_output=True, text=True)
+        except OSError as error:
+            raise DrawingError(f"{path}: tclsh did not run: {error}")
+        if run.returncode:
+            reason = (run.stderr.strip().splitlines() or ["tclsh failed"])[0]
+            raise DrawingError(f"{path}: {reason}")
+        TABLES[(reference, path)] = run.stdout.strip()
+    value = TABLES[(reference, path)]
     if not number(value):
         raise DrawingError(f"{path}: {reference} is {value!r}, not a number")
     return value

@@ -8,5 +8,5 @@ set ::sizes::mirror {
 }
 
 # section keeper
-set ::sizes::keeper [list w 0.42 l 2]
+set ::sizes::keeper [nokit_sizes w 0.42 l 2]
 set ::sizes::divider_length 8
