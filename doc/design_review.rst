@@ -18,7 +18,7 @@ First review
    * - 1
      - Monoflop latch set by the comparator level never re-arms, or never releases.
      - blocker
-     - Both latches are set by an edge pulse from the anode comparator, 1.8 ns wide at ``ff_hot`` to 4.2 ns at ``ss_cold`` on the extracted cell (``set_pulse_ns``, cell note). The trip comparator output is held at its idle level while its tail is off. ``reset`` clears both latches.
+     - Both latches are set by an edge pulse from the anode comparator, 1.8 ns wide at ``ff_hot`` to 4.2 ns at ``ss_cold`` on the extracted cell (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). The trip comparator output is held at its idle level while its tail is off. ``reset`` clears both latches.
      - ``spec:dead_time`` of the pixel bench, whose figure exists only if the re-arm completes, and own rows ``spec:second_event_ignored`` at every corner and ``spec:second_event_ignored_mismatch`` in 40 mismatch samples at ``tt``.
    * - 2
      - Hit latch set by the monoflop level counts a photon again after ``reset``.
