@@ -10,11 +10,14 @@ BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror readout_tile
-BENCHES := pixel
+# Drawn as a schematic, with no layout yet
+SCHEMATIC_CELLS := readout_column
+BENCHES := pixel column idle
 MODELS  := spad_model
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
-SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SCHEMATIC_CELLS:%=$(BUILD)/netlist/%.spice) \
+            $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
+SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg) $(SCHEMATIC_CELLS:%=$(BUILD)/doc/%.svg)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
@@ -38,6 +41,11 @@ $(BUILD)/netlist/pixel.spice: benches/pixel.sch benches/spad_model.sch benches/s
 	$(XSCHEM) -o $(@D) -N pixel.spice $<
 	@test -s $@
 
+$(BUILD)/netlist/column.spice $(BUILD)/netlist/idle.spice: $(BUILD)/netlist/%.spice: benches/%.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N $*.spice $<
+	@test -s $@
+
 # The monoflop study includes this netlist, so the pixel bench and the study
 # share the one SPAD model drawn in benches/spad_model.sch.
 $(BUILD)/netlist/spad_model.spice: benches/spad_model.sch benches/spad_model.sym xschem/xschemrc
@@ -51,6 +59,8 @@ schematics:
 	python3 xschem/draw/readout_cell.py
 	python3 xschem/draw/bias_mirror.py
 	python3 xschem/draw/readout_tile.py
+	python3 xschem/draw/readout_column.py
+	python3 benches/draw.py
 
 svg: $(SVGS)
 

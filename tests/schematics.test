@@ -93,6 +93,63 @@ test schematics-1.4 {the tile netlists to four cells, 2 r + c, in its port order
     {x3 spad_3 vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
 } \n]
 
+test schematics-1.5 {xschem/readout_column.sch and .sym are what the script draws} -body {
+    draw readout_column --output [file join $work readout_column.sch] --symbol [file join $work readout_column.sym]
+    list [compare [file join $work readout_column.sch] [file join $root xschem readout_column.sch]] \
+        [compare [file join $work readout_column.sym] [file join $root xschem readout_column.sym]]
+} -result {same same}
+
+# Cards of the column with the given first words, in netlist order.
+proc column_cards {path names} {
+    lmap card [subckt $path readout_column] {
+        if {[lindex $card 0] ni $names} continue
+        set card
+    }
+}
+
+exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+    -o $work -N readout_column.spice [file join $root xschem readout_column.sch] 2>@1
+set column_netlist [file join $work readout_column.spice]
+
+test schematics-1.6 {the column puts row r, column c on spad[4 r + c] and its row and column lines} -body {
+    join [column_cards $column_netlist {x0 x5 x63}] \n
+} -result [join {
+    {x0 spad[0] vbias_dead vref_dead reset row_sel_0 row_sel_b_0 hitor_0 data_b_0 vdd vss readout_cell}
+    {x5 spad[5] vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
+    {x63 spad[63] vbias_dead vref_dead reset row_sel_15 row_sel_b_15 hitor_3 data_b_3 vdd vss readout_cell}
+} \n]
+
+test schematics-1.7 {the column has 64 cells, a keeper per pixel column, the decoder, the mux and one bias} -body {
+    set counts {}
+    foreach card [subckt $column_netlist readout_column] {
+        dict incr counts [lindex $card end]
+    }
+    lmap cell {readout_cell hitor_keeper row_decoder column_mux bias_mirror} { dict get $counts $cell }
+} -result {64 4 1 1 1}
+
+test schematics-1.8 {the column's ports follow the block table, buses from the high bit} -body {
+    set ports [lrange [lindex [subckt $column_netlist readout_column] 0] 2 end]
+    list [llength $ports] [lrange $ports 0 1] [lrange $ports 63 end]
+} -result {77 {spad[63] spad[62]} {spad[0] row_addr[3] row_addr[2] row_addr[1] row_addr[0] col_sel[1] col_sel[0] reset ibias_dead hit_or data_hit vdd vss}}
+
+test schematics-1.9 {the column's keepers and mux sit on the column lines} -body {
+    join [column_cards $column_netlist {xkeeper0 xkeeper3 xmux}] \n
+} -result [join {
+    {xkeeper0 hitor_0 reset sense_0 vdd vss hitor_keeper}
+    {xkeeper3 hitor_3 reset sense_3 vdd vss hitor_keeper}
+    {xmux data_b_0 data_b_1 data_b_2 data_b_3 col_sel[0] col_sel[1] data_hit vdd vss column_mux}
+} \n]
+
+test schematics-1.10 {the wire estimate is 60 fF on data_b and Hit-OR, 30 fF on each row line} -body {
+    set values {}
+    foreach card [subckt $column_netlist readout_column] {
+        if {[string match Cwire_* [lindex $card 0]]} {
+            dict lappend values [lindex $card 3] [lindex $card 1]
+        }
+    }
+    lmap value [lsort [dict keys $values]] { list $value [llength [dict get $values $value]] }
+} -result {{30f 32} {60f 8}}
+
 # BAD DEVICE LISTS
 
 test schematics-2.1 {a garbled device list is refused} -body {
@@ -111,6 +168,10 @@ test schematics-2.3 {a device list that the drawing contradicts is refused} -bod
     draw readout_cell --devices [file join $copy xschem draw readout_cell.devices] \
         --output [file join $work contradicted.sch]
 } -returnCodes error -result {readout_cell: Mcn.D is drawn on det_b, the device list has det}
+
+test schematics-2.4 {a garbled bus port is refused} -body {
+    draw readout_cell --devices [file join $cases bus_garbled.devices] --output [file join $work bus_garbled.sch]
+} -returnCodes error -match glob -result {readout_cell: *bus_garbled.devices:1: a port line is *}
 
 # SIZE TABLE
 

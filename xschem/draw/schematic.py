@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -42,6 +43,7 @@ PARAMETERS = {"nmos": ("W", "L", "nf", "mult"), "pmos": ("W", "L", "nf", "mult")
               "capacitor": ("W", "L", "MF")}
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+PORT_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*(\[[0-9]+:[0-9]+\])?$")
 SIZE_REFERENCE = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*(?:\.[A-Za-z_][A-Za-z0-9_]*)*)\}$")
 SIZES = os.path.join(ROOT, "sizing", "sizes.tcl")
 SYMBOLS = {}
@@ -71,6 +73,9 @@ def symbol_paths():
     pdk_root = os.environ.get("PDK_ROOT")
     if pdk_root:
         paths.append(os.path.join(pdk_root, os.environ.get("PDK", "sky130A"), "libs.tech", "xschem"))
+    xschem = shutil.which("xschem")
+    if xschem:
+        paths.append(os.path.join(os.path.dirname(os.path.dirname(os.path.realpath(xschem))), "share", "xschem", "xschem_library"))
     return paths
 
 
@@ -178,8 +183,8 @@ def read_devices(path, sizes=SIZES):
         if not words:
             continue
         if words[0] == "port":
-            if len(words) != 3 or words[2] not in PORT_SYMBOLS or not NAME.match(words[1]):
-                raise DrawingError(f"{where}: a port line is 'port NAME in|out|inout'")
+            if len(words) != 3 or words[2] not in PORT_SYMBOLS or not PORT_NAME.match(words[1]):
+                raise DrawingError(f"{where}: a port line is 'port NAME in|out|inout', where NAME can be a bus NAME[HIGH:LOW]")
             if words[1] in [port for port, _ in ports]:
                 raise DrawingError(f"{where}: port {words[1]} given twice")
             ports.append((words[1], words[2]))
