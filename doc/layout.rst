@@ -16,6 +16,7 @@ file             content
 ``logic.tcl``    inverter and transmission-gate tiles
 ``ring.tcl``     taps and the n-well guard ring
 ``stack.tcl``    rows of fingers sharing diffusion (``fold``, ``abba_pair``, ``plan_stack``, ``draw_stack``), gate contacts on the routing grid
+``rows.tcl``     the row planner, which places a cell's floorplan of n and p rows between tapped rails inside its outline
 ``route.tcl``    routing grid, shape store, tapped rails, the A* router over metal 1 and 2, via2 landings and probe labels
 ``edges.tcl``    reader of cell edges files
 ``netlist.tcl``  ports and device sizes of a subcircuit in the schematic netlist, refusing every line that is not a kit device

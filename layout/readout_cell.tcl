@@ -1,32 +1,15 @@
 namespace eval readout_cell {
     variable fixed {}
     variable devices {}
-    variable rails {}
     # Routing tracks start on the centre line of the 0.84 um guard ring.
     variable origin 0.42
 }
 
 # NETLIST
 
-# The floorplan folds every device itself, so the schematic must draw each one
-# as a single device.
-proc readout_cell::read_netlist {path} {
-    variable devices
-    set devices [kaklet::read_devices $path readout_cell]
-    dict for {name record} $devices {
-        if {[dict get $record nf] != 1 || [dict get $record m] != 1} {
-            error "readout_cell: $name has nf=[dict get $record nf] m=[dict get $record m], the floorplan expects one device"
-        }
-    }
-    return $devices
-}
-
 proc readout_cell::device {name} {
     variable devices
-    if {![dict exists $devices $name]} {
-        error "readout_cell: device $name missing from the netlist"
-    }
-    return [dict get $devices $name]
+    return [kaklet::floorplan_device readout_cell $devices $name]
 }
 
 # RING AND RAILS
@@ -93,179 +76,6 @@ proc readout_cell::ring {edges} {
         lappend fixed [list m1 vdd {*}$rect]
     }
     return $ring
-}
-
-# tapped supply rail
-# A vdd rail runs into the ring, its tap and metal ending half their width
-# short of the ring's centre line and its contacts clear of the ring's.
-proc readout_cell::rail {net y width} {
-    variable origin
-    if {$net eq "vdd"} {
-        set tap [expr {$origin - [kaklet::rule contacted_tap] / 2.0}]
-        set metal [expr {$origin - [kaklet::grid_half]}]
-        kaklet::tapped_rail vdd ntap $y $tap [expr {$width - $tap}] -cut 0.58 \
-            -metal [list $metal [expr {$width - $metal}]]
-    } else {
-        kaklet::tapped_rail vss ptap $y 1.0 [expr {$width - 1.0}] \
-            -metal [list 0.8 [expr {$width - 0.8}]]
-    }
-}
-
-# FLOORPLAN
-
-proc readout_cell::expand {entries} {
-    set fingers {}
-    foreach entry $entries {
-        if {[lindex $entry 0] eq "pair"} {
-            lassign $entry - first second
-            lappend fingers {*}[kaklet::abba_pair $first [device $first] $second [device $second]]
-        } else {
-            lassign $entry name count
-            lappend fingers {*}[kaklet::fold $name [device $name] {*}$count]
-        }
-    }
-    return $fingers
-}
-
-# check_floorplan FLOORPLAN OTHERS: every netlist device placed exactly once, by the floorplan or by name in OTHERS
-proc readout_cell::check_floorplan {floorplan others} {
-    variable devices
-    set placed {}
-    foreach pair $floorplan {
-        foreach {kind entries} $pair {
-            foreach entry $entries {
-                if {[lindex $entry 0] eq "pair"} {
-                    lappend placed {*}[lrange $entry 1 end]
-                } else {
-                    lappend placed [lindex $entry 0]
-                }
-            }
-        }
-    }
-    lappend placed {*}$others
-    set seen {}
-    foreach name $placed {
-        if {[dict exists $seen $name]} {
-            error "readout_cell: $name is named twice in the floorplan"
-        }
-        device $name
-        dict set seen $name 1
-    }
-    foreach name [dict keys $devices] {
-        if {![dict exists $seen $name]} {
-            error "readout_cell: $name of the netlist has no place in the floorplan"
-        }
-    }
-}
-
-proc readout_cell::report_side {label plan} {
-    puts [format "readout_cell: %-3s %5.2f .. %5.2f um, %d islands, widest %.2f um, %d contact levels" \
-        $label [dict get $plan left] [dict get $plan right] [dict get $plan islands] \
-        [dict get $plan width] [dict get $plan levels]]
-}
-
-proc readout_cell::place {floorplan width height} {
-    # widest row
-    set xstart [kaklet::grid_at 4]
-    set needed 0.0
-    foreach pair $floorplan {
-        foreach {kind entries} $pair {
-            set plan [kaklet::plan_stack $kind [expand $entries] $xstart]
-            set needed [expr {max($needed, [dict get $plan right])}]
-        }
-    }
-    set width [kaklet::snap [expr {max($width, $needed + 1.18)}]]
-
-    # Islands are spread out to 5 um short of the right edge. A row that
-    # needs more runs on under the metal 2 column tracks.
-    set limit [expr {$width - 5.0}]
-    set plans {}
-    set index 0
-    foreach pair $floorplan {
-        lassign $pair lowerkind lowerentries upperkind upperentries
-        set lower [kaklet::plan_stack $lowerkind [expand $lowerentries] $xstart -limit $limit]
-        set upper [kaklet::plan_stack $upperkind [expand $upperentries] $xstart -limit $limit]
-        incr index
-        report_side "${lowerkind}$index" $lower
-        report_side "${upperkind}$index" $upper
-        lappend plans [list $lower $upper]
-    }
-
-    # row heights
-    # The ring's tap reaches further in than a rail's tap (0.035 um for the
-    # 0.84 um ring), so the first row keeps its diffusion that much further
-    # from the ring's centre line.
-    variable origin
-    set tap [expr {[kaklet::rule contacted_tap] / 2.0}]
-    set spacing [kaklet::snap [expr {$tap + [kaklet::rule diff_space]}]]
-    set rail [kaklet::grid_at 0]
-    set ringtap [expr {$origin - [kaklet::rule nwell_ntap]}]
-    set clearance [kaklet::snap [expr {$spacing + $ringtap - $tap}]]
-    set rows {}
-    foreach pair $plans {
-        lassign $pair lower upper
-        set step [dict get $lower step]
-        set level [kaklet::grid_ceil [expr {$rail + $clearance + [dict get $lower width] + [dict get $lower head]}]]
-        set clearance $spacing
-        set loweredge [kaklet::snap [expr {$level - [dict get $lower head]}]]
-        set lowertop [kaklet::snap [expr {$level + $step * ([dict get $lower levels] - 1)}]]
-        set uppertop [kaklet::snap [expr {$lowertop + $step}]]
-        set upperlevel [kaklet::snap [expr {$uppertop + $step * ([dict get $upper levels] - 1)}]]
-        set upperedge [kaklet::snap [expr {$upperlevel + [dict get $upper head]}]]
-        set top [kaklet::snap [expr {$upperedge + [dict get $upper width] + $spacing}]]
-        lappend rows [dict create lower $lower upper $upper bottom $rail top $top \
-            loweredge $loweredge upperedge $upperedge boundary [kaklet::snap [expr {$lowertop + $step / 2.0}]]]
-        set rail $top
-    }
-    set topnet [expr {[dict get [lindex $plans end 1] kind] eq "n" ? "vss" : "vdd"}]
-    if {$topnet eq "vss"} {
-        set needed [expr {$rail + $tap + [kaklet::rule nwell_ptap] + [kaklet::rule nwell_width]}]
-    } else {
-        set needed [expr {$rail + [kaklet::grid_origin]}]
-    }
-    set height [kaklet::snap [expr {max($height, $needed)}]]
-    return [dict create rows $rows width $width height $height topnet $topnet toprail $rail]
-}
-
-proc readout_cell::draw_rows {layout} {
-    variable rails
-    set rails {}
-    set width [dict get $layout width]
-    set height [dict get $layout height]
-    set pins {}
-    set first 1
-    foreach row [dict get $layout rows] {
-        set lower [dict get $row lower]
-        set upper [dict get $row upper]
-        set bottom [dict get $row bottom]
-        set top [dict get $row top]
-        set lowernet [expr {[dict get $lower kind] eq "n" ? "vss" : "vdd"}]
-        set uppernet [expr {[dict get $upper kind] eq "n" ? "vss" : "vdd"}]
-
-        # rails and well
-        if {!$first || $lowernet ne "vdd"} {
-            rail $lowernet $bottom $width
-            lappend rails [list $lowernet $bottom]
-        }
-        set first 0
-        set boundary [dict get $row boundary]
-        if {$lowernet eq "vdd"} {
-            kaklet::shape nwell 0 [expr {max(0.0, $bottom - 0.6)}] $width $boundary
-        } else {
-            kaklet::shape nwell 0 $boundary $width [expr {min($height, $top + 0.6)}]
-        }
-
-        # devices
-        lappend pins {*}[kaklet::draw_stack $lower [dict get $row loweredge] 1 $bottom $lowernet]
-        lappend pins {*}[kaklet::draw_stack $upper [dict get $row upperedge] -1 $top $uppernet]
-    }
-
-    set toprail [dict get $layout toprail]
-    if {[dict get $layout topnet] eq "vss" || $toprail < $height - [kaklet::grid_origin] - 1e-6} {
-        rail [dict get $layout topnet] $toprail $width
-        lappend rails [list [dict get $layout topnet] $toprail]
-    }
-    return $pins
 }
 
 # COLUMN AND ROW TRACKS
@@ -369,10 +179,10 @@ proc readout_cell::find_pins {pins owner} {
 
 proc readout_cell::generate {netlist edgesfile} {
     variable fixed
-    variable rails
+    variable devices
     variable origin
     set fixed {}
-    read_netlist $netlist
+    set devices [kaklet::read_devices $netlist readout_cell]
     set edges [kaklet::read_edges $edgesfile]
     lassign [dict get $edges outline] width height
     kaklet::router_reset $width $height $origin
@@ -390,19 +200,33 @@ proc readout_cell::generate {netlist edgesfile} {
         {p {XMo1 XMo3 XMo5 XMo6 XMc7 {XMc3 3} {XMc4 3} XMt1 XMt2}
          n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4}}
     }
-    check_floorplan $floorplan XCcap
-    set layout [place $floorplan 25.0 20.0]
-    set placed [list [dict get $layout width] [dict get $layout height]]
-    puts "readout_cell: outline [join $placed { x }] um"
-    if {abs([lindex $placed 0] - $width) > 1e-6 || abs([lindex $placed 1] - $height) > 1e-6} {
-        error "readout_cell: the placed outline is [join $placed { x }] um, the edges file declares $width x $height um"
-    }
+    kaklet::check_floorplan readout_cell $devices $floorplan XCcap
+
+    # The ring is the first and last vdd rail. Its tap reaches further in than
+    # a rail's tap (0.035 um for the 0.84 um ring), so the first row keeps its
+    # diffusion that much further from the ring's centre line, and a vss rail
+    # on top keeps its tap clear of the ring's well. A vdd rail runs into the
+    # ring, its tap and metal ending half their width short of the ring's
+    # centre line and its contacts clear of the ring's. Islands are spread out
+    # to 5 um short of the right edge, and a row that needs more runs on under
+    # the metal 2 column tracks.
+    set tap [expr {[kaklet::rule contacted_tap] / 2.0}]
+    set layout [kaklet::place_rows readout_cell $devices $floorplan [list $width $height] \
+        -start [kaklet::grid_at 4] -right 1.18 -spread 5.0 -bottom $origin \
+        -clearance [kaklet::snap [expr {$origin - [kaklet::rule nwell_ntap] + [kaklet::rule diff_space]}]] \
+        -top [list vdd $origin vss [expr {$tap + [kaklet::rule nwell_ptap] + [kaklet::rule nwell_width]}]] \
+        -stretch 0 -outer vdd \
+        -vdd [list tap [expr {$origin - $tap}] metal [expr {$origin - [kaklet::grid_half]}] cut 0.58] \
+        -vss {tap 1.0 metal 0.8}]
+    puts "readout_cell: outline $width x $height um"
 
     ring $edges
     foreach shape $fixed {
         kaklet::fixed_metal {*}$shape
     }
-    set pins [draw_rows $layout]
+    set drawn [kaklet::draw_rows $layout]
+    set pins [dict get $drawn pins]
+    set rails [dict get $drawn rails]
     lappend rails [list vdd $origin] [list vdd [expr {$height - $origin}]]
     set tracks [column_tracks $edges $height $rails]
 

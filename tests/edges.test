@@ -341,9 +341,10 @@ test edges-6.3 {readout_cell stops when row_sel is declared one track off its la
     build_copy row_sel {"horizontal row_sel m3 3.325 3.725" "horizontal row_sel m3 3.555 3.955"}
 } -result {1 {build: readout_cell: row_sel lands at y = 3.525 um, its track in the edges file is centred at y = 3.755 um}}
 
-test edges-6.4 {readout_cell stops when the declared outline is not the one it places} -body {
-    build_copy outline {"outline 25 20" "outline 25 20.23"}
-} -result {1 {build: readout_cell: the placed outline is 25.0 x 20.0 um, the edges file declares 25.0 x 20.23 um}}
+# The rows of the readout cell need 19.525 um of height.
+test edges-6.4 {readout_cell stops when its rows do not fit the declared outline} -body {
+    build_copy outline {"outline 25 20" "outline 25 19.52"}
+} -result {1 {build: readout_cell: the rows need 19.525 um of height, the outline is 19.520 um high}}
 
 test edges-6.5 {readout_cell stops when the SPAD pad is declared elsewhere} -body {
     build_copy spad {"pin spad m2 1.18 6.93 1.5 8.17" "pin spad m2 1.18 7.16 1.5 8.4"}
