@@ -1,7 +1,7 @@
 Layout package
 ==============
 
-Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. No periphery cell is drawn yet.
+Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. No periphery cell is drawn yet.
 
 Package
 -------
@@ -67,6 +67,53 @@ The readout cell generator draws its guard ring from the n-well band, whose widt
 ``tests/edges.test`` measures the built readout cell against the file. The layer must cover every declared shape, a track must be no wider than declared within one minimum space of each edge it crosses, and between the outline and a band only declared shapes of the band's layer may lie. Shapes of the same net may join a band on its inner side, as the p rows' n-well does along the bottom edge. The vdd rails' m1 ends 0.26 um from the left and right edges, 15 nm outside the m1 band, and stands as a listed miss.
 
 The row decoder, the Hit-OR keepers and the column mux will place their tracks against these positions.
+
+Row planner
+-----------
+
+The readout cell and the periphery cells place their transistors with the row planner in ``rows.tcl``. A cell is drawn as pairs of device rows, one n row and one p row, stacked between tapped supply rails. The devices come from the schematic netlist through ``kaklet::read_devices`` and the outline from the cell's edges file through ``kaklet::read_edges``. The router must be reset to that outline before the planner runs, because the rows put their gate contacts and source and drain nodes on its tracks.
+
+A floorplan is a list of pairs, lowest first, each written ``{KIND ENTRIES KIND ENTRIES}`` with the lower row before the upper one and a kind of ``n`` or ``p``. An entry of a row is one of these:
+
+- ``NAME`` places the device folded into the fewest fingers of at most 2 um.
+- ``{NAME COUNT}`` folds it into ``COUNT`` fingers.
+- ``{pair A B}`` places two equal devices as a matched pair, dummy A B B A dummy.
+
+``kaklet::check_floorplan`` stops unless every device of the netlist is placed exactly once, either by the floorplan or by name in the list of devices that the cell draws itself (the readout cell's MiM capacitor). Each device must be given with ``nf=1`` and ``m=1``, since the floorplan folds it. ``kaklet::place_rows`` also stops on a pair that is not one n and one p row, on an empty row, and on a device in a row of the other kind.
+
+Within a row, fingers are placed from left to right in the order given, and each one is turned to share its diffusion with its left neighbour where they have a net in common. Series devices therefore share their inner node, as in a NAND2 or a NOR2, when they are listed next to each other. Fingers without a common net start a new island, and the islands are spread out in whole tracks up to the spread limit.
+
+The rows are stacked upward from the first rail as follows:
+
+- The lower row's diffusion lies the first-row clearance above the first rail, with its gate contacts above it.
+- The upper row's gate contacts lie one contact level above the lower row's, and its diffusion above them. The n-well boundary runs halfway between the two rows' contacts.
+- The next rail lies the rail spacing (half a contacted tap and the diffusion space) above the upper row's diffusion. It is shared with the lower row of the next pair, which must therefore be of the same kind as the upper row below it.
+- The last rail is moved up to its space from the top edge, unless stretching is turned off.
+
+The rows are strapped in li to their rails. A vdd rail's n-well runs 0.6 um past the rail's centre line, and it stops at the outline unless that would cut into the well's enclosure of the tap, as for a rail on the bottom or top edge. ``kaklet::draw_rows`` returns the rows' pins and the rails it drew. The planner stops with the cell's name when the rows need more width or height than the outline gives, for example ``nand2: the rows need 4.625 um of height, the outline is 4.620 um high``.
+
+==================  ====================================  ===========================================================
+option              default                               meaning
+==================  ====================================  ===========================================================
+``-start``          first track at or past 0.325 um       x of the first source and drain column of every row
+``-right``          0.18 um                               least space from the end of the longest row to the right edge
+``-spread``         the value of ``-right``               islands are spread out to this far short of the right edge
+``-bottom``         0                                     centre line of the first rail above the bottom edge
+``-clearance``      0.475 um                              first rail's centre line to the first row's diffusion
+``-top``            0 for both nets                       least space from the last rail's centre line to the top edge, given by net (``{vdd D vss D}``)
+``-stretch``        1                                     moves the last rail up to that space from the top edge
+``-outer``          none                                  nets whose rails the cell draws itself at ``-bottom`` from the bottom and top edges
+``-vdd``, ``-vss``  ``tap`` 0.18 um (vdd) or 0,           rail ends as ``{tap INSET metal INSET cut INSET}``, the tap and metal 1 inset from the side edges, the contacts from the tap's ends
+                    ``metal`` 0, ``cut`` 0.12 um
+==================  ====================================  ===========================================================
+
+With the defaults, a cell without a guard ring starts with a rail centred on its bottom edge and ends with one centred on its top edge, so cells stacked on each other share their rails. The rails' metal runs from edge to edge, and the vdd tap stops 0.18 um short of the side edges to stay inside the well, which ends at the outline. The first column at 0.325 um or more and the right margin of 0.18 um keep the p diffusion inside the same well.
+
+The readout cell uses the options for its guard ring, whose centre line at 0.42 um is its first and last vdd rail (``-outer vdd -bottom 0.42``). Its first row is kept 0.51 um from that line, because the ring's tap reaches 0.035 um further in than a rail's tap. A vss rail on top keeps 1.175 um from the top edge to clear the ring's well, a vdd rail keeps 0.42 um, and the last rail stays where the rows end (``-stretch 0``). Its vdd rails end half their width short of the ring's centre line with their contacts 0.58 um in from the tap's ends, and its vss rails end with their tap 1.0 um and their metal 0.8 um from the side edges. Its rows start at 1.34 um and end at least 1.18 um from the right edge, and their islands are spread out to 5 um short of the right edge, so that a row that needs more runs on under the metal 2 column tracks.
+
+The planner was moved out of the readout cell's generator without changing a shape. ``make xor BASE=7c608ac`` at commit de7f848 printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
+
+``tests/rows.test`` draws an inverter, a NAND2, a NOR2, a transmission gate and a cell of two row pairs from the netlists in ``tests/cases/rows/`` with the default options, routes them and checks each one in full Magic DRC and in netgen against its netlist. The same file holds the refusals and the placement limits, each with a case just past the limit.
 
 Readout tile
 ------------

@@ -45,7 +45,7 @@ The guard-ring enclosure check applies the rule in Layout package, section Enclo
 |---|---|
 | `xschem/` | cell schematics and symbols; the schematics are drawn by `xschem/draw/` from the device lists there, so edit the lists and run `make schematics` |
 | `benches/` | testbenches and the SPAD model, which the build also netlists for the monoflop study |
-| `layout/` | Magic Tcl generators and the cells' edges files; `layout/kaklet/` holds the primitives, the router, the rule table and the edges reader (`doc/layout.rst`) |
+| `layout/` | Magic Tcl generators and the cells' edges files; `layout/kaklet/` holds the primitives, the row planner, the router, the rule table and the edges reader (`doc/layout.rst`) |
 | `checks/` | own checks, such as the guard-ring enclosure check |
 | `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
 | `signoff/` | configuration, the locked specification and the pending list |
