@@ -93,6 +93,10 @@ test rows-top-vss {a vss rail on top keeps the space given for vss} -body {
     refusal {place nand2 {{p {XMpa XMpb} n {XMna XMnb}}} 2.99 4.83 -top {vss 0.025 vdd 0.5}}
 } -result {nand2: the rows need 4.835 um of height, the outline is 4.830 um high}
 
+test rows-top-net {a space for a net that has no rail fails} -body {
+    refusal {place nand2 $nand2 2.99 4.83 -top {vdd 0.1 gnd 0.2}}
+} -result {nand2: -top gives a space for gnd, the rails are vdd and vss}
+
 test rows-bottom {the rows start from a first rail placed higher} -body {
     set layout [place nand2 $nand2 2.99 5.0 -bottom 0.23]
     microns [list [dict get [lindex [dict get $layout rows] 0] bottom] [dict get [lindex [dict get $layout rows] 0] loweredge]]

@@ -145,6 +145,11 @@ proc kaklet::place_rows {cell devices floorplan outline args} {
     if {${-spread} eq ""} {
         set -spread ${-right}
     }
+    foreach net [dict keys ${-top}] {
+        if {$net ni {vdd vss}} {
+            error "$cell: -top gives a space for $net, the rails are vdd and vss"
+        }
+    }
     set ends {}
     foreach net {vdd vss} {
         set given [options [dict get $options -$net] [list tap [expr {$net eq "vdd" ? [rule nwell_ntap] : 0.0}] \
