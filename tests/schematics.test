@@ -93,6 +93,12 @@ test schematics-1.4 {the tile netlists to four cells, 2 r + c, in its port order
     {x3 spad_3 vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
 } \n]
 
+test schematics-1.5 {xschem/row_decoder.sch and .sym are what the script draws} -body {
+    draw row_decoder --output [file join $work row_decoder.sch] --symbol [file join $work row_decoder.sym]
+    list [compare [file join $work row_decoder.sch] [file join $root xschem row_decoder.sch]] \
+        [compare [file join $work row_decoder.sym] [file join $root xschem row_decoder.sym]]
+} -result {same same}
+
 # BAD DEVICE LISTS
 
 test schematics-2.1 {a garbled device list is refused} -body {
