@@ -10,14 +10,13 @@ BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror readout_tile
-# Drawn as a schematic, with no layout yet
-SCHEMATIC_CELLS := readout_column
+# Cells drawn as schematics whose layout is not generated yet
+SHEETS  := row_decoder readout_column
 BENCHES := pixel column idle
 MODELS  := spad_model
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SCHEMATIC_CELLS:%=$(BUILD)/netlist/%.spice) \
-            $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
-SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg) $(SCHEMATIC_CELLS:%=$(BUILD)/doc/%.svg)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SHEETS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
+SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg) $(SHEETS:%=$(BUILD)/doc/%.svg)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
@@ -59,6 +58,7 @@ schematics:
 	python3 xschem/draw/readout_cell.py
 	python3 xschem/draw/bias_mirror.py
 	python3 xschem/draw/readout_tile.py
+	python3 xschem/draw/row_decoder.py
 	python3 xschem/draw/readout_column.py
 	python3 benches/draw.py
 
