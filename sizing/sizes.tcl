@@ -4,6 +4,8 @@ namespace eval ::sizes {}
 
 # section keeper
 set ::sizes::keeper {w 0.42 l 2}
+set ::sizes::precharge {w 4 l 4}
+set ::sizes::precharge_charge_ns 56.82
 
 # section decoder
 set ::sizes::decoder {

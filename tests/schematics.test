@@ -93,6 +93,28 @@ test schematics-1.4 {the tile netlists to four cells, 2 r + c, in its port order
     {x3 spad_3 vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
 } \n]
 
+test schematics-1.5 {xschem/hitor_keeper.sch and .sym are what the script draws} -body {
+    draw hitor_keeper --output [file join $work hitor_keeper.sch] --symbol [file join $work hitor_keeper.sym]
+    list [compare [file join $work hitor_keeper.sch] [file join $root xschem hitor_keeper.sch]] \
+        [compare [file join $work hitor_keeper.sym] [file join $root xschem hitor_keeper.sym]]
+} -result {same same}
+
+test schematics-1.6 {the keeper cell netlists in its port order with the keeper and precharge of the size table} -body {
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $work -N hitor_keeper.spice [file join $root xschem hitor_keeper.sch] 2>@1
+    set devices [kaklet::read_devices [file join $work hitor_keeper.spice] hitor_keeper]
+    set table [interp create]
+    $table eval [list source [file join $root sizing sizes.tcl]]
+    set result [list [lindex [subckt [file join $work hitor_keeper.spice] hitor_keeper] 0]]
+    foreach {name entry} {XMkeeper keeper XMprecharge_1 precharge XMprecharge_2 precharge} {
+        set size [$table eval [list set ::sizes::$entry]]
+        lappend result [expr {[dict get $devices $name w] == [dict get $size w]
+            && [dict get $devices $name l] == [dict get $size l]}]
+    }
+    interp delete $table
+    set result
+} -result {{.subckt hitor_keeper hitor reset sense vdd vss} 1 1 1}
+
 # BAD DEVICE LISTS
 
 test schematics-2.1 {a garbled device list is refused} -body {

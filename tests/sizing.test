@@ -312,6 +312,132 @@ test keeper-sum-inside {a bus 4.99 % off the 15-device sum passes} -body {
         [format %.4f [keeper::check_sum [dict create hot [dict create pd_off 1e-9 bus_15 [expr {15e-9 * 0.9501}]]] hot]]
 } -result {0.0499 -0.0499}
 
+# PRECHARGE DECISION
+
+# Pull-down leakage at two points, in A: 16 of them leak 16 nA at hot and
+# 8 nA at low, so the off bound sits at 4 nA and 2 nA.
+set pulldowns {hot {pd_off 1e-9} low {pd_off 0.5e-9} cold {pd_off 1e-15}}
+set stacks {p0 {w 4 l 4}}
+
+proc one_stack {off_hot off_low charge} {
+    set measured [dict create \
+        hot [dict create p0_off $off_hot p0_charge 5e-9] \
+        low [dict create p0_off $off_low p0_charge 6e-9] \
+        cold [dict create p0_off 1e-15 p0_charge $charge]]
+    return [dict get [precharge::judge $measured $::pulldowns {hot low} $::stacks] p0]
+}
+
+test precharge-share-over {an off current 0.1 % over a quarter of the pull-downs' fails the bound} -body {
+    dict get [one_stack 1e-9 2.002e-9 8e-9] holds
+} -result 0
+
+test precharge-share-under {an off current 0.1 % under a quarter of the pull-downs' holds the bound} -body {
+    dict get [one_stack 3.996e-9 1.998e-9 8e-9] holds
+} -result 1
+
+test precharge-share-worst-first {the larger share is taken, listed first} -body {
+    set result [one_stack 3.68e-9 1e-9 8e-9]
+    list [format %.3f [dict get $result share]] [dict get $result share_at]
+} -result {0.230 hot}
+
+test precharge-share-worst-second {the larger share is taken, listed second} -body {
+    set result [one_stack 1e-9 1.84e-9 8e-9]
+    list [format %.3f [dict get $result share]] [dict get $result share_at]
+} -result {0.230 low}
+
+test precharge-pulse-over {a charge 0.1 % over the pulse is outside it} -body {
+    dict get [one_stack 1e-9 1e-9 10.01e-9] within
+} -result 0
+
+test precharge-pulse-under {a charge 0.1 % under the pulse is inside it} -body {
+    dict get [one_stack 1e-9 1e-9 9.99e-9] within
+} -result 1
+
+test precharge-slowest {the slowest corner comes from the numbers} -body {
+    set slow [one_stack 1e-9 1e-9 8e-9]
+    set fast [one_stack 1e-9 1e-9 4e-9]
+    list [dict get $slow charge_at] [dict get $fast charge_at]
+} -result {cold low}
+
+proc two_stacks {first second} {
+    set measured {}
+    foreach point {hot low cold} {
+        dict set measured $point [dict create p0_off 1e-9 p0_charge [lindex $first 0] \
+            p1_off 1e-9 p1_charge [lindex $second 0]]
+    }
+    return [precharge::choose [precharge::judge $measured $::pulldowns {hot low} \
+        [list p0 [lindex $first 1] p1 [lindex $second 1]]]]
+}
+
+test precharge-fastest-first {the fastest stack that holds the bound is chosen, listed first} -body {
+    two_stacks {20e-9 {w 4 l 4}} {30e-9 {w 2 l 4}}
+} -result p0
+
+test precharge-fastest-second {the fastest stack that holds the bound is chosen, listed second} -body {
+    two_stacks {30e-9 {w 2 l 4}} {20e-9 {w 4 l 4}}
+} -result p1
+
+test precharge-near-first {a smaller gate 4.9 % slower than the fastest is chosen, listed first} -body {
+    two_stacks {20.98e-9 {w 4 l 4}} {20e-9 {w 8 l 6}}
+} -result p0
+
+test precharge-near-second {a smaller gate 4.9 % slower than the fastest is chosen, listed second} -body {
+    two_stacks {20e-9 {w 8 l 6}} {20.98e-9 {w 4 l 4}}
+} -result p1
+
+test precharge-far {a smaller gate 5.1 % slower than the fastest is passed over} -body {
+    list [two_stacks {21.02e-9 {w 4 l 4}} {20e-9 {w 8 l 6}}] [two_stacks {20e-9 {w 8 l 6}} {21.02e-9 {w 4 l 4}}]
+} -result {p1 p0}
+
+test precharge-tie-first {of equal gates the faster wins, faster listed first} -body {
+    two_stacks {20e-9 {w 4 l 4}} {20.5e-9 {w 8 l 2}}
+} -result p0
+
+test precharge-tie-second {of equal gates the faster wins, faster listed second} -body {
+    two_stacks {20.5e-9 {w 8 l 2}} {20e-9 {w 4 l 4}}
+} -result p1
+
+test precharge-leaky-fast {a faster stack over the off bound is passed over} -body {
+    set measured {}
+    foreach point {hot low cold} {
+        dict set measured $point {p0_off 2.1e-9 p0_charge 5e-9 p1_off 1e-9 p1_charge 40e-9}
+    }
+    precharge::choose [precharge::judge $measured $pulldowns {hot low} {p0 {w 8 l 1} p1 {w 4 l 4}}]
+} -result p1
+
+test precharge-none {no stack within the off bound fails} -body {
+    precharge::choose [dict create p0 [one_stack 1e-9 2.1e-9 8e-9]]
+} -returnCodes error -result {no precharge stack keeps its off current within 0.25 of the 16 pull-downs' at ff, 125 C}
+
+test precharge-sign {an off current of the wrong sign fails} -body {
+    one_stack 1e-9 -1e-9 8e-9
+} -returnCodes error -result {corner low: p0_off is -1e-09, a current of the wrong sign}
+
+test precharge-time {a charge time that is not positive fails} -body {
+    one_stack 1e-9 1e-9 0
+} -returnCodes error -result {corner cold: p0_charge is 0, not a positive time}
+
+test precharge-unrun {a bounded corner that was not run fails} -body {
+    precharge::judge [dict create hot {p0_off 1e-9 p0_charge 5e-9}] $pulldowns {hot low} $stacks
+} -returnCodes error -result {corner low, where the precharge off current is bounded, was not run}
+
+test precharge-bounded {the bound applies at ff, 125 C, read from the corners' parameters} -body {
+    precharge::bounded [sizing::grid [sizing::read_corners $lock]]
+} -result {ff_hot ff_hot_low}
+
+test precharge-bounded-none {corners without ff at 125 C fail} -body {
+    precharge::bounded [sizing::pick [sizing::read_corners $lock] {tt ss_cold}]
+} -returnCodes error -result {no point at ff, 125 C, where the precharge off current is bounded}
+
+test precharge-multiplied {the pull-down card carries the count as its multiplier} -body {
+    set card [sizing::instance [precharge::multiplied [keeper::pulldown $netlist] 16] xpd bus vss vss vss]
+    list [regexp -all {(^|\s)m=16(\s|$)} $card] [regexp -all {(^|\s)m=} $card]
+} -result {1 1}
+
+test precharge-multiplied-none {a card without a multiplier fails} -body {
+    precharge::multiplied {name XMor1 parameters {W=1 L=0.15}} 16
+} -returnCodes error -result {XMor1: expected one m= in 'W=1 L=0.15'}
+
 # DECODER DECISION
 
 # Device figures of one corner, in A per um and F per um.
