@@ -93,6 +93,7 @@ IDLE = """* STIMULUS TIMES
 .param w_reset = 10n
 .param t_idle = {t_reset1+w_reset+5n}
 .param t_stop = {t_idle+10u}
+.param t_edge = 0.1n
 .csparam t_reset1 = t_reset1
 .csparam t_idle = t_idle
 .csparam t_stop = t_stop

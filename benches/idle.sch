@@ -58,6 +58,7 @@ C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="
 .param w_reset = 10n
 .param t_idle = \{t_reset1+w_reset+5n\}
 .param t_stop = \{t_idle+10u\}
+.param t_edge = 0.1n
 .csparam t_reset1 = t_reset1
 .csparam t_idle = t_idle
 .csparam t_stop = t_stop

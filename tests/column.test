@@ -216,6 +216,86 @@ test column-no-control {a schematic without a control block} -body {
     column_figures no_control bench [file join $root benches spad_model.sch]
 } -returnCodes error -match glob -result {*spad_model.sch has no control block}
 
+# STIMULUS OF THE NETLISTED BENCHES
+# The sources and parameters of each bench run without the column, so that a
+# parameter the sources lack fails here and not after minutes of set-up.
+
+proc stimulus {bench measures} {
+    global root work
+    set netlist [file join $root build netlist $bench.spice]
+    set lines {}
+    set inside 0
+    foreach line [split [read_file $netlist] \n] {
+        if {[string match "**.subckt $bench" $line]} {
+            set inside 1
+        } elseif {[string match "**.ends" $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {^\.control} $line]} {
+            set inside 2
+        } elseif {$inside == 2 && [regexp {^\.endc} $line]} {
+            set inside 1
+        } elseif {$inside == 1 && [regexp {^([VIC]|\.param |\.csparam |\+)} $line]} {
+            lappend lines $line
+        }
+    }
+    if {![llength $lines]} {
+        error "$netlist has no sources"
+    }
+    set folder [file join $work stimulus $bench]
+    set output [run_deck $folder "* sources of the $bench bench
+[join $lines \n]
+.control
+tran 0.1n \$&t_stop
+$measures
+.endc
+.end"]
+    if {[regexp -nocase -line {^.*error.*$} $output line]} {
+        error "ngspice error in $folder: $line"
+    }
+    return $output
+}
+
+exec make -C $root [file join build netlist column.spice] [file join build netlist idle.spice] >@ stdout
+
+test column-stimulus-resets {the column bench runs its sources and resets every cell for 10 ns, twice} -body {
+    set output [stimulus column {
+meas tran first_rise when v(reset)=0.6 rise=1
+meas tran first_fall when v(reset)=0.6 fall=1
+meas tran second_rise when v(reset)=0.6 rise=2
+meas tran second_fall when v(reset)=0.6 fall=2
+let first_reset_ns = (first_fall - first_rise)*1e9
+let second_reset_ns = (second_fall - second_rise)*1e9
+print first_reset_ns
+print second_reset_ns
+    }]
+    list [figures $output first_reset_ns column] [figures $output second_reset_ns column]
+} -result {10.00 10.00}
+
+test column-stimulus-events {the flash fires every anode's model once and cell 0 a second time} -body {
+    set output [stimulus column {
+meas tran flash when v(event_flash)=0.5 rise=1
+meas tran first when v(event_one)=0.5 rise=1
+meas tran second when v(event_one)=0.5 rise=2
+let together = abs(flash - first) lt 1p
+let one_ns = (second - flash)*1e9
+print together
+print one_ns
+    }]
+    list [figures $output together column] [expr {[figures $output one_ns column] > 100}]
+} -result {1.00 1}
+
+test idle-stimulus-reset {the idle bench runs its sources and resets every cell for 10 ns once} -body {
+    set output [stimulus idle {
+meas tran rise when v(reset)=0.6 rise=1
+meas tran fall when v(reset)=0.6 fall=1
+let reset_ns = (fall - rise)*1e9
+print reset_ns
+meas tran last max v(reset) from=50n to=\$&t_stop
+print last
+    }]
+    list [figures $output reset_ns idle] [figures $output last idle]
+} -result {10.00 0.00}
+
 # IDLE BENCH ON DRAWN WAVEFORMS
 
 proc idle_figures {name args} {
