@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -600 230 0 1 {name=l17 sig_type=std_logic lab=0}
 C {devices/isource.sym} -480 200 0 0 {name=Ibias value="1u"}
 C {devices/lab_pin.sym} -480 170 0 1 {name=l18 sig_type=std_logic lab=ibias_dead}
 C {devices/lab_pin.sym} -480 230 0 1 {name=l19 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -360 200 0 0 {name=Vreset value="pwl(0 0 \{t_reset1\} 0 \{t_reset1+t_edge\} \{vdd\} \{t_reset1+w_reset\} \{vdd\} \{t_reset1+w_reset+t_edge\} 0 \{t_reset2\} 0 \{t_reset2+t_edge\} \{vdd\} \{t_reset2+w_reset\} \{vdd\} \{t_reset2+w_reset+t_edge\} 0)" savecurrent=false}
+C {devices/vsource.sym} -360 200 0 0 {name=Vreset value="pwl(0 0 \{t_reset1\} 0 \{t_reset1+t_edge\} \{vdd\} \{t_reset1+w_reset1\} \{vdd\} \{t_reset1+w_reset1+t_edge\} 0 \{t_reset2\} 0 \{t_reset2+t_edge\} \{vdd\} \{t_reset2+w_reset2\} \{vdd\} \{t_reset2+w_reset2+t_edge\} 0)" savecurrent=false}
 C {devices/lab_pin.sym} -360 170 0 1 {name=l20 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} -360 230 0 1 {name=l21 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -240 200 0 0 {name=Vflash value="pwl(0 0 \{t_flash\} 0 \{t_flash+t_edge\} 1 \{t_flash+w_event\} 1 \{t_flash+w_event+t_edge\} 0)" savecurrent=false}
@@ -67,18 +67,21 @@ C {devices/code_shown.sym} -600 -600 0 0 {name=models only_toplevel=true value="
 .option num_threads=1
 "}
 C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="* STIMULUS TIMES
+* The reset after the flash outlasts the 56.8 ns that the Hit-OR precharge
+* needs at its slowest corner. After a reset of 10 ns hit_or is still high.
 .param t_reset1 = 5n
-.param w_reset = 10n
+.param w_reset1 = 10n
 .param t_flash = 30n
-.param t_reset2 = 150n
-.param t_one = \{t_reset2+w_reset+20n\}
+.param t_reset2 = 130n
+.param w_reset2 = 60n
+.param t_one = \{t_reset2+w_reset2+20n\}
 .param t_select = \{t_one+10n\}
 .param t_release = \{t_select+10n\}
 .param t_stop = \{t_release+10n\}
 .param w_event = 1n
 .param t_edge = 0.1n
 .csparam t_reset1 = t_reset1
-.csparam w_reset = w_reset
+.csparam w_reset2 = w_reset2
 .csparam t_flash = t_flash
 .csparam t_reset2 = t_reset2
 .csparam t_one = t_one
@@ -128,7 +131,7 @@ end
 
 * HIT-OR AFTER THE RESET THAT FOLLOWS THE FLASH
 meas tran hitor_flash min v(hit_or) from=\{t_flash+5n\} to=\{t_reset2\}
-meas tran hitor_cleared max v(hit_or) from=\{t_reset2+w_reset+5n\} to=\{t_one\}
+meas tran hitor_cleared max v(hit_or) from=\{t_reset2+w_reset2+5n\} to=\{t_one\}
 let hitor_low_after_reset = (hitor_flash gt half_vdd) and (hitor_cleared lt half_vdd)
 print hitor_low_after_reset
 .endc

@@ -21,18 +21,21 @@ MODELS = """* Models and supply for a run outside sign-off. signoff drops the li
 """
 
 COLUMN = """* STIMULUS TIMES
+* The reset after the flash outlasts the 56.8 ns that the Hit-OR precharge
+* needs at its slowest corner. After a reset of 10 ns hit_or is still high.
 .param t_reset1 = 5n
-.param w_reset = 10n
+.param w_reset1 = 10n
 .param t_flash = 30n
-.param t_reset2 = 150n
-.param t_one = {t_reset2+w_reset+20n}
+.param t_reset2 = 130n
+.param w_reset2 = 60n
+.param t_one = {t_reset2+w_reset2+20n}
 .param t_select = {t_one+10n}
 .param t_release = {t_select+10n}
 .param t_stop = {t_release+10n}
 .param w_event = 1n
 .param t_edge = 0.1n
 .csparam t_reset1 = t_reset1
-.csparam w_reset = w_reset
+.csparam w_reset2 = w_reset2
 .csparam t_flash = t_flash
 .csparam t_reset2 = t_reset2
 .csparam t_one = t_one
@@ -82,15 +85,17 @@ end
 
 * HIT-OR AFTER THE RESET THAT FOLLOWS THE FLASH
 meas tran hitor_flash min v(hit_or) from={t_flash+5n} to={t_reset2}
-meas tran hitor_cleared max v(hit_or) from={t_reset2+w_reset+5n} to={t_one}
+meas tran hitor_cleared max v(hit_or) from={t_reset2+w_reset2+5n} to={t_one}
 let hitor_low_after_reset = (hitor_flash gt half_vdd) and (hitor_cleared lt half_vdd)
 print hitor_low_after_reset
 .endc
 """
 
 IDLE = """* STIMULUS TIMES
+* The reset outlasts the 56.8 ns that the Hit-OR precharge needs at its slowest
+* corner, so that the bench judges the keeper's hold and not the precharge.
 .param t_reset1 = 5n
-.param w_reset = 10n
+.param w_reset = 60n
 .param t_idle = {t_reset1+w_reset+5n}
 .param t_stop = {t_idle+10u}
 .param t_edge = 0.1n
@@ -107,12 +112,13 @@ tran 10n $&t_stop 0 50n
 meas tran vdd_level avg v(vdd) from=1n to={t_reset1}
 
 * RISES OF HIT_OR
-let above = v(hit_or) gt vdd_level/2
+* hit_or is taken as low until the reset is over, so one that is still high
+* then counts as a rise.
+let above = (v(hit_or) gt vdd_level/2) and (time gt $&t_idle)
 let points = length(above)
 let before = above[0,points-2]
 let after = above[1,points-1]
-let times = time[1,points-1]
-let rises = (after gt before) and (times gt $&t_idle)
+let rises = after gt before
 let false_hitor = floor(mean(rises)*length(rises) + 0.5)
 print false_hitor
 
@@ -177,9 +183,10 @@ class Bench:
             handle.write(HEADER + "\n".join(self.lines) + "\n")
 
 
-def pulse(*times, high="{vdd}", width="w_event"):
+# Pulses from 0 to high, each a start time and a width as parameter names
+def pulse(*pulses, high="{vdd}"):
     points = ["0 0"]
-    for time in times:
+    for time, width in pulses:
         points += [f"{{{time}}} 0", f"{{{time}+t_edge}} {high}", f"{{{time}+{width}}} {high}",
                    f"{{{time}+{width}+t_edge}} 0"]
     return "pwl(" + " ".join(points) + ")"
@@ -196,9 +203,9 @@ def common(bench, events):
 def column():
     bench = Bench("column: readout_column with SPAD models on every anode, Hit-OR fall, row select to DataHit and the all-hit write")
     common(bench, [("xspad0", "spad[0]", "event_one"), ("xspad[63:1]", "spad[63:1]", "event_flash")])
-    bench.source(-360, "v", "Vreset", pulse("t_reset1", "t_reset2", high="{vdd}", width="w_reset"), "reset")
-    bench.source(-240, "v", "Vflash", pulse("t_flash", high="1"), "event_flash")
-    bench.source(-120, "v", "Vone", pulse("t_flash", "t_one", high="1"), "event_one")
+    bench.source(-360, "v", "Vreset", pulse(("t_reset1", "w_reset1"), ("t_reset2", "w_reset2")), "reset")
+    bench.source(-240, "v", "Vflash", pulse(("t_flash", "w_event"), high="1"), "event_flash")
+    bench.source(-120, "v", "Vone", pulse(("t_flash", "w_event"), ("t_one", "w_event"), high="1"), "event_one")
     bench.source(0, "v", "Vaddress0", "pwl(0 {vdd} {t_select} {vdd} {t_select+t_edge} 0 {t_release} 0 "
                  "{t_release+t_edge} {vdd})", "row_addr[0]")
     for bit in (1, 2, 3):
@@ -216,7 +223,7 @@ def column():
 def idle():
     bench = Bench("idle: readout_column with every cell idle for 10 us after one reset")
     common(bench, [("xspad[63:0]", "spad[63:0]", "0")])
-    bench.source(-360, "v", "Vreset", pulse("t_reset1", high="{vdd}", width="w_reset"), "reset")
+    bench.source(-360, "v", "Vreset", pulse(("t_reset1", "w_reset")), "reset")
     for bit in range(4):
         bench.source(-240 + 120 * bit, "v", f"Vaddress{bit}", "0", f"row_addr[{bit}]")
     for bit in (0, 1):

@@ -54,8 +54,10 @@ C {devices/code_shown.sym} -600 -600 0 0 {name=models only_toplevel=true value="
 .option num_threads=1
 "}
 C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="* STIMULUS TIMES
+* The reset outlasts the 56.8 ns that the Hit-OR precharge needs at its slowest
+* corner, so that the bench judges the keeper's hold and not the precharge.
 .param t_reset1 = 5n
-.param w_reset = 10n
+.param w_reset = 60n
 .param t_idle = \{t_reset1+w_reset+5n\}
 .param t_stop = \{t_idle+10u\}
 .param t_edge = 0.1n
@@ -72,12 +74,13 @@ tran 10n $&t_stop 0 50n
 meas tran vdd_level avg v(vdd) from=1n to=\{t_reset1\}
 
 * RISES OF HIT_OR
-let above = v(hit_or) gt vdd_level/2
+* hit_or is taken as low until the reset is over, so one that is still high
+* then counts as a rise.
+let above = (v(hit_or) gt vdd_level/2) and (time gt $&t_idle)
 let points = length(above)
 let before = above[0,points-2]
 let after = above[1,points-1]
-let times = time[1,points-1]
-let rises = (after gt before) and (times gt $&t_idle)
+let rises = after gt before
 let false_hitor = floor(mean(rises)*length(rises) + 0.5)
 print false_hitor
 

@@ -125,7 +125,7 @@ proc column_figures {name args} {
     set path [expr {[dict get $options bench] eq "" ? $column_bench : [dict get $options bench]}]
     set lines [control_lines $path]
     set t [times $lines]
-    foreach key {t_flash t_reset2 w_reset t_one t_select t_release t_stop} {
+    foreach key {t_flash t_reset2 t_one t_select t_release t_stop} {
         set $key [dict get $t $key]
     }
 
@@ -257,7 +257,7 @@ $measures
 
 exec make -C $root [file join build netlist column.spice] [file join build netlist idle.spice] >@ stdout
 
-test column-stimulus-resets {the column bench runs its sources and resets every cell for 10 ns, twice} -body {
+test column-stimulus-resets {the column bench runs its sources and resets every cell for 10 ns, then for 60 ns after the flash} -body {
     set output [stimulus column {
 meas tran first_rise when v(reset)=0.6 rise=1
 meas tran first_fall when v(reset)=0.6 fall=1
@@ -269,7 +269,7 @@ print first_reset_ns
 print second_reset_ns
     }]
     list [figures $output first_reset_ns column] [figures $output second_reset_ns column]
-} -result {10.00 10.00}
+} -result {10.00 60.00}
 
 test column-stimulus-events {the flash fires every anode's model once and cell 0 a second time} -body {
     set output [stimulus column {
@@ -284,17 +284,17 @@ print one_ns
     list [figures $output together column] [expr {[figures $output one_ns column] > 100}]
 } -result {1.00 1}
 
-test idle-stimulus-reset {the idle bench runs its sources and resets every cell for 10 ns once} -body {
+test idle-stimulus-reset {the idle bench runs its sources and resets every cell once, for 60 ns} -body {
     set output [stimulus idle {
 meas tran rise when v(reset)=0.6 rise=1
 meas tran fall when v(reset)=0.6 fall=1
 let reset_ns = (fall - rise)*1e9
 print reset_ns
-meas tran last max v(reset) from=50n to=\$&t_stop
+meas tran last max v(reset) from=200n to=\$&t_stop
 print last
     }]
     list [figures $output reset_ns idle] [figures $output last idle]
-} -result {10.00 0.00}
+} -result {60.00 0.00}
 
 # IDLE BENCH ON DRAWN WAVEFORMS
 
@@ -359,6 +359,10 @@ test idle-rise-limit {a rise just above vdd/2 counts and one just below does not
 test idle-rise-in-reset {a rise before the reset is over is not counted} -body {
     idle_figures in_reset hit_or {2 1.2 8 0}
 } -result {0.00 1.00}
+
+test idle-high-after-reset {hit_or still high when the reset is over counts as a rise} -body {
+    idle_figures high_after_reset hit_or {2 1.2 100 0}
+} -result {1.00 1.00}
 
 test idle-missing-bus {a run without one bus fails} -body {
     idle_figures no_bus skip 2

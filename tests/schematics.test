@@ -159,8 +159,8 @@ test schematics-4.3 {the column has 64 cells, a keeper per pixel column, the dec
 
 test schematics-4.4 {the column's ports follow the block table, buses from the high bit} -body {
     set ports [lrange [lindex [subckt $column_netlist readout_column] 0] 2 end]
-    list [llength $ports] [lrange $ports 0 1] [lrange $ports 63 end]
-} -result {77 {spad[63] spad[62]} {spad[0] row_addr[3] row_addr[2] row_addr[1] row_addr[0] col_sel[1] col_sel[0] reset ibias_dead hit_or data_hit vdd vss}}
+    list [llength $ports] [join [lrange $ports 0 1]] [join [lrange $ports 63 end]]
+} -result {76 {spad[63] spad[62]} {spad[0] row_addr[3] row_addr[2] row_addr[1] row_addr[0] col_sel[1] col_sel[0] reset ibias_dead hit_or data_hit vdd vss}}
 
 test schematics-4.5 {the column's keepers and mux sit on the column lines} -body {
     join [column_cards $column_netlist {xkeeper0 xkeeper3 xmux}] \n
