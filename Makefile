@@ -9,13 +9,14 @@ export PDK
 BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := readout_cell bias_mirror readout_tile
+CELLS   := readout_cell bias_mirror readout_tile column_mux
 BENCHES := pixel
 MODELS  := spad_model
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
 SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg)
-LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
+# column_mux has its schematic only so far.
+LAYOUTS  := $(patsubst %,$(BUILD)/gds/%.gds,$(filter-out column_mux,$(CELLS)))
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
 
@@ -51,6 +52,7 @@ schematics:
 	python3 xschem/draw/readout_cell.py
 	python3 xschem/draw/bias_mirror.py
 	python3 xschem/draw/readout_tile.py
+	python3 xschem/draw/column_mux.py
 
 svg: $(SVGS)
 

@@ -93,6 +93,18 @@ test schematics-1.4 {the tile netlists to four cells, 2 r + c, in its port order
     {x3 spad_3 vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
 } \n]
 
+test schematics-1.5 {xschem/column_mux.sch and .sym are what the script draws} -body {
+    draw column_mux --output [file join $work column_mux.sch] --symbol [file join $work column_mux.sym]
+    list [compare [file join $work column_mux.sch] [file join $root xschem column_mux.sch]] \
+        [compare [file join $work column_mux.sym] [file join $root xschem column_mux.sym]]
+} -result {same same}
+
+test schematics-1.6 {the mux netlists in its port order} -body {
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $work -N column_mux.spice [file join $root xschem column_mux.sch] 2>@1
+    lindex [subckt [file join $work column_mux.spice] column_mux] 0
+} -result {.subckt column_mux data_b_0 data_b_1 data_b_2 data_b_3 col_sel_0 col_sel_1 data_hit vdd vss}
+
 # BAD DEVICE LISTS
 
 test schematics-2.1 {a garbled device list is refused} -body {
