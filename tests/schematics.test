@@ -120,6 +120,17 @@ test schematics-1.8 {the keeper cell netlists in its port order with the keeper 
     interp delete $table
     set result
 } -result {{.subckt hitor_keeper hitor reset sense vdd vss} 1 1 1}
+test schematics-1.9 {xschem/column_mux.sch and .sym are what the script draws} -body {
+    draw column_mux --output [file join $work column_mux.sch] --symbol [file join $work column_mux.sym]
+    list [compare [file join $work column_mux.sch] [file join $root xschem column_mux.sch]] \
+        [compare [file join $work column_mux.sym] [file join $root xschem column_mux.sym]]
+} -result {same same}
+
+test schematics-1.10 {the mux netlists in its port order} -body {
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $work -N column_mux.spice [file join $root xschem column_mux.sch] 2>@1
+    lindex [subckt [file join $work column_mux.spice] column_mux] 0
+} -result {.subckt column_mux data_b_0 data_b_1 data_b_2 data_b_3 col_sel_0 col_sel_1 data_hit vdd vss}
 
 # BAD DEVICE LISTS
 
