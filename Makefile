@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror readout_tile
 # Cells drawn as schematics whose layout is not generated yet
-SHEETS  := row_decoder hitor_keeper readout_column
+SHEETS  := row_decoder hitor_keeper column_mux readout_column
 BENCHES := pixel column idle
 MODELS  := spad_model
 
@@ -60,6 +60,7 @@ schematics:
 	python3 xschem/draw/readout_tile.py
 	python3 xschem/draw/row_decoder.py
 	python3 xschem/draw/hitor_keeper.py
+	python3 xschem/draw/column_mux.py
 	python3 xschem/draw/readout_column.py
 	python3 benches/draw.py
 
