@@ -158,10 +158,12 @@ misses:
 	tclsh tests/all.tcl -constraints miss -file "stack.test edges.test"
 
 # signoff run starts one simulation per core and does not count memory. A
-# column run peaks at COLUMN_RUN_GB (Readout column note, section Run time and
-# memory), so the runs are held to what the machine's memory holds with
-# SPARE_GB left over, and never to more than the cores.
-COLUMN_RUN_GB ?= 2.6
+# column run on the schematic peaks at 1.8 GB (Readout column note, section
+# Run time and memory), so the runs are held to what the machine's memory
+# holds with SPARE_GB left over, and never to more than the cores. The
+# extracted column will need more, so COLUMN_RUN_GB must be measured again
+# when the benches run on it.
+COLUMN_RUN_GB ?= 1.8
 SPARE_GB ?= 3
 SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v run=$(COLUMN_RUN_GB) -v spare=$(SPARE_GB) \
 	'/^MemTotal:/ { jobs = int(($$2 / 1048576 - spare) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)

@@ -22,7 +22,7 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
     make             # every netlist, layout and view, from source, into build/ (schematic SVGs in build/doc/)
     make check       # own tests and the enclosure check, then signoff run signoff/readout_column.toml
     make sizing      # rewrites the size table sizing/sizes.tcl and its report doc/sizing.rst
-    make schematics  # redraws the committed schematics from xschem/draw/
+    make schematics  # redraws the committed schematics from xschem/draw/ and the column benches from benches/draw.py
     make misses      # runs the tests kept as listed misses, which make test skips
     make xor BASE=c  # builds the layouts of commit c and XORs them with this tree's, shapes and labels
 
@@ -44,7 +44,7 @@ The guard-ring enclosure check applies the rule in Layout package, section Enclo
 | folder | content |
 |---|---|
 | `xschem/` | cell schematics and symbols; the schematics are drawn by `xschem/draw/` from the device lists there, so edit the lists and run `make schematics` |
-| `benches/` | testbenches and the SPAD model, which the build also netlists for the monoflop study |
+| `benches/` | testbenches and the SPAD model, which the build also netlists for the monoflop study; `benches/draw.py` draws the `column` and `idle` benches (`doc/column.rst`) |
 | `layout/` | Magic Tcl generators and the cells' edges files; `layout/kaklet/` holds the primitives, the row planner, the router, the rule table and the edges reader (`doc/layout.rst`) |
 | `checks/` | own checks, such as the guard-ring enclosure check |
 | `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
