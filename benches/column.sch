@@ -72,12 +72,12 @@ C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="
 .param t_reset1 = 5n
 .param w_reset1 = 10n
 .param t_flash = 30n
-.param t_reset2 = 130n
+.param t_reset2 = 120n
 .param w_reset2 = 60n
 .param t_one = \{t_reset2+w_reset2+20n\}
 .param t_select = \{t_one+10n\}
-.param t_release = \{t_select+10n\}
-.param t_stop = \{t_release+10n\}
+.param t_release = \{t_select+15n\}
+.param t_stop = \{t_release+25n\}
 .param w_event = 1n
 .param t_edge = 0.1n
 .csparam t_reset1 = t_reset1
