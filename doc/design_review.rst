@@ -54,7 +54,7 @@ First review
      - CI time of the column benches.
      - major
      - One column run per corner, short transients, measured ``minutes``.
-     - Open for the column benches. CI prints its own time at every landing (1077 s for ``.ci/run`` at commit 932291b, with the pixel bench at seven corners and 40 mismatch samples). The pixel bench declares ``minutes = 6`` from runs of about 3 minutes in that sign-off run.
+     - Open for the extracted column. CI prints its own time at every landing (1077 s for ``.ci/run`` at commit 932291b, with the pixel bench at seven corners and 40 mismatch samples). The pixel bench declares ``minutes = 6`` from runs of about 3 minutes in that sign-off run. On the column schematic one ``column`` run of 240 ns took 7.9 minutes and 1.8 GB, and one ``idle`` run 1.4 minutes, with the machine loaded by other runs. The column benches declare ``minutes = 16`` and ``4``, and ``make signoff`` limits the parallel runs by memory (``doc/column.rst``, Run time and memory).
    * - 9
      - Own checks that pass on missing input.
      - major
@@ -102,12 +102,12 @@ Second review
      - ``kaklet:review6_address_bits`` in ``signoff/pending``.
    * - 3
      - No row fails when ``hit_or`` stays high after a reset.
-     - Not built yet. The idle bench must count ``hit_or`` high at the start of its window, and the column bench must check ``hit_or`` low after each reset that follows hits.
-     - ``kaklet:review6_hitor_after_reset`` in ``signoff/pending``.
+     - Fixed in the benches. The idle bench counts a ``hit_or`` that is still high when its window opens as a rise, and the column bench checks ``hit_or`` high under the all-hit flash and low after the reset that follows it. The column is a schematic so far.
+     - Locked row ``spec:no_false_hitor`` and own row ``spec:hitor_low_after_reset``, on the schematic (``doc/column.rst``). ``tests/column.test`` holds the idle measure to a ``hit_or`` still high after the reset (``idle-high-after-reset``).
    * - 4
      - Pixels firing together disturb the shared bias and shorten the dead time.
-     - Not built yet at column level. ``bias_mirror`` already decouples ``vbias_dead`` and ``vref_dead`` with MOS capacitors.
-     - ``kaklet:review6_shared_bias`` in ``signoff/pending``.
+     - Open. The column bench fires all 64 cells together on the one ``bias_mirror`` and prints the dead time of every cell. A per-column bias is being designed.
+     - Own rows ``spec:all_hit_dead_time`` at every corner and ``spec:all_hit_dead_time_mismatch`` in 5 mismatch samples at ``tt``, 1.0 V, on the schematic (``doc/column.rst``), pending while they fail.
    * - 5
      - An event just after the re-arm gets a short dead time.
      - Fixed. An afterpulse during the re-arm pulse sets the latches when the pulse ends, after the timing node has been precharged for the pulse's length.
