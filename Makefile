@@ -9,14 +9,12 @@ export PDK
 BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := readout_cell bias_mirror readout_tile
-# Cells drawn as schematics whose layout is not generated yet
-SHEETS  := row_decoder
+CELLS   := readout_cell bias_mirror readout_tile row_decoder
 BENCHES := pixel
 MODELS  := spad_model
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SHEETS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
-SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg) $(SHEETS:%=$(BUILD)/doc/%.svg)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
+SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
@@ -73,9 +71,11 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl $(BUILD)/n
 
 $(BUILD)/netlist/readout_tile.spice: xschem/readout_cell.sch
 
-# Cells read their own edges file, and the tile places copies of the built cell against it.
+# Cells read their own edges file, and the tile places copies of the built cell
+# against it. The decoder brings its row lines out on the cell's row tracks.
 $(BUILD)/gds/readout_cell.gds: layout/readout_cell.edges
 $(BUILD)/gds/readout_tile.gds: $(BUILD)/gds/readout_cell.gds layout/readout_cell.edges
+$(BUILD)/gds/row_decoder.gds: layout/row_decoder.edges layout/readout_cell.edges
 
 # SIZING
 # `make sizing` rewrites the committed size table and report; the build makes

@@ -294,4 +294,192 @@ test row_decoder-4.4 {an empty simulation output fails} -body {
     sizing::log_problem ""
 } -result {empty log}
 
+# LAYOUT
+
+set magic [list magic -dnull -noconsole \
+    -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
+set gds [file join $root build gds row_decoder.gds]
+set tile [file join $root build gds readout_tile.gds]
+set declared [file join $root layout row_decoder.edges]
+set coverage [file join $root tests cases edges coverage.py]
+lappend auto_path [file join $root layout kaklet]
+package require kaklet
+
+# Claims of coverage.py on the built row_decoder against its edges file:
+# their count, then those that do not hold.
+proc coverage {edges gds} {
+    global work coverage
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set"
+    }
+    set read [kaklet::read_edges $edges]
+    set lines [list "outline [dict get $read outline]"]
+    set layers {}
+    foreach record [dict get $read vertical] {
+        dict with record {}
+        lappend layers $layer
+        lappend lines "vertical $net $layer $low $high"
+    }
+    foreach pin [dict get $read pin] {
+        dict with pin {}
+        lappend layers $layer
+        lappend lines "pin $net $layer $box"
+    }
+    foreach layer [lsort -unique $layers] {
+        lappend lines "space $layer [kaklet::rule [lindex [dict get $kaklet::edge_layers $layer] 1]]"
+    }
+    set records [file join $work coverage.records]
+    set channel [open $records w]
+    puts $channel [join $lines \n]
+    close $channel
+    if {[catch {exec $::env(PYTHON_EXE) $coverage $gds row_decoder $records} output]} {
+        error [string map {"\nchild process exited abnormally" ""} $output]
+    }
+    set count 0
+    set bad {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\S+) (\S+) (\S+) (\S+) (bbox|cover|wider) (ok|differs)$} $line - kind net layer side claim result]} {
+            error "coverage.py gave the unparsed line '$line'"
+        }
+        incr count
+        if {$result eq "differs"} {
+            lappend bad [list $kind $net $layer $side $claim]
+        }
+    }
+    list $count $bad
+}
+
+# Builds row_decoder in a copy of the layout folder with every OLD line of
+# its edges file replaced by NEW; returns the exit status and the build's
+# error line.
+proc build_copy {name replacements} {
+    global work root netlist declared magic
+    set tree [file join $work copies $name]
+    file delete -force $tree
+    file mkdir [file join $tree build netlist]
+    file copy [file join $root layout] [file join $tree layout]
+    file copy $netlist [file join $tree build netlist]
+    set text [read_file $declared]
+    foreach {old new} $replacements {
+        if {[string first $old $text] < 0} {
+            error "no line \"$old\" in the edges file"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set channel [open [file join $tree layout row_decoder.edges] w]
+    puts -nonewline $channel $text
+    close $channel
+    set log [file join $tree build.log]
+    set status [catch {exec env CELL=row_decoder {*}$magic [file join $tree layout build.tcl] < /dev/null >& $log}]
+    set last {}
+    foreach line [split [read_file $log] \n] {
+        if {[string match "build: *" $line]} {
+            set last $line
+            break
+        }
+    }
+    return [list $status $last]
+}
+
+test row_decoder-5.1 {the built row_decoder has the declared outline, covers every declared track and pin, and its tracks are no wider at the edges} -body {
+    coverage $declared $gds
+} -result {91 {}}
+
+test row_decoder-5.2 {row_decoder stops when a row line is declared off the row track of readout_cell} -body {
+    build_copy row_sel {"pin row_sel_5 m3 29.4 103.325 30 103.725" "pin row_sel_5 m3 29.4 103.555 30 103.955"}
+} -result {1 {build: row_decoder: row_sel_5 is declared at y = 103.555 to 103.955 um, the row_sel track of readout_cell row 5 lies at 103.325 to 103.725 um}}
+
+test row_decoder-5.3 {row_decoder stops when the edges file lacks a row line} -body {
+    build_copy no_pin {"pin row_sel_b_15 m3 29.4 302.405 30 302.805\n" ""}
+} -result {1 {build: row_decoder: the edges file declares no pin of row_sel_b_15}}
+
+test row_decoder-5.4 {row_decoder stops when a bus track lies 5 nm off the routing grid} -body {
+    build_copy off_grid {"vertical predecode_b3 m2 8.77 9.09" "vertical predecode_b3 m2 8.775 9.095"}
+} -result {1 {build: row_decoder: the predecode_b3 track is centred at 8.935 um, off the routing grid}}
+
+test row_decoder-5.5 {row_decoder stops when its outline is not 16 rows of readout_cell high} -body {
+    build_copy outline {"outline 30 320" "outline 30 340"}
+} -result {1 {build: row_decoder: the edges file declares a height of 340.0 um, 16 rows of readout_cell take 320.0 um}}
+
+test row_decoder-5.6 {row_decoder stops when an address pin is declared off the left edge} -body {
+    build_copy address {"pin row_addr_2 m1 0 44.86 0.6 45.18" "pin row_addr_2 m1 0.23 44.86 0.83 45.18"}
+} -result {1 {build: row_decoder: row_addr_2 is declared off the left edge}}
+
+# ARRAY JUNCTION
+
+# Runs the junction driver on the decoder and tile GDS; returns its results.
+proc junction {decoder tile folder} {
+    global magic cases root
+    set width [lindex [dict get [kaklet::read_edges [file join $root layout row_decoder.edges]] outline] 0]
+    set height [expr {2 * [lindex [dict get [kaklet::read_edges [file join $root layout readout_cell.edges]] outline] 1]}]
+    file delete -force $folder
+    file mkdir $folder
+    set log [file join $folder junction.log]
+    if {[catch {exec env DECODER=$decoder TILE=$tile FOLDER=$folder WIDTH=$width HEIGHT=$height \
+            {*}$magic [file join $cases junction.tcl] < /dev/null >& $log}]} {
+        error "junction run failed: [lindex [split [string trim [read_file $log]] \n] end]"
+    }
+    return [dict get [read_file [file join $folder results.tcl]] junction]
+}
+
+# Ports of a subcircuit and the nets that an instance puts on them, from
+# Magic's hierarchical netlist.
+proc instance_nets {path cell instance} {
+    set text [string map {"\n+" " "} [read_file $path]]
+    set ports {}
+    set nets {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lrange $words 0 1] eq [list .subckt $cell]} {
+            set ports [lrange $words 2 end]
+        } elseif {[lindex $words 0] eq "X$instance"} {
+            set nets [lrange $words 1 end-1]
+            if {[lindex $words end] ne $cell} {
+                error "X$instance is an instance of [lindex $words end], not $cell"
+            }
+        }
+    }
+    if {![llength $ports] || [llength $ports] != [llength $nets]} {
+        error "no instance $instance of $cell with its ports in $path"
+    }
+    set result {}
+    foreach port $ports net $nets {
+        dict set result $port $net
+    }
+    return $result
+}
+
+set junction [file join $work junction]
+
+test row_decoder-6.1 {row_decoder and two readout_tile copies beside it are clean in full DRC} -body {
+    set result [junction $gds $tile $junction]
+    list [dict get $result drc style] [dict get $result drc total]
+} -result {drc(full) 0}
+
+test row_decoder-6.2 {each row line of the decoder joins the row track of its tile row, and no two join} -body {
+    set spice [file join $junction junction.spice]
+    set decoder [instance_nets $spice row_decoder decoder]
+    set joined {}
+    set nets {}
+    foreach index {0 1} {
+        set cells [instance_nets $spice readout_tile tile$index]
+        foreach line {row_sel row_sel_b} {
+            foreach row {0 1} {
+                set net [dict get $cells ${line}_$row]
+                lappend joined [expr {$net eq [dict get $decoder ${line}_[expr {2 * $index + $row}]]}]
+                lappend nets $net
+            }
+        }
+    }
+    list $joined [llength [lsort -unique $nets]]
+} -result {{1 1 1 1 1 1 1 1} 8}
+
+test row_decoder-6.3 {the junction fails on a missing decoder layout} -body {
+    junction [file join $work nowhere.gds] $tile [file join $work junction_missing]
+} -returnCodes error -match glob -result {junction run failed: junction: cannot read */nowhere.gds}
+
+test row_decoder-6.4 {the instance reader fails on a netlist without the instance} -body {
+    instance_nets [file join $cases failed.txt] row_decoder decoder
+} -returnCodes error -match glob -result {no instance decoder of row_decoder with its ports in *failed.txt}
+
 cleanupTests
