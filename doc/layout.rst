@@ -1,7 +1,7 @@
 Layout package
 ==============
 
-Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. No periphery cell is drawn yet.
+Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. The row decoder is drawn as sixteen row cells with the row planner and the router (Row decoder, section Layout).
 
 Package
 -------
@@ -66,7 +66,7 @@ The readout cell generator draws its guard ring from the n-well band, whose widt
 
 ``tests/edges.test`` measures the built readout cell against the file. The layer must cover every declared shape, a track must be no wider than declared within one minimum space of each edge it crosses, and between the outline and a band only declared shapes of the band's layer may lie. Shapes of the same net may join a band on its inner side, as the p rows' n-well does along the bottom edge. The vdd rails' m1 ends 0.26 um from the left and right edges, 15 nm outside the m1 band, and stands as a listed miss.
 
-The row decoder, the Hit-OR keepers and the column mux will place their tracks against these positions.
+The row decoder brings its row lines out on the row tracks, and the Hit-OR keepers and the column mux will place their tracks against these positions.
 
 Row planner
 -----------

@@ -1,6 +1,6 @@
 # kaklet
 
-kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell`, its `bias_mirror` and `readout_tile`, a 2 x 2 array of the cell that proves the abutment, through layout and sign-off. The column periphery follows, and `signoff/pending` lists what is not built yet.
+kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell`, its `bias_mirror` and `readout_tile`, a 2 x 2 array of the cell that proves the abutment, through layout and sign-off, and of the column periphery the `row_decoder`, described in the note Row decoder. The rest of the periphery follows, and `signoff/pending` lists what is not built yet.
 
 ## Tools
 
@@ -28,7 +28,7 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 
 `.ci/run` installs what it needs and runs `make check`.
 
-The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decoder.tcl`, which run ngspice on the kit's models at the locked corners (the keeper also on the crossing grid) and write the size table `sizing/sizes.tcl` with the report `doc/sizing.rst`. `make` builds both again under `build/sizing/`, and the sign-off run fails if they differ from the committed ones, so rerun `make sizing` after changing the readout cell or the scripts. A device list in `xschem/draw/` can give a size as an entry of the table, such as `W={keeper.w}` or `W={decoder.row_nand.wn}`, and the schematic drawer writes the value from `sizing/sizes.tcl` into the schematic. It stops on an entry the table lacks or a table it cannot read. The layout generators take their sizes from the schematic netlist, so `make schematics` after `make sizing` carries new sizes into schematic, layout and LVS together. The periphery cells are meant to name the table this way. The lists of `readout_cell` and `bias_mirror` give plain numbers. The `bias_mirror` placement follows the sizes it reads, and its generator stops with a named error when a size would bring Mdr's `vref_dead` bar onto another device or two of its met2 routes closer than the met2 space.
+The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decoder.tcl`, which run ngspice on the kit's models at the locked corners (the keeper also on the crossing grid) and write the size table `sizing/sizes.tcl` with the report `doc/sizing.rst`. `make` builds both again under `build/sizing/`, and the sign-off run fails if they differ from the committed ones, so rerun `make sizing` after changing the readout cell or the scripts. A device list in `xschem/draw/` can give a size as an entry of the table, such as `W={keeper.w}` or `W={decoder.row_nand.wn}`, and the schematic drawer writes the value from `sizing/sizes.tcl` into the schematic. It stops on an entry the table lacks or a table it cannot read. The layout generators take their sizes from the schematic netlist, so `make schematics` after `make sizing` carries new sizes into schematic, layout and LVS together. The row decoder's list names the table this way, and the other periphery cells are meant to. The lists of `readout_cell` and `bias_mirror` give plain numbers. The `bias_mirror` placement follows the sizes it reads, and its generator stops with a named error when a size would bring Mdr's `vref_dead` bar onto another device or two of its met2 routes closer than the met2 space.
 
 ## Own checks
 
