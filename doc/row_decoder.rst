@@ -36,14 +36,18 @@ The generator stops when a row line is declared elsewhere than the row track of 
 Verification
 ------------
 
-==============================================  ================================================================  ======================================
-what                                            run                                                               result
-==============================================  ================================================================  ======================================
-address walk on the schematic netlist at tt     ``make test`` (``tests/row_decoder.test``)                        each of the 16 addresses selects its own row and no other
-schematic against the sizing script's netlist   ``make test``                                                     160 devices, same connections and widths
-DRC, KLayout deck and Magic full rules          ``signoff run signoff/readout_column.toml --only drawn``          pass
-LVS                                             same run                                                          circuits match uniquely
-decoder beside two ``readout_tile`` copies      ``make test``                                                     clean in Magic full DRC, each row line joins its tile row
-==============================================  ================================================================  ======================================
+``make test`` ran on commit 44041bf, and the other runs on commit d917164, which adds only documents.
+
+================================================  =============================================================  ==========================================================
+what                                              run                                                            result
+================================================  =============================================================  ==========================================================
+address walk on the schematic netlist at tt       ``make test`` (``tests/row_decoder.test``)                     each of the 16 addresses selects its own row and no other
+schematic against the sizing script's netlist     ``make test``                                                  160 devices, same connections and widths
+decoder beside two ``readout_tile`` copies        ``make test``                                                  clean in Magic full DRC, each row line joins its tile row
+DRC, KLayout deck and Magic full rules            ``signoff run signoff/readout_column.toml --only drawn -j 2``  pass
+LVS                                               same run                                                       160 devices and 38 ports match
+parasitic extraction                              same run                                                       1497 fF and 8299 resistors of wiring
+address walk on that extracted netlist at tt      the walk of ``tests/row_decoder.test``, run by hand            each of the 16 addresses selects its own row and no other
+================================================  =============================================================  ==========================================================
 
 The sizing script simulates its own netlist of the decoder. It has the same 160 devices with the same widths, lengths and connections, and the same drain and source areas and perimeters. It leaves out ``nrd`` and ``nrs``, so its devices take the model's default of 0.14/W squares where the schematic gives 0.29/W. At the model's sheet resistance of about 460 ohm per square for the row NAND2 nfets, that is about 12 ohm more on each of their drain and source in the schematic, if the model counts these squares. We did not simulate the difference.
