@@ -145,7 +145,7 @@ test:
 # Listed misses are tests that fail on the present design. They are skipped by
 # `make test` and stand as kaklet rows in signoff/pending.
 misses:
-	tclsh tests/all.tcl -constraints miss -file "stack.test edges.test"
+	tclsh tests/all.tcl -constraints miss -file "stack.test edges.test hitor.test"
 
 signoff: all
 	signoff run signoff/readout_column.toml

@@ -115,7 +115,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1590 120 0 0 {name=Msense_p
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -129,7 +129,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 220 0 0 {name=Msense_n
 W=0.42
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
