@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests hitor]
+lappend auto_path [file join $root layout kaklet]
+package require kaklet
 set netlist [file join $root build netlist hitor_keeper.spice]
 
 source [file join $root study hitor hold.tcl]
@@ -117,6 +119,114 @@ test hold-fault-patch {the weak-keeper patch ties only the keeper's gate to vdd 
     close $list
     list $changed [lrange $keeper 0 3]
 } -result {{{XMkeeper hitor sense vdd vdd} {XMkeeper hitor vdd vdd vdd}} {Mkeeper pfet_01v8_lvt D=hitor G=vdd}}
+
+# LAYOUT
+# The built cell is extracted and checked in full DRC, alone and on top of
+# the built readout cell, then compared with its netlist in netgen.
+
+source [file join $root tests cases netlist lvs.tcl]
+set magic [list magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
+
+proc magic_run {script folder {tree {}}} {
+    global env magic root
+    if {$tree eq ""} {
+        set tree $root
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set env(OUT) $folder
+    if {[catch {exec {*}$magic [file join $tree tests cases hitor $script] < /dev/null >& [file join $folder magic.log]} message]} {
+        error "magic failed: [lindex [split [string trim [exec cat [file join $folder magic.log]]] \n] end]"
+    }
+    set channel [open [file join $folder results.tcl]]
+    set results [read $channel]
+    close $channel
+    return $results
+}
+
+# DRC markers inside a box {x0 y0 x1 y1}, as {rule count} pairs
+proc markers {results cell box} {
+    lassign $box bx0 by0 bx1 by1
+    set found {}
+    foreach {rule boxes} [dict get $results $cell drc why] {
+        set count 0
+        foreach marker $boxes {
+            lassign $marker x0 y0 x1 y1
+            if {$x1 > $bx0 && $x0 < $bx1 && $y1 > $by0 && $y0 < $by1} {
+                incr count
+            }
+        }
+        if {$count} {
+            lappend found $rule $count
+        }
+    }
+    return $found
+}
+
+set alone_failed [catch {magic_run check.tcl [file join $work alone]} alone]
+set abutted_failed [catch {magic_run abut.tcl [file join $work abutted]} abutted]
+
+proc alone {} {
+    if {$::alone_failed} {
+        error $::alone
+    }
+    return $::alone
+}
+
+proc abutted {} {
+    if {$::abutted_failed} {
+        error $::abutted
+    }
+    return $::abutted
+}
+
+test hold-layout-drc {the drawn cell has no full DRC error} -body {
+    set results [alone]
+    list [dict get $results hitor_keeper drc style] [dict get $results hitor_keeper drc total]
+} -result {drc(full) 0}
+
+test hold-layout-lvs {the drawn cell matches its netlist} -body {
+    lindex [lvs [dict get [alone] hitor_keeper spice] $netlist hitor_keeper [file join $work alone]] 1
+} -result {Circuits match uniquely.}
+
+test hold-layout-lvs-live {the drawn cell fails against a netlist with a wider keeper} -body {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set count [regsub -line {^(XMkeeper .*) W=0\.42 } $text {\1 W=0.84 } text]
+    set changed [write_file [file join $work wider.spice] $text]
+    list $count [lindex [lvs [dict get [alone] hitor_keeper spice] $changed hitor_keeper [file join $work alone]] 1]
+} -match glob -result {1 {*Property errors were found*}}
+
+# The readout cell's own full DRC markers lie outside this band, which runs
+# from 1 um below the shared edge to above the keeper.
+test hold-layout-abutted {the cell on top of a readout cell adds no DRC error at the shared edge or in itself} -body {
+    set edges [kaklet::read_edges [file join $root layout readout_cell.edges]]
+    set height [lindex [dict get $edges outline] 1]
+    markers [abutted] keeper_on_column [list -2 [expr {$height - 1.0}] 27 [expr {$height + 12.0}]]
+} -result {}
+
+test hold-layout-tracks {the column tracks stand where the readout cell's do} -body {
+    set cell [kaklet::read_edges [file join $root layout readout_cell.edges]]
+    set keeper [kaklet::read_edges [file join $root layout hitor_keeper.edges]]
+    list [expr {[dict get $cell vertical] eq [dict get $keeper vertical]}] \
+        [lindex [dict get $cell outline] 0] [lindex [dict get $keeper outline] 0]
+} -result {1 25.0 25.0}
+
+test hold-layout-missing {a tree without the built cell fails the check} -body {
+    set tree [file join $work empty]
+    file delete -force $tree
+    file mkdir [file join $tree tests cases hitor] [file join $tree layout]
+    file copy [file join $root layout kaklet] [file join $tree layout]
+    file copy -force [file join $root tests cases magic.tcl] [file join $tree tests cases]
+    file copy -force [file join $root tests cases hitor check.tcl] [file join $tree tests cases hitor]
+    magic_run check.tcl [file join $work empty_out] $tree
+} -returnCodes error -match glob -result {magic failed: hitor_keeper_check: cannot read */empty/build/mag/hitor_keeper.mag}
+
+test hold-markers {a marker is counted only inside the box, on its edge excluded} -body {
+    set results {cell {drc {why {{rule a} {{0 0 1 1} {5 5 6 6}} {rule b} {{2 0 3 1}}}}}}
+    list [markers $results cell {0.5 0.5 2.5 5.5}] [markers $results cell {1 1 2 2}]
+} -result {{{rule a} 1 {rule b} 1} {}}
 
 # LISTED MISS
 # The precharge stack that keeps its off current within a quarter of the
