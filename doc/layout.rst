@@ -1,7 +1,7 @@
 Layout package
 ==============
 
-Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. No periphery cell is drawn yet.
+Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. Of the column periphery, the Hit-OR keeper is drawn with the row planner and the router.
 
 Package
 -------
@@ -114,6 +114,17 @@ The readout cell uses the options for its guard ring, whose centre line at 0.42 
 The planner was moved out of the readout cell's generator without changing a shape. ``make xor BASE=7c608ac`` at commit de7f848 printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
 
 ``tests/rows.test`` draws an inverter, a NAND2, a NOR2, a transmission gate and a cell of two row pairs from the netlists in ``tests/cases/rows/`` with the default options, routes them and checks each one in full Magic DRC and in netgen against its netlist. The same file holds the refusals and the placement limits, each with a case just past the limit.
+
+Hit-OR keeper
+-------------
+
+``hitor_keeper`` sits on top of each pixel column, at the end of its Hit-OR bus. ``layout/hitor_keeper.edges`` declares it 25.0 x 9.2 um, as wide as the readout cell, with the same seven column tracks at the same positions, so that its tracks meet the column's at the shared edge. ``data_b``, ``vbias_dead`` and ``vref_dead`` only pass through. The edges file also declares the ``sense`` pin on metal 2 (x 17.51 to 17.83, y 7.32 to 8.24), where the column's OR picks it up.
+
+The cell has one pair of rows and no guard ring. The p row lies on a vdd rail along the bottom edge, so that its n-well meets the readout cell's guard ring, and the n row lies under a vss rail along the top edge. The p row holds the reset inverter's pfet, the precharge pair with one finger each, the keeper and the sense pfet in that order, so the precharge's series node and its drain on the bus share diffusion with the keeper. The islands are spread out to 0.5 um short of the first column track. The generator uses the planner's defaults otherwise and routes the supplies first, then ``hitor`` and ``reset_b``. The vdd and vss tracks drop onto the rails of their nets through via1. Both rails lie on an edge, where the via would pass the end of the track, so the via moves just inside the outline onto a patch of metal 1 that joins the rail.
+
+``tests/hitor.test`` extracts the built cell and checks it in full Magic DRC, alone and placed on top of a built readout cell, and compares it with its netlist in netgen. It also checks that the two edges files give the same column tracks, and that the comparison fails against a netlist with a wider keeper.
+
+At commit b9c3205, ``make test`` passed these tests, and ``signoff run signoff/readout_column.toml --only drc,lvs -j 2`` passed DRC and LVS of all four cells, the keeper included. Placed on a readout cell, the keeper adds no marker of Magic's full DRC in itself or within 1 um below the shared edge. The readout cell alone shows eight via.5a markers in Magic's full DRC where its vss track drops onto its vss rails near the right edge (x 24.21 to 24.27 um, y near 5.8 and 18.3 um), while the sign-off DRC passes it, so the abutment test looks only at the band above them. Both rails of the keeper are centred on its edges, so the cell above it must put a vss rail on the shared edge.
 
 Readout tile
 ------------
