@@ -63,8 +63,8 @@ First review
    * - 10
      - Hit-OR precharge gated by the active-high ``reset``.
      - minor
-     - The precharge gate is to be driven by the inverted ``reset`` inside ``hitor_keeper``, which is not built yet.
-     - Open, with ``hitor_keeper``, ``spec:hitor_fall`` and the open-precharge fault.
+     - The precharge stack of ``hitor_keeper`` (Mprecharge_1 and Mprecharge_2) is gated by ``reset_b`` from the cell's own reset inverter.
+     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. ``spec:hitor_fall`` and the open-precharge fault are open with the column (``kaklet:column_bench``, ``kaklet:fault_open_precharge``).
    * - 11
      - Stacked divider pfets in one well do not divide evenly.
      - minor
