@@ -61,6 +61,10 @@ test hold-values-garbled {a garbled sense value fails} -body {
     sizing::read_values "bus_top = 1\nbus_at_fall = 1\nbus_min = 1\nbus_end = 1\nsense_max = 0.l\nsense_rise = -1\n" $hold::names
 } -returnCodes error -result {cannot read value of sense_max in line 'sense_max = 0.l'}
 
+test hold-hit-missing {a hit run that did not print the sense delay fails} -body {
+    sizing::read_values "bus_fall = 1.3e-09\n" $hold::hit_names
+} -returnCodes error -result {value sense_delay not printed}
+
 test hold-pulse {the reset pulse of the hold runs covers the precharge, in whole 10 ns} -body {
     lmap charge {3e-9 10e-9 47.02e-9 50e-9} { sizing::number [expr {[hold::pulse $charge] * 1e9}] }
 } -result {10 10 50 50}

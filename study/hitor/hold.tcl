@@ -10,6 +10,9 @@ namespace eval hold {
     variable edge 100e-12
     variable wire 60e-15                               ;# metal 2 along 16 rows of 20 um, estimated
     variable names {bus_top bus_at_fall bus_min bus_end sense_max sense_rise}
+    variable settle 50e-9                              ;# reset falling to the hit
+    variable load 10e-15                               ;# on sense: one OR input and 20 um of wire, estimated
+    variable hit_names {bus_fall sense_delay}
 }
 
 # NETLIST
@@ -91,6 +94,36 @@ proc hold::deck {point library cell pulldown pulse} {
     return [join $lines \n]
 }
 
+# One pull-down turns on after the precharge while the other 15 stay off,
+# and sense carries the estimated load of the OR.
+proc hold::hit_deck {point library cell pulldown pulse} {
+    variable start
+    variable edge
+    variable wire
+    variable settle
+    variable load
+    set vdd [dict get $point vdd]
+    set fall [expr {$start + $pulse + $edge / 2}]
+    set hit [expr {$fall + $settle}]
+    set half [expr {$vdd / 2}]
+    set lines [list [sizing::header "Hit-OR keeper hit" $point $library] $cell]
+    lappend lines "vreset reset 0 pulse(0 {vdd} $start $edge $edge $pulse 1)"
+    lappend lines "vhit hit 0 pulse(0 {vdd} $hit $edge $edge 1 2)"
+    lappend lines "xkeeper hitor reset sense vdd vss hitor_keeper"
+    lappend lines [sizing::instance [precharge::multiplied $pulldown [expr {$keeper::cells - 1}]] xidle hitor vss vss vss]
+    lappend lines [sizing::instance [precharge::multiplied $pulldown 1] xfiring hitor hit vss vss]
+    lappend lines "cwire hitor 0 $wire" "cload sense 0 $load"
+    lappend lines ".ic v(hitor)=0"
+    lappend lines ".control" \
+        "tran 10p [expr {$hit + 20e-9}] 0 0.5n" \
+        "meas tran hit_edge when v(hit)=$half rise=1" \
+        "meas tran low when v(hitor)=[expr {0.1 * $vdd}] fall=1 from=$hit" \
+        "meas tran high when v(sense)=$half rise=1 from=$hit" \
+        "let bus_fall = low - hit_edge" "let sense_delay = high - hit_edge" \
+        "print bus_fall" "print sense_delay" ".endc"
+    return [join $lines \n]
+}
+
 proc hold::threshold_deck {point library cell} {
     set lines [list [sizing::header "Hit-OR sense switching point" $point $library] $cell]
     lappend lines "vbus hitor 0 0" "vreset reset 0 0" "xkeeper hitor reset sense vdd vss hitor_keeper"
@@ -152,6 +185,7 @@ proc hold::run {options} {
     }
     foreach point $locked {
         dict set decks [dict get $point name]_switch [threshold_deck $point $library $cell]
+        dict set decks [dict get $point name]_hit [hit_deck $point $library $cell $pulldown $long]
     }
     set logs [sizing::run_decks [dict get $options -work] $decks [dict get $options -jobs]]
 
@@ -170,15 +204,20 @@ proc hold::run {options} {
         }
     }
     set switching {}
+    set hits {}
     foreach point $locked {
         set name [dict get $point name]
         if {[catch {sizing::read_values [dict get $logs ${name}_switch] switch} values]} {
             error "$name, switching point: $values"
         }
         dict set switching $name [dict get $values switch]
+        if {[catch {sizing::read_values [dict get $logs ${name}_hit] $hold::hit_names} values]} {
+            error "$name, hit: $values"
+        }
+        dict set hits $name $values
     }
     return [dict create points $points locked $locked long $long results $results \
-        switching $switching problems $problems]
+        switching $switching hits $hits problems $problems]
 }
 
 # REPORT
@@ -217,6 +256,14 @@ proc hold::report {result} {
     }
     append text "\n\nSense switching point\n\n"
     append text [sizing::table {corner vdd "switch (V)" "over vdd"} $rows]
+    set rows {}
+    foreach point $locked {
+        set name [dict get $point name]
+        lappend rows [list $name [format %.3f [expr {[dict get $hits $name bus_fall] * 1e9}]] \
+            [format %.3f [expr {[dict get $hits $name sense_delay] * 1e9}]]]
+    }
+    append text "\n\nOne hit, [sizing::number [expr {$hold::load * 1e15}]] fF on sense\n\n"
+    append text [sizing::table {corner "hit to bus at 0.1 vdd (ns)" "hit to sense at vdd/2 (ns)"} $rows]
     return $text
 }
 
