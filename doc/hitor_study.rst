@@ -47,10 +47,13 @@ pulse that covers the precharge, and the designed cell with a 10 ns pulse.
 The study fails unless the designed cell keeps ``sense`` under ``vdd``/2 at
 ff_hot, ff_hot_low and sf_hot_low, and ``sense`` rises through ``vdd``/2 within
 10 us without the keeper at ff_hot and ff_hot_low. A third table gives the
-switching point of the sense inverter at the locked corners.
+switching point of the sense inverter at the locked corners, and a fourth
+the effect of one hit: after the precharge one pull-down turns on while the
+other 15 stay off, and ``sense`` carries 10 fF, an estimate for one OR input
+and 20 um of wire.
 
 Every figure below comes from one run of ``tclsh study/hitor/hold.tcl`` on
-the schematics of commit b25378a.
+the schematics of commit cdec4d3.
 
 Hold
 ----
@@ -120,3 +123,26 @@ ff_hot_low  1.0  0.697       0.70
 The switching point stays below the 90 % of ``vdd`` at which the keeper
 script takes the hold current, so the keeper is on wherever its hold is
 counted.
+
+One hit
+-------
+
+The times run from the pull-down's gate at ``vdd``/2. They are not the
+``hitor_fall`` figure of the column bench, which starts from the latched hit
+of a drawn readout cell.
+
+==========  ==========================  ==========================
+corner      hit to bus at 0.1 vdd (ns)  hit to sense at vdd/2 (ns)
+==========  ==========================  ==========================
+tt          0.714                       1.096
+ss_cold     1.356                       2.578
+ss_hot      1.472                       2.052
+fs_cold     1.470                       1.869
+sf_hot_low  0.902                       1.693
+ff_hot      0.511                       0.756
+ff_hot_low  0.913                       1.268
+==========  ==========================  ==========================
+
+The bus falls within 1.5 ns at every locked corner against the keeper, and
+``sense`` follows within 2.6 ns, slowest at ss_cold, where the sense
+inverter's pfet is weakest.
