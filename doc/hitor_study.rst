@@ -29,9 +29,10 @@ and Hit-OR precharge). The two inverters are sized by hand:
 * The sense inverter (Msense_p 2/1, Msense_n 0.42/4) is skewed towards its
   pfet, so that it switches near 0.7 ``vdd`` at ff, 125 C and sees the droop
   of a bus without its keeper early. Its pfet has ``vdd`` across it in idle
-  and keeps L = 1 um. A first choice of 1/1 and 0.42/2 switched at 0.58 and
-  0.62 ``vdd`` at ff_hot and ff_hot_low, and there the bus without its
-  keeper stayed above the switching point for the whole 10 us.
+  and keeps L = 1 um. With the first choice of 1/1 and 0.42/2, in the
+  schematic of commit 3895110, a run of the same study gave switching points
+  of 0.58 and 0.62 ``vdd`` at ff_hot and ff_hot_low, and the bus without its
+  keeper ended the 10 us at 0.854 V and 0.640 V, above them.
 
 The study
 ---------
@@ -144,5 +145,4 @@ ff_hot_low  0.913                       1.268
 ==========  ==========================  ==========================
 
 The bus falls within 1.5 ns at every locked corner against the keeper, and
-``sense`` follows within 2.6 ns, slowest at ss_cold, where the sense
-inverter's pfet is weakest.
+``sense`` follows within 2.6 ns, slowest at ss_cold.
