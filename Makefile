@@ -9,9 +9,9 @@ export PDK
 BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := readout_cell bias_mirror readout_tile
+CELLS   := readout_cell bias_mirror readout_tile column_mux
 # Cells drawn as schematics whose layout is not generated yet
-SHEETS  := row_decoder column_mux
+SHEETS  := row_decoder
 BENCHES := pixel
 MODELS  := spad_model
 
@@ -77,6 +77,7 @@ $(BUILD)/netlist/readout_tile.spice: xschem/readout_cell.sch
 # Cells read their own edges file, and the tile places copies of the built cell against it.
 $(BUILD)/gds/readout_cell.gds: layout/readout_cell.edges
 $(BUILD)/gds/readout_tile.gds: $(BUILD)/gds/readout_cell.gds layout/readout_cell.edges
+$(BUILD)/gds/column_mux.gds: layout/column_mux.edges layout/readout_cell.edges
 
 # SIZING
 # `make sizing` rewrites the committed size table and report; the build makes

@@ -5,6 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases column_mux]
 set work [file join $root build tests column_mux]
 set xschem [list xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1"]
+set magic [list magic -dnull -noconsole \
+    -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 
 # A level counts within a tenth of vdd of its rail.
 set margin 0.1
@@ -202,5 +204,46 @@ test column-mux-low-inside {a low level just inside the margin passes} -body {
 test column-mux-low-outside {a low level just past the margin fails} -body {
     judge [levels [canned {"level_1_0 = 0" "level_1_0 = 0.13"}]]
 } -returnCodes error -result {col_sel 1 with no hit on its column gives data_hit at 0.13 V}
+
+# LAYOUT
+
+# Builds the mux in a copy of the layout folder, with the edges file's line
+# OLD changed to NEW; returns the exit status and the build's first line.
+proc build_copy {name old new} {
+    global root work magic
+    set tree [file join $work layout_$name]
+    file delete -force $tree
+    file mkdir [file join $tree build]
+    file copy [file join $root layout] [file join $tree layout]
+    netlist [file join $root xschem column_mux.sch] [file join $tree build netlist]
+    set edges [file join $tree layout column_mux.edges]
+    set text [read_file $edges]
+    if {[regexp -all -line -- "^[string map {. \\.} $old]\$" $text] != 1} {
+        error "'$old' is not one line of the edges file"
+    }
+    set channel [open $edges w]
+    puts -nonewline $channel [regsub -line -- "^[string map {. \\.} $old]\$" $text $new]
+    close $channel
+    set status [catch {exec env CELL=column_mux {*}$magic [file join $tree layout build.tcl] \
+        < /dev/null >& [file join $tree build.log]}]
+    set first [lsearch -inline -glob [split [read_file [file join $tree build.log]] \n] "build: *"]
+    return [list $status $first]
+}
+
+test column-mux-layout {the mux builds from its edges file as it stands} -body {
+    build_copy plain "outline 100 7" "outline 100 7"
+} -result {0 {build: wrote column_mux with ports data_b_0 data_b_1 data_b_2 data_b_3 col_sel_0 col_sel_1 data_hit vdd vss}}
+
+test column-mux-layout-shifted {a data line 5 nm off the readout cell's track stops the build} -body {
+    build_copy shifted "pin data_b_2 m2 71.42 6.4 71.74 7" "pin data_b_2 m2 71.425 6.4 71.745 7"
+} -result {1 {build: column_mux: data_b_2 enters at x = 71.425 to 71.745 um, the data_b track of readout_cell column 2 is at 71.420 to 71.740 um}}
+
+test column-mux-layout-short {a data line that stops 5 nm below the top edge stops the build} -body {
+    build_copy short "pin data_b_1 m2 46.42 6.4 46.74 7" "pin data_b_1 m2 46.42 6.4 46.74 6.995"
+} -result {1 {build: column_mux: data_b_1 ends 0.005 um below the top edge}}
+
+test column-mux-layout-inside {a pin on neither edge stops the build} -body {
+    build_copy inside "pin col_sel_0 m2 2.1 0 2.42 0.6" "pin col_sel_0 m2 2.1 0.005 2.42 0.6"
+} -result {1 {build: column_mux: pin col_sel_0 touches neither the top nor the bottom edge}}
 
 cleanupTests
