@@ -71,6 +71,7 @@ class ReadPath:
     data_b_fall: float
     hit_fall: float
     hit_rise: float
+    stall: float = 0.0
 
     def rising(self):
         return self.data_b_rise + self.hit_fall
@@ -246,6 +247,7 @@ def deck(corner, point, scale, copies, cell_text, library, source):
                      f"meas tran hit_down_{index} when v(data_hit_{index})={half:g} fall=1 from={SELECT[0]:g}n",
                      f"meas tran data_b_down_{index} when v({line})={half:g} fall=1 from={SELECT[1]:g}n",
                      f"meas tran hit_up_{index} when v(data_hit_{index})={half:g} rise=1 from={SELECT[1]:g}n",
+                     f"meas tran stall_{index} find v(xmux_{index}.mux) when v({line})={half:g} rise=1 from={SELECT[0]:g}n",
                      f"meas tran start_{index} find v(data_hit_{index}) at={SELECT[0] - 0.1:g}n",
                      f"meas tran low_{index} find v(data_hit_{index}) at={SELECT[1] - 0.1:g}n",
                      f"meas tran high_{index} find v(data_hit_{index}) at={STOP - 0.1:g}n"]
@@ -272,7 +274,7 @@ def paths(text, count, vdd):
     result = []
     for index in range(count):
         value = {name: read(text, f"{name}_{index}")
-                 for name in ("data_b_up", "hit_down", "data_b_down", "hit_up", "start", "low", "high")}
+                 for name in ("data_b_up", "hit_down", "data_b_down", "hit_up", "stall", "start", "low", "high")}
         for name, target in (("start", vdd), ("low", 0.0), ("high", vdd)):
             if abs(value[name] - target) > SETTLED * vdd:
                 raise StudyError(f"copy {index}: data_hit is {value[name]:.3g} V at the end of {name}, "
@@ -282,7 +284,8 @@ def paths(text, count, vdd):
         result.append(ReadPath(data_b_rise=(value["data_b_up"] - new) * 1e9,
                             data_b_fall=(value["data_b_down"] - old) * 1e9,
                             hit_fall=(value["hit_down"] - value["data_b_up"]) * 1e9,
-                            hit_rise=(value["hit_up"] - value["data_b_down"]) * 1e9))
+                            hit_rise=(value["hit_up"] - value["data_b_down"]) * 1e9,
+                            stall=value["stall"]))
     return result
 
 
@@ -377,11 +380,12 @@ def report_sweep(results, report):
 
 def report_corners(measured, shares, report):
     report(f"{'corner':12s}{'scale':>6s}{'decoder':>9s}{'data_b up':>11s}{'hit down':>10s}"
-           f"{'data_b down':>13s}{'hit up':>8s}{'path':>8s}{'total':>8s}")
+           f"{'data_b down':>13s}{'hit up':>8s}{'path':>8s}{'total':>8s}{'mux at half':>13s}")
     for (corner, scale), path in measured.items():
         total = shares[corner] + path.worst()
         report(f"{corner:12s}{'x' + str(scale):>6s}{shares[corner]:9.3f}{path.data_b_rise:11.3f}"
-               f"{path.hit_fall:10.3f}{path.data_b_fall:13.3f}{path.hit_rise:8.3f}{path.worst():8.3f}{total:8.3f}")
+               f"{path.hit_fall:10.3f}{path.data_b_fall:13.3f}{path.hit_rise:8.3f}{path.worst():8.3f}{total:8.3f}"
+               f"{path.stall:13.3f}")
 
 
 def main():

@@ -38,7 +38,7 @@ XMr4 r_n hit vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1 mult=1 m=1
 
 def output(**changes):
     values = {"data_b_up_0": 4.5e-9, "hit_down_0": 6.0e-9, "data_b_down_0": 23.0e-9, "hit_up_0": 24.5e-9,
-              "start_0": 1.0, "low_0": 0.001, "high_0": 0.999}
+              "stall_0": 0.25, "start_0": 1.0, "low_0": 0.001, "high_0": 0.999}
     values.update(changes)
     lines = [f"{name:20s}=  {value}" for name, value in values.items() if value is not None]
     return "\n".join(lines + [run.END_MARK]) + "\n"
@@ -112,6 +112,7 @@ class Paths(unittest.TestCase):
         self.assertAlmostEqual(path.data_b_fall, 23.0 - 22.25)
         self.assertAlmostEqual(path.hit_rise, 1.5)
         self.assertAlmostEqual(path.worst(), 3.75)
+        self.assertEqual(path.stall, 0.25)
 
     def test_missing(self):
         with self.assertRaisesRegex(StudyError, "hit_up_0 missing"):
@@ -187,6 +188,7 @@ class Deck(unittest.TestCase):
         self.assertIn("XMoutn data_hit mux vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 ", text)
         self.assertIn("meas tran data_b_up_0 when v(data_b_0)=0.6 rise=1 from=2n", text)
         self.assertEqual(text.count("xmux_0 "), 1)
+        self.assertIn("meas tran stall_0 find v(xmux_0.mux) when v(data_b_0)=0.6 rise=1 from=2n", text)
 
 
 if __name__ == "__main__":
