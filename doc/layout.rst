@@ -1,7 +1,7 @@
 Layout package
 ==============
 
-Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. No periphery cell is drawn yet.
+Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. The column mux is the first periphery cell, drawn with the row planner and the router against the readout cell's edges.
 
 Package
 -------
@@ -134,6 +134,27 @@ port                              connection
 The tile has no periphery, so the two column tracks of ``reset``, ``vbias_dead`` and ``vref_dead`` are not joined inside it. The configuration lists them as joined by the level above, where the column periphery will join them. The two ``vdd`` tracks meet through the shared n-well of the guard rings and the two ``vss`` tracks through the substrate, which is how the extraction joins them. In the column the periphery straps both in metal.
 
 In ``signoff run`` at commit 2a6eddd, run by ``.ci/run`` on a clean clone (exit 0 in 1310 s), the tile's 280 devices and 17 ports match in LVS and it has no DRC violation. Both methods of the enclosure check find its four cells inside closed rings. The fault ``tile_gap`` moves the right column 0.2 um away from the left one, and it fails LVS in every sign-off run. The readout cell, the bias mirror and the tile are drawn to the same shapes and labels as at commit 98db7b7, before the rule lengths, the ring bands and the bias mirror's sizes were read from the rule table, the edges file and the netlist: ``make xor BASE=98db7b7`` (``checks/layout_xor.py``) at commit 2a6eddd printed ``XOR EMPTY`` for all three cells. The pixel figures of that sign-off run equal those of ``signoff run`` in a clone of commit 98db7b7 to the printed digits, except the afterpulse dead time at ``ss_hot`` (46.320 ns against 46.324 ns). That difference comes from the pixel bench, whose stimulus times are now written from parameters, since ``signoff sim signoff/readout_column.toml pixel --corner ss_hot --samples 0`` gives 46.324 ns with the bench of 98db7b7 and 46.320 ns with the new one. The figures are event to hit at most 3.44 ns (``ss_cold``), dead time 38.4 to 58.4 ns, idle current 0.70 uA (``ff_hot``).
+
+Column mux
+----------
+
+``column_mux`` is drawn by ``layout/column_mux.tcl`` with the row planner, in one p row on a vdd rail and one n row under a vss rail, 100 x 7 um. It sits below the four pixel columns. Each column's NAND2, select driver and pass gate stand together in both rows, the two address inverters on the left and the output inverter on the right. The rails are kept inside the outline (``-bottom 0.42 -top {vss 0.42}``), and the vss tap ends 0.13 um from the side edges so that its implant stays inside too. The router joins every net in its first pass.
+
+===============  =====  ================================  ===============================================
+port             layer  place                             note
+===============  =====  ================================  ===============================================
+``data_b_c``     m2     top edge, x 21.42 + 25c to        the data_b track of the readout cell above it
+                        21.74 + 25c
+``col_sel_0``    m2     bottom edge, x 2.10 to 2.42
+``col_sel_1``    m2     bottom edge, x 3.02 to 3.34
+``data_hit``     m2     bottom edge, x 92.26 to 92.58
+``vdd``          m1     rail centred at y = 0.42
+``vss``          m1     rail centred at y = 6.58
+===============  =====  ================================  ===============================================
+
+The pins are declared in ``layout/column_mux.edges``. The generator reads the readout cell's edges file as well, and it stops when a ``data_b`` pin lies off that cell's ``data_b`` track moved right by 25 um per column, or when it does not reach the top edge. Since 25 um is not a whole number of 0.23 um routing tracks, each pin is drawn in metal 2 down to a track row and joined there to the nearest routing node by a metal 2 jog as high as a node. The bottom pins sit on routing nodes.
+
+In ``signoff run signoff/readout_column.toml --only drc,lvs`` at commit 8e1b99f the mux has no DRC violation and its 38 devices and 9 ports match its netlist, in the order of the configuration's ports. ``make xor BASE=f2c1e48`` at the same commit printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
 
 Enclosure rule
 --------------
