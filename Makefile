@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror readout_tile column_mux
 # Cells drawn as schematics whose layout is not generated yet
-SHEETS  := row_decoder
+SHEETS  := row_decoder hitor_keeper
 BENCHES := pixel
 MODELS  := spad_model
 
@@ -54,6 +54,7 @@ schematics:
 	python3 xschem/draw/bias_mirror.py
 	python3 xschem/draw/readout_tile.py
 	python3 xschem/draw/row_decoder.py
+	python3 xschem/draw/hitor_keeper.py
 	python3 xschem/draw/column_mux.py
 
 svg: $(SVGS)
