@@ -26,9 +26,10 @@ proc column_mux::check_data_lines {edges cell} {
     }
 }
 
-# entry NET BOX Y: metal 2 from a pin at the top or bottom edge to the
-# routing node nearest its centre on the track row at Y. A pin off the
-# router's grid is joined to the node by a jog as high as a node.
+# entry NET BOX Y HEIGHT: metal 2 from a pin at the top or bottom edge of a
+# cell HEIGHT high to the routing node nearest its centre on the track row
+# at Y. A pin off the router's grid is joined to the node by a jog as high as
+# a node.
 proc column_mux::entry {net box y height} {
     lassign $box x0 y0 x1 y1
     set half [kaklet::grid_half]
@@ -49,6 +50,7 @@ proc column_mux::entry {net box y height} {
 
 proc column_mux::generate {netlist edgesfile cellfile} {
     variable origin
+    variable columns
     set devices [kaklet::read_devices $netlist column_mux]
     set edges [kaklet::read_edges $edgesfile]
     check_data_lines $edges [kaklet::read_edges $cellfile]
@@ -60,7 +62,7 @@ proc column_mux::generate {netlist edgesfile cellfile} {
     # address inverters first and the output inverter last.
     set prow {XMcomp0p XMcomp1p}
     set nrow {XMcomp0n XMcomp1n}
-    for {set column 0} {$column < 4} {incr column} {
+    for {set column 0} {$column < $columns} {incr column} {
         lappend prow XMnand${column}pa XMnand${column}pb XMdrive${column}p XMpass${column}p
         lappend nrow XMnand${column}na XMnand${column}nb XMdrive${column}n XMpass${column}n
     }
@@ -98,9 +100,10 @@ proc column_mux::generate {netlist edgesfile cellfile} {
         kaklet::port [dict get $pin net] [dict get $pin layer] {*}[dict get $pin box]
     }
     set half [kaklet::grid_half]
-    foreach rail $rails use {power ground} {
+    foreach rail $rails {
         lassign $rail net y
-        kaklet::port $net m1 1.0 [expr {$y - $half}] 2.0 [expr {$y + $half}] -use $use
+        kaklet::port $net m1 1.0 [expr {$y - $half}] 2.0 [expr {$y + $half}] \
+            -use [expr {$net eq "vdd" ? "power" : "ground"}]
     }
     return $failed
 }
