@@ -9,9 +9,9 @@ export PDK
 BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := readout_cell bias_mirror readout_tile row_decoder hitor_keeper
+CELLS   := readout_cell bias_mirror readout_tile row_decoder hitor_keeper column_mux
 # Cells drawn as schematics whose layout is not generated yet
-SHEETS  := column_mux
+SHEETS  :=
 BENCHES := pixel
 MODELS  := spad_model
 
@@ -81,6 +81,7 @@ $(BUILD)/gds/readout_cell.gds: layout/readout_cell.edges
 $(BUILD)/gds/hitor_keeper.gds: layout/hitor_keeper.edges
 $(BUILD)/gds/readout_tile.gds: $(BUILD)/gds/readout_cell.gds layout/readout_cell.edges
 $(BUILD)/gds/row_decoder.gds: layout/row_decoder.edges layout/readout_cell.edges
+$(BUILD)/gds/column_mux.gds: layout/column_mux.edges layout/readout_cell.edges
 
 # SIZING
 # `make sizing` rewrites the committed size table and report; the build makes
