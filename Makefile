@@ -9,9 +9,9 @@ export PDK
 BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS   := readout_cell bias_mirror readout_tile
+CELLS   := readout_cell bias_mirror readout_tile row_decoder hitor_keeper column_mux
 # Cells drawn as schematics whose layout is not generated yet
-SHEETS  := row_decoder hitor_keeper column_mux readout_column
+SHEETS  := readout_column
 BENCHES := pixel column idle
 MODELS  := spad_model
 
@@ -82,9 +82,13 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl $(BUILD)/n
 
 $(BUILD)/netlist/readout_tile.spice: xschem/readout_cell.sch
 
-# Cells read their own edges file, and the tile places copies of the built cell against it.
+# Cells read their own edges file, and the tile places copies of the built cell
+# against it. The decoder brings its row lines out on the cell's row tracks.
 $(BUILD)/gds/readout_cell.gds: layout/readout_cell.edges
+$(BUILD)/gds/hitor_keeper.gds: layout/hitor_keeper.edges
 $(BUILD)/gds/readout_tile.gds: $(BUILD)/gds/readout_cell.gds layout/readout_cell.edges
+$(BUILD)/gds/row_decoder.gds: layout/row_decoder.edges layout/readout_cell.edges
+$(BUILD)/gds/column_mux.gds: layout/column_mux.edges layout/readout_cell.edges
 
 # SIZING
 # `make sizing` rewrites the committed size table and report; the build makes
@@ -155,7 +159,7 @@ test:
 # Listed misses are tests that fail on the present design. They are skipped by
 # `make test` and stand as kaklet rows in signoff/pending.
 misses:
-	tclsh tests/all.tcl -constraints miss -file "stack.test edges.test"
+	tclsh tests/all.tcl -constraints miss -file "stack.test edges.test hitor.test"
 
 # signoff run starts one simulation per core and does not count memory. A
 # column run on the schematic peaks at 1.8 GB (Readout column note, section

@@ -1,7 +1,7 @@
 Layout package
 ==============
 
-Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. No periphery cell is drawn yet.
+Every layout is drawn by a Magic Tcl generator in ``layout/`` on top of the ``kaklet`` package in ``layout/kaklet/``. A generator holds the placement and the net plan of its cell. The package holds the mechanisms that cells share. The readout cell is drawn with the row planner, the router, the named rules and the tapped rails, the bias mirror with the boxed primitives and the named rules, and the tile places copies of the readout cell against its edges. The row decoder is drawn as sixteen row cells with the row planner and the router (Row decoder, section Layout), and the Hit-OR keeper as one row pair with the same procedures, and the column mux as one row pair against the readout cell's edges.
 
 Package
 -------
@@ -66,7 +66,7 @@ The readout cell generator draws its guard ring from the n-well band, whose widt
 
 ``tests/edges.test`` measures the built readout cell against the file. The layer must cover every declared shape, a track must be no wider than declared within one minimum space of each edge it crosses, and between the outline and a band only declared shapes of the band's layer may lie. Shapes of the same net may join a band on its inner side, as the p rows' n-well does along the bottom edge. The vdd rails' m1 ends 0.26 um from the left and right edges, 15 nm outside the m1 band, and stands as a listed miss.
 
-The row decoder, the Hit-OR keepers and the column mux will place their tracks against these positions.
+The row decoder brings its row lines out on the row tracks, and the Hit-OR keepers and the column mux will place their tracks against these positions.
 
 Row planner
 -----------
@@ -115,6 +115,17 @@ The planner was moved out of the readout cell's generator without changing a sha
 
 ``tests/rows.test`` draws an inverter, a NAND2, a NOR2, a transmission gate and a cell of two row pairs from the netlists in ``tests/cases/rows/`` with the default options, routes them and checks each one in full Magic DRC and in netgen against its netlist. The same file holds the refusals and the placement limits, each with a case just past the limit.
 
+Hit-OR keeper
+-------------
+
+``hitor_keeper`` sits on top of each pixel column, at the end of its Hit-OR bus. ``layout/hitor_keeper.edges`` declares it 25.0 x 9.2 um, as wide as the readout cell, with the same seven column tracks at the same positions, so that its tracks meet the column's at the shared edge. ``data_b``, ``vbias_dead`` and ``vref_dead`` only pass through. The edges file also declares the ``sense`` pin on metal 2 (x 17.51 to 17.83, y 7.32 to 8.24), where the column's OR picks it up.
+
+The cell has one pair of rows and no guard ring. The p row lies on a vdd rail along the bottom edge, so that its n-well meets the readout cell's guard ring, and the n row lies under a vss rail along the top edge. The p row holds the reset inverter's pfet, the precharge pair with one finger each, the keeper and the sense pfet in that order, so the precharge's series node and its drain on the bus share diffusion with the keeper. The islands are spread out to 0.5 um short of the first column track. The generator uses the planner's defaults otherwise and routes the supplies first, then ``hitor`` and ``reset_b``. The vdd and vss tracks drop onto the rails of their nets through via1. Both rails lie on an edge, where the via would pass the end of the track, so the via moves just inside the outline onto a patch of metal 1 that joins the rail.
+
+``tests/hitor.test`` extracts the built cell and checks it in full Magic DRC, alone and placed on top of a built readout cell, and compares it with its netlist in netgen. It also checks that the two edges files give the same column tracks, and that the comparison fails against a netlist with a wider keeper.
+
+At commit b9c3205, ``make test`` passed these tests, and ``signoff run signoff/readout_column.toml --only drc,lvs -j 2`` passed DRC and LVS of all four cells, the keeper included. Placed on a readout cell, the keeper adds no marker of Magic's full DRC in itself or within 1 um below the shared edge. The readout cell alone shows eight via.5a markers in Magic's full DRC where its vss track drops onto its vss rails near the right edge (x 24.21 to 24.27 um, y near 5.8 and 18.3 um), while the sign-off DRC passes it, so the abutment test looks only at the band above them. Both rails of the keeper are centred on its edges, so the cell above it must put a vss rail on the shared edge.
+
 Readout tile
 ------------
 
@@ -134,6 +145,27 @@ port                              connection
 The tile has no periphery, so the two column tracks of ``reset``, ``vbias_dead`` and ``vref_dead`` are not joined inside it. The configuration lists them as joined by the level above, where the column periphery will join them. The two ``vdd`` tracks meet through the shared n-well of the guard rings and the two ``vss`` tracks through the substrate, which is how the extraction joins them. In the column the periphery straps both in metal.
 
 In ``signoff run`` at commit 2a6eddd, run by ``.ci/run`` on a clean clone (exit 0 in 1310 s), the tile's 280 devices and 17 ports match in LVS and it has no DRC violation. Both methods of the enclosure check find its four cells inside closed rings. The fault ``tile_gap`` moves the right column 0.2 um away from the left one, and it fails LVS in every sign-off run. The readout cell, the bias mirror and the tile are drawn to the same shapes and labels as at commit 98db7b7, before the rule lengths, the ring bands and the bias mirror's sizes were read from the rule table, the edges file and the netlist: ``make xor BASE=98db7b7`` (``checks/layout_xor.py``) at commit 2a6eddd printed ``XOR EMPTY`` for all three cells. The pixel figures of that sign-off run equal those of ``signoff run`` in a clone of commit 98db7b7 to the printed digits, except the afterpulse dead time at ``ss_hot`` (46.320 ns against 46.324 ns). That difference comes from the pixel bench, whose stimulus times are now written from parameters, since ``signoff sim signoff/readout_column.toml pixel --corner ss_hot --samples 0`` gives 46.324 ns with the bench of 98db7b7 and 46.320 ns with the new one. The figures are event to hit at most 3.44 ns (``ss_cold``), dead time 38.4 to 58.4 ns, idle current 0.70 uA (``ff_hot``).
+
+Column mux
+----------
+
+``column_mux`` is drawn by ``layout/column_mux.tcl`` with the row planner, in one p row on a vdd rail and one n row under a vss rail, 100 x 7 um. It sits below the four pixel columns. Each column's NAND2, select driver and pass gate stand together in both rows, the two address inverters on the left and the output inverter on the right. The rails are kept inside the outline (``-bottom 0.42 -top {vss 0.42}``), and the vss tap ends 0.13 um from the side edges so that its implant stays inside too. The router joins every net in its first pass.
+
+===============  =====  ================================  ===============================================
+port             layer  place                             note
+===============  =====  ================================  ===============================================
+``data_b_c``     m2     top edge, x 21.42 + 25c to        the data_b track of the readout cell above it
+                        21.74 + 25c
+``col_sel_0``    m2     bottom edge, x 2.10 to 2.42
+``col_sel_1``    m2     bottom edge, x 3.02 to 3.34
+``data_hit``     m2     bottom edge, x 92.26 to 92.58
+``vdd``          m1     rail centred at y = 0.42
+``vss``          m1     rail centred at y = 6.58
+===============  =====  ================================  ===============================================
+
+The pins are declared in ``layout/column_mux.edges``. The generator reads the readout cell's edges file as well, and it stops when a ``data_b`` pin lies off that cell's ``data_b`` track moved right by 25 um per column, or when it does not reach the top edge. Since 25 um is not a whole number of 0.23 um routing tracks, each pin is drawn in metal 2 down to a track row and joined there to the nearest routing node by a metal 2 jog as high as a node. The bottom pins sit on routing nodes.
+
+In ``signoff run signoff/readout_column.toml --only drc,lvs`` at commit 8e1b99f the mux has no DRC violation and its 38 devices and 9 ports match its netlist, in the order of the configuration's ports. ``make xor BASE=f2c1e48`` at the same commit printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
 
 Enclosure rule
 --------------
