@@ -162,14 +162,14 @@ misses:
 	tclsh tests/all.tcl -constraints miss -file "stack.test edges.test hitor.test"
 
 # signoff run starts one simulation per core and does not count memory. A
-# column run on the schematic peaks at 1.8 GB (Readout column note, section
+# column run on the schematic peaks at 1.74 GiB (Readout column note, section
 # Run time and memory), so the runs are held to what the machine's memory
-# holds with SPARE_GB left over, and never to more than the cores. The
-# extracted column will need more, so COLUMN_RUN_GB must be measured again
+# holds with SPARE_GIB left over, and never to more than the cores. The
+# extracted column will need more, so COLUMN_RUN_GIB must be measured again
 # when the benches run on it.
-COLUMN_RUN_GB ?= 1.8
-SPARE_GB ?= 3
-SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v run=$(COLUMN_RUN_GB) -v spare=$(SPARE_GB) \
+COLUMN_RUN_GIB ?= 1.8
+SPARE_GIB ?= 3
+SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v run=$(COLUMN_RUN_GIB) -v spare=$(SPARE_GIB) \
 	'/^MemTotal:/ { jobs = int(($$2 / 1048576 - spare) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 signoff: all
