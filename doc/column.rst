@@ -53,7 +53,7 @@ Until the column is extracted, the schematic carries the estimated wire capacita
 ====================================  ======  =========================================================
 net                                   value   source
 ====================================  ======  =========================================================
-``data_b_0`` .. ``data_b_3``          60 fF   metal 2 along 16 cells, design review, third round
+``data_b_0`` .. ``data_b_3``          60 fF   metal 2 along 16 cells, Design review of the readout column plan, finding 15
 ``hitor_0`` .. ``hitor_3``            60 fF   320 um of metal 2, as the keeper and precharge sizing uses
 ``row_sel_r``, ``row_sel_b_r``        30 fF   0.26 fF/um across four cells, rounded up to the whole row-line load in Periphery sizing, Row decoder
 ====================================  ======  =========================================================
@@ -117,7 +117,7 @@ Every cell gave the same all-hit dead time to 0.01 ns at each corner. At ``ss_co
 
 The falling ``data_hit`` is the slower edge at every corner but ``ff_hot``. It is the addressed cell's read pull-up charging ``data_b`` against 16 drains and 60 fF, which the plan's review found too slow at ``ss_cold`` (Design review of the readout column plan, second round, finding 15). The read path misses 5 ns at the four corners at 1.0 V that have slow nfets or slow pfets.
 
-The Hit-OR fall is measured on a bus that the 60 ns reset has fully precharged. With a reset of 10 ns after the flash the bus was still partly discharged when cell 0 fired, and the same bench gave 0.57 ns at ``tt`` in place of 0.74 ns.
+The Hit-OR fall is measured on a bus that the 60 ns reset has fully precharged. With a reset of 10 ns after the flash the bus was still partly discharged when cell 0 fired, and the run with that reset named under Testbenches gave 0.57 ns at ``tt`` in place of 0.74 ns.
 
 Weak-keeper fault
 -----------------
@@ -151,6 +151,6 @@ run                                                             load average  wa
 
 Earlier ``idle`` runs of the same bench on commit 6c4841e, at a load average of 12 to 15, took 1.4 to 2.0 minutes.
 
-The solvers were compared on one netlist of the column, on commit c31311c with stand-ins of ``hitor_keeper`` and ``column_mux`` in place of the cells, which were not drawn yet. The ``column`` bench took 6.7 minutes with KLU and 7.9 minutes with ngspice's default solver, at a load average of about 13 and 1.73 GiB each, so KLU saves about 15 % of the run. A ``column`` run spends about 30 s in the set-up and the rest in the transient. A plain ``ngspice -b`` of the netlisted bench, without the ngspice settings that signoff writes (``ngbehavior=hsa``, ``ng_nomodcheck``), took 15.3 minutes with KLU and 17.3 minutes without, at 2.4 GiB, most of it in the set-up.
+The solvers were compared on one netlist of the column, on commit c31311c with stand-ins of ``hitor_keeper`` and ``column_mux`` in place of the cells, which were not drawn yet. The ``column`` bench took 6.7 minutes with KLU and 7.9 minutes with ngspice's default solver, at a load average of about 13 and 1.73 GiB each, so KLU saves about 15 % of the run. A ``column`` run spends about 30 s in the set-up and the rest in the transient. A plain ``ngspice -b`` of the same netlisted bench, without the ngspice settings that signoff writes (``ngbehavior=hsa``, ``ng_nomodcheck``), took 15.3 minutes with KLU and 17.3 minutes without, at 2.4 GiB, most of it in the set-up.
 
 The benches declare ``minutes = 16`` for ``column`` and ``minutes = 4`` for ``idle``, so that a run under a full load still ends in time. ``make signoff`` passes ``-j`` to ``signoff run`` as the number of column runs that fit in the machine's memory with 3 GiB to spare, at 1.8 GiB each, and at most the number of cores. On this machine (23.5 GiB, 8 cores) that is 8. The extracted column will take more memory and time, so both must be measured again then.

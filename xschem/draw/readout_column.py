@@ -19,7 +19,7 @@ def origin(column, row):
     return (column * COLUMN_PITCH, (ROWS - 1 - row) * ROW_PITCH)
 
 
-# Short wire and label on every pin of a periphery instance.
+# Short wire and label on every pin of a periphery instance
 def attach(group, pins, x, nets):
     for pin, point in pins.points.items():
         end = (point[0] - 40, point[1]) if point[0] < x else (point[0] + 40, point[1])

@@ -1,6 +1,6 @@
 # kaklet
 
-kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell`, its `bias_mirror` and `readout_tile`, a 2 x 2 array of the cell that proves the abutment, through layout and sign-off, and of the column periphery the `row_decoder`, described in the note Row decoder. The rest of the periphery follows, and `signoff/pending` lists what is not built yet.
+kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell`, its `bias_mirror` and `readout_tile`, a 2 x 2 array of the cell that proves the abutment, through layout and sign-off, and of the column periphery the `row_decoder`, described in the note Row decoder. `readout_column` itself is drawn as a schematic with its `column` and `idle` benches, described in the note Readout column. The rest of the periphery follows, and `signoff/pending` lists what is not built yet.
 
 ## Tools
 
