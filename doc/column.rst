@@ -115,6 +115,8 @@ all-hit dead time (ns), 32.5 to 67.5            60.4    > 89.9   85.5    > 89.9 
 
 Every cell gave the same all-hit dead time to 0.01 ns at each corner. At ``ss_cold`` and ``fs_cold`` no cell re-armed within the 90 ns before the second reset, so the bench printed 89.95 ns for each. A single cell on its own ``bias_mirror`` has a dead time of 38.4 to 58.4 ns over the same corners after extraction (Readout cell, Figures), so the flash lengthens it by about 25 ns at ``ff_hot_low`` and by far more at the cold corners. This is the shared bias of Design review findings, Second review, case 4, which a per-column bias is to mend.
 
+The five mismatch samples of ``spec:all_hit_dead_time_mismatch`` run at ``tt`` and 1.0 V (``signoff sim signoff/readout_column.toml column --corner tt --schematic --samples 5`` on commit 9df442d). Now the cells differ: the shortest all-hit dead time in each sample is 84.4, 84.9, 80.7, 75.3 and 64.5 ns, and 59, 62, 51, 52 and 0 of the 64 cells had not re-armed within 90 ns. The same run at ``tt`` and 1.2 V, on the ``hitor_keeper`` with the larger sense inverter merged at commit c48b3b0, gave a Hit-OR fall of 0.80 ns, 3.96 ns from row select to DataHit and 60.4 ns of all-hit dead time.
+
 The falling ``data_hit`` is the slower edge at every corner but ``ff_hot``. It is the addressed cell's read pull-up charging ``data_b`` against 16 drains and 60 fF, which the plan's review found too slow at ``ss_cold`` (Design review of the readout column plan, second round, finding 15). The read path misses 5 ns at the four corners at 1.0 V that have slow nfets or slow pfets.
 
 The Hit-OR fall is measured on a bus that the 60 ns reset has fully precharged. With a reset of 10 ns after the flash the bus was still partly discharged when cell 0 fired, and the run with that reset named under Testbenches gave 0.57 ns at ``tt`` in place of 0.74 ns.
