@@ -119,8 +119,8 @@ proc step {time from to} {
 proc column_figures {name args} {
     global column_bench work
     set options [dict merge {
-        bench "" bus_fall 1.46 data_rise 3 data_fall 2 late_cell -1 hitor_flash 1.2 hitor_cleared 0
-        skip ""
+        bench "" bus_fall 1.46 bus_low 0 data_rise 3 data_fall 2 late_cell -1 hitor_flash 1.2
+        hitor_cleared 0 skip ""
     } $args]
     set path [expr {[dict get $options bench] eq "" ? $column_bench : [dict get $options bench]}]
     set lines [control_lines $path]
@@ -147,7 +147,8 @@ proc column_figures {name args} {
             {*}[step $rearm 1.2 0]]]"
     }
     set hit "vhit hit vss [pwl [list 0 0 {*}[step [expr {$t_one + 1}] 0 1.2]]]"
-    set bus "vbus hitor_0 vss [pwl [list 0 1.2 {*}[step [expr {$t_one + 1 + [dict get $options bus_fall]}] 1.2 0]]]"
+    set bus "vbus hitor_0 vss [pwl [list 0 1.2 {*}[step [expr {$t_one + 1 + [dict get $options bus_fall]}] 1.2 \
+        [dict get $options bus_low]]]]"
     foreach skipped [dict get $options skip] {
         set $skipped "* $skipped left out"
     }
@@ -195,6 +196,14 @@ test column-late-cell {a cell that has not re-armed by the second reset is print
     list [llength $values] [expr {[lindex $values 17] == [format %.2f [expr {[dict get $t t_reset2] - [dict get $t t_flash] - 0.05}]]}] \
         [expr {[lindex $values 17] > 67.5}] [lindex $values 16] [lindex $values 18]
 } -result {64 1 1 44.00 44.50}
+
+test column-bus-limit {a bus that falls just below 0.1 vdd gives the figure} -body {
+    lindex [column_figures bus_low bus_low 0.11] 0
+} -result 1.51
+
+test column-bus-short {a bus that stops just above 0.1 vdd fails} -body {
+    column_figures bus_short bus_low 0.13
+} -returnCodes error -match glob -result {no hitor_fall_ns in *}
 
 test column-hitor-cleared-limit {hit_or after the reset just below and just above vdd/2} -body {
     list [lindex [column_figures cleared_low hitor_cleared 0.59] 3] [lindex [column_figures cleared_high hitor_cleared 0.61] 3]
