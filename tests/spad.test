@@ -161,15 +161,15 @@ test spad-changed-value {a latching current that differs} -body {
 
 test spad-card-missing {the study model lacks a card} -body {
     compare [file join $cases no_state_cap.spice] $reference
-} -returnCodes error -match glob -result {card 5 differs: (nothing) in *, Cst st vss 10f m=1 in *}
+} -returnCodes error -match glob -result {card 5 differs: .param cj=150f vov=1.0 rav=2000 in *, Cst st vss 10f m=1 in *}
 
 test spad-card-extra {the study model has a card more} -body {
     compare [file join $cases extra_card.spice] $reference
-} -returnCodes error -match glob -result {card 6 differs: Rleak anode vss 1G in *, (nothing) in *}
+} -returnCodes error -match glob -result {card 7 differs: Rleak anode vss 1G in *, (nothing) in *}
 
 test spad-planted-schematic {a schematic changed after the study's netlist was made} -body {
     compare $reference [planted junction_160f]
-} -returnCodes error -match glob -result {card 2 differs: Cj anode vss 150f m=1 in *, Cj anode vss 160f m=1 in *}
+} -returnCodes error -match glob -result {card 6 differs: .param cj=150f vov=1.0 rav=2000 in *, .param cj=160f vov=1.0 rav=2000 in *}
 
 # INPUTS
 
