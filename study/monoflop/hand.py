@@ -269,18 +269,31 @@ class Spad:
 
 def spad_model(text):
     model = Subckt(text, "spad_model")
+    defaults = {}
+    for card in model.cards:
+        if card.name.lower() == ".param":
+            defaults.update((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", card.text()[6:]))
+
+    # the model's defaults in place of its {name} references
+    def resolved(text):
+        def value(match):
+            if match.group(1).lower() not in defaults:
+                raise NetlistError(f"spad_model: parameter {match.group(1)} has no default")
+            return defaults[match.group(1).lower()]
+        return re.sub(r"\{\s*(\w+)\s*\}", value, text)
+
     junctions = [card for card in model.cards
                  if card.name[0].upper() == "C" and sorted(card.nodes) == ["anode", "vss"]]
     if len(junctions) != 1:
         raise NetlistError(f"spad_model: {len(junctions)} capacitors from anode to vss")
     pattern = rf"max\(\s*({SPICE_NUMBER})\s*-\s*v\(anode\)\s*,\s*0\s*\)\s*/\s*({SPICE_NUMBER})\b"
     found = [match for card in model.cards if card.name[0].upper() == "B"
-             for match in re.findall(pattern, card.text().lower())]
+             for match in re.findall(pattern, resolved(card.text()).lower())]
     if len(found) != 1:
         raise NetlistError(f"spad_model: {len(found)} avalanche currents of the form "
                            "max(vov - v(anode), 0)/R")
     excess, resistance = found[0]
-    return Spad(spice_number(junctions[0].model) * 1e15, spice_number(excess), spice_number(resistance))
+    return Spad(spice_number(resolved(junctions[0].model)) * 1e15, spice_number(excess), spice_number(resistance))
 
 
 # STAGES

@@ -285,6 +285,18 @@ class Inputs(unittest.TestCase):
         self.assertEqual((spad.excess, spad.resistance), (1.0, 2000))
         self.assertAlmostEqual(hand.spad_model(SPAD_MODEL.replace("/2000", "/2k")).resistance, 2000)
 
+    def test_spad_model_parameters(self):
+        text = (SPAD_MODEL.replace("150f", "{cj}").replace("1.0 - v(anode)", "{vov} - v(anode)")
+                .replace("/2000", "/{ rav }").replace(".ends", ".param cj=200f vov=0.9\n+ rav=3k\n.ends"))
+        spad = hand.spad_model(text)
+        self.assertAlmostEqual(spad.capacitance, 200)
+        self.assertEqual((spad.excess, spad.resistance), (0.9, 3000))
+
+    def test_spad_model_parameter_without_default(self):
+        text = SPAD_MODEL.replace("150f", "{cj}").replace(".ends", ".param vov=0.9\n.ends")
+        with self.assertRaisesRegex(NetlistError, "parameter cj has no default"):
+            hand.spad_model(text)
+
     def test_spad_model_garbled_fails(self):
         for text in (SPAD_MODEL.replace("Cj anode vss 150f m=1\n", ""),
                      SPAD_MODEL.replace("max(1.0 - v(anode), 0)/2000", "(1.0 - v(anode))/2000"),
