@@ -75,17 +75,18 @@ class Row:
         return True
 
     def margin(self, value):
-        """Distance to the nearer limit, negative outside. A flag has no
-        distance, so a flag that holds has an infinite margin."""
+        """Distance to the nearer limit as a fraction of that limit, negative
+        outside, so that rows in other units compare. A flag has no distance,
+        so a flag that holds has an infinite margin."""
         if isinstance(value, Failed):
             return -math.inf
         if self.unit == "flag":
             return math.inf if self.holds(value) else -math.inf
         distances = []
         if self.minimum is not None:
-            distances.append(value - self.minimum)
+            distances.append((value - self.minimum) / abs(self.minimum))
         if self.maximum is not None:
-            distances.append(self.maximum - value)
+            distances.append((self.maximum - value) / abs(self.maximum))
         return min(distances)
 
     def limits(self):

@@ -31,6 +31,7 @@ GRIDS = {
 }
 # resolution of an edge, and whether it is a ratio
 RESOLUTION = {"cj": (1.05, True), "vov": (0.01, False), "rav": (1.05, True)}
+BOX_RESOLUTION = 0.05
 UNITS = {"cj": ("fF", 1e15), "vov": ("V", 1.0), "rav": ("kOhm", 1e-3)}
 WORKERS = 2
 
@@ -208,6 +209,15 @@ def reporter(path):
     return report
 
 
+def shrunk(quantity, end, scale):
+    """The value the fraction scale of the way from nominal to end, on a log
+    scale for the quantities that the grid steps in ratios."""
+    nominal = NOMINAL[quantity]
+    if RESOLUTION[quantity][1]:
+        return nominal * (end / nominal) ** scale
+    return nominal + (end - nominal) * scale
+
+
 def with_value(quantity, value):
     point = dict(NOMINAL)
     point[quantity] = value
@@ -263,7 +273,7 @@ def study():
             margin, row, corner = measure.tightest(results, table, excused)
             shown_misses = "; ".join(map(str, found)) if found else "holds"
             report(f"  {shown(quantity, value):>12s}  {shown_misses}"
-                   + ("" if found else f", least margin {margin:.3g} {row.unit} on {row.name} at {corner}"))
+                   + ("" if found else f", least margin {margin:.1%} on {row.name} at {corner}"))
             points.append((value, not found))
         below, above = measure.bracket(points, NOMINAL[quantity])
 
@@ -289,25 +299,53 @@ def study():
             edges[side] = {"good": good, "bad": bad, "binding": binding, "grid_end": False,
                            "misses": [str(miss) for miss in last],
                            "confirmed": not confirm_misses}
-            report(f"  {side} end {shown(quantity, good)}: least margin {margin:.3g} {row.unit} on {row.name} "
+            report(f"  {side} end {shown(quantity, good)}: least margin {margin:.1%} on {row.name} "
                    f"at {corner}; at {shown(quantity, bad)}: {'; '.join(map(str, last))}")
             for miss in confirm_misses:
                 report(f"  NOT CONFIRMED at {shown(quantity, good)}: {miss}")
         ends[quantity] = edges
         report("")
 
-    report("BOX CORNERS, every corner")
-    sides = [(cj, vov, rav) for cj in ("low", "high") for vov in ("low", "high") for rav in ("low", "high")]
-    points = [{quantity: ends[quantity][side]["good"] for quantity, side in zip(QUANTITIES, combination)}
-              for combination in sides]
-    for combination, point, results in zip(sides, points, runner.many(points, names)):
-        found = measure.misses(results, table, excused)
-        report(f"  {' '.join(f'{side:4s}' for side in combination)}  {label(point)}: "
-               f"{'; '.join(map(str, found)) if found else 'holds'}")
-    report("")
-    report(f"{runner.count} ngspice runs, {runner.reused} read again from earlier runs of the same deck")
     (OUT / "ends.json").write_text(json.dumps({"commit": head, "ends": ends,
                                                "excused": sorted(map(list, excused))}, indent=1) + "\n")
+
+    def box(scale, corners):
+        """The eight corners of the box whose ends lie the fraction scale of
+        the way from the nominal model to the ends found above, each with
+        its misses at the given corners."""
+        sides = [(cj, vov, rav) for cj in ("low", "high") for vov in ("low", "high") for rav in ("low", "high")]
+        points = [{quantity: shrunk(quantity, ends[quantity][side]["good"], scale)
+                   for quantity, side in zip(QUANTITIES, combination)} for combination in sides]
+        return [(combination, point, measure.misses(results, table, excused))
+                for combination, point, results in zip(sides, points, runner.many(points, corners))]
+
+    def show(found):
+        for combination, point, misses in found:
+            report(f"  {' '.join(f'{side:4s}' for side in combination)}  {label(point)}: "
+                   f"{'; '.join(map(str, misses)) if misses else 'holds'}")
+
+    report("BOX CORNERS at the ends, every corner")
+    full = box(1.0, names)
+    show(full)
+    binding = sorted({miss.corner for _, _, misses in full for miss in misses})
+    scale = 1.0
+    if binding:
+        good, bad, tried = measure.bisect(lambda value: not any(misses for _, _, misses in box(value, binding)),
+                                          0.0, 1.0, BOX_RESOLUTION)
+        for value, passed in tried:
+            report(f"  bisect box scale at {', '.join(binding)}: {value:.4g} {'holds' if passed else 'misses'}")
+        scale = good
+        report("")
+        report(f"BOX CORNERS at scale {scale:.4g} of the way to the ends, every corner")
+        show(box(scale, names))
+    report("")
+    report("SUPPORTED BOX")
+    for quantity in QUANTITIES:
+        low = shrunk(quantity, ends[quantity]["low"]["good"], scale)
+        high = shrunk(quantity, ends[quantity]["high"]["good"], scale)
+        report(f"  {quantity:4s}{shown(quantity, low):>14s} to {shown(quantity, high)}")
+    report("")
+    report(f"{runner.count} ngspice runs, {runner.reused} read again from earlier runs of the same deck")
     return 0
 
 
@@ -378,7 +416,7 @@ def extracted(folder):
             good, bad, _ = measure.bisect(passes, good, bad, resolution, geometric=geometric)
             results = runner.many([with_value(quantity, good), with_value(quantity, bad)], corners)
             margin, row, corner = measure.tightest(results[0], table, excused)
-            report(f"  extracted end {shown(quantity, good)}: least margin {margin:.3g} {row.unit} on {row.name} "
+            report(f"  extracted end {shown(quantity, good)}: least margin {margin:.1%} on {row.name} "
                    f"at {corner}; at {shown(quantity, bad)}: "
                    f"{'; '.join(map(str, measure.misses(results[1], table, excused)))}")
             comparison = {f"{corner} end": values for corner, values in results[0].items()}

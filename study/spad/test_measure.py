@@ -121,9 +121,10 @@ class Limits(unittest.TestCase):
         self.assertTrue(FLAG.holds(1))
 
     def test_margin_nearer_limit(self):
-        self.assertAlmostEqual(DEAD.margin(35.0), 2.5)
-        self.assertAlmostEqual(DEAD.margin(65.0), 2.5)
-        self.assertAlmostEqual(DEAD.margin(30.0), -2.5)
+        self.assertAlmostEqual(DEAD.margin(35.0), 2.5 / 32.5)
+        self.assertAlmostEqual(DEAD.margin(62.5), 5 / 67.5)
+        self.assertAlmostEqual(DEAD.margin(30.0), -2.5 / 32.5)
+        self.assertAlmostEqual(HIT.margin(3.0), 0.25)
         self.assertEqual(DEAD.margin(Failed(["t_rearm"])), -math.inf)
 
     def test_flag_margin(self):
@@ -131,7 +132,7 @@ class Limits(unittest.TestCase):
         self.assertEqual(FLAG.margin(0), -math.inf)
 
     def test_flag_never_tightest(self):
-        results = {"tt": figures(event_to_hit_ns=1.0, dead_time_ns=60)}
+        results = {"tt": figures(event_to_hit_ns=3.5, dead_time_ns=50)}
         self.assertEqual(measure.tightest(results, [FLAG, HIT, DEAD])[1].name, "event_to_hit")
 
     def test_row_at_its_corners_only(self):
@@ -151,7 +152,7 @@ class Tightest(unittest.TestCase):
         results = {"ss_cold": figures(event_to_hit_ns=3.9), "ss_hot": figures(event_to_hit_ns=3.5)}
         margin, row, corner = measure.tightest(results, [HIT])
         self.assertEqual(corner, "ss_cold")
-        self.assertAlmostEqual(margin, 0.1)
+        self.assertAlmostEqual(margin, 0.025)
 
     def test_second_corner_tighter(self):
         results = {"ss_cold": figures(event_to_hit_ns=3.5), "ss_hot": figures(event_to_hit_ns=3.9)}
@@ -335,6 +336,16 @@ Cj anode vss {cj} m=1
         text = self.BENCH.replace(".subckt bias_mirror", ".subckt other_mirror")
         with self.assertRaisesRegex(MeasureError, "subcircuit bias_mirror found 0 times"):
             run.bench_body(text)
+
+
+class Box(unittest.TestCase):
+    def test_linear(self):
+        self.assertAlmostEqual(run.shrunk("vov", 0.7, 0.5), 0.85)
+        self.assertAlmostEqual(run.shrunk("vov", 1.1, 0.0), 1.0)
+
+    def test_ratio(self):
+        self.assertAlmostEqual(run.shrunk("rav", 8000.0, 0.5), 4000.0)
+        self.assertAlmostEqual(run.shrunk("cj", 600e-15, 1.0), 600e-15)
 
 
 class Variant(unittest.TestCase):
