@@ -356,7 +356,7 @@ EXTRACTED_RESOLUTION = {"cj": (1.1, True), "vov": (0.02, False), "rav": (1.1, Tr
 
 
 def extracted(folder):
-    paths = [folder / f"{cell}.spice" for cell in CELLS]
+    paths = [folder.resolve() / f"{cell}.spice" for cell in CELLS]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
         raise SystemExit(f"extracted netlist not found: {', '.join(missing)}")
