@@ -6,7 +6,7 @@ set study [file join $root study spad]
 set work [file join $root build tests spad_study]
 
 # the number of study tests when this file was last changed
-set expected 56
+set expected 59
 
 file delete -force $work
 file mkdir $work

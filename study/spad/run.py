@@ -218,6 +218,19 @@ def shrunk(quantity, end, scale):
     return nominal + (end - nominal) * scale
 
 
+def beyond(quantity, start, inside, passes):
+    """Steps along the grid outward from start, which holds, away from
+    inside. Returns the last value that holds and the first that misses,
+    which is None if every one holds."""
+    outward = sorted((value for value in GRIDS[quantity] if (value - start) * (start - inside) > 0),
+                     key=lambda value: abs(value - start))
+    for value in outward:
+        if not passes(value):
+            return start, value
+        start = value
+    return start, None
+
+
 def with_value(quantity, value):
     point = dict(NOMINAL)
     point[quantity] = value
@@ -381,48 +394,49 @@ def extracted(folder):
     figure_table(report, runner, nominal)
     report("")
 
-    found_ends = {}
-    for quantity, edges in ends.items():
-        for side, edge in edges.items():
-            if edge["grid_end"]:
-                continue
-            corners = edge["binding"]
-            report(f"{quantity} {side} end on the schematic: {shown(quantity, edge['good'])} holds, "
-                   f"{shown(quantity, edge['bad'])} misses, at {', '.join(corners)}")
+    def search(quantity, side, edge):
+        lines = []
+        corners = edge["binding"]
+        lines.append(f"{quantity} {side} end on the schematic: {shown(quantity, edge['good'])} holds, "
+                     f"{shown(quantity, edge['bad'])} misses, at {', '.join(corners)}")
 
-            def passes(value):
-                results = runner.at(with_value(quantity, value), corners)
-                found = measure.misses(results, table, excused)
-                report(f"  extracted at {shown(quantity, value)}: {'; '.join(map(str, found)) if found else 'holds'}")
-                return not found
+        def passes(value):
+            results = runner.at(with_value(quantity, value), corners)
+            found = measure.misses(results, table, excused)
+            lines.append(f"  extracted at {shown(quantity, value)}: {'; '.join(map(str, found)) if found else 'holds'}")
+            return not found
 
-            good, bad = edge["good"], edge["bad"]
-            if not passes(good):
-                good, bad = NOMINAL[quantity], good
-            elif passes(bad):
-                outward = [value for value in GRIDS[quantity] if (value - bad) * (bad - good) > 0]
-                good, bad = bad, None
-                for value in outward:
-                    if not passes(value):
-                        bad = value
-                        break
-                    good = value
-            if bad is None:
-                report(f"  extracted: the grid ends inside the range at {shown(quantity, good)}")
-                found_ends[f"{quantity} {side}"] = (good, None)
-                report("")
-                continue
-            resolution, geometric = EXTRACTED_RESOLUTION[quantity]
-            good, bad, _ = measure.bisect(passes, good, bad, resolution, geometric=geometric)
-            results = runner.many([with_value(quantity, good), with_value(quantity, bad)], corners)
-            margin, row, corner = measure.tightest(results[0], table, excused)
-            report(f"  extracted end {shown(quantity, good)}: least margin {margin:.1%} on {row.name} "
-                   f"at {corner}; at {shown(quantity, bad)}: "
-                   f"{'; '.join(map(str, measure.misses(results[1], table, excused)))}")
-            comparison = {f"{corner} end": values for corner, values in results[0].items()}
-            comparison.update({f"{corner} past": values for corner, values in results[1].items()})
-            figure_table(report, runner, comparison, excused)
-            found_ends[f"{quantity} {side}"] = (good, bad)
+        good, bad = edge["good"], edge["bad"]
+        if not passes(good):
+            good, bad = NOMINAL[quantity], good
+        elif passes(bad):
+            good, bad = beyond(quantity, bad, good, passes)
+        if bad is None:
+            lines.append(f"  extracted: the grid ends inside the range at {shown(quantity, good)}")
+            return lines, (good, None)
+        resolution, geometric = EXTRACTED_RESOLUTION[quantity]
+        good, bad, _ = measure.bisect(passes, good, bad, resolution, geometric=geometric)
+        results = runner.many([with_value(quantity, good), with_value(quantity, bad)], corners)
+        margin, row, corner = measure.tightest(results[0], table, excused)
+        lines.append(f"  extracted end {shown(quantity, good)}: least margin {margin:.1%} on {row.name} "
+                     f"at {corner}; at {shown(quantity, bad)}: "
+                     f"{'; '.join(map(str, measure.misses(results[1], table, excused)))}")
+        comparison = {f"{corner} end": values for corner, values in results[0].items()}
+        comparison.update({f"{corner} past": values for corner, values in results[1].items()})
+        figure_table(lines.append, runner, comparison, excused)
+        return lines, (good, bad)
+
+    # Each end's search runs one ngspice job at a time, so two ends are
+    # searched side by side.
+    searched = [(quantity, side, edge) for quantity, edges in ends.items() for side, edge in edges.items()
+                if not edge["grid_end"]]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(search, *item) for item in searched]
+        found_ends = {}
+        for (quantity, side, _), job in zip(searched, jobs):
+            lines, found_ends[f"{quantity} {side}"] = job.result()
+            for line in lines:
+                report(line)
             report("")
 
     report("ENDS, schematic and extracted")
@@ -493,13 +507,10 @@ def variant(changes, quantity, side):
     good = edge["good"]
     if not passes(good):
         raise SystemExit(f"the variant misses at the drawn cell's end {shown(quantity, good)}")
-    outward = [value for value in GRIDS[quantity] if (value - good) * (edge["bad"] - good) > 0]
-    bad = None
-    for value in outward:
-        if not passes(value):
-            bad = value
-            break
-        good = value
+    if passes(edge["bad"]):
+        good, bad = beyond(quantity, edge["bad"], good, passes)
+    else:
+        bad = edge["bad"]
     if bad is None:
         report(f"  the grid ends inside the range at {shown(quantity, good)}")
         return 0

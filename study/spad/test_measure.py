@@ -348,6 +348,24 @@ class Box(unittest.TestCase):
         self.assertAlmostEqual(run.shrunk("cj", 600e-15, 1.0), 600e-15)
 
 
+class Beyond(unittest.TestCase):
+    def test_downward_nearest_first(self):
+        tried = []
+
+        def passes(value):
+            tried.append(value)
+            return value > 40e-15
+
+        self.assertEqual(run.beyond("cj", 59e-15, 62e-15, passes), (50e-15, 25e-15))
+        self.assertEqual(tried, [50e-15, 25e-15])
+
+    def test_upward(self):
+        self.assertEqual(run.beyond("rav", 3000.0, 2000.0, lambda value: value < 10000), (8000.0, 16000.0))
+
+    def test_grid_ends_inside(self):
+        self.assertEqual(run.beyond("vov", 1.06, 1.0, lambda value: True), (1.2, None))
+
+
 class Variant(unittest.TestCase):
     CELL = """.subckt readout_cell spad vss
 XMrea spad rearm vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
