@@ -34,6 +34,7 @@ RESOLUTION = {"cj": (1.05, True), "vov": (0.01, False), "rav": (1.05, True)}
 BOX_RESOLUTION = 0.05
 UNITS = {"cj": ("fF", 1e15), "vov": ("V", 1.0), "rav": ("kOhm", 1e-3)}
 WORKERS = 2
+JOBS = [WORKERS]
 
 # The sign-off command runs ngspice with these settings, and without them the
 # nominal figures differ from signoff sim in the third digit at ss_cold.
@@ -134,8 +135,8 @@ class Runner:
         self.lock = threading.Lock()
         self.count = 0
         self.reused = 0
-        # one pool for every run, so that no more than WORKERS run at once
-        self.pool = ThreadPoolExecutor(WORKERS)
+        # one pool for every run, so that no more than the given number run at once
+        self.pool = ThreadPoolExecutor(JOBS[0])
 
     def folder(self, corner, point):
         name = f"{corner}_cj{point['cj'] * 1e15:.4g}f_vov{point['vov']:.4g}_rav{point['rav']:.5g}"
@@ -239,13 +240,14 @@ def with_value(quantity, value):
 
 def figure_table(report, runner, results, excused=()):
     names = list(results)
-    report(f"  {'figure':28s}" + "".join(f"{name:>12s}" for name in names))
+    width = max(12, max(len(name) for name in names) + 2)
+    report(f"  {'figure':28s}" + "".join(f"{name:>{width}s}" for name in names))
     for figure in measure.FIGURES:
         cells = []
         for name in names:
             value = results[name][figure]
             cells.append(str(value) if isinstance(value, measure.Failed) else f"{value:.4g}")
-        report(f"  {figure:28s}" + "".join(f"{cell:>12s}" for cell in cells))
+        report(f"  {figure:28s}" + "".join(f"{cell:>{width}s}" for cell in cells))
     for miss in measure.misses(results, runner.table, excused):
         report(f"  MISS {miss}")
 
@@ -439,12 +441,68 @@ def extracted(folder):
                 report(line)
             report("")
 
+    (OUT / "extracted_ends.json").write_text(json.dumps({"commit": head, "ends": found_ends,
+                                                         "excused": sorted(map(list, excused))}, indent=1) + "\n")
     report("ENDS, schematic and extracted")
     for quantity, edges in ends.items():
         for side, edge in edges.items():
             key = f"{quantity} {side}"
             if key in found_ends:
                 report(f"  {key:10s}{shown(quantity, edge['good']):>14s}{shown(quantity, found_ends[key][0]):>14s}")
+    report(f"{runner.count} ngspice runs, {runner.reused} read again from earlier runs of the same deck")
+    return 0
+
+
+# EXTRACTED BOX
+# The box corner of the largest junction, the lowest excess bias and the
+# slowest avalanche binds event to hit at ss_cold on the schematic, so the
+# shrink search runs that one point there. The box found is then run at the
+# corners named, each box corner once.
+def extracted_box(folder, corners):
+    paths = [folder.resolve() / f"{cell}.spice" for cell in CELLS]
+    source = OUT / "extracted_ends.json"
+    if not source.is_file():
+        raise SystemExit(f"{source} not found; run the study with --extracted first")
+    data = json.loads(source.read_text())
+    excused = {tuple(pair) for pair in data["excused"]}
+    ends = {quantity: {} for quantity in QUANTITIES}
+    schematic = json.loads((OUT / "ends.json").read_text())["ends"]
+    for quantity in QUANTITIES:
+        for side in ("low", "high"):
+            key = f"{quantity} {side}"
+            ends[quantity][side] = data["ends"][key][0] if key in data["ends"] else schematic[quantity][side]["good"]
+    netlists()
+    table = measure.rows(LIMITS, CONFIG)
+    runner = Runner("extracted", paths, table, measure.corners(LIMITS))
+    report = reporter(OUT / "extracted_box.txt")
+    head, state = commit()
+    report(f"SPAD STUDY, BOX ON THE EXTRACTED NETLISTS in {folder}, at {head}, {state}")
+    report("  ends: " + ", ".join(f"{quantity} {shown(quantity, ends[quantity]['low'])} to "
+                                  f"{shown(quantity, ends[quantity]['high'])}" for quantity in QUANTITIES))
+
+    def point(scale, sides):
+        return {quantity: shrunk(quantity, ends[quantity][side], scale) for quantity, side in zip(QUANTITIES, sides)}
+
+    worst = ("high", "low", "high")
+
+    def passes(scale):
+        found = measure.misses(runner.at(point(scale, worst), ["ss_cold"]), table, excused)
+        report(f"  scale {scale:.4g}, {label(point(scale, worst))} at ss_cold: "
+               f"{'; '.join(map(str, found)) if found else 'holds'}")
+        return not found
+
+    scale = 1.0
+    if not passes(1.0):
+        scale, _, _ = measure.bisect(passes, 0.0, 1.0, BOX_RESOLUTION)
+    report("")
+    report(f"BOX CORNERS at scale {scale:.4g}, at {', '.join(corners)}")
+    sides = [(cj, vov, rav) for cj in ("low", "high") for vov in ("low", "high") for rav in ("low", "high")]
+    points = [point(scale, combination) for combination in sides]
+    for combination, value, results in zip(sides, points, runner.many(points, corners)):
+        found = measure.misses(results, table, excused)
+        report(f"  {' '.join(f'{side:4s}' for side in combination)}  {label(value)}: "
+               f"{'; '.join(map(str, found)) if found else 'holds'}")
+    report("")
     report(f"{runner.count} ngspice runs, {runner.reused} read again from earlier runs of the same deck")
     return 0
 
@@ -532,8 +590,16 @@ def main(arguments=None):
                         help="change a device of the readout_cell schematic netlist, with --edge")
     parser.add_argument("--edge", nargs=2, metavar=("QUANTITY", "SIDE"),
                         help="search one end again on the variant, at the corners that bound it")
+    parser.add_argument("--box", metavar="CORNER", action="append", default=[],
+                        help="with --extracted, search the box there and run its corners at CORNER")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
     options = parser.parse_args(arguments)
+    JOBS[0] = options.jobs
     try:
+        if options.box:
+            if options.extracted is None:
+                parser.error("--box needs --extracted")
+            return extracted_box(options.extracted, options.box)
         if options.variant:
             if options.edge is None or options.edge[0] not in QUANTITIES or options.edge[1] not in ("low", "high"):
                 parser.error("--variant needs --edge QUANTITY low|high")
