@@ -569,14 +569,27 @@ def variant(changes, quantity, side):
         good, bad = beyond(quantity, edge["bad"], good, passes)
     else:
         bad = edge["bad"]
-    if bad is None:
-        report(f"  the grid ends inside the range at {shown(quantity, good)}")
-        return 0
     resolution, geometric = RESOLUTION[quantity]
-    good, bad, _ = measure.bisect(passes, good, bad, resolution, geometric=geometric)
-    confirmed = measure.misses(runner.at(with_value(quantity, good), names), table, excused)
-    report(f"{quantity} {side} end with {changed}: {shown(quantity, good)} (drawn cell {shown(quantity, edge['good'])}), "
-           f"{'every corner holds there' if not confirmed else 'misses there: ' + '; '.join(map(str, confirmed))}")
+    if bad is not None:
+        good, bad, _ = measure.bisect(passes, good, bad, resolution, geometric=geometric)
+
+    # A stronger device can move the end until another corner binds, so the
+    # search goes on with that corner until the end holds at every corner.
+    while True:
+        confirmed = measure.misses(runner.at(with_value(quantity, good), names), table, excused)
+        if not confirmed:
+            break
+        report(f"  at {shown(quantity, good)}, every corner: {'; '.join(map(str, confirmed))}")
+        corners = sorted(set(corners) | {miss.corner for miss in confirmed})
+        if not passes(edge["good"]):
+            raise SystemExit(f"the variant misses at the drawn cell's end {shown(quantity, edge['good'])}")
+        good, bad, _ = measure.bisect(passes, edge["good"], good, resolution, geometric=geometric)
+    if bad is None:
+        report(f"{quantity} {side} end with {changed}: the grid ends inside the range at {shown(quantity, good)}")
+    else:
+        past = measure.misses(runner.at(with_value(quantity, bad), corners), table, excused)
+        report(f"{quantity} {side} end with {changed}: {shown(quantity, good)} (drawn cell "
+               f"{shown(quantity, edge['good'])}), at {shown(quantity, bad)}: {'; '.join(map(str, past))}")
     report(f"{runner.count} ngspice runs, {runner.reused} read again from earlier runs of the same deck")
     return 0
 
