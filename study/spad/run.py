@@ -480,10 +480,13 @@ def extracted_box(folder, corners):
     report("  ends: " + ", ".join(f"{quantity} {shown(quantity, ends[quantity]['low'])} to "
                                   f"{shown(quantity, ends[quantity]['high'])}" for quantity in QUANTITIES))
 
-    def point(scale, sides):
-        return {quantity: shrunk(quantity, ends[quantity][side], scale) for quantity, side in zip(QUANTITIES, sides)}
-
     worst = ("high", "low", "high")
+
+    # Only the three ends of the binding box corner move in, and the other
+    # three stay where the one-at-a-time search put them.
+    def point(scale, sides):
+        return {quantity: shrunk(quantity, ends[quantity][side], scale if side == bound else 1.0)
+                for quantity, side, bound in zip(QUANTITIES, sides, worst)}
 
     def passes(scale):
         found = measure.misses(runner.at(point(scale, worst), ["ss_cold"]), table, excused)
@@ -495,7 +498,7 @@ def extracted_box(folder, corners):
     if not passes(1.0):
         scale, _, _ = measure.bisect(passes, 0.0, 1.0, BOX_RESOLUTION)
     report("")
-    report(f"BOX CORNERS at scale {scale:.4g}, at {', '.join(corners)}")
+    report(f"BOX CORNERS, the high cj, low vov and high rav ends at scale {scale:.4g}, at {', '.join(corners)}")
     sides = [(cj, vov, rav) for cj in ("low", "high") for vov in ("low", "high") for rav in ("low", "high")]
     points = [point(scale, combination) for combination in sides]
     for combination, value, results in zip(sides, points, runner.many(points, corners)):

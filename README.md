@@ -37,14 +37,14 @@ The guard-ring enclosure check applies the rule in Layout package, section Enclo
     LAYOUT=build/gds/readout_column.gds TOP=readout_column CELL=readout_cell COUNT=64 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/enclosure.tcl
 
-`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions (`$PYTHON_EXE checks/enclosure_klayout.py LAYOUT TOP CELL COUNT`). Both print `N of M readout_cell rings not closed` for open rings, and a wrong count in other words. `tests/enclosure.test` runs both on drawn test cells and on changed copies of the built `readout_cell` (`tests/cases/enclosure/real.tcl` in Magic, and `stream.py` in KLayout for what Magic's kit cannot draw, such as a tap without its implant or a skewed array). `make enclosure-magic` and `make enclosure-klayout` each run one method on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. `make enclosure` runs both and fails if either fails, and the sign-off faults of the guard ring run each method on its own. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
+`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions (`$PYTHON_EXE checks/enclosure_klayout.py LAYOUT TOP CELL COUNT`). Both print `N of M readout_cell rings not closed` for open rings, and a wrong count in other words. `tests/enclosure.test` runs both on drawn test cells and on changed copies of the built `readout_cell` (`tests/cases/enclosure/real.tcl` in Magic, and `stream.py` in KLayout for what Magic's kit cannot draw, such as a tap without its implant or a skewed array). `make enclosure-magic` and `make enclosure-klayout` each run one method on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. `make enclosure` runs both and fails if either fails, and the sign-off faults of the guard ring run each method on its own. The monoflop study is run with `python3 study/monoflop/run.py` outside CI. The SPAD range study, which gives the range of junction capacitance, excess bias and avalanche resistance that the cell supports, is run with `python3 study/spad/run.py` outside CI and described in `study/spad/README.md`.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | `xschem/` | cell schematics and symbols; the schematics are drawn by `xschem/draw/` from the device lists there, so edit the lists and run `make schematics` |
-| `benches/` | testbenches and the SPAD model, which the build also netlists for the monoflop study |
+| `benches/` | testbenches and the SPAD model, whose junction capacitance, excess bias and avalanche resistance are parameters; the build also netlists the model for the monoflop study |
 | `layout/` | Magic Tcl generators and the cells' edges files; `layout/kaklet/` holds the primitives, the router, the rule table and the edges reader (`doc/layout.rst`) |
 | `checks/` | own checks, such as the guard-ring enclosure check |
 | `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
