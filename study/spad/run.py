@@ -510,6 +510,29 @@ def extracted_box(folder, corners):
     return 0
 
 
+# SINGLE POINTS
+def points(folder, values, corners):
+    """Runs the given points (cj in fF, vov in V, rav in kOhm) at the given
+    corners and reports every miss."""
+    if folder is None:
+        kind, paths = "schematic", netlists()
+    else:
+        kind, paths = "extracted", [folder.resolve() / f"{cell}.spice" for cell in CELLS]
+        netlists()
+    table = measure.rows(LIMITS, CONFIG)
+    runner = Runner(kind, paths, table, measure.corners(LIMITS))
+    report = reporter(OUT / f"points_{kind}.txt")
+    head, state = commit()
+    report(f"SPAD STUDY, SINGLE POINTS on the {kind} netlists, at {head}, {state}")
+    chosen = [{"cj": cj * 1e-15, "vov": vov, "rav": rav * 1e3} for cj, vov, rav in values]
+    for point, results in zip(chosen, runner.many(chosen, corners)):
+        found = measure.misses(results, table)
+        report(f"  {label(point)}: {'; '.join(map(str, found)) if found else 'holds'}")
+        figure_table(report, runner, results)
+    report(f"{runner.count} ngspice runs, {runner.reused} read again from earlier runs of the same deck")
+    return 0
+
+
 # CELL VARIANTS
 def edited(text, changes):
     """The readout_cell netlist with device parameters changed, each change
@@ -609,9 +632,24 @@ def main(arguments=None):
     parser.add_argument("--box", metavar="CORNER", action="append", default=[],
                         help="with --extracted, search the box there and run its corners at CORNER")
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--point", metavar="CJ,VOV,RAV", action="append", default=[],
+                        help="run one point, cj in fF, vov in V and rav in kOhm, at each --corner")
+    parser.add_argument("--corner", action="append", default=[], help="a locked corner for --point")
     options = parser.parse_args(arguments)
     JOBS[0] = options.jobs
     try:
+        if options.point:
+            if not options.corner:
+                parser.error("--point needs --corner")
+            values = []
+            for text in options.point:
+                try:
+                    values.append(tuple(float(part) for part in text.split(",")))
+                except ValueError:
+                    parser.error(f"cannot read the point '{text}'")
+                if len(values[-1]) != 3:
+                    parser.error(f"a point has three values, not '{text}'")
+            return points(options.extracted, values, options.corner)
         if options.box:
             if options.extracted is None:
                 parser.error("--box needs --extracted")
