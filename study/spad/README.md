@@ -55,7 +55,7 @@ One at a time, with the other two parameters at their defaults:
 | `vov` | 0.731 V | event to hit at `ss_cold` (4.02 ns at 0.725 V) | 1.094 V | second-event flag at `sf_hot_low`, afterpulse dead time at `ss_cold`, `ss_hot` and `fs_cold` (1.1 V) |
 | `rav` | 0.5 kOhm or less | nothing on the grid | 10.8 kOhm | event to hit at `ss_cold` (4.07 ns at 11.3 kOhm) |
 
-Each end was run at all seven corners and holds there. The grid for `rav` starts at 0.5 kOhm, so no lower end was searched. Beyond the high end of `cj` the cell fails abruptly. At 300 fF several corners never re-arm, and at 400 fF the anode stays partway up after `reset` at every corner.
+Each end was run at all seven corners and holds there, apart from the three rows above. The grid for `rav` starts at 0.5 kOhm, so no lower end was searched. Beyond the high end of `cj` the cell fails abruptly. At 300 fF several corners never re-arm, and at 400 fF the anode stays partway up after `reset` at every corner.
 
 The eight corners of the box of these ends do not all hold. The corner of the largest junction, the lowest excess bias and the slowest avalanche binds, through event to hit at `ss_cold`. Every box corner holds once the box is shrunk to 0.5625 of the way from the default model to the ends:
 
@@ -79,21 +79,48 @@ The figures in this section come from `python3 study/spad/run.py --extracted bui
 
 Each extracted end was run only at the corners that missed just past the schematic end (`ss_cold` for both ends of `vov` and `rav` and the low end of `cj`, `ff_hot` for the high end of `cj`, and `fs_cold`, `sf_hot_low`, `ss_cold` and `ss_hot` for the high end of `vov`). The ends of the excess bias agree at the top, where the hold level of the anode decides. Event to hit is 3.44 ns at `ss_cold` on the extracted cell against 2.08 ns on the schematic, so the two ends that event to hit sets move most, `vov` from 0.731 to 0.832 V and `rav` from 10.8 to 3.77 kOhm. The low end of `cj` moves the other way, because the extracted afterpulse dead time at `ss_cold` is 49.6 ns against 33.4 ns on the schematic.
 
-EXTRACTED BOX
+The one-at-a-time search never ran the low end of `rav` on the extracted cell, because the schematic holds at 0.5 kOhm. The extracted cell does not. With the default `cj` and `vov`, 0.5 kOhm misses the afterpulse dead time at `ss_cold` (3.47 ns), so its low end lies between 0.5 and 1 kOhm there. We have not yet looked at the waveforms of this case.
+
+The box of the extracted ends was shrunk with only its three binding ends moving in (the largest `cj`, the lowest `vov` and the highest `rav`), judged by event to hit at `ss_cold` (`--extracted build/extracted --box ss_cold --box ff_hot --box ff_hot_low` at commit dfd88c9, `build/study/spad/extracted_box.txt`). The search stopped at 0.47 of the way, where that corner gives 3.95 ns against 4.01 ns at half the way. Of the eight box corners, the two with 0.5 kOhm that miss are the ones above, with afterpulse dead times of 1.8 and 4.1 ns at `ss_cold`. With the low end of `rav` at 1 kOhm, all eight corners hold at `ss_cold`, `ff_hot` and `ff_hot_low` (`--point` runs at commit 4cf5307, `build/study/spad/points_extracted.txt`).
+
+The eight corners of the final box on the extracted netlists, with the figures nearest their limits:
+
+| `cj` | `vov` | `rav` | event to hit, `ss_cold` | afterpulse dead time, `ff_hot_low` | every row |
+|---|---|---|---|---|---|
+| 25 fF | 0.921 V | 1 kOhm | 2.98 ns | 34.1 ns | holds |
+| 25 fF | 0.921 V | 2.69 kOhm | 3.14 ns | 34.2 ns | holds |
+| 25 fF | 1.094 V | 1 kOhm | 2.89 ns | 34.2 ns | holds |
+| 25 fF | 1.094 V | 2.69 kOhm | 3.01 ns | 34.3 ns | holds |
+| 172 fF | 0.921 V | 1 kOhm | 3.33 ns | 37.2 ns | holds |
+| 172 fF | 0.921 V | 2.69 kOhm | 3.95 ns | 37.2 ns | holds |
+| 172 fF | 1.094 V | 1 kOhm | 3.15 ns | 34.6 ns | holds |
+| 172 fF | 1.094 V | 2.69 kOhm | 3.56 ns | 35.1 ns | holds |
+
+"Every row" covers `ss_cold`, `ff_hot` and `ff_hot_low`.
 
 ## Supported range
 
-SUPPORTED RANGE
+For the datasheet we state the box on the extracted netlists, because the sign-off judges the extracted cell. The values are the run values rounded inward.
+
+| parameter | supported range | default | binding end |
+|---|---|---|---|
+| junction capacitance | 25 to 170 fF | 150 fF | event to hit at `ss_cold` above, with the lowest excess bias and the slowest avalanche; 25 fF is the end of the grid |
+| excess bias | 0.93 to 1.09 V | 1.0 V | event to hit at `ss_cold` below, second-event flag at `sf_hot_low` above |
+| avalanche series resistance | 1.0 to 2.6 kOhm | 2 kOhm | afterpulse dead time at `ss_cold` below, event to hit at `ss_cold` above |
+
+One parameter at a time, with the other two at their defaults, the extracted cell holds further, up to 200 fF, from 0.84 V and up to 3.7 kOhm. The lower end of the junction capacitance was not found, since 25 fF is the end of the grid.
+
+The box was run on the extracted netlists at `ss_cold`, `ff_hot` and `ff_hot_low` only. The other four corners were not run there, and `sf_hot_low`, which sets the top of the excess bias when the other two parameters are at their defaults, is among them. The high end of the excess bias is a property of the 1.0 V supply and should be stated with it (see below).
 
 ## What sets each end
 
 **Largest junction.** When the hold-off ends, the re-arm pulse turns on Mrea (`nfet_01v8_lvt`, W = 1 um, L = 0.15 um), which must pull the anode from `vdd` to below 0.1 `vdd` before the pulse ends. The pulse length is set by Mo3 (`pfet_01v8_lvt`, W = 0.42 um, L = 2 um), which slowly lifts `arm_late`. The charge is largest at 1.4 V, where the fast devices also give the shortest pulse, so `ff_hot` binds. On the schematic at 227 fF the pulse ends with the anode still above 0.14 V and the native hold-down Mhd takes another 10 ns to finish. The dead time jumps from 53.6 to 64.2 ns, and the second-event pass re-arms 4 ns apart from the first, which fails the flag. On the extracted cell the same happens at 211 fF.
 
-**Lowest excess bias and slowest avalanche.** Both slow the anode rise that the skewed comparator Mcp and Mcn must see, so event to hit at `ss_cold` binds, where the nfet threshold is highest. On the schematic the low end of `vov` lies close to that threshold and hardly moves with the comparator. The remaining budget is the delay of the rest of the event path, which the extracted cell spends about 1.35 ns more of at `ss_cold`.
+**Lowest excess bias and slowest avalanche.** Both slow the anode rise that the skewed comparator Mcp and Mcn must see, so event to hit at `ss_cold` binds, where the nfet threshold is highest. On the schematic the low end of `vov` lies close to that threshold and hardly moves with the comparator. The remaining budget is the delay of the rest of the event path, which the extracted cell spends about 1.36 ns more of at `ss_cold`. Near the extracted ends at `ss_cold`, event to hit grows by 0.15 ns for 17 mV less excess bias and by 0.065 ns for 0.2 kOhm more series resistance.
 
 **Highest excess bias.** At 1.0 V the inhibition pfet Minh can lift the anode no higher than `vdd`, and it stays 16 mV below at `sf_hot_low`. The model triggers while the anode is below `vov` - 0.1 V, so above about 1.09 V the SPAD is armed during the hold-off and a second photon starts a second avalanche. This end belongs to the architecture at 1.0 V, and no sizing of Minh can move it past 1.1 V.
 
-**Smallest junction.** On the schematic the afterpulse fires earlier when a small junction is re-armed quickly, before the timing node is fully precharged, so its dead time at `ss_cold` falls to 32.5 ns near 60 fF. The extracted cell has 16 ns more there and holds down to 25 fF.
+**Smallest junction.** On the schematic the afterpulse fires earlier when a small junction is re-armed quickly, before the timing node is fully precharged, so its dead time at `ss_cold` falls to 32.5 ns near 60 fF. The extracted cell has 16 ns more there and holds down to 25 fF. At `ff_hot_low` its afterpulse dead time falls from 37.1 ns to 34.0 to 34.3 ns at 25 fF, the least margin on that side.
 
 ## Proposal for the cell
 
@@ -112,11 +139,13 @@ We changed one device at a time in a copy of the `readout_cell` schematic netlis
 We propose:
 
 - a longer re-arm pulse (Mo3 at L = 4 um), or a wider Mrea (W = 2 um), for the largest junction. Either about doubles the high end of `cj` on the schematic. The longer pulse also lengthens the afterpulse dead time, which would help at `ff_hot_low` and `sf_hot_low`, but its idle current at `ss_cold` needs to be understood first;
-- no change to the comparator for the low ends of `vov` and `rav`. They are set by the nfet threshold at `ss_cold` and by the delay of the extracted event path, so the gain must come from that path's wiring and loads, and every 0.1 ns saved at `ss_cold` widens both ends;
+- no change to the comparator for the low end of `vov` and the high end of `rav`. They are set by the nfet threshold at `ss_cold` and by the delay of the extracted event path, so the gain must come from that path's wiring and loads. From the slopes above, each 0.1 ns saved at `ss_cold` moves the low end of `vov` down by about 11 mV and the high end of `rav` up by about 0.3 kOhm;
 - no change for the highest excess bias. The datasheet should state it as a limit of the 1.0 V supply.
 
 ## Open points
 
-- The extracted ends were run only at the corners named above, and the low end of `rav` was not searched below 0.5 kOhm.
+- The low end of `rav` on the extracted cell lies between 0.5 and 1 kOhm at `ss_cold` and was not searched further. The cause of the short afterpulse dead time there has not been examined.
+- The extracted box was run at `ss_cold`, `ff_hot` and `ff_hot_low` only, and each extracted end only at the corners named above.
 - On the schematic the dead time at `ff_hot_low` and the afterpulse dead time at `ff_hot_low` and `sf_hot_low` already miss with the default model.
+- The longer re-arm pulse of the proposal raises the idle current at `ss_cold` on the schematic from 0.004 to 0.39 uA, which no row limits there, but whose cause we have not found.
 - The afterpulse of pass C depends on the excess bias. The study moves its level with `vov`, while the pixel bench keeps 0.9 V.
