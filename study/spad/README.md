@@ -14,7 +14,7 @@ The model takes the three figures as subcircuit parameters. Their defaults are t
 
 The 20 uA latching current and the trigger by a 1 ns event pulse are unchanged. For scale, the Barcelona GAPD thesis (section 3.1.1) works at 1 V of overvoltage and gives 540 fF for a 20 x 100 um sensor plus 10 to 30 fF of parasitic capacitance at the sensing node, and section 2.4.1 of the same thesis describes how the series resistance and the node capacitance set the quenching time. The front end follows the KIT HV-CMOS thesis (sections 4.2.2 and 4.2.3), whose simulation also rests on an estimated detector capacitance.
 
-The defaults leave the pixel bench unchanged to the digits it prints. `signoff sim signoff/readout_column.toml pixel --corner tt --schematic --samples 0`, and the same at `ss_cold`, print the same figures before and after the change (commits 7c608ac and 1888c33). Two values move in their last digit, because ngspice reads the literal `150f` one unit in the last place away from the parameter's value: the intermediate measure `idle_unselected` at `ss_cold` (6.5653e-10 to 6.5654e-10) and the six-digit row line of the afterpulse dead time at `tt` (33.7692 to 33.7691 ns). The monoflop study's reference point (`python3 study/monoflop/run.py --reference`) gives the same measures to all six digits with either model.
+The defaults leave the pixel bench unchanged to the digits it prints. `signoff sim signoff/readout_column.toml pixel --corner tt --schematic --samples 0`, and the same at `ss_cold`, print the same figures before and after the change (commits 7c608ac and 1888c33). Two values move in their last digit: the intermediate measure `idle_unselected` at `ss_cold` (6.5653e-10 to 6.5654e-10) and the six-digit row line of the afterpulse dead time at `tt` (33.7692 to 33.7691 ns). We traced the first to the junction capacitance, which ngspice reads from the literal `150f` one unit in the last place away from the parameter's value. Putting the literal back in the deck restores it. The monoflop study's reference point (`python3 study/monoflop/run.py --reference`) gives the same measures to all six digits with either model.
 
 ## Method
 
