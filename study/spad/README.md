@@ -67,7 +67,7 @@ The eight corners of the box of these ends do not all hold. The corner of the la
 
 ## Results on the extracted netlists
 
-The figures in this section come from `python3 study/spad/run.py --extracted build/extracted` at commit ade34a4, read back at commit c0a15f4 (`build/study/spad/extracted.txt`), with the netlists that `signoff extract` wrote from the layout of commit 7c608ac. The layout of `readout_cell` and `bias_mirror` is the same at every commit of this branch. With the default model the extracted runs give the sign-off figures of the Readout cell note at `ss_cold`, `ss_hot`, `fs_cold`, `sf_hot_low` and `ff_hot`, to the digits shown there.
+The figures in this section come from `python3 study/spad/run.py --extracted build/extracted` at commit ade34a4, read back at commit c0a15f4 (`build/study/spad/extracted.txt`), with the netlists that `signoff extract` wrote from the layout of commit 7c608ac. The layout of `readout_cell`, `bias_mirror` and `readout_tile` is the same at every commit of this branch (`make xor BASE=7c608ac` at commit 1888c33 gives XOR EMPTY for all three). With the default model the extracted runs give the sign-off figures of the Readout cell note at `ss_cold`, `ss_hot`, `fs_cold`, `sf_hot_low` and `ff_hot`, to the digits shown there.
 
 | parameter | schematic end | extracted end | missed just past the extracted end by |
 |---|---|---|---|
