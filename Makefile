@@ -10,11 +10,14 @@ BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror readout_tile
+# Schematic-only cells, netlisted and drawn but not laid out yet
+SCHEMATIC_CELLS := bias_column vref_divider
 BENCHES := pixel
 MODELS  := spad_model
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
-SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SCHEMATIC_CELLS:%=$(BUILD)/netlist/%.spice) \
+            $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
+SVGS     := $(CELLS:%=$(BUILD)/doc/%.svg) $(SCHEMATIC_CELLS:%=$(BUILD)/doc/%.svg)
 LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
@@ -51,6 +54,8 @@ schematics:
 	python3 xschem/draw/readout_cell.py
 	python3 xschem/draw/bias_mirror.py
 	python3 xschem/draw/readout_tile.py
+	python3 xschem/draw/bias_column.py
+	python3 xschem/draw/vref_divider.py
 
 svg: $(SVGS)
 

@@ -93,6 +93,27 @@ test schematics-1.4 {the tile netlists to four cells, 2 r + c, in its port order
     {x3 spad_3 vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
 } \n]
 
+foreach {number cell} {5 bias_column 6 vref_divider} {
+    test schematics-1.$number "xschem/$cell.sch and .sym are what the script draws" -body {
+        draw $cell --output [file join $work $cell.sch] --symbol [file join $work $cell.sym]
+        list [compare [file join $work $cell.sch] [file join $root xschem $cell.sch]] \
+            [compare [file join $work $cell.sym] [file join $root xschem $cell.sym]]
+    } -result {same same}
+}
+
+test schematics-1.7 {the divider netlists to three poly resistors in series, substrate on vss} -body {
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $work -N vref_divider.spice [file join $root xschem vref_divider.sch] 2>@1
+    join [lmap card [subckt [file join $work vref_divider.spice] vref_divider] {
+        lrange $card 0 6
+    }] \n
+} -result [join {
+    {.subckt vref_divider vref_tap vdd vss}
+    {XRt vref_tap vdd vss sky130_fd_pr__res_xhigh_po W=0.35 L=460}
+    {XRm divider_m vref_tap vss sky130_fd_pr__res_xhigh_po W=0.35 L=460}
+    {XRb vss divider_m vss sky130_fd_pr__res_xhigh_po W=0.35 L=460}
+} \n]
+
 # BAD DEVICE LISTS
 
 test schematics-2.1 {a garbled device list is refused} -body {
@@ -111,6 +132,18 @@ test schematics-2.3 {a device list that the drawing contradicts is refused} -bod
     draw readout_cell --devices [file join $copy xschem draw readout_cell.devices] \
         --output [file join $work contradicted.sch]
 } -returnCodes error -result {readout_cell: Mcn.D is drawn on det_b, the device list has det}
+
+test schematics-2.4 {a poly resistor without its length is refused} -body {
+    draw vref_divider --devices [file join $cases resistor_length.devices] --output [file join $work resistor_length.sch]
+} -returnCodes error -match glob -result {vref_divider: *resistor_length.devices:6: Rm lacks L}
+
+test schematics-2.5 {a poly resistor with a transistor parameter is refused} -body {
+    draw vref_divider --devices [file join $cases resistor_fingers.devices] --output [file join $work resistor_fingers.sch]
+} -returnCodes error -match glob -result {vref_divider: *resistor_fingers.devices:5: res_xhigh_po has no pin or parameter nf}
+
+test schematics-2.6 {a device of a kind the drawer has no template for is refused} -body {
+    draw vref_divider --devices [file join $cases diode.devices] --output [file join $work diode.sch]
+} -returnCodes error -match glob -result {vref_divider: *diode.devices:5: diode is a diode, not a transistor, capacitor or poly resistor}
 
 # SIZE TABLE
 

@@ -24,10 +24,16 @@ def base(files):
 
 
 # EXPERIMENTS
+# The charge drawn from vdd while the cells fire grows by one cell's charge
+# per cell of the m instance if ngspice multiplies every element in it.
+SUPPLY_CHARGE = ["meas tran supply_charge integ i(vdd) from=45n to=150n"]
+
+
 def scaling(files, corners, folder):
-    """m = 15 instance against m = 1, ideal bias, all cells fire"""
-    return [Setup(f"scaling_m{others}_{corner.name}", corner, IDEAL, base(files), others=others)
-            for corner in corners for others in (1, 15)]
+    """cell under test beside no other cell, an m = 1 and an m = 15 instance, ideal bias, all cells fire"""
+    return [Setup(f"scaling_m{others}_{corner.name}", corner, IDEAL, base(files), others=others,
+                  measures=SUPPLY_CHARGE, figures=("supply_charge",), saves=["i(vdd)"])
+            for corner in corners for others in (0, 1, 15)]
 
 
 def shared(files, corners, folder):
@@ -125,8 +131,9 @@ def compensation(files, corners, folder):
 # bias_mirror stays as drawn and its pfet diode gate (the ibias_dead node) is
 # copied into each column. There a copy of Mnr makes the column's
 # vbias_dead, and a five-transistor buffer drives the column's vref_dead from
-# a poly divider of about 10 MOhm.
-COLUMN = """.subckt bias_column ibias_dead vref_tap vbias_dead vref_dead vdd vss
+# a poly divider of about 10 MOhm. The chosen runs use the drawn bias_column
+# and vref_divider; the sweeps below use this copy with sizes as parameters.
+COLUMN = """.subckt bias_column_variant ibias_dead vref_tap vbias_dead vref_dead vdd vss
 xmpc vbias_dead ibias_dead vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8
 xmnc vbias_dead vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=6
 xmbd vss vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 m={bias_decap}
@@ -138,7 +145,7 @@ xmtl buffer_tail vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt W={tail_w} L=6
 xmrd vss vref_dead vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 m={ref_decap}
 .ends
 
-.subckt vref_divider vref_tap vdd vss
+.subckt vref_divider_variant vref_tap vdd vss
 xrt vdd vref_tap vss sky130_fd_pr__res_xhigh_po w=0.35 l={divider_l}
 xrm vref_tap divider_m vss sky130_fd_pr__res_xhigh_po w=0.35 l={divider_l}
 xrb divider_m vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={divider_l}
@@ -149,25 +156,30 @@ COLUMN_DEFAULTS = dict(bias_decap=4, ref_decap=6, input_w=4, input_l=4, load_w=2
                        tail_w=2, divider_l=460)
 
 
-def column_block(vref="buffer", **values):
-    settings = dict(COLUMN_DEFAULTS, **values)
-    params = ".param " + " ".join(f"{key}={value}" for key, value in settings.items())
-    lines = [params,
-             "xbias ibias_dead vbias_master vref_master vdd vss bias_mirror",
-             "xdivider vref_tap vdd vss vref_divider"]
+def column_block(vref="buffer", variant=False, **values):
+    """Instances of the bias cells, the drawn ones or the study's variant
+    with sizes from COLUMN_DEFAULTS and values."""
+    suffix = "_variant" if variant else ""
+    lines = ["xbias ibias_dead vbias_master vref_master vdd vss bias_mirror",
+             f"xdivider vref_tap vdd vss vref_divider{suffix}"]
+    if variant:
+        settings = dict(COLUMN_DEFAULTS, **values)
+        lines.insert(0, ".param " + " ".join(f"{key}={value}" for key, value in settings.items()))
+    elif values:
+        raise ValueError("sizes given for the drawn bias cells")
     if vref == "ideal":
-        lines += ["xcolumn ibias_dead vref_tap vbias_dead vref_buffer vdd vss bias_column",
+        lines += [f"xcolumn ibias_dead vref_tap vbias_dead vref_buffer vdd vss bias_column{suffix}",
                   "ireference ibias_reference 0 1u",
                   "xreference ibias_reference vbias_ideal vref_ideal vdd vss bias_mirror",
                   "eref vref_dead 0 vref_ideal 0 1"]
     else:
-        lines += ["xcolumn ibias_dead vref_tap vbias_dead vref_dead vdd vss bias_column"]
+        lines += [f"xcolumn ibias_dead vref_tap vbias_dead vref_dead vdd vss bias_column{suffix}"]
     return "\n".join(lines)
 
 
 def column_file(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "bias_column.spice"
+    path = folder / "bias_column_variant.spice"
     path.write_text(COLUMN)
     return path
 
@@ -176,10 +188,8 @@ TAP = ["meas tran vtap find v(vref_tap) at=49n"]
 
 
 def column(files, corners, folder):
-    """per-column diode with 4 x 100 um2 decoupling and buffered vref_dead, cell with Mk 2/2"""
-    path = column_file(folder)
-    fixed = [compensated_netlist(files, folder, 2, 2), files["bias_mirror"], files["spad_model"], path]
-    return [Setup(f"column_k2x2_{corner.name}", corner, column_block(), fixed,
+    """drawn bias_column and vref_divider, cell with Mk 2/2"""
+    return [Setup(f"column_k2x2_{corner.name}", corner, column_block(), chosen(files, folder),
                   measures=TAP, figures=("vtap",), saves=["v(vref_tap)"]) for corner in corners]
 
 
@@ -187,13 +197,14 @@ def decoupling(files, corners, folder):
     """drawn cell, per-column diode with 1 to 64 x 100 um2 of decoupling, ideal vref_dead"""
     path = column_file(folder)
     plain = [files["readout_cell"], files["bias_mirror"], files["spad_model"], path]
-    return [Setup(f"decoupling_{decap}_{corner.name}", corner, column_block("ideal", bias_decap=decap), plain)
+    return [Setup(f"decoupling_{decap}_{corner.name}", corner, column_block("ideal", True, bias_decap=decap), plain)
             for decap in (1, 4, 16, 64) for corner in corners]
 
 
 def chosen(files, folder):
-    path = column_file(folder)
-    return [compensated_netlist(files, folder, 2, 2), files["bias_mirror"], files["spad_model"], path]
+    """The cell with Mk 2/2 and the drawn bias cells."""
+    return [compensated_netlist(files, folder, 2, 2), files["bias_mirror"], files["spad_model"],
+            files["bias_column"], files["vref_divider"]]
 
 
 def powerup(files, corners, folder):
@@ -222,7 +233,7 @@ def buffer(files, corners, folder):
     setups = []
     for index, sizes in enumerate(BUFFERS):
         for corner in corners:
-            setups.append(Setup(f"buffer{index}_{corner.name}", corner, column_block(**sizes), fixed,
+            setups.append(Setup(f"buffer{index}_{corner.name}", corner, column_block(variant=True, **sizes), fixed,
                                 measures=TAP, figures=("vtap",), saves=["v(vref_tap)"]))
     return setups
 
@@ -238,13 +249,12 @@ xcolumn ibias_dead vref_tap vbias_dead vref_dead vdd 0 bias_column"""
 def pixel_bench(files, corners, folder):
     """pixel bench rows: drawn cell and mirror, cell with Mk 2/2 on the drawn mirror, and on the chosen bias"""
     cell = compensated_netlist(files, folder, 2, 2).read_text()
-    path = column_file(folder)
-    params = ".param " + " ".join(f"{key}={value}" for key, value in COLUMN_DEFAULTS.items())
+    drawn = [files["bias_column"], files["vref_divider"]]
     setups = []
     for corner in corners:
         setups.append(Setup(f"pixel_drawn_{corner.name}", corner, None, [], scenario="pixel"))
         setups.append(Setup(f"pixel_k2x2_{corner.name}", corner, None, [], scenario="pixel", cell=cell))
-        setups.append(Setup(f"pixel_chosen_{corner.name}", corner, params + "\n" + CHOSEN_PIXEL_BIAS, [path],
+        setups.append(Setup(f"pixel_chosen_{corner.name}", corner, CHOSEN_PIXEL_BIAS, drawn,
                             scenario="pixel", cell=cell))
     return setups
 
@@ -291,13 +301,12 @@ CURRENT_MEASURES += [f"print {name}_current" for name in ("master", "divider", "
 
 
 def periphery(files, corners, folder):
-    """current from vdd into bias_mirror, the divider and four bias_column cells"""
-    path = column_file(folder)
-    params = ".param " + " ".join(f"{key}={value}" for key, value in COLUMN_DEFAULTS.items())
+    """current from vdd into bias_mirror, the drawn divider and four drawn bias_column cells"""
     setups = []
     for corner in corners:
-        setups.append(Setup(f"periphery_chosen_{corner.name}", corner, params + "\n" + FOUR_COLUMNS,
-                            [files["bias_mirror"], path], scenario="current", measures=CURRENT_MEASURES,
+        setups.append(Setup(f"periphery_chosen_{corner.name}", corner, FOUR_COLUMNS,
+                            [files["bias_mirror"], files["bias_column"], files["vref_divider"]],
+                            scenario="current", measures=CURRENT_MEASURES,
                             figures=("master_current", "divider_current", "columns_current")))
         setups.append(Setup(f"periphery_drawn_{corner.name}", corner, SHARED, [files["bias_mirror"]],
                             scenario="current"))
@@ -308,3 +317,65 @@ def periphery(files, corners, folder):
 EXPERIMENTS = {function.__name__: function for function in (
     scaling, kick, shared, alone, decoupling, compensation, buffer, column, alone_column, stagger, powerup,
     mismatch, pixel_bench, periphery)}
+
+
+# EXTRACTED CELL
+# `signoff extract signoff/readout_column.toml readout_cell --to
+# build/study/bias/extracted` writes the cell's RC netlist. Mk is added to it
+# as a schematic device on the cell's top-level nets, without parasitics of
+# its own.
+EXTRACTED = Path(__file__).resolve().parent.parent.parent / "build" / "study" / "bias" / "extracted"
+
+
+def extracted_netlist(folder, compensated):
+    source = EXTRACTED / "readout_cell.spice"
+    if not source.is_file():
+        raise SystemExit(f"{source} not found: run signoff extract first")
+    cell = netlist.Subckt(source.read_text(), "readout_cell")
+    nets = {node for card in cell.cards for node in card.nodes}
+    missing = [net for net in ("busy_b", "vbias_dead", "vss") if net not in nets]
+    if missing:
+        raise SystemExit(f"{source}: no net {', '.join(missing)}")
+    name = "readout_cell_extracted"
+    if compensated:
+        cell.cards.append(netlist.Card(["XMk busy_b vbias_dead busy_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2"]))
+        name += "_k2x2"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(cell.text())
+    return path
+
+
+def extracted(files, corners, folder):
+    """extracted cell: ideal bias and drawn mirror with the drawn cell, drawn bias cells with the cell plus Mk"""
+    plain = extracted_netlist(folder, False)
+    fixed = extracted_netlist(folder, True)
+    bias = [files["bias_column"], files["vref_divider"]]
+    setups = []
+    for corner in corners:
+        setups.append(Setup(f"extracted_ideal_{corner.name}", corner, IDEAL,
+                            [plain, files["bias_mirror"], files["spad_model"]]))
+        setups.append(Setup(f"extracted_shared_{corner.name}", corner, SHARED,
+                            [plain, files["bias_mirror"], files["spad_model"]]))
+        setups.append(Setup(f"extracted_chosen_{corner.name}", corner, column_block(),
+                            [fixed, files["bias_mirror"], files["spad_model"]] + bias))
+        setups.append(Setup(f"extracted_chosen_alone_{corner.name}", corner, column_block(),
+                            [fixed, files["bias_mirror"], files["spad_model"]] + bias, scenario="alone"))
+    return setups
+
+
+def extracted_pixel(files, corners, folder):
+    """pixel bench rows on the extracted cell: drawn mirror, and the cell plus Mk on the drawn bias cells"""
+    plain = netlist.Subckt(extracted_netlist(folder, False).read_text(), "readout_cell").text()
+    fixed = netlist.Subckt(extracted_netlist(folder, True).read_text(), "readout_cell").text()
+    drawn = [files["bias_column"], files["vref_divider"]]
+    setups = []
+    for corner in corners:
+        setups.append(Setup(f"extracted_pixel_drawn_{corner.name}", corner, None, [], scenario="pixel", cell=plain))
+        setups.append(Setup(f"extracted_pixel_chosen_{corner.name}", corner, CHOSEN_PIXEL_BIAS, drawn,
+                            scenario="pixel", cell=fixed))
+    return setups
+
+
+EXPERIMENTS["extracted"] = extracted
+EXPERIMENTS["extracted_pixel"] = extracted_pixel

@@ -24,8 +24,8 @@ class RunFailure(Exception):
 
 
 def netlists():
-    targets = ["build/netlist/readout_cell.spice", "build/netlist/bias_mirror.spice",
-               "build/netlist/spad_model.spice"]
+    targets = [f"build/netlist/{cell}.spice" for cell in ("readout_cell", "bias_mirror", "spad_model", "bias_column",
+                                                          "vref_divider", "pixel")]
     subprocess.run(["make", "-C", str(ROOT), *targets], check=True, stdout=subprocess.DEVNULL)
     return {Path(target).stem: ROOT / target for target in targets}
 
@@ -142,6 +142,22 @@ def pixel_table(title, setups, results, report):
     report("")
 
 
+def scaling_table(setups, results, report):
+    report("SUPPLY CHARGE from 45 to 150 ns, pC, and the m = 15 instance's share against one cell")
+    by_corner = {}
+    for setup in setups:
+        values = results.get(setup.name)
+        by_corner.setdefault(setup.corner.name, {})[setup.others] = None if values is None else values["supply_charge"]
+    for corner, charges in by_corner.items():
+        alone, one, fifteen = (charges.get(count) for count in (0, 1, 15))
+        if None in (alone, one, fifteen) or one == alone:
+            report(f"  {corner:14s}run failed or no charge per cell")
+            continue
+        ratio = (fifteen - alone) / (one - alone)
+        report(f"  {corner:14s}{-alone * 1e12:8.3f}{-one * 1e12:8.3f}{-fifteen * 1e12:8.3f}   ratio {ratio:.3f}")
+    report("")
+
+
 def kick_table(setups, results, report):
     report("KICK CHARGE of one cell, fC into the gate (negative pushes the bias node up)")
     report(f"  {'corner':14s}{'gate':6s}{'C fF':>8s}{'on':>8s}{'to trip':>9s}{'off':>8s}")
@@ -195,6 +211,8 @@ def main():
         results = run_all(setups, report)
         if name == "kick":
             kick_table(setups, results, report)
+        if name == "scaling":
+            scaling_table(setups, results, report)
         if setups and setups[0].scenario == "current":
             report(f"{name.upper()} at {head}: {experiment.__doc__.strip()}")
             for setup in setups:

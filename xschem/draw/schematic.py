@@ -38,8 +38,15 @@ sa=0 sb=0 sd=0
 model={model}
 spiceprefix=X"""
 CAP_PROPERTIES = "name={name} model={model} W={W} L={L} MF={MF} spiceprefix=X"
+RESISTOR = "high_precision_p-_poly_resistor"
+RESISTOR_PROPERTIES = """name={name}
+W={W}
+L={L}
+model={model}
+spiceprefix=X
+mult={mult}"""
 PARAMETERS = {"nmos": ("W", "L", "nf", "mult"), "pmos": ("W", "L", "nf", "mult"),
-              "capacitor": ("W", "L", "MF")}
+              "capacitor": ("W", "L", "MF"), RESISTOR: ("W", "L", "mult")}
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 SIZE_REFERENCE = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*(?:\.[A-Za-z_][A-Za-z0-9_]*)*)\}$")
@@ -75,7 +82,7 @@ def symbol_paths():
 
 
 def parse_symbol(ref, text):
-    kind = re.search(r"^K \{type=(\w+)", text, re.M)
+    kind = re.search(r"^K \{type=([\w-]+)", text, re.M)
     if not kind:
         raise DrawingError(f"symbol {ref} has no type")
     pins = {}
@@ -122,7 +129,7 @@ class Device:
         self.parameters = parameters
 
     def properties(self):
-        template = CAP_PROPERTIES if self.symbol.kind == "capacitor" else MOS_PROPERTIES
+        template = {"capacitor": CAP_PROPERTIES, RESISTOR: RESISTOR_PROPERTIES}.get(self.symbol.kind, MOS_PROPERTIES)
         return template.format(name=self.name, model=self.model, **self.parameters)
 
 
@@ -191,7 +198,7 @@ def read_devices(path, sizes=SIZES):
             raise DrawingError(f"{where}: device {name} given twice")
         symbol = load_symbol(f"sky130_fd_pr/{model}.sym")
         if symbol.kind not in PARAMETERS:
-            raise DrawingError(f"{where}: {model} is a {symbol.kind}, not a transistor or capacitor")
+            raise DrawingError(f"{where}: {model} is a {symbol.kind}, not a transistor, capacitor or poly resistor")
         nets = {}
         parameters = {}
         for field in words[2:]:
@@ -267,7 +274,7 @@ def text_box(x, y, size, text, align="left", above=False):
 class Pins:
     def __init__(self, points):
         self.points = points
-        ordered = sorted((point for name, point in points.items() if name in ("D", "S", "c0", "c1")),
+        ordered = sorted((point for name, point in points.items() if name in ("D", "S", "c0", "c1", "P", "M")),
                          key=lambda point: point[1])
         if ordered:
             self.top, self.bottom = ordered[0], ordered[-1]
@@ -317,6 +324,11 @@ class Group:
                      text_box(15, 6.25, 0.2, f"{device.parameters['W']} / {device.parameters['L']}"),
                      text_box(17.5, 18.75, 0.2, f"MF={device.parameters['MF']}"),
                      text_box(-7.5, 8.75, 0.2, "C=0.000e-14", "right")]
+        elif device.symbol.kind == RESISTOR:
+            parameters = device.parameters
+            texts = [text_box(15, -27.5, 0.2, name), text_box(15, -13.75, 0.2, device.model),
+                     text_box(15, 0, 0.2, "R=0.000e+00"),
+                     text_box(15, 13.75, 0.2, f"{parameters['mult']} * {parameters['W']} / {parameters['L']}")]
         else:
             size = f"{device.parameters['mult']} x {device.parameters['W']} / {device.parameters['L']}"
             texts += [text_box(30, -8.75, 0.2, device.model, above=True),
