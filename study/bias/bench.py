@@ -61,6 +61,7 @@ class Setup:
     figures: tuple = ()                            # names they print
     dut_nodes: str = ""                            # more ports of the cell under test
     cell: str = None                               # readout_cell subckt for the pixel bench
+    mirror: str = None                             # bias_mirror subckt for the pixel bench
     delay: float = 0                               # event of the cell under test after the others, ns
 
     @property

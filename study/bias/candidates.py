@@ -327,18 +327,24 @@ EXPERIMENTS = {function.__name__: function for function in (
 EXTRACTED = Path(__file__).resolve().parent.parent.parent / "build" / "study" / "bias" / "extracted"
 
 
-def extracted_netlist(folder, compensated):
-    source = EXTRACTED / "readout_cell.spice"
+def extracted_netlist(folder, compensated, source=EXTRACTED / "readout_cell.spice"):
     if not source.is_file():
         raise SystemExit(f"{source} not found: run signoff extract first")
     cell = netlist.Subckt(source.read_text(), "readout_cell")
+    # ngspice passes the m of an instance of this cell on only to the devices
+    # that carry an m of their own, and Magic writes none. Without m=1 an
+    # m = 15 instance would get 15 times the wiring R and C around single
+    # transistors.
+    for card in cell.cards:
+        if card.name[0].upper() == "X" and not any(" m=" in f" {line} " for line in card.lines):
+            card.lines[-1] += " m=1"
     nets = {node for card in cell.cards for node in card.nodes}
     missing = [net for net in ("busy_b", "vbias_dead", "vss") if net not in nets]
     if missing:
         raise SystemExit(f"{source}: no net {', '.join(missing)}")
     name = "readout_cell_extracted"
     if compensated:
-        cell.cards.append(netlist.Card(["XMk busy_b vbias_dead busy_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2"]))
+        cell.cards.append(netlist.Card(["XMk busy_b vbias_dead busy_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=1"]))
         name += "_k2x2"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"
@@ -377,5 +383,21 @@ def extracted_pixel(files, corners, folder):
     return setups
 
 
+MIRROR = EXTRACTED.parent / "extracted_mirror"
+
+
+def extracted_mirror(files, corners, folder):
+    """pixel bench on the extracted cell and the extracted bias_mirror, as the sign-off run has them"""
+    source = MIRROR / "bias_mirror.spice"
+    if not source.is_file():
+        raise SystemExit(f"{source} not found: run signoff extract for bias_mirror first")
+    plain = netlist.Subckt(extracted_netlist(folder, False).read_text(), "readout_cell").text()
+    mirror = netlist.Subckt(source.read_text(), "bias_mirror").text()
+    return [Setup(f"extracted_mirror_{corner.name}", corner, None, [], scenario="pixel", cell=plain, mirror=mirror,
+                  measures=["meas tran vbias_at_event find v(vbias_dead) at=99n"], figures=("vbias_at_event",))
+            for corner in corners if corner.name in ("tt", "ff_hot")]
+
+
 EXPERIMENTS["extracted"] = extracted
+EXPERIMENTS["extracted_mirror"] = extracted_mirror
 EXPERIMENTS["extracted_pixel"] = extracted_pixel

@@ -18,9 +18,10 @@ def replace_subckt(text, name, body):
     return pattern.sub(lambda _: body.rstrip("\n") + "\n", text)
 
 
-def deck(text, corner, cell=None, bias=None, includes=()):
-    """The pixel bench netlist at a corner, with another readout_cell subckt
-    and another bias block in place of the drawn bias_mirror instance."""
+def deck(text, corner, cell=None, bias=None, includes=(), mirror=None, measures=()):
+    """The pixel bench netlist at a corner, with another readout_cell or
+    bias_mirror subckt, another bias block in place of the drawn bias_mirror
+    instance, and more measures at the end of the first pass."""
     base = models()
     library = re.compile(r"^\.lib \S+ tt\n\.param vdd = 1\.2\n", re.MULTILINE)
     if len(library.findall(text)) != 1:
@@ -41,6 +42,13 @@ def deck(text, corner, cell=None, bias=None, includes=()):
     text = library.sub(lambda _: "\n".join(lines) + "\n", text)
     if cell is not None:
         text = replace_subckt(text, "readout_cell", cell)
+    if mirror is not None:
+        text = replace_subckt(text, "bias_mirror", mirror)
+    if measures:
+        anchor = "print event_to_hit_ns\n"
+        if text.count(anchor) != 1:
+            raise PixelError("pixel netlist: the first print of pass A not found exactly once")
+        text = text.replace(anchor, "\n".join(measures) + "\n" + anchor)
     if bias is not None:
         if text.count(DRAWN_BIAS + "\n") != 1:
             raise PixelError("pixel netlist: the bias_mirror instance not found exactly once")

@@ -33,7 +33,8 @@ def netlists():
 def simulate_pixel(setup, folder):
     source = ROOT / "build" / "netlist" / "pixel.spice"
     try:
-        text = pixel.deck(source.read_text(), setup.corner, setup.cell, setup.bias, setup.includes)
+        text = pixel.deck(source.read_text(), setup.corner, setup.cell, setup.bias, setup.includes, setup.mirror,
+                          setup.measures)
     except pixel.PixelError as problem:
         raise RunFailure(f"{setup.name}: {problem}") from problem
     (folder / "deck.sp").write_text(text)
@@ -45,7 +46,7 @@ def simulate_pixel(setup, folder):
     try:
         if bench.END_MARK not in output.split():
             raise measure.MeasureError("ngspice output ends before the measures")
-        return {name: measure.read(output, name) for name in pixel.FIGURES}
+        return {name: measure.read(output, name) for name in pixel.FIGURES + tuple(setup.figures)}
     except measure.MeasureError as problem:
         raise RunFailure(f"{setup.name}: {problem}") from problem
 
@@ -138,7 +139,8 @@ def pixel_table(title, setups, results, report):
         if values is None:
             report(f"  {setup.name:36s}   run failed")
             continue
-        report(f"  {setup.name:36s}" + "".join(f"{number(values[name], 2):>9s}" for name in pixel.FIGURES))
+        extra = "".join(f"  {name} {number(values[name], 4)}" for name in setup.figures)
+        report(f"  {setup.name:36s}" + "".join(f"{number(values[name], 2):>9s}" for name in pixel.FIGURES) + extra)
     report("")
 
 

@@ -10,6 +10,7 @@ xbias ibias_dead vbias_dead vref_dead vdd 0 bias_mirror
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 1.2
 .control
+print event_to_hit_ns
 print dead_time_ns
 .endc
 .subckt readout_cell spad vbias_dead vref_dead reset row_sel row_sel_b hitor data_b vdd vss
@@ -40,6 +41,19 @@ class Deck(unittest.TestCase):
         self.assertNotIn("XMt4 ", text)
         self.assertNotIn(pixel.DRAWN_BIAS, text)
         self.assertIn(".include column.spice", text)
+
+    def test_mirror_and_measures(self):
+        mirror = ".subckt bias_mirror ibias_dead vbias_dead vref_dead vdd vss\nX0 a b c d e\n.ends\n"
+        netlist = NETLIST + ".subckt bias_mirror ibias_dead vbias_dead vref_dead vdd vss\nXMpd a a vdd vdd p\n.ends\n"
+        text = pixel.deck(netlist, CORNER, mirror=mirror, measures=["meas tran vb find v(vbias_dead) at=99n"])
+        self.assertIn("X0 a b c d e", text)
+        self.assertNotIn("XMpd", text)
+        self.assertLess(text.index("meas tran vb "), text.index("print dead_time_ns"))
+
+    def test_no_first_print(self):
+        with self.assertRaisesRegex(pixel.PixelError, "first print of pass A"):
+            pixel.deck(NETLIST.replace("print event_to_hit_ns\n", ""), CORNER,
+                       measures=["meas tran vb find v(vbias_dead) at=99n"])
 
     def test_no_plain_library(self):
         with self.assertRaisesRegex(pixel.PixelError, ".lib and vdd"):

@@ -1,0 +1,138 @@
+# Bias study of the pixel column
+
+The monoflop of every `readout_cell` takes two bias lines. `vbias_dead` sets the gates of the ramp sink Mt4 (2/6) and the comparator tail Mc6 (2/1.5), and `vref_dead` the gate of the comparator input Mc2 (4/0.5). Today both come from one `bias_mirror`, which would feed all 64 cells of the column. This study looks at three faults of that arrangement and at the bias that replaces it:
+
+- a flash kicks `vbias_dead` upwards, and every dead time gets shorter (design review, finding 21);
+- a flash pulls the divider output `vref_dead` down (finding 14);
+- after power-up the pA divider needs hundreds of microseconds to settle (finding 20).
+
+We simulated one pixel column at the seven locked corners, and the chosen design at every corner, after power-up, with staggered events and in five mismatch samples. The chosen design is a per-column reference diode with its own decoupling, a per-column `vref_dead` buffer fed by a poly divider of about 100 nA, and one added device in the cell that cancels the kick at its source. The cell change is a proposal for the cell owner and is not applied in this branch.
+
+## Testbench
+
+`study/bias/run.py` writes one ngspice deck per run into `build/study/bias/runs/` and prints the tables quoted below. One run of it with no arguments runs every experiment. The decks use the kit's continuous models with the parameter files of each corner, as the monoflop study does, so `ff_hot` has R and C high and `ff_hot_low` R and C low. Every run uses one thread, and the mismatch runs use fixed seeds.
+
+A pixel column is the cell under test plus one `readout_cell` instance with `m = 15` and one `spad_model` instance with `m = 15`. ngspice multiplies every element of an instance by its `m`, the B sources and capacitors of the SPAD model included. We checked this in the `scaling` experiment. With an ideal bias the cell under test alone, beside an `m = 1` instance and beside an `m = 15` instance gives the same dead time to 0.1 ns at every corner, and the charge drawn from `vdd` from 45 to 150 ns grows by 15.000 times one cell's charge (14.999 to 15.002 over the corners).
+
+The bias blocks of the runs are these:
+
+| name | `vbias_dead` | `vref_dead` |
+|---|---|---|
+| ideal | unloaded `bias_mirror` copied by an ideal voltage source | the same |
+| shared | `bias_mirror` as drawn, shared by all cells | ideal, or as drawn where stated |
+| per-column | copy of the `bias_mirror` pfet into a per-column nfet diode with decoupling | ideal, or buffered from the poly divider |
+| chosen | the drawn `bias_column` and `vref_divider` | the same |
+
+The dead time is measured as in the pixel bench, from the event at 50 % to the anode falling through `vdd`/10 after the re-arm. The events fire at 50 ns, 20 ns after `reset` falls. In the tables "all fire" means that the cell under test and the 15 others fire at the same time, and "alone" that the others stay idle.
+
+Unless a table names another run, its figures come from `python3 study/bias/run.py` on the schematic netlists of commit d2d53a9 (runs named "stage 1"), or from `python3 study/bias/run.py scaling column alone_column extracted extracted_pixel stagger powerup mismatch pixel_bench periphery` at commit 4e208ae (runs named "stage 2"), with `build/study/bias/extracted/readout_cell.spice` written by `signoff extract signoff/readout_column.toml readout_cell` from the layout of that commit.
+
+## Kick charge
+
+The `kick` experiment (stage 1) gives each of the three gates of the cell under test its own zero-volt source from an ideal bias and integrates the gate current. A step of 1 mV on the bias at 40 ns gives the gate capacitance of the idle cell. Negative charge leaves the gate and lifts the node.
+
+| corner | Mt4 C (fF) | Mt4 at turn-on (fC) | Mc6 C (fF) | Mc6 at trip (fC) | Mc2 C (fF) | Mc2 at trip (fC) |
+|---|---|---|---|---|---|---|
+| tt | 76.2 | -6.07 | 19.7 | -1.37 | 4.0 | +3.13 |
+| ss_cold | 79.4 | -5.13 | 20.2 | -0.57 | 4.2 | +3.05 |
+| ss_hot | 71.6 | -6.78 | 19.3 | -1.14 | 4.1 | +3.17 |
+| fs_cold | 79.4 | -5.10 | 20.2 | -0.57 | 4.3 | +2.61 |
+| sf_hot_low | 71.9 | -6.91 | 19.3 | -1.36 | 4.2 | +3.37 |
+| ff_hot | 72.0 | -6.86 | 19.3 | -1.57 | 4.0 | +3.56 |
+| ff_hot_low | 71.9 | -6.86 | 19.3 | -1.34 | 4.3 | +3.09 |
+
+Mt4 sits in triode with its drain at 0 V while the cell is idle. When Mt3 closes, the drain rises to about `vdd` minus a threshold, Mt4 saturates and gives back part of its channel charge, about 5 to 7 fC. The tail source Mc6 does the same with about 1 fC. Both return the charge at the trip. Mc2 has no channel while its tail is off and takes about 3 fC once the tail runs.
+
+A cell therefore kicks `vbias_dead` by 6 to 9 fC against about 95 fF of its own idle gate capacitance. When N cells fire on one node of capacitance N x 95 fF plus the bias cell's own, the step approaches 6 to 9 fC over 95 fF, 65 to 90 mV, whatever N is. Sharing by 16 instead of 64 cells does not help, and holding 3 mV with 16 cells would need about 16 x 8.6 fC / 3 mV = 46 pF per column. A diode cannot restore the node within the ramp either. The error charge it lets through to the cells is the kick charge times the ratio of a cell's gm to the diode's, which for a diode of the cell's size is about the full 100 fC against a ramp charge of 33 to 47 fC. The kick must be removed where it arises, and the decoupling then only has to smooth what is left.
+
+For `vref_dead`, 16 cells take about 50 fC. On 4 pF of decoupling that is a dip of about 12 mV, which moves the dead time by 1 % per 3 mV at 1.0 V, so a buffer with decoupling at its output is enough there.
+
+## Shared bias_mirror (findings 14 and 21)
+
+Stage 1, experiment `shared` with an ideal `vref_dead` and experiment `alone` with the drawn `bias_mirror`. Dead time of the cell under test in ns, and the `vbias_dead` step at its trip in mV.
+
+| corner | ideal | 16 cells all fire | step | 64 cells all fire | step | drawn mirror, cell alone |
+|---|---|---|---|---|---|---|
+| tt | 43.5 | 24.9 | +63.9 | 23.2 | +79.9 | 43.0 |
+| ss_cold | 42.2 | 28.8 | +44.6 | 27.8 | +55.6 | 42.2 |
+| ss_hot | 41.4 | 28.1 | +70.4 | 27.1 | +84.3 | 41.5 |
+| fs_cold | 43.2 | 28.7 | +43.1 | 27.5 | +54.5 | 43.1 |
+| sf_hot_low | 37.3 | 23.4 | +76.2 | 22.4 | +90.8 | 37.2 |
+| ff_hot | 58.8 | 31.2 | +76.7 | 28.5 | +99.3 | 57.7 |
+| ff_hot_low | 35.6 | 21.8 | +76.0 | 20.9 | +90.6 | 35.3 |
+
+The ideal column comes from the stage 2 `scaling` runs. The 64-cell figures reproduce finding 21 (27.8 ns at ss_cold, 23.2 ns at tt). Alone, one firing cell still pulls the drawn divider's `vref_dead` down by 14 to 19 mV.
+
+## Decoupling alone
+
+Stage 1, experiment `decoupling`. Drawn cell, per-column diode (copy pfet 8/8, diode 2/6) with N nfet capacitors of 10 x 10 um on `vbias_dead`, ideal `vref_dead`, all 16 fire. From the step at 64 capacitors one 10 x 10 um device gives about 0.67 pF at this gate voltage.
+
+| corner | N = 1 | N = 4 | N = 16 | N = 64 | step at the trip, N = 64 (mV) |
+|---|---|---|---|---|---|
+| tt | 28.5 | 34.3 | 39.9 | 42.4 | +2.5 |
+| ss_cold | 31.4 | 35.5 | 39.5 | 41.4 | +1.9 |
+| ss_hot | 30.6 | 34.8 | 38.8 | 40.7 | +2.8 |
+| fs_cold | 31.5 | 35.9 | 40.3 | 42.3 | +1.9 |
+| sf_hot_low | 26.1 | 30.4 | 34.5 | 36.5 | +2.9 |
+| ff_hot | 36.4 | 44.9 | 53.3 | 57.2 | +3.1 |
+| ff_hot_low | 24.5 | 28.7 | 32.9 | 34.8 | +2.9 |
+
+Sixteen capacitors (1,600 um² per column) barely hold 32.5 ns at `ff_hot_low`, and 64 (6,400 um², most of the area of the column's 16 cells) still leave the dead time 1 to 2 ns short. We do not propose decoupling alone.
+
+## Compensating device in the cell
+
+Stage 1, experiment `compensation`. Each cell gets one more nfet, Mk, with its gate on `vbias_dead` and drain and source on `busy_b`. When the latch sets, `busy_b` falls and Mk forms a channel, which takes charge from `vbias_dead` just as Mt4 and Mc6 give theirs back. At the trip `busy_b` rises and Mk gives it back as Mt4 takes its own again. Mk draws no static current. Drawn `bias_mirror` shared by 16 cells, ideal `vref_dead`, all fire. Dead time in ns and, in brackets, the `vbias_dead` step at the trip in mV.
+
+| corner | without Mk | Mk 1/2 | Mk 2/2 | Mk 3/2 | Mk 4/1 | Mk 2/4 |
+|---|---|---|---|---|---|---|
+| tt | 24.9 (+63.9) | 33.1 (+28.1) | 44.3 (-1.6) | 58.4 (-24.3) | 47.4 (-7.2) | 71.0 (-38.6) |
+| ss_cold | 28.8 (+44.6) | 35.5 (+16.5) | 44.8 (-7.5) | 56.5 (-26.3) | 46.8 (-11.0) | 67.7 (-38.5) |
+| ss_hot | 28.1 (+70.4) | 34.3 (+29.7) | 42.7 (-4.6) | 53.3 (-31.9) | 44.5 (-9.5) | 64.3 (-51.0) |
+| fs_cold | 28.7 (+43.1) | 35.6 (+16.7) | 45.3 (-6.6) | 57.6 (-24.5) | 47.3 (-10.3) | 69.2 (-36.2) |
+| sf_hot_low | 23.4 (+76.2) | 29.7 (+33.0) | 38.2 (-2.4) | 48.9 (-30.6) | 40.0 (-8.1) | 59.8 (-49.7) |
+| ff_hot | 31.2 (+76.7) | 42.7 (+37.5) | 58.3 (+3.9) | 77.7 (-20.3) | 63.4 (-4.1) | 94.6 (-34.7) |
+| ff_hot_low | 21.8 (+76.0) | 27.6 (+35.7) | 35.5 (+1.8) | 45.5 (-25.1) | 37.3 (-4.1) | 55.6 (-43.7) |
+
+Mk of 2/2 um leaves -7.5 to +3.9 mV at the trip, and the dead times come within -0.5 to +2.6 ns of those with the ideal bias. The channel charge of Mk follows the threshold and the gate voltage as that of Mt4 does, so the cancellation holds over the corners. Mk forms its channel only once `busy_b` is low, a little after Mt4 saturates, so a spike of 50 to 90 mV lasting about a nanosecond remains on the node. The per-column decoupling below cuts it to 19 to 32 mV.
+
+## Buffer of vref_dead
+
+Stage 1, experiment `buffer`. Five-transistor buffer with an nfet input pair, pfet mirror loads and a tail of 2/6 um from the column's `vbias_dead` (about 1 uA), unity gain, 6 nfet capacitors of 10 x 10 um at its output, fed by the poly divider. Cell with Mk 2/2, all fire. The divider tap is within 0.1 mV of 2/3 `vdd`, and the table gives `vref_dead` before the event minus 2/3 `vdd` in mV.
+
+| corner | input 4/1, loads 2/2 | 4/2, 2/4 | 4/4, 2/4 | 8/4, 2/8 |
+|---|---|---|---|---|
+| tt | -3.2 | -2.9 | -2.4 | -2.9 |
+| ss_cold | -9.1 | -8.7 | -7.2 | -63.0 |
+| ss_hot | -3.7 | -3.8 | -3.2 | -9.6 |
+| fs_cold | -4.0 | -3.5 | -2.8 | -3.1 |
+| sf_hot_low | -5.1 | -5.8 | -4.7 | -53.3 |
+| ff_hot | +3.4 | +0.7 | +0.6 | -0.6 |
+| ff_hot_low | +0.2 | -1.7 | -1.6 | -3.4 |
+
+The offset is systematic. The diode-side load has its source-gate voltage across it and the output-side load only `vdd`/3, and the two input devices see different drain voltages as well. Longer devices change it little, and loads of L = 8 um run out of headroom at 1.0 V with slow pfets. We chose the 4/4 input pair and 2/4 loads. Its offset of -7.2 mV at `ss_cold` lengthens the dead time by about 2 %, and its 16 um² input pair keeps the random offset near 1 mV.
+
+## Chosen design
+
+`vref_divider`, one per block, is three `res_xhigh_po` resistors of 0.35 x 460 um (about 3.3 MOhm each) in series from `vdd` to `vss`, with the tap `vref_tap` at 2/3 `vdd`. It carries about 100 nA at 1.0 V. The poly resistor is a device type that the plan does not list yet.
+
+`bias_column`, one per pixel column, copies the `bias_mirror` input pfet (its gate is the `ibias_dead` net) into its own nfet diode and buffers the tap:
+
+| device | type | W / L (um) | function |
+|---|---|---|---|
+| Mpc | pfet_01v8_lvt | 8 / 8 | copy of Mpd, 1 uA into the column |
+| Mnc | nfet_01v8_lvt | 2 / 6 | reference diode, gate `vbias_dead` |
+| Mbd | nfet_01v8_lvt | 4 x 10 / 10 | decoupling of `vbias_dead` |
+| Mi1, Mi2 | nfet_01v8_lvt | 4 / 4 | buffer input pair, `vref_tap` and `vref_dead` |
+| Ml1, Ml2 | pfet_01v8_lvt | 2 / 4 | buffer mirror loads |
+| Mbt | nfet_01v8_lvt | 2 / 6 | buffer tail, gate `vbias_dead` |
+| Mrd | nfet_01v8_lvt | 6 x 10 / 10 | decoupling at the buffer output `vref_dead` |
+
+| port | direction | function |
+|---|---|---|
+| `ibias_dead` | in | gate line of the `bias_mirror` input diode |
+| `vref_tap` | in | divider tap, 2/3 `vdd` |
+| `vbias_dead` | out | the column's ramp and tail bias |
+| `vref_dead` | out | the column's trip reference |
+| `vdd`, `vss` | inout | supplies |
+
+`bias_mirror` stays as drawn. Its own `vbias_dead` branch (Mpm, Mnr) and its pfet divider then serve nothing in the column, and a later change of its layout can drop them. Both new cells are device lists in `xschem/draw/` drawn by `make schematics`. Neither has a layout yet.
