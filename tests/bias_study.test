@@ -7,7 +7,7 @@ set work [file join $root build tests bias_study]
 
 # Python reports a folder without tests as "Ran 0 tests" and OK, so the run
 # must reach the number of study tests known when this file was last changed.
-set expected 37
+set expected 39
 
 file delete -force $work
 file mkdir $work

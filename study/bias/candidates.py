@@ -327,7 +327,7 @@ EXPERIMENTS = {function.__name__: function for function in (
 EXTRACTED = Path(__file__).resolve().parent.parent.parent / "build" / "study" / "bias" / "extracted"
 
 
-def extracted_netlist(folder, compensated, source=EXTRACTED / "readout_cell.spice"):
+def extracted_netlist(folder, compensated, source=EXTRACTED / "readout_cell.spice", mim=None):
     if not source.is_file():
         raise SystemExit(f"{source} not found: run signoff extract first")
     cell = netlist.Subckt(source.read_text(), "readout_cell")
@@ -343,6 +343,12 @@ def extracted_netlist(folder, compensated, source=EXTRACTED / "readout_cell.spic
     if missing:
         raise SystemExit(f"{source}: no net {', '.join(missing)}")
     name = "readout_cell_extracted"
+    if mim is not None:
+        mims = [card for card in cell.cards if card.model.lower() == "sky130_fd_pr__cap_mim_m3_1"]
+        if len(mims) != 1:
+            raise SystemExit(f"{source}: {len(mims)} timing MiMs")
+        cell.set(mims[0].name, w=mim, l=mim)
+        name += f"_mim{mim:g}"
     if compensated:
         cell.cards.append(netlist.Card(["XMk busy_b vbias_dead busy_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=1"]))
         name += "_k2x2"
@@ -398,6 +404,27 @@ def extracted_mirror(files, corners, folder):
             for corner in corners if corner.name in ("tt", "ff_hot")]
 
 
+# The MiM side that brings the extracted cell with Mk back between the limits
+# on the kick-free bias. Its own parasitics are those of the drawn 6.2 um MiM.
+RECENTRED = 5.85
+
+
+def recentred(files, corners, folder):
+    """extracted cell with Mk and the timing MiM at 5.85 um, drawn bias cells, all fire and pixel bench"""
+    path = extracted_netlist(folder, True, mim=RECENTRED)
+    cell = netlist.Subckt(path.read_text(), "readout_cell").text()
+    bias = [files["bias_column"], files["vref_divider"]]
+    setups = []
+    for corner in corners:
+        setups.append(Setup(f"recentred_{corner.name}", corner, column_block(),
+                            [path, files["bias_mirror"], files["spad_model"]] + bias))
+    for corner in corners:
+        setups.append(Setup(f"recentred_pixel_{corner.name}", corner, CHOSEN_PIXEL_BIAS, bias, scenario="pixel",
+                            cell=cell))
+    return setups
+
+
 EXPERIMENTS["extracted"] = extracted
+EXPERIMENTS["recentred"] = recentred
 EXPERIMENTS["extracted_mirror"] = extracted_mirror
 EXPERIMENTS["extracted_pixel"] = extracted_pixel

@@ -226,10 +226,14 @@ def main():
                                                         for key, value in values.items()).rstrip())
             report("")
             continue
-        if setups and setups[0].scenario == "pixel":
-            pixel_table(f"{name.upper()} at {head}: {experiment.__doc__.strip()}", setups, results, report)
+        pixels = [setup for setup in setups if setup.scenario == "pixel"]
+        others = [setup for setup in setups if setup.scenario != "pixel"]
+        title = f"{name.upper()} at {head}: {experiment.__doc__.strip()}"
+        if pixels:
+            pixel_table(title, pixels, results, report)
+        if not others:
             continue
-        table(f"{name.upper()} at {head}: {experiment.__doc__.strip()}", setups, results, report)
+        table(title, others, results, report)
 
 
 if __name__ == "__main__":

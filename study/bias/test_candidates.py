@@ -9,6 +9,7 @@ CELL = """* readout_cell, extracted by Magic
 X0 busy_b hold vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.1 pd=1
 + as=0.1 ps=1 w=0.42 l=0.15
 X1 ramp_s vbias_dead vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 m=2
+X2 ramp vss sky130_fd_pr__cap_mim_m3_1 l=6.2 w=6.2
 Rw1 busy_b busy_b__a 515.3
 Cw1 busy_b vss 1e-15
 .ends readout_cell
@@ -28,7 +29,18 @@ class Extracted(unittest.TestCase):
         cards = self.cards(candidates.extracted_netlist(self.folder / "out", False, self.source))
         self.assertEqual(cards[1], "+ as=0.1 ps=1 w=0.42 l=0.15 m=1")
         self.assertTrue(cards[2].endswith("w=2 l=6 m=2"))
-        self.assertEqual(cards[3], "Rw1 busy_b busy_b__a 515.3")
+        self.assertEqual(cards[3], "X2 ramp vss sky130_fd_pr__cap_mim_m3_1 l=6.2 w=6.2 m=1")
+        self.assertEqual(cards[4], "Rw1 busy_b busy_b__a 515.3")
+
+    def test_mim_side(self):
+        self.source.write_text(CELL)
+        cards = self.cards(candidates.extracted_netlist(self.folder / "out", False, self.source, mim=5.85))
+        self.assertEqual(cards[3], "X2 ramp vss sky130_fd_pr__cap_mim_m3_1 l=5.85 w=5.85 m=1")
+
+    def test_two_mims(self):
+        self.source.write_text(CELL.replace("Rw1 ", "X3 ramp vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1\nRw1 "))
+        with self.assertRaises(SystemExit):
+            candidates.extracted_netlist(self.folder / "out", False, self.source, mim=5.85)
 
     def test_compensating_device(self):
         self.source.write_text(CELL)
