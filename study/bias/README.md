@@ -136,3 +136,117 @@ The offset is systematic. The diode-side load has its source-gate voltage across
 | `vdd`, `vss` | inout | supplies |
 
 `bias_mirror` stays as drawn. Its own `vbias_dead` branch (Mpm, Mnr) and its pfet divider then serve nothing in the column, and a later change of its layout can drop them. Both new cells are device lists in `xschem/draw/` drawn by `make schematics`. Neither has a layout yet.
+
+## Chosen design on the schematic cell
+
+Stage 2, experiments `column` (all fire) and `alone_column`. The cell carries Mk 2/2, and the bias comes from the drawn `bias_column` and `vref_divider`. Dead time of the cell under test in ns, steps at its trip in mV.
+
+| corner | ideal bias | all fire | `vbias_dead` step | `vref_dead` step | `vref_dead` offset from 2/3 `vdd` | alone |
+|---|---|---|---|---|---|---|
+| tt | 43.5 | 45.1 | -0.7 | -10.7 | -2.4 | 44.2 |
+| ss_cold | 42.2 | 45.7 | -3.6 | -10.4 | -7.2 | 44.4 |
+| ss_hot | 41.4 | 43.9 | -2.1 | -11.5 | -3.2 | 43.0 |
+| fs_cold | 43.2 | 45.6 | -3.2 | -9.1 | -2.8 | 44.2 |
+| sf_hot_low | 37.3 | 39.5 | -1.1 | -12.1 | -4.7 | 38.7 |
+| ff_hot | 58.8 | 59.6 | +1.2 | -12.2 | +0.6 | 59.0 |
+| ff_hot_low | 35.6 | 36.7 | +0.7 | -11.2 | -1.6 | 36.3 |
+
+All sixteen cells stay within 36.7 to 59.6 ns, and the cell alone within 0.2 to 2.2 ns of the ideal bias. The remaining shift is mostly the buffer's offset and dip, which lengthen the dead time.
+
+## Extracted cell
+
+The layout of `readout_cell` at 4e208ae was extracted with `signoff extract` (R and C), and the study adds Mk to that netlist as a device without parasitics of its own. ngspice multiplies only those devices of an `m` instance that carry their own `m`, and Magic writes none, so the study adds `m=1` to every extracted device. Without it the `m = 15` instance re-armed after 18 ns in a first run, which is why the `extracted` experiment was run again at b94f20d.
+
+First, the extracted pixel bench as the sign-off run has it, one cell on the extracted `bias_mirror` (experiment `extracted_mirror`, b94f20d). It gives 44.46 ns at `tt` and 58.22 ns at `ff_hot`, against the sign-off figures of 44.5 and 58.4 ns, so the decks agree with the sign-off bench.
+
+The sign-off bench flatters the dead time in two ways, and the column will not have either:
+
+- Its `vbias_dead` carries one cell, and one cell's kick lifts it by about 30 mV (schematic, `tt`). With 15 idle cells on the node the same event lifts it by 2 to 8 mV.
+- The extracted `bias_mirror` gives `vbias_dead` 9.4 mV higher than its schematic at `tt` (597.7 against 588.3 mV) and 7.4 mV higher at `ff_hot`. Its diode Mnr is drawn as two fingers of 1/6 um, while the cell's Mt4 is one device of 2/6 um, so the two no longer match.
+
+Experiment `extracted` (b94f20d), all 16 fire unless marked alone. Dead time of the cell under test in ns.
+
+| corner | ideal bias | drawn mirror shared by 16 | chosen | chosen, alone | sign-off pixel bench |
+|---|---|---|---|---|---|
+| tt | 54.0 | 39.3 | 55.0 | 54.8 | 44.5 |
+| ss_cold | 58.4 | 56.6 | 62.0 | 60.8 | 50.3 |
+| ss_hot | 53.9 | 47.9 | 56.0 | 55.4 | 45.5 |
+| fs_cold | 56.6 | 51.3 | 58.8 | 57.7 | 48.7 |
+| sf_hot_low | 48.2 | 40.4 | 50.1 | 49.7 | 41.0 |
+| ff_hot | 69.6 | 45.2 | 69.1 | 69.9 | 58.4 |
+| ff_hot_low | 45.2 | 35.7 | 45.8 | 45.9 | 38.4 |
+
+With any bias that has no kick the extracted cell runs 69.1 to 69.9 ns at `ff_hot`, above 67.5 ns. On the drawn shared mirror `vref_dead` falls by 90 to 147 mV at the trip, which lengthens the dead time, while `vbias_dead` rises by 29 to 61 mV, which shortens it, so 16 cells happen to stay inside the limits there. With 64 cells or after power-up they do not (findings 14 and 20).
+
+Experiment `extracted_pixel` (4e208ae), the pixel bench on the extracted cell with the schematic `bias_mirror` (drawn) and with Mk on the drawn bias cells (chosen).
+
+| figure | tt | ss_cold | ss_hot | fs_cold | sf_hot_low | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| event to hit (ns), drawn and chosen | 1.76 | 3.43 | 2.70 | 2.47 | 2.26 | 1.23 | 1.78 |
+| dead time (ns), drawn | 49.07 | 55.39 | 50.08 | 53.34 | 43.93 | 62.75 | 40.57 |
+| dead time (ns), chosen | 54.75 | 60.69 | 55.34 | 57.64 | 49.65 | 69.76 | 45.84 |
+| afterpulse dead time (ns), drawn | 45.80 | 54.08 | 50.93 | 53.06 | 40.23 | 49.33 | 39.33 |
+| afterpulse dead time (ns), chosen | 46.65 | 56.41 | 52.53 | 54.20 | 41.63 | 49.32 | 40.42 |
+| anode drop (mV), chosen | 1.03 | 0.56 | 2.11 | 0.16 | 16.00 | 6.52 | 9.18 |
+| set pulse (ns), chosen | 2.32 | 4.16 | 4.35 | 2.41 | 3.90 | 1.81 | 2.65 |
+| idle current (uA), chosen | | | | | | 0.71 | |
+
+The three flags (reset clears the hit, an event in reset is ignored, a second event is ignored) are 1 at every corner in both. Mk leaves event to hit unchanged and the set pulse within 0.01 ns, and adds 0.01 uA of idle current at `ff_hot`. The chosen dead time at `ff_hot` is 69.76 ns, so Mk cannot go in without a shorter ramp.
+
+## Power-up
+
+Experiment `powerup` (b94f20d). `vdd` and the `ibias_dead` current ramp from zero in 1 us, `reset` is high from 10.01 to 10.03 us, and all 16 cells fire at 10.05 us. Levels in mV.
+
+| corner | chosen: dead time (ns) | `vref_dead` at 4 us | at 6 us | at 8 us | at 10 us | drawn: dead time (ns) | drawn: `vref_dead` at 10 us |
+|---|---|---|---|---|---|---|---|
+| tt | 45.0 | 512.4 | 790.8 | 797.6 | 797.6 | 37.7 | 794.2 |
+| ss_cold | 46.2 | 480.5 | 658.1 | 659.5 | 659.5 | no re-arm | 420.4 |
+| ss_hot | 44.0 | 441.0 | 657.4 | 663.5 | 663.5 | 46.4 | 661.0 |
+| fs_cold | 45.7 | 510.3 | 662.9 | 663.9 | 663.9 | 65.0 | 645.2 |
+| sf_hot_low | 39.4 | 445.1 | 657.4 | 662.0 | 662.0 | 40.9 | 643.8 |
+| ff_hot | 59.6 | 508.0 | 894.6 | 933.7 | 933.9 | 44.7 | 933.3 |
+| ff_hot_low | 36.6 | 477.0 | 660.9 | 665.1 | 665.1 | 34.6 | 666.7 |
+
+The column's `vbias_dead` is within 1 mV of its final level by 4 us at every corner. The buffer charges its 4 pF output at its tail current of about 1 uA, so `vref_dead` settles within 1 mV by 8 us, the slowest at `ff_hot`. The dead time after the 10 us wait equals the settled one to 0.5 ns. With the drawn mirror the divider is still 246 mV short at `ss_cold` after 10 us and the cell does not re-arm within the 150 ns run.
+
+## Mismatch
+
+Experiment `mismatch` (b94f20d), `tt` at 1.0 V, seeds 1 to 5, all fire. The `m = 15` instance draws one sample for all 15 cells, so its figures show one cell's spread and its kick on the shared lines is correlated, which overstates the residual kick against 15 independent cells.
+
+| seed | chosen: cell under test (ns) | chosen: the 15 others (ns) | ideal bias: cell under test (ns) | `vref_dead` (mV) |
+|---|---|---|---|---|
+| 1 | 40.4 | 39.6 | 38.3 | 663.0 |
+| 2 | 40.2 | 41.0 | 38.2 | 663.6 |
+| 3 | 40.5 | 40.0 | 39.1 | 659.5 |
+| 4 | 41.3 | 43.4 | 38.1 | 662.9 |
+| 5 | 40.8 | 41.1 | 38.1 | 667.6 |
+
+## Pixel bench on the schematic
+
+Experiment `pixel_bench` (b94f20d), the pixel bench netlist at each corner on the schematic netlists. "Drawn" is the bench as it is, "Mk" the cell with Mk on the drawn `bias_mirror`, "chosen" the cell with Mk on `bias_mirror`, `vref_divider` and `bias_column`.
+
+| figure | tt | ss_cold | ss_hot | fs_cold | sf_hot_low | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| dead time (ns), drawn | 39.32 | 39.68 | 38.34 | 40.45 | 33.85 | 53.02 | 31.84 |
+| dead time (ns), Mk | 45.72 | 45.90 | 44.75 | 46.13 | 40.21 | 60.70 | 37.51 |
+| dead time (ns), chosen | 44.25 | 44.48 | 43.00 | 44.27 | 38.80 | 59.01 | 36.30 |
+| afterpulse dead time (ns), drawn | 33.77 | 33.45 | 36.51 | 37.26 | 28.51 | 37.77 | 29.84 |
+| afterpulse dead time (ns), chosen | 34.40 | 34.52 | 37.51 | 37.72 | 29.45 | 38.49 | 30.72 |
+
+Event to hit, set pulse, anode drop, idle current and the three flags are the same in all three to the digits printed. On the schematic the drawn bench is below 32.5 ns at `ff_hot_low` (31.84 ns) and its afterpulse at `sf_hot_low` and `ff_hot_low`. The sign-off run on the extracted layout passes these rows, so only schematic-level runs are concerned.
+
+## Periphery current
+
+Experiment `periphery` (b94f20d): `bias_mirror`, `vref_divider` and four `bias_column` cells without readout cells, 1 uA into the `ibias_dead` pin. The current from `vdd` in uA, for the datasheet.
+
+| corner | total from `vdd` | `bias_mirror` | of which the pin current | `vref_divider` | four `bias_column` | today's `bias_mirror` alone |
+|---|---|---|---|---|---|---|
+| tt | 10.005 | 2.001 | 1.000 | 0.118 | 7.886 | 2.001 |
+| ss_cold | 9.519 | 1.989 | 1.000 | 0.098 | 7.432 | 1.989 |
+| ss_hot | 9.831 | 1.998 | 1.000 | 0.098 | 7.734 | 1.998 |
+| fs_cold | 9.529 | 1.993 | 1.000 | 0.098 | 7.438 | 1.993 |
+| sf_hot_low | 9.939 | 1.998 | 1.000 | 0.098 | 7.843 | 1.998 |
+| ff_hot | 10.243 | 2.086 | 1.000 | 0.120 | 8.037 | 2.086 |
+| ff_hot_low | 10.015 | 2.032 | 1.000 | 0.116 | 7.868 | 2.032 |
+
+Each `bias_column` carries about 1 uA in its diode and about 1 uA in its buffer. The periphery thus draws 8.5 to 9.2 uA beyond the pin current, of which about 1 uA is the unused Mpm and Mnr branch of `bias_mirror`.
