@@ -93,7 +93,46 @@ test schematics-1.4 {the tile netlists to four cells, 2 r + c, in its port order
     {x3 spad_3 vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
 } \n]
 
-foreach {number cell} {5 bias_column 6 vref_divider} {
+test schematics-1.5 {xschem/row_decoder.sch and .sym are what the script draws} -body {
+    draw row_decoder --output [file join $work row_decoder.sch] --symbol [file join $work row_decoder.sym]
+    list [compare [file join $work row_decoder.sch] [file join $root xschem row_decoder.sch]] \
+        [compare [file join $work row_decoder.sym] [file join $root xschem row_decoder.sym]]
+} -result {same same}
+
+test schematics-1.7 {xschem/hitor_keeper.sch and .sym are what the script draws} -body {
+    draw hitor_keeper --output [file join $work hitor_keeper.sch] --symbol [file join $work hitor_keeper.sym]
+    list [compare [file join $work hitor_keeper.sch] [file join $root xschem hitor_keeper.sch]] \
+        [compare [file join $work hitor_keeper.sym] [file join $root xschem hitor_keeper.sym]]
+} -result {same same}
+
+test schematics-1.8 {the keeper cell netlists in its port order with the keeper and precharge of the size table} -body {
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $work -N hitor_keeper.spice [file join $root xschem hitor_keeper.sch] 2>@1
+    set devices [kaklet::read_devices [file join $work hitor_keeper.spice] hitor_keeper]
+    set table [interp create]
+    $table eval [list source [file join $root sizing sizes.tcl]]
+    set result [list [lindex [subckt [file join $work hitor_keeper.spice] hitor_keeper] 0]]
+    foreach {name entry} {XMkeeper keeper XMprecharge_1 precharge XMprecharge_2 precharge} {
+        set size [$table eval [list set ::sizes::$entry]]
+        lappend result [expr {[dict get $devices $name w] == [dict get $size w]
+            && [dict get $devices $name l] == [dict get $size l]}]
+    }
+    interp delete $table
+    set result
+} -result {{.subckt hitor_keeper hitor reset sense vdd vss} 1 1 1}
+test schematics-1.9 {xschem/column_mux.sch and .sym are what the script draws} -body {
+    draw column_mux --output [file join $work column_mux.sch] --symbol [file join $work column_mux.sym]
+    list [compare [file join $work column_mux.sch] [file join $root xschem column_mux.sch]] \
+        [compare [file join $work column_mux.sym] [file join $root xschem column_mux.sym]]
+} -result {same same}
+
+test schematics-1.10 {the mux netlists in its port order} -body {
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $work -N column_mux.spice [file join $root xschem column_mux.sch] 2>@1
+    lindex [subckt [file join $work column_mux.spice] column_mux] 0
+} -result {.subckt column_mux data_b_0 data_b_1 data_b_2 data_b_3 col_sel_0 col_sel_1 data_hit vdd vss}
+
+foreach {number cell} {11 bias_column 12 vref_divider} {
     test schematics-1.$number "xschem/$cell.sch and .sym are what the script draws" -body {
         draw $cell --output [file join $work $cell.sch] --symbol [file join $work $cell.sym]
         list [compare [file join $work $cell.sch] [file join $root xschem $cell.sch]] \
@@ -101,7 +140,7 @@ foreach {number cell} {5 bias_column 6 vref_divider} {
     } -result {same same}
 }
 
-test schematics-1.7 {the divider netlists to three poly resistors in series, substrate on vss} -body {
+test schematics-1.13 {the divider netlists to three poly resistors in series, substrate on vss} -body {
     exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
         -o $work -N vref_divider.spice [file join $root xschem vref_divider.sch] 2>@1
     join [lmap card [subckt [file join $work vref_divider.spice] vref_divider] {

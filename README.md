@@ -1,6 +1,6 @@
 # kaklet
 
-kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell`, its `bias_mirror` and `readout_tile`, a 2 x 2 array of the cell that proves the abutment, through layout and sign-off. The column periphery follows, and `signoff/pending` lists what is not built yet.
+kaklet is a Tcl library of Magic layout primitives and of the SPAD photon-counting readout blocks built from them, on the SKY130 low-threshold devices at 1.0 to 1.4 V. The first block is `readout_column`, 16 rows by 4 columns of `readout_cell` with a row decoder, kept Hit-OR buses and a 4:1 column mux. This release carries `readout_cell`, its `bias_mirror` and `readout_tile`, a 2 x 2 array of the cell that proves the abutment, through layout and sign-off, and of the column periphery the `row_decoder`, described in the note Row decoder. The rest of the periphery follows, and `signoff/pending` lists what is not built yet.
 
 ## Tools
 
@@ -28,7 +28,7 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 
 `.ci/run` installs what it needs and runs `make check`.
 
-The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decoder.tcl`, which run ngspice on the kit's models at the locked corners (the keeper also on the crossing grid) and write the size table `sizing/sizes.tcl` with the report `doc/sizing.rst`. `make` builds both again under `build/sizing/`, and the sign-off run fails if they differ from the committed ones, so rerun `make sizing` after changing the readout cell or the scripts. A device list in `xschem/draw/` can give a size as an entry of the table, such as `W={keeper.w}` or `W={decoder.row_nand.wn}`, and the schematic drawer writes the value from `sizing/sizes.tcl` into the schematic. It stops on an entry the table lacks or a table it cannot read. The layout generators take their sizes from the schematic netlist, so `make schematics` after `make sizing` carries new sizes into schematic, layout and LVS together. The periphery cells are meant to name the table this way. The lists of `readout_cell` and `bias_mirror` give plain numbers. The `bias_mirror` placement follows the sizes it reads, and its generator stops with a named error when a size would bring Mdr's `vref_dead` bar onto another device or two of its met2 routes closer than the met2 space.
+The keeper and row-decoder sizes come from `sizing/keeper.tcl` and `sizing/decoder.tcl`, which run ngspice on the kit's models at the locked corners (the keeper also on the crossing grid) and write the size table `sizing/sizes.tcl` with the report `doc/sizing.rst`. `make` builds both again under `build/sizing/`, and the sign-off run fails if they differ from the committed ones, so rerun `make sizing` after changing the readout cell or the scripts. A device list in `xschem/draw/` can give a size as an entry of the table, such as `W={keeper.w}` or `W={decoder.row_nand.wn}`, and the schematic drawer writes the value from `sizing/sizes.tcl` into the schematic. It stops on an entry the table lacks or a table it cannot read. The layout generators take their sizes from the schematic netlist, so `make schematics` after `make sizing` carries new sizes into schematic, layout and LVS together. The row decoder's list names the table this way, and the other periphery cells are meant to. The lists of `readout_cell` and `bias_mirror` give plain numbers. The `bias_mirror` placement follows the sizes it reads, and its generator stops with a named error when a size would bring Mdr's `vref_dead` bar onto another device or two of its met2 routes closer than the met2 space.
 
 ## Own checks
 
@@ -37,7 +37,7 @@ The guard-ring enclosure check applies the rule in Layout package, section Enclo
     LAYOUT=build/gds/readout_column.gds TOP=readout_column CELL=readout_cell COUNT=64 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/enclosure.tcl
 
-`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions (`$PYTHON_EXE checks/enclosure_klayout.py LAYOUT TOP CELL COUNT`). Both print `N of M readout_cell rings not closed` for open rings, and a wrong count in other words. `tests/enclosure.test` runs both on drawn test cells and on changed copies of the built `readout_cell` (`tests/cases/enclosure/real.tcl` in Magic, and `stream.py` in KLayout for what Magic's kit cannot draw, such as a tap without its implant or a skewed array). `make enclosure-magic` and `make enclosure-klayout` each run one method on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. `make enclosure` runs both and fails if either fails, and the sign-off faults of the guard ring run each method on its own. The monoflop study is run with `python3 study/monoflop/run.py` outside CI.
+`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions (`$PYTHON_EXE checks/enclosure_klayout.py LAYOUT TOP CELL COUNT`). Both print `N of M readout_cell rings not closed` for open rings, and a wrong count in other words. `tests/enclosure.test` runs both on drawn test cells and on changed copies of the built `readout_cell` (`tests/cases/enclosure/real.tcl` in Magic, and `stream.py` in KLayout for what Magic's kit cannot draw, such as a tap without its implant or a skewed array). `make enclosure-magic` and `make enclosure-klayout` each run one method on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. `make enclosure` runs both and fails if either fails, and the sign-off faults of the guard ring run each method on its own. The monoflop study is run with `python3 study/monoflop/run.py` outside CI. The read path study of the column mux is run with `python3 study/mux/run.py` outside CI, and with `--netlist` it runs the drawn `column_mux` at every corner. The Hit-OR keeper study is run with `tclsh study/hitor/hold.tcl` after `make`, also outside CI. It fails unless the keeper holds its bus at ff_hot, ff_hot_low and sf_hot_low and its removal shows on `sense` within 10 us at ff_hot and ff_hot_low.
 
 ## Layout of the repository
 
@@ -45,7 +45,7 @@ The guard-ring enclosure check applies the rule in Layout package, section Enclo
 |---|---|
 | `xschem/` | cell schematics and symbols; the schematics are drawn by `xschem/draw/` from the device lists there, so edit the lists and run `make schematics` |
 | `benches/` | testbenches and the SPAD model, which the build also netlists for the monoflop study |
-| `layout/` | Magic Tcl generators and the cells' edges files; `layout/kaklet/` holds the primitives, the router, the rule table and the edges reader (`doc/layout.rst`) |
+| `layout/` | Magic Tcl generators and the cells' edges files; `layout/kaklet/` holds the primitives, the row planner, the router, the rule table and the edges reader (`doc/layout.rst`) |
 | `checks/` | own checks, such as the guard-ring enclosure check |
 | `sizing/` | keeper and row-decoder sizing scripts and the size table they write |
 | `signoff/` | configuration, the locked specification and the pending list |
