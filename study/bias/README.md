@@ -12,7 +12,7 @@ We simulated one pixel column at the seven locked corners, and the chosen design
 
 `study/bias/run.py` writes one ngspice deck per run into `build/study/bias/runs/` and prints the tables quoted below. One run of it with no arguments runs every experiment. The decks use the kit's continuous models with the parameter files of each corner, as the monoflop study does, so `ff_hot` has R and C high and `ff_hot_low` R and C low. Every run uses one thread, and the mismatch runs use fixed seeds.
 
-A pixel column is the cell under test plus one `readout_cell` instance with `m = 15` and one `spad_model` instance with `m = 15`. ngspice multiplies every element of an instance by its `m`, the B sources and capacitors of the SPAD model included. We checked this in the `scaling` experiment. With an ideal bias the cell under test alone, beside an `m = 1` instance and beside an `m = 15` instance gives the same dead time to 0.1 ns at every corner, and the charge drawn from `vdd` from 45 to 150 ns grows by 15.000 times one cell's charge (14.999 to 15.002 over the corners).
+A pixel column is the cell under test plus one `readout_cell` instance with `m = 15` and one `spad_model` instance with `m = 15`. ngspice multiplies those elements of an instance that carry an `m` of their own, and the xschem netlists give one to every device, the B sources and capacitors of the SPAD model included. We checked this in the `scaling` experiment. With an ideal bias the cell under test alone, beside an `m = 1` instance and beside an `m = 15` instance gives the same dead time to 0.1 ns at every corner, and the charge drawn from `vdd` from 45 to 150 ns grows by 15.000 times one cell's charge (14.999 to 15.002 over the corners).
 
 The bias blocks of the runs are these:
 
@@ -25,7 +25,7 @@ The bias blocks of the runs are these:
 
 The dead time is measured as in the pixel bench, from the event at 50 % to the anode falling through `vdd`/10 after the re-arm. The events fire at 50 ns, 20 ns after `reset` falls. In the tables "all fire" means that the cell under test and the 15 others fire at the same time, and "alone" that the others stay idle.
 
-Unless a table names another run, its figures come from `python3 study/bias/run.py` on the schematic netlists of commit d2d53a9 (runs named "stage 1"), or from `python3 study/bias/run.py scaling column alone_column extracted extracted_pixel stagger powerup mismatch pixel_bench periphery` at commit 4e208ae (runs named "stage 2"), with `build/study/bias/extracted/readout_cell.spice` written by `signoff extract signoff/readout_column.toml readout_cell` from the layout of that commit.
+Each table names its run by the commit of the study scripts. `readout_cell`, `bias_mirror` and the benches are the same at every one of them, and the drawn `bias_column` and `vref_divider` exist from 4e208ae on. Stage 1 is `python3 study/bias/run.py` at d2d53a9, stopped after the `buffer` experiment because the later experiments moved to the drawn bias cells. Stage 2 is `python3 study/bias/run.py scaling column alone_column extracted extracted_pixel stagger powerup mismatch pixel_bench periphery` at 4e208ae, of which we keep `scaling`, `column`, `alone_column` and `extracted_pixel`; it was stopped in `stagger`. At b94f20d `python3 study/bias/run.py extracted extracted_mirror powerup mismatch periphery pixel_bench` ran in full, and at ce4ce0b `recentred` and `stagger`. The extracted netlists come from `signoff extract signoff/readout_column.toml readout_cell` and `... bias_mirror` on the layout built from this branch, whose `readout_cell`, `bias_mirror` and `readout_tile` XOR empty against the branch point 7c608ac (`make xor BASE=7c608ac`).
 
 ## Kick charge
 
@@ -77,7 +77,7 @@ Stage 1, experiment `decoupling`. Drawn cell, per-column diode (copy pfet 8/8, d
 | ff_hot | 36.4 | 44.9 | 53.3 | 57.2 | +3.1 |
 | ff_hot_low | 24.5 | 28.7 | 32.9 | 34.8 | +2.9 |
 
-Sixteen capacitors (1,600 um² per column) barely hold 32.5 ns at `ff_hot_low`, and 64 (6,400 um², most of the area of the column's 16 cells) still leave the dead time 1 to 2 ns short. We do not propose decoupling alone.
+Sixteen capacitors (1,600 um² per column) barely hold 32.5 ns at `ff_hot_low`, and 64 (6,400 um², most of the area of the column's 16 cells) still leave the dead time 0.8 to 1.6 ns short of the ideal bias. We do not propose decoupling alone.
 
 ## Compensating device in the cell
 
@@ -93,11 +93,11 @@ Stage 1, experiment `compensation`. Each cell gets one more nfet, Mk, with its g
 | ff_hot | 31.2 (+76.7) | 42.7 (+37.5) | 58.3 (+3.9) | 77.7 (-20.3) | 63.4 (-4.1) | 94.6 (-34.7) |
 | ff_hot_low | 21.8 (+76.0) | 27.6 (+35.7) | 35.5 (+1.8) | 45.5 (-25.1) | 37.3 (-4.1) | 55.6 (-43.7) |
 
-Mk of 2/2 um leaves -7.5 to +3.9 mV at the trip, and the dead times come within -0.5 to +2.6 ns of those with the ideal bias. The channel charge of Mk follows the threshold and the gate voltage as that of Mt4 does, so the cancellation holds over the corners. Mk forms its channel only once `busy_b` is low, a little after Mt4 saturates, so a spike of 50 to 90 mV lasting about a nanosecond remains on the node. The per-column decoupling below cuts it to 19 to 32 mV.
+Mk of 2/2 um leaves -7.5 to +3.9 mV at the trip, and the dead times come within -0.5 to +2.6 ns of those with the ideal bias. The channel charge of Mk follows the threshold and the gate voltage as that of Mt4 does, so the cancellation holds over the corners. Mk forms its channel only once `busy_b` is low, a little after Mt4 saturates, so a spike of 51 to 87 mV remains on the node at the turn-on. The per-column decoupling below cuts it to 19 to 32 mV.
 
 ## Buffer of vref_dead
 
-Stage 1, experiment `buffer`. Five-transistor buffer with an nfet input pair, pfet mirror loads and a tail of 2/6 um from the column's `vbias_dead` (about 1 uA), unity gain, 6 nfet capacitors of 10 x 10 um at its output, fed by the poly divider. Cell with Mk 2/2, all fire. The divider tap is within 0.1 mV of 2/3 `vdd`, and the table gives `vref_dead` before the event minus 2/3 `vdd` in mV.
+Stage 1, experiment `buffer`. Five-transistor buffer with an nfet input pair, pfet mirror loads and a tail of 2/6 um from the column's `vbias_dead` (about 1 uA), unity gain, 6 nfet capacitors of 10 x 10 um at its output, fed by the poly divider. Cell with Mk 2/2, all fire. The divider tap is within 0.2 mV of 2/3 `vdd`, and the table gives `vref_dead` before the event minus 2/3 `vdd` in mV.
 
 | corner | input 4/1, loads 2/2 | 4/2, 2/4 | 4/4, 2/4 | 8/4, 2/8 |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ Stage 1, experiment `buffer`. Five-transistor buffer with an nfet input pair, pf
 | ff_hot | +3.4 | +0.7 | +0.6 | -0.6 |
 | ff_hot_low | +0.2 | -1.7 | -1.6 | -3.4 |
 
-The offset is systematic. The diode-side load has its source-gate voltage across it and the output-side load only `vdd`/3, and the two input devices see different drain voltages as well. Longer devices change it little, and loads of L = 8 um run out of headroom at 1.0 V with slow pfets. We chose the 4/4 input pair and 2/4 loads. Its offset of -7.2 mV at `ss_cold` lengthens the dead time by about 2 %, and its 16 um² input pair keeps the random offset near 1 mV.
+The offset is systematic. The diode-side load has its source-gate voltage across it and the output-side load only `vdd`/3, and the two input devices see different drain voltages as well. Longer devices change it little, and loads of L = 8 um run out of headroom at 1.0 V with slow pfets. We chose the 4/4 input pair and 2/4 loads. Its offset of -7.2 mV at `ss_cold` lengthens the dead time by about 2 %. In the five mismatch samples below, which add the random offset of its 16 um² input pair, `vref_dead` lies between -7.2 and +0.9 mV of 2/3 `vdd`.
 
 ## Chosen design
 
@@ -155,13 +155,13 @@ All sixteen cells stay within 36.7 to 59.6 ns, and the cell alone within 0.2 to 
 
 ## Extracted cell
 
-The layout of `readout_cell` at 4e208ae was extracted with `signoff extract` (R and C), and the study adds Mk to that netlist as a device without parasitics of its own. ngspice multiplies only those devices of an `m` instance that carry their own `m`, and Magic writes none, so the study adds `m=1` to every extracted device. Without it the `m = 15` instance re-armed after 18 ns in a first run, which is why the `extracted` experiment was run again at b94f20d.
+The layout of `readout_cell` built from this branch was extracted with `signoff extract` (R and C), and the study adds Mk to that netlist as a device without parasitics of its own. ngspice multiplies only those devices of an `m` instance that carry their own `m`, and Magic writes none, so the study adds `m=1` to every extracted device. Without it the `m = 15` instance re-armed after 18 ns in a first run, which is why the `extracted` experiment was run again at b94f20d.
 
 First, the extracted pixel bench as the sign-off run has it, one cell on the extracted `bias_mirror` (experiment `extracted_mirror`, b94f20d). It gives 44.46 ns at `tt` and 58.22 ns at `ff_hot`, against the sign-off figures of 44.5 and 58.4 ns, so the decks agree with the sign-off bench.
 
 The sign-off bench flatters the dead time in two ways, and the column will not have either:
 
-- Its `vbias_dead` carries one cell, and one cell's kick lifts it by about 30 mV (schematic, `tt`). With 15 idle cells on the node the same event lifts it by 2 to 8 mV.
+- Its `vbias_dead` carries one cell, and that cell's own kick lifts it enough to shorten the schematic dead time at `tt` from 43.5 ns (ideal bias) to 39.3 ns. With 15 idle cells on the node the same event lifts it by only 1 to 8 mV.
 - The extracted `bias_mirror` gives `vbias_dead` 9.4 mV higher than its schematic at `tt` (597.7 against 588.3 mV) and 7.4 mV higher at `ff_hot`. Its diode Mnr is drawn as two fingers of 1/6 um, while the cell's Mt4 is one device of 2/6 um, so the two no longer match.
 
 Experiment `extracted` (b94f20d), all 16 fire unless marked alone. Dead time of the cell under test in ns.
@@ -193,6 +193,18 @@ Experiment `extracted_pixel` (4e208ae), the pixel bench on the extracted cell wi
 
 The three flags (reset clears the hit, an event in reset is ignored, a second event is ignored) are 1 at every corner in both. Mk leaves event to hit unchanged and the set pulse within 0.01 ns, and adds 0.01 uA of idle current at `ff_hot`. The chosen dead time at `ff_hot` is 69.76 ns, so Mk cannot go in without a shorter ramp.
 
+## Staggered events
+
+Experiment `stagger` (ce4ce0b, `python3 study/bias/run.py stagger --corners ss_cold,ff_hot,ff_hot_low`). The cell under test fires the given time after the 15 others (before them if negative), so that their turn-on or trip lands in its own ramp. Dead time of the cell under test in ns.
+
+| corner | -30 ns | -10 ns | +10 ns | +25 ns | +40 ns | +45 ns | +50 ns | all together |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 44.3 | 45.1 | 45.3 | 43.9 | 43.8 | 44.3 | 44.4 | 45.7 |
+| ff_hot | 59.1 | 59.4 | 58.3 | 57.7 | 57.8 | 57.8 | 57.8 | 59.6 |
+| ff_hot_low | 36.3 | 36.5 | 35.7 | 35.1 | 36.0 | 36.3 | 36.3 | 36.7 |
+
+The spread is at most 1.9 ns. A cell that fires while the others' ramps run sees less of the buffer's dip, and the spike of the others' turn-on is smoothed by the decoupling.
+
 ## Power-up
 
 Experiment `powerup` (b94f20d). `vdd` and the `ibias_dead` current ramp from zero in 1 us, `reset` is high from 10.01 to 10.03 us, and all 16 cells fire at 10.05 us. Levels in mV.
@@ -207,7 +219,7 @@ Experiment `powerup` (b94f20d). `vdd` and the `ibias_dead` current ramp from zer
 | ff_hot | 59.6 | 508.0 | 894.6 | 933.7 | 933.9 | 44.7 | 933.3 |
 | ff_hot_low | 36.6 | 477.0 | 660.9 | 665.1 | 665.1 | 34.6 | 666.7 |
 
-The column's `vbias_dead` is within 1 mV of its final level by 4 us at every corner. The buffer charges its 4 pF output at its tail current of about 1 uA, so `vref_dead` settles within 1 mV by 8 us, the slowest at `ff_hot`. The dead time after the 10 us wait equals the settled one to 0.5 ns. With the drawn mirror the divider is still 246 mV short at `ss_cold` after 10 us and the cell does not re-arm within the 150 ns run.
+The column's `vbias_dead` is within 4 mV of its final level by 4 us and within 0.1 mV by 6 us at every corner. The buffer charges its 4 pF output at its tail current of about 1 uA, so `vref_dead` settles within 1 mV by 8 us, the slowest at `ff_hot`. The dead time after the 10 us wait equals the settled one to 0.5 ns. With the drawn mirror the divider is still 246 mV short at `ss_cold` after 10 us and the cell does not re-arm within the 150 ns run.
 
 ## Mismatch
 
@@ -233,7 +245,7 @@ Experiment `pixel_bench` (b94f20d), the pixel bench netlist at each corner on th
 | afterpulse dead time (ns), drawn | 33.77 | 33.45 | 36.51 | 37.26 | 28.51 | 37.77 | 29.84 |
 | afterpulse dead time (ns), chosen | 34.40 | 34.52 | 37.51 | 37.72 | 29.45 | 38.49 | 30.72 |
 
-Event to hit, set pulse, anode drop, idle current and the three flags are the same in all three to the digits printed. On the schematic the drawn bench is below 32.5 ns at `ff_hot_low` (31.84 ns) and its afterpulse at `sf_hot_low` and `ff_hot_low`. The sign-off run on the extracted layout passes these rows, so only schematic-level runs are concerned.
+Event to hit and the three flags are the same in all three. The set pulse moves by at most 0.01 ns, the anode drop by at most 0.04 mV and the idle current by at most 0.01 uA. On the schematic the drawn bench is below 32.5 ns at `ff_hot_low` (31.84 ns) and its afterpulse at `sf_hot_low` and `ff_hot_low`. The readout cell note (section Figures) gives these rows from the sign-off run on the extracted layout inside the limits, so only schematic-level runs are concerned.
 
 ## Periphery current
 
@@ -250,3 +262,35 @@ Experiment `periphery` (b94f20d): `bias_mirror`, `vref_divider` and four `bias_c
 | ff_hot_low | 10.015 | 2.032 | 1.000 | 0.116 | 7.868 | 2.032 |
 
 Each `bias_column` carries about 1 uA in its diode and about 1 uA in its buffer. The periphery thus draws 8.5 to 9.2 uA beyond the pin current, of which about 1 uA is the unused Mpm and Mnr branch of `bias_mirror`.
+
+## Cell proposal
+
+The chosen bias relies on two changes to `readout_cell`. They belong to the cell owner and are not made in this branch.
+
+1. Add Mk, one line in the device list:
+
+       Mk    nfet_01v8_lvt  D=busy_b G=vbias_dead S=busy_b B=vss    W=2 L=2 nf=1 mult=1
+
+   Its gate area is 4 um², it draws no static current, and it loads `busy_b` with its overlap and junction capacitance until `busy_b` is low. The figures are in the sections Compensating device in the cell, Chosen design on the schematic cell and Extracted cell.
+
+2. Shorten the ramp. Once the kick is gone, the extracted cell runs 69 to 70 ns at `ff_hot` on any bias, the ideal one included, against 67.5 ns. Experiment `recentred` (ce4ce0b) scales the timing MiM of the extracted netlist from 6.2 to 5.85 um and keeps the drawn MiM's parasitics.
+
+| figure | tt | ss_cold | ss_hot | fs_cold | sf_hot_low | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| all 16 fire (ns) | 51.2 | 58.5 | 52.7 | 55.4 | 46.8 | 64.2 | 43.0 |
+| pixel bench, dead time (ns) | 50.97 | 57.35 | 52.08 | 54.32 | 46.42 | 64.83 | 42.98 |
+| pixel bench, afterpulse dead time (ns) | 45.51 | 55.65 | 51.31 | 52.87 | 40.94 | 48.45 | 39.54 |
+
+Every other pixel row and flag holds as in the section Extracted cell. At 5.85 um the locked corners span 43.0 to 64.8 ns, which leaves 10.5 ns at the bottom and 2.7 ns at the top, so a side of about 5.6 um would centre the range. The side must be settled on the redrawn layout over the crossing grid, which this study did not run.
+
+The sign-off figures today include the kick of the bench's single cell and a `vbias_dead` 9.4 mV high from the drawn `bias_mirror`, so neither change shows in them until the pixel bench takes its bias from `bias_column`. The layout of `bias_column` should draw its diode Mnc as one device of 2/6 um, like Mt4, and not as two fingers like Mnr in `bias_mirror`.
+
+## Open points
+
+- The poly resistor `res_xhigh_po` is a device type that the plan does not list. Its DRC and LVS in this flow were not tried.
+- `bias_column` and `vref_divider` have no layout and are not in the sign-off library. `make` netlists them and draws their sheets.
+- The pixel bench still takes its bias from `bias_mirror` alone. To match the column it would instance `bias_mirror`, `vref_divider` and `bias_column` as the study's copy does. That is a change of the bench's structure for the lead to decide.
+- The sizes of `bias_column` are plain numbers from this study, not entries of the size table.
+- `bias_mirror` keeps its Mpm and Mnr branch (1 uA) and its pfet divider, which the column no longer uses.
+- The buffer's systematic offset is -7.2 mV at `ss_cold`. A folded or cascoded load would remove it at the cost of headroom at 1.0 V.
+- Not run: the crossing grid with the new bias, a column of 64 cells with four `bias_column` cells on one divider, mismatch with independent neighbour cells, and the new cells after extraction.
