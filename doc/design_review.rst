@@ -106,8 +106,8 @@ Second review
      - ``kaklet:review6_hitor_after_reset`` in ``signoff/pending``.
    * - 4
      - Pixels firing together disturb the shared bias and shorten the dead time.
-     - Not built yet at column level. ``bias_mirror`` already decouples ``vbias_dead`` and ``vref_dead`` with MOS capacitors.
-     - ``kaklet:review6_shared_bias`` in ``signoff/pending``.
+     - Open. The bias study of the pixel column shows that MOS decoupling cannot hold ``vbias_dead``, because each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates. Each pixel column gets ``bias_column`` (its own reference diode and a buffer of ``vref_dead``) on the poly divider ``vref_divider``, drawn as schematics, and the study proposes a compensating device Mk in ``readout_cell`` and a shorter ramp (bias study, sections Chosen design and Cell proposal).
+     - ``kaklet:review6_shared_bias``, ``kaklet:bias_column_layout``, ``kaklet:bias_kick_cell`` and ``kaklet:pixel_bench_bias`` in ``signoff/pending``.
    * - 5
      - An event just after the re-arm gets a short dead time.
      - Fixed. An afterpulse during the re-arm pulse sets the latches when the pulse ends, after the timing node has been precharged for the pulse's length.
