@@ -10,7 +10,7 @@ We simulated one pixel column at the seven locked corners, and the chosen design
 
 ## Testbench
 
-`study/bias/run.py` writes one ngspice deck per run into `build/study/bias/runs/` and prints the tables quoted below. One run of it with no arguments runs every experiment. The decks use the kit's continuous models with the parameter files of each corner, as the monoflop study does, so `ff_hot` has R and C high and `ff_hot_low` R and C low. Every run uses one thread, and the mismatch runs use fixed seeds.
+`study/bias/run.py` writes one ngspice deck per run into `build/study/bias/runs/` and prints the tables quoted below. One run of it with no arguments runs every experiment, and experiments can be named on its command line, with `--corners` to pick corners. The experiments on the extracted cell stop unless `build/study/bias/extracted/readout_cell.spice` and `build/study/bias/extracted_mirror/bias_mirror.spice` exist, which `signoff extract signoff/readout_column.toml readout_cell --to build/study/bias/extracted` and the same for `bias_mirror` write after `make layout`. The decks use the kit's continuous models with the parameter files of each corner, as the monoflop study does, so `ff_hot` has R and C high and `ff_hot_low` R and C low. Every run uses one thread, and the mismatch runs use fixed seeds.
 
 A pixel column is the cell under test plus one `readout_cell` instance with `m = 15` and one `spad_model` instance with `m = 15`. ngspice multiplies those elements of an instance that carry an `m` of their own, and the xschem netlists give one to every device, the B sources and capacitors of the SPAD model included. We checked this in the `scaling` experiment. With an ideal bias the cell under test alone, beside an `m = 1` instance and beside an `m = 15` instance gives the same dead time to 0.1 ns at every corner, and the charge drawn from `vdd` from 45 to 150 ns grows by 15.000 times one cell's charge (14.999 to 15.002 over the corners).
 
