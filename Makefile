@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror readout_tile row_decoder hitor_keeper column_mux
 # Cells drawn as schematics whose layout is not generated yet
-SHEETS  := readout_column
+SHEETS  := readout_column bias_column vref_divider
 BENCHES := pixel column idle
 MODELS  := spad_model
 
@@ -63,6 +63,8 @@ schematics:
 	python3 xschem/draw/column_mux.py
 	python3 xschem/draw/readout_column.py
 	python3 benches/draw.py
+	python3 xschem/draw/bias_column.py
+	python3 xschem/draw/vref_divider.py
 
 svg: $(SVGS)
 
