@@ -6,7 +6,7 @@ set study [file join $root study mux]
 
 # Python reports a folder without tests as "Ran 0 tests" and OK, so the run
 # must reach the number of study tests known when this file was last changed.
-set expected 28
+set expected 31
 
 source [file join $root tests units.tcl]
 

@@ -18,15 +18,14 @@ import schematic  # noqa: E402
 OUT = ROOT / "build" / "study" / "mux"
 LIMITS = ROOT / "signoff" / "readout_column.limits.toml"
 SIZING = ROOT / "doc" / "sizing.rst"
-CELL = ROOT / "build" / "netlist" / "readout_cell.spice"
+READ_DRIVER = HERE / "read_driver.devices"
 DEVICES = ROOT / "xschem" / "draw" / "column_mux.devices"
 NETLIST = ROOT / "build" / "netlist" / "column_mux.spice"
 
-READ_DEVICES = ("XMr1", "XMr2", "XMr3", "XMr4")
-READ_NETS = {"data_b", "hit", "row_sel", "row_sel_b", "r_p", "r_n", "vdd", "vss"}
+READ_PORTS = ("data_b", "hit_read", "row_sel", "row_sel_b", "vdd", "vss")
 MUX_PORTS = ("data_b_0", "data_b_1", "data_b_2", "data_b_3", "col_sel_0", "col_sel_1", "data_hit", "vdd", "vss")
-SCALES = (1, 2, 4)
-DESIGN_SCALE = 4
+DESIGN_SCALE = 1
+SCALES = (1.5, 2)         # read devices at the design corner only
 DESIGN_CORNER = "ss_cold"
 WIRE = 60                 # fF of metal 2 on data_b
 LOAD = 50                 # fF on data_hit
@@ -41,8 +40,10 @@ WORKERS = 2
 END_MARK = "mux_study_end"
 DIFFUSION = 0.29
 
-PASS = [(wn, round(wn * ratio, 2)) for wn in (0.42, 0.84, 1.26, 1.68) for ratio in (2, 3, 4)]
-OUTPUT = [(wn, round(wn * ratio, 2)) for wn in (1.68, 2.52, 3.36, 5.04) for ratio in (0.25, 0.5, 1)]
+SENSE = [(wn, wp) for wn in (2.52, 3.36, 5.04) for wp in (0.42, 0.84)]
+GATE = [(wn, wp) for wn in (0.42, 0.84) for wp in (1.68, 2.52)]
+JOIN = [(wn, wp) for wn in (5.04, 6.72) for wp in (0.84, 1.68)]
+STAGES = {"Msense": ("sense_n", "sense_p"), "Mgate": ("gate_n", "gate_p"), "Mjoin": ("join_n", "join_p")}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -53,16 +54,26 @@ class StudyError(Exception):
 
 @dataclass(frozen=True)
 class Sizes:
-    pass_n: float
-    pass_p: float
-    out_n: float
-    out_p: float
+    sense_n: float
+    sense_p: float
+    gate_n: float
+    gate_p: float
+    join_n: float
+    join_p: float
 
+    # Four sense inverters, four NAND2 and the NAND4
     def width(self):
-        return 4 * (self.pass_n + self.pass_p) + self.out_n + self.out_p
+        return 4 * (self.sense_n + self.sense_p) + 8 * (self.gate_n + self.gate_p) + 4 * (self.join_n + self.join_p)
 
     def label(self):
-        return f"pass {self.pass_n:g}/{self.pass_p:g}, output {self.out_n:g}/{self.out_p:g}"
+        return (f"sense {self.sense_n:g}/{self.sense_p:g}, gate {self.gate_n:g}/{self.gate_p:g}, "
+                f"join {self.join_n:g}/{self.join_p:g}")
+
+    def width_of(self, name):
+        for prefix, (nfet, pfet) in STAGES.items():
+            if name.startswith(prefix):
+                return getattr(self, nfet if name[len(prefix) + 1:].startswith("n") else pfet)
+        return None
 
 
 @dataclass
@@ -71,7 +82,6 @@ class ReadPath:
     data_b_fall: float
     hit_fall: float
     hit_rise: float
-    stall: float = 0.0
 
     def rising(self):
         return self.data_b_rise + self.hit_fall
@@ -125,67 +135,36 @@ def decoder_share(text, names):
 
 # NETLIST CARDS
 
-def subckt_cards(text, name):
-    cards = []
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith("+"):
-            if inside and cards:
-                cards[-1] += " " + line[1:].strip()
-            continue
-        if words[:2] == [".subckt", name]:
-            inside = True
-            continue
-        if inside and words[:1] == [".ends"]:
-            return cards
-        if inside and words and not line.startswith("*"):
-            cards.append(" ".join(words))
-    raise StudyError(f"subcircuit {name} not found or not closed")
-
-
-def scaled(card, factor):
-    match = re.search(rf"(?<=\sW=)({NUMBER})(?=\s)", card)
-    if not match:
-        raise StudyError(f"no W in '{card}'")
-    return card[:match.start()] + f"{float(match.group(1)) * factor:g}" + card[match.end():]
-
-
-def read_driver(cell_text, factor, count=1):
-    cards = {card.split()[0]: card for card in subckt_cards(cell_text, "readout_cell")}
-    lines = []
-    for name in READ_DEVICES:
-        if name not in cards:
-            raise StudyError(f"readout_cell has no {name}")
-        nets = set(cards[name].split()[1:5])
-        if not nets <= READ_NETS:
-            raise StudyError(f"{name} reaches {', '.join(sorted(nets - READ_NETS))} outside the read driver")
-        card = scaled(cards[name], factor)
-        if not re.search(r"\sm=1$", card):
-            raise StudyError(f"{name} does not end in m=1")
-        lines.append(card[:-1] + str(count))
-    return lines
-
-
-def kit_card(device, sizes=None):
-    width, length = float(device.parameters["W"]), float(device.parameters["L"])
-    if sizes is not None and device.name.startswith("Mpass"):
-        width = sizes.pass_n if device.name.endswith("n") else sizes.pass_p
-    if sizes is not None and device.name.startswith("Mout"):
-        width = sizes.out_n if device.name.endswith("n") else sizes.out_p
-    nets = " ".join(device.nets[pin] for pin in ("D", "G", "S", "B"))
+def kit_card(device, width=None, count=1, nets=None):
+    length = float(device.parameters["L"])
+    width = float(device.parameters["W"]) if width is None else width
+    nets = nets or {}
+    pins = " ".join(nets.get(device.nets[pin], device.nets[pin]) for pin in ("D", "G", "S", "B"))
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
-    return (f"X{device.name} {nets} sky130_fd_pr__{device.model} L={length:g} W={width:g} nf=1 "
+    return (f"X{device.name} {pins} sky130_fd_pr__{device.model} L={length:g} W={width:g} nf=1 "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} "
-            f"nrd={DIFFUSION / width:.4g} nrs={DIFFUSION / width:.4g} sa=0 sb=0 sd=0 mult=1 m=1")
+            f"nrd={DIFFUSION / width:.4g} nrs={DIFFUSION / width:.4g} sa=0 sb=0 sd=0 mult=1 m={count}")
+
+
+# The read devices scaled in width by factor, count in parallel, with
+# hit_read renamed hit for the deck.
+def read_driver(circuit, factor, count=1):
+    ports = tuple(port for port, _ in circuit.ports)
+    if ports != READ_PORTS:
+        raise StudyError(f"read driver ports are {' '.join(ports)}, expected {' '.join(READ_PORTS)}")
+    if not circuit.devices:
+        raise StudyError("read driver has no devices")
+    return [kit_card(device, float(device.parameters["W"]) * factor, count, {"hit_read": "hit"})
+            for device in circuit.devices.values()]
 
 
 def mux_subckt(name, circuit, sizes):
     ports = [port for port, _ in circuit.ports]
     if tuple(ports) != MUX_PORTS:
         raise StudyError(f"column_mux ports are {' '.join(ports)}, expected {' '.join(MUX_PORTS)}")
-    cards = [kit_card(device, sizes) for device in circuit.devices.values()]
+    cards = [kit_card(device, None if sizes is None else sizes.width_of(device.name))
+             for device in circuit.devices.values()]
     return [f".subckt {name} {' '.join(ports)}", *cards, ".ends"]
 
 
@@ -216,7 +195,7 @@ def waveform(vdd, high_first):
     return "pwl(" + " ".join(f"{time:g}n {value:g}" for time, value in points) + ")"
 
 
-def deck(corner, point, scale, copies, cell_text, library, source):
+def deck(corner, point, scale, copies, driver, library, source):
     process, vdd, temp = point
     half = vdd / 2
     lines = [f"* column_mux read path, {corner}, read devices x{scale}",
@@ -225,8 +204,8 @@ def deck(corner, point, scale, copies, cell_text, library, source):
              f"vold row_sel_old 0 {waveform(vdd, True)}", f"vold_b row_sel_b_old 0 {waveform(vdd, False)}",
              f"vnew row_sel_new 0 {waveform(vdd, False)}", f"vnew_b row_sel_b_new 0 {waveform(vdd, True)}",
              f"vother_1 other_1 0 {vdd:g}", "vother_2 other_2 0 0", f"vother_3 other_3 0 {vdd:g}"]
-    lines += [".subckt read_driver data_b hit row_sel row_sel_b vdd vss", *read_driver(cell_text, scale), ".ends"]
-    lines += [".subckt read_idle data_b hit row_sel row_sel_b vdd vss", *read_driver(cell_text, scale, IDLE), ".ends"]
+    lines += [".subckt read_driver data_b hit row_sel row_sel_b vdd vss", *read_driver(driver, scale), ".ends"]
+    lines += [".subckt read_idle data_b hit row_sel row_sel_b vdd vss", *read_driver(driver, scale, IDLE), ".ends"]
     if source == "netlist":
         lines.append(f".include {NETLIST}")
     measures = []
@@ -247,7 +226,6 @@ def deck(corner, point, scale, copies, cell_text, library, source):
                      f"meas tran hit_down_{index} when v(data_hit_{index})={half:g} fall=1 from={SELECT[0]:g}n",
                      f"meas tran data_b_down_{index} when v({line})={half:g} fall=1 from={SELECT[1]:g}n",
                      f"meas tran hit_up_{index} when v(data_hit_{index})={half:g} rise=1 from={SELECT[1]:g}n",
-                     f"meas tran stall_{index} find v(xmux_{index}.mux) when v({line})={half:g} rise=1 from={SELECT[0]:g}n",
                      f"meas tran start_{index} find v(data_hit_{index}) at={SELECT[0] - 0.1:g}n",
                      f"meas tran low_{index} find v(data_hit_{index}) at={SELECT[1] - 0.1:g}n",
                      f"meas tran high_{index} find v(data_hit_{index}) at={STOP - 0.1:g}n"]
@@ -274,7 +252,7 @@ def paths(text, count, vdd):
     result = []
     for index in range(count):
         value = {name: read(text, f"{name}_{index}")
-                 for name in ("data_b_up", "hit_down", "data_b_down", "hit_up", "stall", "start", "low", "high")}
+                 for name in ("data_b_up", "hit_down", "data_b_down", "hit_up", "start", "low", "high")}
         for name, target in (("start", vdd), ("low", 0.0), ("high", vdd)):
             if abs(value[name] - target) > SETTLED * vdd:
                 raise StudyError(f"copy {index}: data_hit is {value[name]:.3g} V at the end of {name}, "
@@ -284,8 +262,7 @@ def paths(text, count, vdd):
         result.append(ReadPath(data_b_rise=(value["data_b_up"] - new) * 1e9,
                             data_b_fall=(value["data_b_down"] - old) * 1e9,
                             hit_fall=(value["hit_down"] - value["data_b_up"]) * 1e9,
-                            hit_rise=(value["hit_up"] - value["data_b_down"]) * 1e9,
-                            stall=value["stall"]))
+                            hit_rise=(value["hit_up"] - value["data_b_down"]) * 1e9))
     return result
 
 
@@ -321,10 +298,10 @@ def ngspice(folder, text):
     return text
 
 
-def run_batches(folder, jobs, cell_text, source):
+def run_batches(folder, jobs, driver, source):
     def one(job):
         name, corner, point, scale, copies = job
-        text = ngspice(folder / name, deck(corner, point, scale, copies, cell_text, library(), source))
+        text = ngspice(folder / name, deck(corner, point, scale, copies, driver, library(), source))
         try:
             return dict(zip(copies, paths(text, len(copies), point[1])))
         except StudyError as problem:
@@ -334,23 +311,25 @@ def run_batches(folder, jobs, cell_text, source):
         return list(pool.map(one, jobs))
 
 
-def sweep(all_corners, cell_text, circuit, scales):
-    candidates = [Sizes(pass_n, pass_p, out_n, out_p) for pass_n, pass_p in PASS for out_n, out_p in OUTPUT]
+def sweep(all_corners, driver, circuit, scales):
+    candidates = [Sizes(*sense, *gate, *join) for sense in SENSE for gate in GATE for join in JOIN]
     jobs = []
     for scale in scales:
         for start in range(0, len(candidates), BATCH):
-            jobs.append((f"sweep_x{scale}_{start // BATCH}", DESIGN_CORNER, all_corners[DESIGN_CORNER], scale,
+            jobs.append((f"sweep_x{scale:g}_{start // BATCH}", DESIGN_CORNER, all_corners[DESIGN_CORNER], scale,
                          candidates[start:start + BATCH]))
     results = {scale: {} for scale in scales}
-    for job, found in zip(jobs, run_batches(OUT / "sweep", jobs, cell_text, circuit)):
+    for job, found in zip(jobs, run_batches(OUT / "sweep", jobs, driver, circuit)):
         results[job[3]].update(found)
     return results
 
 
-def corner_runs(all_corners, cell_text, source, sizes):
-    jobs = [(f"{corner}_x{scale}", corner, point, scale, [sizes])
-            for corner, point in all_corners.items() for scale in SCALES]
-    found = run_batches(OUT / ("netlist" if source == "netlist" else "chosen"), jobs, cell_text, source)
+def corner_runs(all_corners, driver, source, sizes):
+    jobs = [(f"{corner}_x{DESIGN_SCALE:g}", corner, point, DESIGN_SCALE, [sizes])
+            for corner, point in all_corners.items()]
+    jobs += [(f"{DESIGN_CORNER}_x{scale:g}", DESIGN_CORNER, all_corners[DESIGN_CORNER], scale, [sizes])
+             for scale in SCALES]
+    found = run_batches(OUT / ("netlist" if source == "netlist" else "chosen"), jobs, driver, source)
     return {(job[1], job[3]): result[sizes] for job, result in zip(jobs, found)}
 
 
@@ -371,21 +350,20 @@ def report_sweep(results, report):
         report(f"SWEEP at {DESIGN_CORNER}, read devices x{scale}, {len(found)} sizes")
         for title, sizes in (("fastest", fastest), ("chosen", chosen)):
             path = found[sizes]
-            report(f"  {title:8s}{sizes.label():34s}worst {path.worst():.3f} ns, width {sizes.width():.2f} um")
+            report(f"  {title:8s}{sizes.label():50s}worst {path.worst():.3f} ns, width {sizes.width():.2f} um")
         ranked = sorted(found, key=lambda sizes: found[sizes].worst())
         for sizes in ranked[:8]:
-            report(f"    {sizes.label():34s}{found[sizes].worst():.3f} ns")
+            report(f"    {sizes.label():50s}{found[sizes].worst():.3f} ns")
         report("")
 
 
 def report_corners(measured, shares, report):
     report(f"{'corner':12s}{'scale':>6s}{'decoder':>9s}{'data_b up':>11s}{'hit down':>10s}"
-           f"{'data_b down':>13s}{'hit up':>8s}{'path':>8s}{'total':>8s}{'mux at half':>13s}")
+           f"{'data_b down':>13s}{'hit up':>8s}{'path':>8s}{'total':>8s}")
     for (corner, scale), path in measured.items():
         total = shares[corner] + path.worst()
-        report(f"{corner:12s}{'x' + str(scale):>6s}{shares[corner]:9.3f}{path.data_b_rise:11.3f}"
-               f"{path.hit_fall:10.3f}{path.data_b_fall:13.3f}{path.hit_rise:8.3f}{path.worst():8.3f}{total:8.3f}"
-               f"{path.stall:13.3f}")
+        report(f"{corner:12s}{f'x{scale:g}':>6s}{shares[corner]:9.3f}{path.data_b_rise:11.3f}"
+               f"{path.hit_fall:10.3f}{path.data_b_fall:13.3f}{path.hit_rise:8.3f}{path.worst():8.3f}{total:8.3f}")
 
 
 def main():
@@ -401,26 +379,25 @@ def main():
         print(text, flush=True)
         lines.append(text)
 
-    subprocess.run(["make", "-C", str(ROOT), str(CELL.relative_to(ROOT))]
-                   + ([str(NETLIST.relative_to(ROOT))] if arguments.netlist else []),
-                   check=True, stdout=subprocess.DEVNULL)
+    if arguments.netlist:
+        subprocess.run(["make", "-C", str(ROOT), str(NETLIST.relative_to(ROOT))], check=True, stdout=subprocess.DEVNULL)
     try:
         all_corners = corners(LIMITS.read_text())
         shares = decoder_share(SIZING.read_text(), all_corners)
-        cell_text = CELL.read_text()
+        driver = schematic.read_devices(str(READ_DRIVER))
         circuit = schematic.read_devices(str(DEVICES))
         report(f"column_mux read path study at {commit()}")
         report(f"{WIRE} fF on data_b, {LOAD} fF on data_hit, row lines {EDGE:g} ns rail to rail")
         report("")
         if arguments.netlist:
             netlist_ports(NETLIST.read_text())
-            measured = corner_runs(all_corners, cell_text, "netlist", None)
+            measured = corner_runs(all_corners, driver, "netlist", None)
         else:
-            results = sweep(all_corners, cell_text, circuit, [DESIGN_SCALE])
+            results = sweep(all_corners, driver, circuit, [DESIGN_SCALE])
             report_sweep(results, report)
             chosen = choose(results[DESIGN_SCALE])
             report(f"CHOSEN at read devices x{DESIGN_SCALE}: {chosen.label()}")
-            measured = corner_runs(all_corners, cell_text, circuit, chosen)
+            measured = corner_runs(all_corners, driver, circuit, chosen)
         report_corners(measured, shares, report)
     except (StudyError, schematic.DrawingError) as problem:
         raise SystemExit(f"mux study: {problem}")

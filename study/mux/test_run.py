@@ -1,4 +1,6 @@
+import tempfile
 import unittest
+from pathlib import Path
 
 import run
 from run import ReadPath, Sizes, StudyError
@@ -26,19 +28,29 @@ ss_cold     1.899           fall_release_sel  1.518           fall_release_sel  
 ==========  ==============  ================  ==============  ================  =====
 """
 
-CELL = """.subckt readout_cell spad data_b vdd vss
-XMr1 r_p hit vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1
-+ sa=0 mult=1 m=1
-XMr2 data_b row_sel_b r_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 mult=1 m=1
-XMr3 data_b row_sel r_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1 mult=1 m=1
-XMr4 r_n hit vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1 mult=1 m=1
-.ends
+DRIVER = """port data_b inout
+port hit_read in
+port row_sel in
+port row_sel_b in
+port vdd inout
+port vss inout
+Mr1 pfet_01v8_lvt D=r_p G=hit_read S=vdd B=vdd W=3.78 L=0.35 nf=1 mult=1
+Mr2 pfet_01v8_lvt D=data_b G=row_sel_b S=r_p B=vdd W=3.78 L=0.35 nf=1 mult=1
+Mr3 nfet_01v8_lvt D=data_b G=row_sel S=r_n B=vss W=3.36 L=0.15 nf=1 mult=1
+Mr4 nfet_01v8_lvt D=r_n G=hit_read S=vss B=vss W=3.36 L=0.15 nf=1 mult=1
 """
+
+
+def devices(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "read_driver.devices"
+        path.write_text(text)
+        return run.schematic.read_devices(str(path))
 
 
 def output(**changes):
     values = {"data_b_up_0": 4.5e-9, "hit_down_0": 6.0e-9, "data_b_down_0": 23.0e-9, "hit_up_0": 24.5e-9,
-              "stall_0": 0.25, "start_0": 1.0, "low_0": 0.001, "high_0": 0.999}
+              "start_0": 1.0, "low_0": 0.001, "high_0": 0.999}
     values.update(changes)
     lines = [f"{name:20s}=  {value}" for name, value in values.items() if value is not None]
     return "\n".join(lines + [run.END_MARK]) + "\n"
@@ -80,28 +92,27 @@ class DecoderShare(unittest.TestCase):
 
 class Driver(unittest.TestCase):
     def test_scaled(self):
-        lines = run.read_driver(CELL, 4, 7)
+        lines = run.read_driver(devices(DRIVER), 2, 7)
         self.assertEqual(len(lines), 4)
-        self.assertIn(" W=3.36 ", lines[0])
+        self.assertIn("XMr1 r_p hit vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7.56 ", lines[0])
+        self.assertIn(" W=6.72 ", lines[3])
         self.assertTrue(all(line.endswith(" m=7") for line in lines))
-        self.assertIn("+", CELL)
-        self.assertNotIn("+", lines[0])
 
-    def test_missing_device(self):
-        with self.assertRaisesRegex(StudyError, "readout_cell has no XMr3"):
-            run.read_driver(CELL.replace("XMr3", "XMq3"), 1)
+    def test_drawn_file(self):
+        lines = run.read_driver(run.schematic.read_devices(str(run.READ_DRIVER)), 1)
+        self.assertEqual([line.split()[0] for line in lines], ["XMr1", "XMr2", "XMr3", "XMr4"])
 
-    def test_net_outside(self):
-        with self.assertRaisesRegex(StudyError, "XMr4 reaches hit_b outside the read driver"):
-            run.read_driver(CELL.replace("XMr4 r_n hit", "XMr4 r_n hit_b"), 1)
+    def test_wrong_ports(self):
+        with self.assertRaisesRegex(StudyError, "read driver ports are data_b hit row_sel"):
+            run.read_driver(devices(DRIVER.replace("port hit_read in", "port hit in")), 1)
 
-    def test_no_width(self):
-        with self.assertRaisesRegex(StudyError, "no W in"):
-            run.read_driver(CELL.replace("W=0.84 nf=1 mult=1 m=1\nXMr3", "nf=1 mult=1 m=1\nXMr3"), 1)
+    def test_garbled(self):
+        with self.assertRaises(run.schematic.DrawingError):
+            devices(DRIVER.replace("W=3.36 L=0.15 nf=1 mult=1\nMr4", "W=3.3.6 L=0.15 nf=1 mult=1\nMr4"))
 
-    def test_no_cell(self):
-        with self.assertRaisesRegex(StudyError, "readout_cell not found"):
-            run.read_driver(CELL.replace(".ends", ""), 1)
+    def test_missing_file(self):
+        with self.assertRaises(run.schematic.DrawingError):
+            run.schematic.read_devices("/nonexistent/read_driver.devices")
 
 
 class Paths(unittest.TestCase):
@@ -112,7 +123,6 @@ class Paths(unittest.TestCase):
         self.assertAlmostEqual(path.data_b_fall, 23.0 - 22.25)
         self.assertAlmostEqual(path.hit_rise, 1.5)
         self.assertAlmostEqual(path.worst(), 3.75)
-        self.assertEqual(path.stall, 0.25)
 
     def test_missing(self):
         with self.assertRaisesRegex(StudyError, "hit_up_0 missing"):
@@ -147,8 +157,8 @@ class Paths(unittest.TestCase):
 
 
 class Choose(unittest.TestCase):
-    small = Sizes(0.42, 0.84, 0.84, 1.68)
-    large = Sizes(1.68, 3.36, 3.36, 6.72)
+    small = Sizes(1.68, 0.42, 0.84, 0.84, 2.52, 0.84)
+    large = Sizes(3.36, 0.84, 1.68, 1.68, 5.04, 1.68)
 
     @staticmethod
     def path(worst):
@@ -178,17 +188,38 @@ class Choose(unittest.TestCase):
             run.choose({})
 
 
+class Stages(unittest.TestCase):
+    sizes = Sizes(3.36, 0.42, 1.68, 0.84, 5.04, 1.26)
+
+    def test_width_of(self):
+        self.assertEqual(self.sizes.width_of("Msense2n"), 3.36)
+        self.assertEqual(self.sizes.width_of("Msense2p"), 0.42)
+        self.assertEqual(self.sizes.width_of("Mgate0na"), 1.68)
+        self.assertEqual(self.sizes.width_of("Mgate0pb"), 0.84)
+        self.assertEqual(self.sizes.width_of("Mjoin3n"), 5.04)
+        self.assertEqual(self.sizes.width_of("Mjoin3p"), 1.26)
+
+    def test_select_decoder_as_drawn(self):
+        self.assertIsNone(self.sizes.width_of("Mnand1na"))
+        self.assertIsNone(self.sizes.width_of("Mdrive0p"))
+
+    def test_width(self):
+        self.assertAlmostEqual(self.sizes.width(), 4 * 3.78 + 8 * 2.52 + 4 * 6.3)
+
+
 class Deck(unittest.TestCase):
     def test_one_copy(self):
         circuit = run.schematic.read_devices(str(run.DEVICES))
-        text = run.deck("tt", ("tt", 1.2, 27.0), 2, [Sizes(0.42, 1.26, 2.52, 1.26)], CELL, "/kit.lib", circuit)
+        sizes = Sizes(2.52, 0.42, 1.68, 0.84, 3.36, 1.26)
+        text = run.deck("tt", ("tt", 1.2, 27.0), 2, [sizes], devices(DRIVER), "/kit.lib", circuit)
         self.assertIn(".lib /kit.lib tt", text)
-        self.assertIn(" W=1.68 ", text)
-        self.assertIn("XMpass2p mux select_b_2 data_b_2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.26 ", text)
-        self.assertIn("XMoutn data_hit mux vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 ", text)
+        self.assertIn(" W=7.56 ", text)
+        self.assertIn("XMsense2n hit_2 data_b_2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 ", text)
+        self.assertIn("XMgate1na gated_1 hit_1 gate_stack_1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.68 ", text)
+        self.assertIn("XMjoin0p data_hit gated_0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.26 ", text)
+        self.assertIn("XMnand0pa select_b_0 col_sel_0_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 ", text)
         self.assertIn("meas tran data_b_up_0 when v(data_b_0)=0.6 rise=1 from=2n", text)
         self.assertEqual(text.count("xmux_0 "), 1)
-        self.assertIn("meas tran stall_0 find v(xmux_0.mux) when v(data_b_0)=0.6 rise=1 from=2n", text)
 
 
 if __name__ == "__main__":
