@@ -149,7 +149,7 @@ In ``signoff run`` at commit 2a6eddd, run by ``.ci/run`` on a clean clone (exit 
 Column mux
 ----------
 
-``column_mux`` is drawn by ``layout/column_mux.tcl`` with the row planner, in one p row on a vdd rail and one n row under a vss rail, 100 x 7 um. It sits below the four pixel columns. Each column's NAND2, select driver and pass gate stand together in both rows, the two address inverters on the left and the output inverter on the right. The rails are kept inside the outline (``-bottom 0.42 -top {vss 0.42}``), and the vss tap ends 0.13 um from the side edges so that its implant stays inside too. The router joins every net in its first pass.
+``column_mux`` is drawn by ``layout/column_mux.tcl`` with the row planner, in one p row on a vdd rail and one n row under a vss rail, 100 x 7 um. It sits below the four pixel columns. Each column's select NAND2, select driver, sense inverter and column gate stand together in both rows, the two address inverters on the left and the NAND4 that drives ``data_hit`` on the right. Devices wider than 1.26 um are folded into fingers of at most that width, which keeps both rows within the 7 um height. The rails are kept inside the outline (``-bottom 0.42 -top {vss 0.42}``), and the vss tap ends 0.13 um from the side edges so that its implant stays inside too. The router joins every net in its first pass.
 
 ===============  =====  ================================  ===============================================
 port             layer  place                             note

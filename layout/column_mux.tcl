@@ -1,6 +1,19 @@
 namespace eval column_mux {
     variable origin 0.42
     variable columns 4
+    variable finger 1.26        ;# widest finger that keeps both rows within 7 um
+}
+
+# folded DEVICES NAME: the floorplan entry of NAME, folded into fingers no
+# wider than the finger limit that split its width on the grid.
+proc column_mux::folded {devices name} {
+    variable finger
+    set width [dict get $devices $name w]
+    set count [expr {int(ceil($width / $finger - 1e-9))}]
+    while {abs([kaklet::snap [expr {$width / $count}]] * $count - $width) > 1e-6} {
+        incr count
+    }
+    return [list $name $count]
 }
 
 # EDGES
@@ -58,16 +71,22 @@ proc column_mux::generate {netlist edgesfile cellfile} {
     kaklet::router_reset $width $height $origin
 
     # ROWS
-    # Each column's NAND2, select driver and pass gate stand together, the
-    # address inverters first and the output inverter last.
+    # Each column's select NAND2, select driver, sense inverter and column
+    # gate stand together, the address inverters first and the NAND4 last.
     set prow {XMcomp0p XMcomp1p}
     set nrow {XMcomp0n XMcomp1n}
     for {set column 0} {$column < $columns} {incr column} {
-        lappend prow XMnand${column}pa XMnand${column}pb XMdrive${column}p XMpass${column}p
-        lappend nrow XMnand${column}na XMnand${column}nb XMdrive${column}n XMpass${column}n
+        lappend prow XMnand${column}pa XMnand${column}pb XMdrive${column}p \
+            XMsense${column}p XMgate${column}pa XMgate${column}pb
+        lappend nrow XMnand${column}na XMnand${column}nb XMdrive${column}n \
+            XMsense${column}n XMgate${column}na XMgate${column}nb
     }
-    lappend prow XMoutp
-    lappend nrow XMoutn
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend prow XMjoin${column}p
+        lappend nrow XMjoin${column}n
+    }
+    set prow [lmap name $prow {folded $devices $name}]
+    set nrow [lmap name $nrow {folded $devices $name}]
     set floorplan [list [list p $prow n $nrow]]
     kaklet::check_floorplan column_mux $devices $floorplan
     set layout [kaklet::place_rows column_mux $devices $floorplan [list $width $height] \

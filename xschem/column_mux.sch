@@ -7,8 +7,8 @@ E {}
 T {column_mux} -180 -140 0 0 0.6 0.6 {}
 T {drawn by xschem/draw/column_mux.py from xschem/draw/column_mux.devices} -180 -80 0 0 0.3 0.3 {}
 T {select decoder} 0 0 0 0 0.4 0.4 {}
-T {transmission gates} 0 1110 0 0 0.4 0.4 {}
-T {output} 1780 1110 0 0 0.4 0.4 {}
+T {sense inverters and column gates} 0 1110 0 0 0.4 0.4 {}
+T {output} 3310 1110 0 0 0.4 0.4 {}
 N 240 150 240 190 {}
 N 200 120 180 120 {}
 N 180 120 180 220 {}
@@ -141,63 +141,155 @@ N 2640 900 2640 930 {}
 N 2640 930 2640 950 {}
 N 2580 850 2500 850 {}
 N 2640 850 2720 850 {}
-N 180 1270 180 1410 {}
-N 180 1240 300 1240 {}
-N 300 1240 300 1210 {}
-N 180 1440 300 1440 {}
-N 300 1440 300 1470 {}
-N 180 1210 180 1180 {}
-N 180 1470 180 1500 {}
-N 140 1240 100 1240 {}
-N 140 1440 100 1440 {}
-N 580 1270 580 1410 {}
-N 580 1240 700 1240 {}
-N 700 1240 700 1210 {}
-N 580 1440 700 1440 {}
-N 700 1440 700 1470 {}
-N 580 1210 580 1180 {}
-N 580 1470 580 1500 {}
-N 540 1240 500 1240 {}
-N 540 1440 500 1440 {}
-N 980 1270 980 1410 {}
-N 980 1240 1100 1240 {}
-N 1100 1240 1100 1210 {}
-N 980 1440 1100 1440 {}
-N 1100 1440 1100 1470 {}
-N 980 1210 980 1180 {}
-N 980 1470 980 1500 {}
-N 940 1240 900 1240 {}
-N 940 1440 900 1440 {}
-N 1380 1270 1380 1410 {}
-N 1380 1240 1500 1240 {}
-N 1500 1240 1500 1210 {}
-N 1380 1440 1500 1440 {}
-N 1500 1440 1500 1470 {}
-N 1380 1210 1380 1180 {}
-N 1380 1470 1380 1500 {}
-N 1340 1240 1300 1240 {}
-N 1340 1440 1300 1440 {}
-N 180 1340 580 1340 {}
-N 580 1340 980 1340 {}
-N 980 1340 1380 1340 {}
-N 1380 1340 1540 1340 {}
-N 1950 1260 1950 1300 {}
-N 1910 1230 1890 1230 {}
-N 1890 1230 1890 1330 {}
-N 1890 1330 1910 1330 {}
-N 1950 1230 1950 1200 {}
-N 1950 1200 1950 1180 {}
-N 1950 1330 1950 1360 {}
-N 1950 1360 1950 1380 {}
-N 1890 1280 1810 1280 {}
-N 1950 1280 2030 1280 {}
+N 220 1260 220 1300 {}
+N 180 1230 160 1230 {}
+N 160 1230 160 1330 {}
+N 160 1330 180 1330 {}
+N 220 1230 220 1200 {}
+N 220 1200 220 1180 {}
+N 220 1330 220 1360 {}
+N 220 1360 220 1380 {}
+N 160 1280 80 1280 {}
+N 220 1280 300 1280 {}
+N 220 1550 220 1520 {}
+N 220 1520 220 1500 {}
+N 540 1550 540 1520 {}
+N 540 1520 540 1500 {}
+N 220 1580 220 1620 {}
+N 540 1580 540 1600 {}
+N 220 1600 640 1600 {}
+N 220 1680 220 1720 {}
+N 220 1650 340 1650 {}
+N 340 1650 340 1680 {}
+N 220 1750 220 1780 {}
+N 220 1780 220 1800 {}
+N 180 1550 160 1550 {}
+N 160 1550 160 1650 {}
+N 160 1650 180 1650 {}
+N 120 1600 160 1600 {}
+N 500 1550 440 1550 {}
+N 180 1750 120 1750 {}
+N 1020 1260 1020 1300 {}
+N 980 1230 960 1230 {}
+N 960 1230 960 1330 {}
+N 960 1330 980 1330 {}
+N 1020 1230 1020 1200 {}
+N 1020 1200 1020 1180 {}
+N 1020 1330 1020 1360 {}
+N 1020 1360 1020 1380 {}
+N 960 1280 880 1280 {}
+N 1020 1280 1100 1280 {}
+N 1020 1550 1020 1520 {}
+N 1020 1520 1020 1500 {}
+N 1340 1550 1340 1520 {}
+N 1340 1520 1340 1500 {}
+N 1020 1580 1020 1620 {}
+N 1340 1580 1340 1600 {}
+N 1020 1600 1440 1600 {}
+N 1020 1680 1020 1720 {}
+N 1020 1650 1140 1650 {}
+N 1140 1650 1140 1680 {}
+N 1020 1750 1020 1780 {}
+N 1020 1780 1020 1800 {}
+N 980 1550 960 1550 {}
+N 960 1550 960 1650 {}
+N 960 1650 980 1650 {}
+N 920 1600 960 1600 {}
+N 1300 1550 1240 1550 {}
+N 980 1750 920 1750 {}
+N 1820 1260 1820 1300 {}
+N 1780 1230 1760 1230 {}
+N 1760 1230 1760 1330 {}
+N 1760 1330 1780 1330 {}
+N 1820 1230 1820 1200 {}
+N 1820 1200 1820 1180 {}
+N 1820 1330 1820 1360 {}
+N 1820 1360 1820 1380 {}
+N 1760 1280 1680 1280 {}
+N 1820 1280 1900 1280 {}
+N 1820 1550 1820 1520 {}
+N 1820 1520 1820 1500 {}
+N 2140 1550 2140 1520 {}
+N 2140 1520 2140 1500 {}
+N 1820 1580 1820 1620 {}
+N 2140 1580 2140 1600 {}
+N 1820 1600 2240 1600 {}
+N 1820 1680 1820 1720 {}
+N 1820 1650 1940 1650 {}
+N 1940 1650 1940 1680 {}
+N 1820 1750 1820 1780 {}
+N 1820 1780 1820 1800 {}
+N 1780 1550 1760 1550 {}
+N 1760 1550 1760 1650 {}
+N 1760 1650 1780 1650 {}
+N 1720 1600 1760 1600 {}
+N 2100 1550 2040 1550 {}
+N 1780 1750 1720 1750 {}
+N 2620 1260 2620 1300 {}
+N 2580 1230 2560 1230 {}
+N 2560 1230 2560 1330 {}
+N 2560 1330 2580 1330 {}
+N 2620 1230 2620 1200 {}
+N 2620 1200 2620 1180 {}
+N 2620 1330 2620 1360 {}
+N 2620 1360 2620 1380 {}
+N 2560 1280 2480 1280 {}
+N 2620 1280 2700 1280 {}
+N 2620 1550 2620 1520 {}
+N 2620 1520 2620 1500 {}
+N 2940 1550 2940 1520 {}
+N 2940 1520 2940 1500 {}
+N 2620 1580 2620 1620 {}
+N 2940 1580 2940 1600 {}
+N 2620 1600 3040 1600 {}
+N 2620 1680 2620 1720 {}
+N 2620 1650 2740 1650 {}
+N 2740 1650 2740 1680 {}
+N 2620 1750 2620 1780 {}
+N 2620 1780 2620 1800 {}
+N 2580 1550 2560 1550 {}
+N 2560 1550 2560 1650 {}
+N 2560 1650 2580 1650 {}
+N 2520 1600 2560 1600 {}
+N 2900 1550 2840 1550 {}
+N 2580 1750 2520 1750 {}
+N 3500 1230 3500 1200 {}
+N 3500 1200 3500 1180 {}
+N 3460 1230 3380 1230 {}
+N 3820 1230 3820 1200 {}
+N 3820 1200 3820 1180 {}
+N 3820 1260 3820 1280 {}
+N 3780 1230 3740 1230 {}
+N 4140 1230 4140 1200 {}
+N 4140 1200 4140 1180 {}
+N 4140 1260 4140 1280 {}
+N 4100 1230 4060 1230 {}
+N 4460 1230 4460 1200 {}
+N 4460 1200 4460 1180 {}
+N 4460 1260 4460 1280 {}
+N 4420 1230 4380 1230 {}
+N 3500 1300 3500 1260 {}
+N 3500 1280 4580 1280 {}
+N 3500 1360 3500 1400 {}
+N 3500 1460 3500 1500 {}
+N 3500 1560 3500 1600 {}
+N 3460 1330 3380 1330 {}
+N 3460 1430 3380 1430 {}
+N 3460 1530 3380 1530 {}
+N 3460 1630 3380 1630 {}
+N 3500 1330 3620 1330 {}
+N 3500 1430 3620 1430 {}
+N 3500 1530 3620 1530 {}
+N 3620 1330 3620 1560 {}
+N 3500 1630 3500 1660 {}
+N 3500 1660 3500 1680 {}
 C {devices/ipin.sym} -140 60 0 0 {name=p1 lab=data_b_0}
 C {devices/ipin.sym} -140 100 0 0 {name=p2 lab=data_b_1}
 C {devices/ipin.sym} -140 140 0 0 {name=p3 lab=data_b_2}
 C {devices/ipin.sym} -140 180 0 0 {name=p4 lab=data_b_3}
 C {devices/ipin.sym} -140 220 0 0 {name=p5 lab=col_sel_0}
 C {devices/ipin.sym} -140 260 0 0 {name=p6 lab=col_sel_1}
-C {devices/opin.sym} 3300 60 0 0 {name=p7 lab=data_hit}
+C {devices/opin.sym} 4800 60 0 0 {name=p7 lab=data_hit}
 C {devices/iopin.sym} -140 300 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} -140 340 0 1 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 120 0 0 {name=Mcomp0p
@@ -564,8 +656,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1240 0 0 {name=Mpass0p
-W=1.26
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1230 0 0 {name=Msense0p
+W=0.84
 L=0.35
 nf=1
 mult=1
@@ -577,7 +669,124 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 1440 0 0 {name=Mpass0n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1330 0 0 {name=Msense0n
+W=5.04
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1230 0 0 {name=Msense1p
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1330 0 0 {name=Msense1n
+W=5.04
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1230 0 0 {name=Msense2p
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1330 0 0 {name=Msense2n
+W=5.04
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1230 0 0 {name=Msense3p
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1330 0 0 {name=Msense3n
+W=5.04
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1550 0 0 {name=Mgate0pa
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1550 0 0 {name=Mgate0pb
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1650 0 0 {name=Mgate0na
 W=0.42
 L=0.15
 nf=1
@@ -590,20 +799,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1240 0 0 {name=Mpass1p
-W=1.26
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1440 0 0 {name=Mpass1n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1750 0 0 {name=Mgate0nb
 W=0.42
 L=0.15
 nf=1
@@ -616,8 +812,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1240 0 0 {name=Mpass2p
-W=1.26
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1550 0 0 {name=Mgate1pa
+W=1.68
 L=0.35
 nf=1
 mult=1
@@ -629,7 +825,20 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1440 0 0 {name=Mpass2n
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1550 0 0 {name=Mgate1pb
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1650 0 0 {name=Mgate1na
 W=0.42
 L=0.15
 nf=1
@@ -642,20 +851,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1240 0 0 {name=Mpass3p
-W=1.26
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1440 0 0 {name=Mpass3n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1750 0 0 {name=Mgate1nb
 W=0.42
 L=0.15
 nf=1
@@ -668,8 +864,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1930 1230 0 0 {name=Moutp
-W=0.63
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1550 0 0 {name=Mgate2pa
+W=1.68
 L=0.35
 nf=1
 mult=1
@@ -681,8 +877,190 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1930 1330 0 0 {name=Moutn
-W=2.52
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 1550 0 0 {name=Mgate2pb
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1650 0 0 {name=Mgate2na
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1750 0 0 {name=Mgate2nb
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1550 0 0 {name=Mgate3pa
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 1550 0 0 {name=Mgate3pb
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1650 0 0 {name=Mgate3na
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1750 0 0 {name=Mgate3nb
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 1230 0 0 {name=Mjoin0p
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 1230 0 0 {name=Mjoin1p
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4120 1230 0 0 {name=Mjoin2p
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4440 1230 0 0 {name=Mjoin3p
+W=1.68
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 1330 0 0 {name=Mjoin0n
+W=5.04
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 1430 0 0 {name=Mjoin1n
+W=5.04
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 1530 0 0 {name=Mjoin2n
+W=5.04
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 1630 0 0 {name=Mjoin3n
+W=5.04
 L=0.15
 nf=1
 mult=1
@@ -754,32 +1132,73 @@ C {devices/lab_pin.sym} 2640 750 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2640 950 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 850 0 0 {name=l59 sig_type=std_logic lab=select_b_3}
 C {devices/lab_pin.sym} 2720 850 0 1 {name=l60 sig_type=std_logic lab=select_3}
-C {devices/lab_pin.sym} 300 1210 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 1470 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 1180 0 1 {name=l63 sig_type=std_logic lab=data_b_0}
-C {devices/lab_pin.sym} 180 1500 0 1 {name=l64 sig_type=std_logic lab=data_b_0}
-C {devices/lab_pin.sym} 100 1240 0 0 {name=l65 sig_type=std_logic lab=select_b_0}
-C {devices/lab_pin.sym} 100 1440 0 0 {name=l66 sig_type=std_logic lab=select_0}
-C {devices/lab_pin.sym} 700 1210 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 700 1470 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 1180 0 1 {name=l69 sig_type=std_logic lab=data_b_1}
-C {devices/lab_pin.sym} 580 1500 0 1 {name=l70 sig_type=std_logic lab=data_b_1}
-C {devices/lab_pin.sym} 500 1240 0 0 {name=l71 sig_type=std_logic lab=select_b_1}
-C {devices/lab_pin.sym} 500 1440 0 0 {name=l72 sig_type=std_logic lab=select_1}
-C {devices/lab_pin.sym} 1100 1210 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1100 1470 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 1180 0 1 {name=l75 sig_type=std_logic lab=data_b_2}
-C {devices/lab_pin.sym} 980 1500 0 1 {name=l76 sig_type=std_logic lab=data_b_2}
-C {devices/lab_pin.sym} 900 1240 0 0 {name=l77 sig_type=std_logic lab=select_b_2}
-C {devices/lab_pin.sym} 900 1440 0 0 {name=l78 sig_type=std_logic lab=select_2}
-C {devices/lab_pin.sym} 1500 1210 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1500 1470 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 1180 0 1 {name=l81 sig_type=std_logic lab=data_b_3}
-C {devices/lab_pin.sym} 1380 1500 0 1 {name=l82 sig_type=std_logic lab=data_b_3}
-C {devices/lab_pin.sym} 1300 1240 0 0 {name=l83 sig_type=std_logic lab=select_b_3}
-C {devices/lab_pin.sym} 1300 1440 0 0 {name=l84 sig_type=std_logic lab=select_3}
-C {devices/lab_pin.sym} 1540 1340 0 1 {name=l85 sig_type=std_logic lab=mux}
-C {devices/lab_pin.sym} 1950 1180 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1950 1380 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1810 1280 0 0 {name=l88 sig_type=std_logic lab=mux}
-C {devices/lab_pin.sym} 2030 1280 0 1 {name=l89 sig_type=std_logic lab=data_hit}
+C {devices/lab_pin.sym} 220 1180 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 1380 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 1280 0 0 {name=l63 sig_type=std_logic lab=data_b_0}
+C {devices/lab_pin.sym} 300 1280 0 1 {name=l64 sig_type=std_logic lab=hit_0}
+C {devices/lab_pin.sym} 220 1500 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1500 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 1600 0 1 {name=l67 sig_type=std_logic lab=gated_0}
+C {devices/lab_pin.sym} 220 1700 0 1 {name=l68 sig_type=std_logic lab=gate_stack_0}
+C {devices/lab_pin.sym} 340 1680 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1800 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1600 0 0 {name=l71 sig_type=std_logic lab=hit_0}
+C {devices/lab_pin.sym} 440 1550 0 0 {name=l72 sig_type=std_logic lab=select_0}
+C {devices/lab_pin.sym} 120 1750 0 0 {name=l73 sig_type=std_logic lab=select_0}
+C {devices/lab_pin.sym} 1020 1180 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 1380 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 1280 0 0 {name=l76 sig_type=std_logic lab=data_b_1}
+C {devices/lab_pin.sym} 1100 1280 0 1 {name=l77 sig_type=std_logic lab=hit_1}
+C {devices/lab_pin.sym} 1020 1500 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 1500 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1440 1600 0 1 {name=l80 sig_type=std_logic lab=gated_1}
+C {devices/lab_pin.sym} 1020 1700 0 1 {name=l81 sig_type=std_logic lab=gate_stack_1}
+C {devices/lab_pin.sym} 1140 1680 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l84 sig_type=std_logic lab=hit_1}
+C {devices/lab_pin.sym} 1240 1550 0 0 {name=l85 sig_type=std_logic lab=select_1}
+C {devices/lab_pin.sym} 920 1750 0 0 {name=l86 sig_type=std_logic lab=select_1}
+C {devices/lab_pin.sym} 1820 1180 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 1380 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 1280 0 0 {name=l89 sig_type=std_logic lab=data_b_2}
+C {devices/lab_pin.sym} 1900 1280 0 1 {name=l90 sig_type=std_logic lab=hit_2}
+C {devices/lab_pin.sym} 1820 1500 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2140 1500 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2240 1600 0 1 {name=l93 sig_type=std_logic lab=gated_2}
+C {devices/lab_pin.sym} 1820 1700 0 1 {name=l94 sig_type=std_logic lab=gate_stack_2}
+C {devices/lab_pin.sym} 1940 1680 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1800 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 1600 0 0 {name=l97 sig_type=std_logic lab=hit_2}
+C {devices/lab_pin.sym} 2040 1550 0 0 {name=l98 sig_type=std_logic lab=select_2}
+C {devices/lab_pin.sym} 1720 1750 0 0 {name=l99 sig_type=std_logic lab=select_2}
+C {devices/lab_pin.sym} 2620 1180 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 1380 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 1280 0 0 {name=l102 sig_type=std_logic lab=data_b_3}
+C {devices/lab_pin.sym} 2700 1280 0 1 {name=l103 sig_type=std_logic lab=hit_3}
+C {devices/lab_pin.sym} 2620 1500 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2940 1500 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3040 1600 0 1 {name=l106 sig_type=std_logic lab=gated_3}
+C {devices/lab_pin.sym} 2620 1700 0 1 {name=l107 sig_type=std_logic lab=gate_stack_3}
+C {devices/lab_pin.sym} 2740 1680 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 1800 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 1600 0 0 {name=l110 sig_type=std_logic lab=hit_3}
+C {devices/lab_pin.sym} 2840 1550 0 0 {name=l111 sig_type=std_logic lab=select_3}
+C {devices/lab_pin.sym} 2520 1750 0 0 {name=l112 sig_type=std_logic lab=select_3}
+C {devices/lab_pin.sym} 3500 1180 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3380 1230 0 0 {name=l114 sig_type=std_logic lab=gated_0}
+C {devices/lab_pin.sym} 3820 1180 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3740 1230 0 0 {name=l116 sig_type=std_logic lab=gated_1}
+C {devices/lab_pin.sym} 4140 1180 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4060 1230 0 0 {name=l118 sig_type=std_logic lab=gated_2}
+C {devices/lab_pin.sym} 4460 1180 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4380 1230 0 0 {name=l120 sig_type=std_logic lab=gated_3}
+C {devices/lab_pin.sym} 4580 1280 0 1 {name=l121 sig_type=std_logic lab=data_hit}
+C {devices/lab_pin.sym} 3500 1380 0 1 {name=l122 sig_type=std_logic lab=join_stack_1}
+C {devices/lab_pin.sym} 3500 1480 0 1 {name=l123 sig_type=std_logic lab=join_stack_2}
+C {devices/lab_pin.sym} 3500 1580 0 1 {name=l124 sig_type=std_logic lab=join_stack_3}
+C {devices/lab_pin.sym} 3380 1330 0 0 {name=l125 sig_type=std_logic lab=gated_0}
+C {devices/lab_pin.sym} 3380 1430 0 0 {name=l126 sig_type=std_logic lab=gated_1}
+C {devices/lab_pin.sym} 3380 1530 0 0 {name=l127 sig_type=std_logic lab=gated_2}
+C {devices/lab_pin.sym} 3380 1630 0 0 {name=l128 sig_type=std_logic lab=gated_3}
+C {devices/lab_pin.sym} 3620 1560 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3500 1680 0 1 {name=l130 sig_type=std_logic lab=vss}

@@ -18,9 +18,9 @@ def output_label(group, pin, net, length=80):
     group.label(end, net)
 
 
-# Parallel pfets over series nfets, output to the right at y + 50.
-def nand2(group, x, y, column, inputs):
-    names = [f"Mnand{column}{suffix}" for suffix in ("pa", "pb", "na", "nb")]
+# Parallel pfets over series nfets, output to the right at y + 50. The first
+# input drives the upper nfet.
+def nand2(group, x, y, names, inputs, output, stack):
     left = group.device(names[0], x, y)
     right = group.device(names[1], x + 320, y)
     upper = group.device(names[2], x, y + 100)
@@ -31,9 +31,9 @@ def nand2(group, x, y, column, inputs):
     group.wire(left.d, upper.d)
     group.wire(right.d, (right.d[0], y + 50))
     group.wire((x + 20, y + 50), (x + 440, y + 50))
-    group.label((x + 440, y + 50), f"select_b_{column}")
+    group.label((x + 440, y + 50), output)
     group.wire(upper.s, lower.d)
-    group.label((x + 20, y + 150), f"stack_{column}")
+    group.label((x + 20, y + 150), stack)
     group.bulk([upper], x + 140, "vss")
     group.tie(lower)
     group.supply(lower.s, "vss")
@@ -53,46 +53,53 @@ def decoder(sheet):
         output_label(group, inverter_out, f"col_sel_{bit}_b")
     for column, inputs in enumerate(LITERALS):
         x = 140 + 800 * column
-        nand2(group, x, 320, column, inputs)
+        names = [f"Mnand{column}{suffix}" for suffix in ("pa", "pb", "na", "nb")]
+        nand2(group, x, 320, names, inputs, f"select_b_{column}", f"stack_{column}")
         _, _, drive_in, drive_out = group.inverter(f"Mdrive{column}p", f"Mdrive{column}n", x, 680)
         input_label(group, drive_in, f"select_b_{column}", 80)
         output_label(group, drive_out, f"select_{column}")
 
 
-def transmission_gates(sheet):
-    group = sheet.group("transmission gates")
-    taps = []
+def column_gates(sheet):
+    group = sheet.group("sense inverters and column gates")
     for column in range(4):
-        x = 140 + 400 * column
-        pull_up = group.device(f"Mpass{column}p", x, 0)
-        pull_down = group.device(f"Mpass{column}n", x, 200)
-        group.wire(pull_up.d, pull_down.d)
-        taps.append((x + 20, 100))
-        for pins, supply, end in ((pull_up, "vdd", -30), (pull_down, "vss", 230)):
-            group.wire(pins.b, (x + 140, pins.b[1]), (x + 140, end))
-            group.label((x + 140, end), supply)
-        group.wire(pull_up.s, (x + 20, -60))
-        group.label((x + 20, -60), f"data_b_{column}")
-        group.wire(pull_down.s, (x + 20, 260))
-        group.label((x + 20, 260), f"data_b_{column}")
-        input_label(group, pull_up.g, f"select_b_{column}", 40)
-        input_label(group, pull_down.g, f"select_{column}", 40)
-    end = (taps[-1][0] + 160, 100)
-    group.wire(*taps, end)
-    group.label(end, "mux")
+        x = 140 + 800 * column
+        _, _, sense_in, sense_out = group.inverter(f"Msense{column}p", f"Msense{column}n", x, 0)
+        input_label(group, sense_in, f"data_b_{column}", 80)
+        output_label(group, sense_out, f"hit_{column}")
+        names = [f"Mgate{column}{suffix}" for suffix in ("pa", "pb", "na", "nb")]
+        nand2(group, x, 320, names, (f"hit_{column}", f"select_{column}"), f"gated_{column}",
+              f"gate_stack_{column}")
 
 
+# Parallel pfets in a row over a stack of nfets, data_hit on top of the stack.
 def output(sheet):
     group = sheet.group("output")
-    _, _, inverter_in, inverter_out = group.inverter("Moutp", "Moutn", 140, 0)
-    input_label(group, inverter_in, "mux", 80)
-    output_label(group, inverter_out, "data_hit")
+    pull_ups = [group.device(f"Mjoin{column}p", 140 + 320 * column, 0) for column in range(4)]
+    stack = [group.device(f"Mjoin{column}n", 140, 100 + 100 * column) for column in range(4)]
+    for column, pins in enumerate(pull_ups):
+        group.tie(pins)
+        group.supply(pins.s, "vdd")
+        if column:
+            group.wire(pins.d, (pins.d[0], 50))
+        input_label(group, pins.g, f"gated_{column}", 40 if column else 80)
+    group.wire(stack[0].d, pull_ups[0].d)
+    group.wire((160, 50), (pull_ups[-1].d[0] + 120, 50))
+    group.label((pull_ups[-1].d[0] + 120, 50), "data_hit")
+    for column, (upper, lower) in enumerate(zip(stack, stack[1:]), 1):
+        group.wire(upper.s, lower.d)
+        group.label((160, 50 + 100 * column), f"join_stack_{column}")
+    for column, pins in enumerate(stack):
+        input_label(group, pins.g, f"gated_{column}", 80)
+    group.bulk(stack[:-1], 280, "vss")
+    group.tie(stack[-1])
+    group.supply(stack[-1].s, "vss")
 
 
 def draw(circuit):
     sheet = schematic.Sheet("column_mux", circuit)
     decoder(sheet)
-    transmission_gates(sheet)
+    column_gates(sheet)
     output(sheet)
     groups = sheet.groups
     sheet.arrange([groups[0:1], groups[1:]])
