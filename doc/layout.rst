@@ -165,7 +165,7 @@ port             layer  place                             note
 
 The pins are declared in ``layout/column_mux.edges``. The generator reads the readout cell's edges file as well, and it stops when a ``data_b`` pin lies off that cell's ``data_b`` track moved right by 25 um per column, or when it does not reach the top edge. Since 25 um is not a whole number of 0.23 um routing tracks, each pin is drawn in metal 2 down to a track row and joined there to the nearest routing node by a metal 2 jog as high as a node. The bottom pins sit on routing nodes.
 
-In ``signoff run signoff/readout_column.toml --only drc,lvs`` at commit 8e1b99f the mux has no DRC violation and its 38 devices and 9 ports match its netlist, in the order of the configuration's ports. ``make xor BASE=f2c1e48`` at the same commit printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
+In ``signoff run signoff/readout_column.toml --only drc,lvs`` at commit 0174424 the mux has no DRC violation and its 60 devices and 9 ports match its netlist, in the order of the configuration's ports. ``make xor BASE=2382ece`` at the same commit printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
 
 Enclosure rule
 --------------
