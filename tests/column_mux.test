@@ -148,18 +148,29 @@ test column-mux-select {each col_sel value passes its own data_b, inverted, and 
     judge [levels [simulate drawn $built]]
 } -result {0 1 2 3}
 
-test column-mux-swapped {a decoder that swaps columns 1 and 2 fails} -body {
-    set copy [file join $work swapped]
+# Draws the sheet in a copy of the drawer with the patch applied and
+# simulates it.
+proc patched {name patch} {
+    global root work cases
+    set copy [file join $work $name]
     file mkdir [file join $copy xschem draw]
-    foreach name {schematic.py size.tcl column_mux.py column_mux.devices} {
-        file copy -force [file join $root xschem draw $name] [file join $copy xschem draw]
+    foreach file {schematic.py size.tcl column_mux.py column_mux.devices} {
+        file copy -force [file join $root xschem draw $file] [file join $copy xschem draw]
     }
-    exec patch -s -d $copy -p1 -i [file join $cases swapped_select.patch]
+    exec patch -s -d $copy -p1 -i [file join $cases $patch]
     exec python3 [file join $copy xschem draw column_mux.py] \
         --sizes [file join $root sizing sizes.tcl] --symbol [file join $copy column_mux.sym] 2>@1
     set built [netlist [file join $copy xschem column_mux.sch] [file join $copy netlist]]
-    judge [levels [simulate swapped $built]]
+    judge [levels [simulate $name $built]]
+}
+
+test column-mux-swapped {a decoder that swaps columns 1 and 2 fails} -body {
+    patched swapped swapped_select.patch
 } -returnCodes error -result {col_sel 1 with a hit on its column gives data_hit at *} -match glob
+
+test column-mux-crossed-gate {a column gate on the wrong select fails} -body {
+    patched crossed crossed_gate.patch
+} -returnCodes error -result {col_sel 1 with no hit on its column gives data_hit at *} -match glob
 
 test column-mux-no-netlist {a run without the netlist fails} -body {
     levels [simulate no_netlist [file join $work nowhere.spice]]
