@@ -85,7 +85,7 @@ revised       1.518    2.149      1.587        0.624        2.701        3.735  
 2 x           1.518    1.648      1.356        0.465        2.577        3.042   4.560
 ============  =======  =========  ===========  ===========  ===========  ======  ======
 
-Only the pfets Mr1 and Mr2 drive the slow edge. We propose Mr1 and Mr2 at 1.5 times their revised width (5.67 um) for the cell's owner to weigh, and this note changes no cell file. The decoder column of this table still holds the decoder sized for the present cell. Mr2 and Mr3 are the loads of ``row_sel_b`` and ``row_sel``, so wider read devices also slow the decoder, as the next paragraph shows.
+The table scales all four devices, although only the pfets Mr1 and Mr2 drive the slow edge. We propose the read devices at 1.5 times their revised width (Mr1 and Mr2 at 5.67 um, Mr3 and Mr4 at 5.04 um) for the cell's owner to weigh, and this note changes no cell file. The decoder column of this table still holds the decoder sized for the present cell. Mr2 and Mr3 are the loads of ``row_sel_b`` and ``row_sel``, so wider read devices also slow the decoder, as the next paragraph shows.
 
 The row decoder is sized by ``sizing/decoder.tcl`` for the fastest decoder whose address pin loads at most 20 fF, and its share of 2 ns only bounds the result. We left the script as it is and sized the decoder again for other pin limits with ``tclsh study/mux/decoder_share.tcl``, which lifts the share and reports every decoder. The present cell was run at e0ab9dd, with the script as committed later at 0174424 but for the place of its checks of the pin limits, and the revised cell at 0174424. The revised cell's row loads were read from its netlist and layout as built on the cell branch, with the options ``-netlist`` and ``-layout``, and that branch may still change them.
 
@@ -99,8 +99,8 @@ revised  20 fF       3        16.1      1265        2.041           1.616
 revised  30 fF       2.75     22.6      1472        1.899           1.496
 =======  ==========  =======  ========  ==========  ==============  ==============
 
-The width is the total device width of the decoder. Both delays are those of ``ss_cold``, the slowest corner in every run, predicted by the script's hand model and simulated as a transistor netlist. With the present cell, a limit of 30 fF saves 0.119 ns at 44 % more pin load and 19 % more device width, and a limit of 40 fF finds the same decoder, since no smaller fan-out is faster. The decoder alone therefore cannot give the 0.25 ns. The revised cell's read devices load the row lines more, and its decoder at 20 fF takes 1.616 ns at ``ss_cold``, 0.098 ns more than the share used in the tables above. Its predicted delay of 2.041 ns also lies over the 2 ns share, so ``make sizing`` will stop on the revised cell until the share or the pin limit changes.
+The width is the total device width of the decoder. Both delays are those of ``ss_cold``, the slowest corner in every run, predicted by the script's hand model and simulated as a transistor netlist. With the present cell, a limit of 30 fF saves 0.119 ns at 44 % more pin load and 19 % more device width, and a limit of 40 fF chooses the same decoder. The decoder alone therefore cannot give the 0.25 ns. The revised cell's read devices load the row lines more, and its decoder at 20 fF takes 1.616 ns at ``ss_cold``, 0.098 ns more than the share used in the tables above. Its predicted delay of 2.041 ns also lies over the 2 ns share, so ``sizing/decoder.tcl`` as it stands will stop on the revised cell until the share or the pin limit changes.
 
 With the revised cell, the decoder at 20 fF and the chosen mux, the total at ``ss_cold`` comes to 1.616 + 3.735 = 5.351 ns. By the sums of this note, a pin limit of 30 fF (1.496 ns) together with read devices at 1.5 times their width (3.258 ns) would give 4.754 ns. We have not run that combination, because wider read devices load the row lines again and the decoder would have to be sized for them.
 
-The ``data_b`` wire estimate stays at 60 fF. It is the largest single load on the slow edge, so the extracted column will move the ``data_b`` figure more than any mux size does.
+The ``data_b`` wire estimate stays at 60 fF, and we did not vary it. It is the largest single load on the slow edge, so the budget should be run again once the column is extracted.
