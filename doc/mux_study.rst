@@ -1,7 +1,7 @@
 Column mux read path study
 ==========================
 
-``column_mux`` selects one of four pixel columns onto ``data_hit`` with static CMOS gates only. Each data line ``data_b_c`` drives a sense inverter whose output ``hit_c`` is the column's hit. A NAND2 of ``hit_c`` and the column's select gives ``gated_c``, which is low for a hit on the selected column and high on every other column, and a NAND4 of the four gated lines drives ``data_hit`` with 50 fF. A 2-to-4 decoder from ``col_sel_1`` and ``col_sel_0`` gives each column its select. The read path that the specification times runs from ``row_addr`` through the row decoder to the cell's read driver (Mr1 to Mr4 of ``readout_cell``), onto ``data_b`` with its 16 drains and about 60 fF of metal 2, and through the mux to ``data_hit``. The row to DataHit figure allows 5 ns at every corner.
+``column_mux`` selects one of four pixel columns onto ``data_hit`` with static CMOS gates only. Each data line ``data_b_c`` drives a sense inverter whose output ``hit_c`` is the column's hit. A NAND2 of ``hit_c`` and the column's select gives ``gated_c``, which is low only for a hit on the selected column, and a NAND4 of the four gated lines drives ``data_hit`` with 50 fF. A 2-to-4 decoder from ``col_sel_1`` and ``col_sel_0`` gives each column its select. The read path that the specification times runs from ``row_addr`` through the row decoder to the cell's read driver (Mr1 to Mr4 of ``readout_cell``), onto ``data_b`` with its 16 drains and about 60 fF of metal 2, and through the mux to ``data_hit``. The row to DataHit figure allows 5 ns at every corner.
 
 The mux replaces a transmission-gate mux, whose pass gate had a dead band at ``ss_cold``. There the nfet threshold (0.67 V) and the pfet threshold (0.55 V) add up to more than the 1.0 V supply, so the mux node stalled while ``data_b`` rose. No device of the new mux passes a signal, and every gate but the sense inverter's sees rail-to-rail levels.
 
