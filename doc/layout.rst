@@ -149,7 +149,7 @@ In ``signoff run`` at commit 2a6eddd, run by ``.ci/run`` on a clean clone (exit 
 Column mux
 ----------
 
-``column_mux`` is drawn by ``layout/column_mux.tcl`` with the row planner, in one p row on a vdd rail and one n row under a vss rail, 100 x 7 um. It sits below the four pixel columns. Each column's NAND2, select driver and pass gate stand together in both rows, the two address inverters on the left and the output inverter on the right. The rails are kept inside the outline (``-bottom 0.42 -top {vss 0.42}``), and the vss tap ends 0.13 um from the side edges so that its implant stays inside too. The router joins every net in its first pass.
+``column_mux`` is drawn by ``layout/column_mux.tcl`` with the row planner, in one p row on a vdd rail and one n row under a vss rail, 100 x 7 um. It sits below the four pixel columns. Each column's select NAND2, select driver, sense inverter and column gate stand together in both rows, the two address inverters on the left and the NAND4 that drives ``data_hit`` on the right. Devices wider than 1.26 um are folded into fingers of at most that width, which keeps both rows within the 7 um height. The rails are kept inside the outline (``-bottom 0.42 -top {vss 0.42}``), and the vss tap ends 0.13 um from the side edges so that its implant stays inside too. The router joins every net in its first pass.
 
 ===============  =====  ================================  ===============================================
 port             layer  place                             note
@@ -165,7 +165,7 @@ port             layer  place                             note
 
 The pins are declared in ``layout/column_mux.edges``. The generator reads the readout cell's edges file as well, and it stops when a ``data_b`` pin lies off that cell's ``data_b`` track moved right by 25 um per column, or when it does not reach the top edge. Since 25 um is not a whole number of 0.23 um routing tracks, each pin is drawn in metal 2 down to a track row and joined there to the nearest routing node by a metal 2 jog as high as a node. The bottom pins sit on routing nodes.
 
-In ``signoff run signoff/readout_column.toml --only drc,lvs`` at commit 8e1b99f the mux has no DRC violation and its 38 devices and 9 ports match its netlist, in the order of the configuration's ports. ``make xor BASE=f2c1e48`` at the same commit printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
+In ``signoff run signoff/readout_column.toml --only drc,lvs`` at commit 0174424 the mux has no DRC violation and its 60 devices and 9 ports match its netlist, in the order of the configuration's ports. ``make xor BASE=2382ece`` at the same commit printed ``XOR EMPTY`` for ``readout_cell``, ``bias_mirror`` and ``readout_tile``.
 
 Enclosure rule
 --------------
