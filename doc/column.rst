@@ -95,17 +95,17 @@ The reset after the flash lasts 60 ns, longer than the 56.8 ns that the Hit-OR p
 
 The ``idle`` bench resets the column once for 60 ns and then leaves every cell idle for 10 us, with a maximum step of 50 ns. The reset edges are breakpoints of the source, so the step stays short around them. It prints ``false_hitor``, the number of rises of ``hit_or`` through ``vdd``/2 from 5 ns after the reset to the end. ``hit_or`` is taken as low until then, so one that is still high when the window opens counts as a rise. It also prints ``hitor_min_v``, the lowest voltage of the four Hit-OR buses in the same window.
 
-Our own tests (``tests/column.test``) run each bench's measures on drawn waveforms whose figures are known, including a cell that never re-arms, both orders of a slower rising and falling ``data_hit``, the four buses in both orders, levels just above and just below ``vdd``/2, and missing nodes, which must fail. They also run each netlisted bench's sources without the column, so that a parameter the sources lack fails there and not after the set-up of a column run.
+Our own tests (``tests/column.test``) run each bench's measures on drawn waveforms whose figures are known, including a cell that never re-arms, both orders of a slower rising and falling ``data_hit``, the four buses in both orders, levels just above and just below ``vdd``/2 and a Hit-OR bus just above and just below 0.1 ``vdd``, and missing nodes, which must fail. They also run each netlisted bench's sources without the column, so that a parameter the sources lack fails there and not after the set-up of a column run.
 
 Figures
 -------
 
-The figures below come from one ``column`` run per locked corner on the schematic, ``signoff sim signoff/readout_column.toml column --corner CORNER --schematic --samples 0`` on commit 14c73f4. They include the wire estimate above, and no layout parasitics.
+The figures below come from one ``column`` run per locked corner on the schematic, ``signoff sim signoff/readout_column.toml column --corner CORNER --schematic --samples 0`` on commit 11a6076, and at ``tt`` from the mismatch run below on commit 9df442d, whose schematics and benches are the same. They include the wire estimate above, and no layout parasitics.
 
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
 figure                                          tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
-Hit-OR fall (ns), at most 3                     0.74    1.46     1.67    1.48     1.02        0.55    1.00
+Hit-OR fall (ns), at most 3                     0.80    1.55     1.82    1.61     1.10        0.61    1.10
 row select to DataHit (ns), at most 5           3.96    11.68    7.34    6.24     6.12        1.88    3.32
 of which ``data_hit`` rising (ns)               2.70    6.77     5.67    5.04     4.16        1.88    3.32
 of which ``data_hit`` falling (ns)              3.96    11.68    7.34    6.24     6.12        1.73    3.04
@@ -113,9 +113,11 @@ all-hit dead time (ns), 32.5 to 67.5            60.4    > 89.9   85.5    > 89.9 
 ``hit_or`` low after the reset                  1       1        1       1        1           1       1
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
 
+On commit 14c73f4, before the ``hitor_keeper`` with the larger sense inverter was merged (commit c48b3b0), the same runs gave a Hit-OR fall 0.06 to 0.15 ns shorter at every corner, and every other figure the same to the digits shown.
+
 Every cell gave the same all-hit dead time to 0.01 ns at each corner. At ``ss_cold`` and ``fs_cold`` no cell re-armed within the 90 ns before the second reset, so the bench printed 89.95 ns for each. A single cell on its own ``bias_mirror`` has a dead time of 38.4 to 58.4 ns over the same corners after extraction (Readout cell, Figures), so the flash lengthens it by about 25 ns at ``ff_hot_low`` and by far more at the cold corners. This is the shared bias of Design review findings, Second review, case 4, which a per-column bias is to mend.
 
-The five mismatch samples of ``spec:all_hit_dead_time_mismatch`` run at ``tt`` and 1.0 V (``signoff sim signoff/readout_column.toml column --corner tt --schematic --samples 5`` on commit 9df442d). Now the cells differ: the shortest all-hit dead time in each sample is 84.4, 84.9, 80.7, 75.3 and 64.5 ns, and 59, 62, 51, 52 and 0 of the 64 cells had not re-armed within 90 ns. The same run at ``tt`` and 1.2 V, on the ``hitor_keeper`` with the larger sense inverter merged at commit c48b3b0, gave a Hit-OR fall of 0.80 ns, 3.96 ns from row select to DataHit and 60.4 ns of all-hit dead time.
+The five mismatch samples of ``spec:all_hit_dead_time_mismatch`` run at ``tt`` and 1.0 V (``signoff sim signoff/readout_column.toml column --corner tt --schematic --samples 5`` on commit 9df442d). Now the cells differ: the shortest all-hit dead time in each sample is 84.4, 84.9, 80.7, 75.3 and 64.5 ns, and 59, 62, 51, 52 and 0 of the 64 cells had not re-armed within 90 ns. The same run gave the ``tt`` column of the table above.
 
 The falling ``data_hit`` is the slower edge at every corner but ``ff_hot``. It is the addressed cell's read pull-up charging ``data_b`` against 16 drains and 60 fF, which the plan's review found too slow at ``ss_cold`` (Design review of the readout column plan, second round, finding 15). The read path misses 5 ns at the four corners at 1.0 V that have slow nfets or slow pfets.
 
@@ -140,16 +142,18 @@ The locked row ``spec:no_false_hitor`` therefore passes on the design at its thr
 Run time and memory
 -------------------
 
-Each run below is one ``signoff sim signoff/readout_column.toml BENCH --corner CORNER --schematic --samples 0 -j 1``, timed with GNU time (``/usr/bin/time -v``) while other runs shared the 8 cores. The ``column`` runs are on commit 14c73f4 and the ``idle`` runs on commit 9df442d.
+Each run below is one ``signoff sim signoff/readout_column.toml BENCH --corner CORNER --schematic --samples 0 -j 1`` unless named otherwise, timed with GNU time (``/usr/bin/time -v``) while other runs shared the 8 cores. The load average is the machine's during the run.
 
-==============================================================  ============  ===============  ===========
-run                                                             load average  wall time        peak memory
-==============================================================  ============  ===============  ===========
-``column`` at ``tt`` and ``ss_cold``                            12 to 13      9.4 and 9.6 min  1.74 GiB
-``column`` at the five other corners                            8 to 12       4.4 to 4.9 min   1.74 GiB
-``idle`` at ``tt``, ``ff_hot``, ``ff_hot_low``, ``sf_hot_low``  7 to 8        0.7 to 0.9 min   1.74 GiB
-``idle`` with the fault at ``ff_hot``, ``ff_hot_low``           7 to 8        0.8 min          1.74 GiB
-==============================================================  ============  ===============  ===========
+==============================================================  =======  ============  ==================  ===========
+run                                                             commit   load average  wall time           peak memory
+==============================================================  =======  ============  ==================  ===========
+``column`` at ``tt`` and ``ss_cold``                            14c73f4  12 to 13      9.4 and 9.6 min     1.74 GiB
+``column`` at the five other corners                            14c73f4  8 to 12       4.4 to 4.9 min      1.74 GiB
+``column`` at the six corners other than ``tt``                 11a6076  3 to 8        3.6 to 4.6 min      1.74 GiB
+``column`` at ``tt`` and 5 mismatch samples, ``-j 2``           9df442d  3 to 8        23.5 min for all 6  1.74 GiB
+``idle`` at ``tt``, ``ff_hot``, ``ff_hot_low``, ``sf_hot_low``  9df442d  7 to 8        0.7 to 0.9 min      1.74 GiB
+``idle`` with the fault at ``ff_hot``, ``ff_hot_low``           9df442d  7 to 8        0.8 min             1.74 GiB
+==============================================================  =======  ============  ==================  ===========
 
 Earlier ``idle`` runs of the same bench on commit 6c4841e, at a load average of 12 to 15, took 1.4 to 2.0 minutes.
 

@@ -54,7 +54,7 @@ First review
      - CI time of the column benches.
      - major
      - One column run per corner, short transients, measured ``minutes``.
-     - Open for the extracted column. CI prints its own time at every landing (1077 s for ``.ci/run`` at commit 932291b, with the pixel bench at seven corners and 40 mismatch samples). The pixel bench declares ``minutes = 6`` from runs of about 3 minutes in that sign-off run. On the column schematic one ``column`` run of 250 ns took 4.4 to 9.6 minutes and 1.74 GiB, and one ``idle`` run 0.7 to 2.0 minutes, depending on the load that other runs put on the machine. The column benches declare ``minutes = 16`` and ``4``, and ``make signoff`` limits the parallel runs by memory (``doc/column.rst``, Run time and memory).
+     - Open for the extracted column. CI prints its own time at every landing (1077 s for ``.ci/run`` at commit 932291b, with the pixel bench at seven corners and 40 mismatch samples). The pixel bench declares ``minutes = 6`` from runs of about 3 minutes in that sign-off run. On the column schematic one ``column`` run of 250 ns took 3.6 to 9.6 minutes and 1.74 GiB, and one ``idle`` run 0.7 to 2.0 minutes, depending on the load that other runs put on the machine. The column benches declare ``minutes = 16`` and ``4``, and ``make signoff`` limits the parallel runs by memory (``doc/column.rst``, Run time and memory).
    * - 9
      - Own checks that pass on missing input.
      - major
