@@ -191,6 +191,28 @@ test schematics-4.6 {the wire estimate is 60 fF on data_b and Hit-OR, 30 fF on e
     lmap value [lsort [dict keys $values]] { list $value [llength [dict get $values $value]] }
 } -result {{30f 32} {60f 8}}
 
+
+foreach {number cell} {11 bias_column 12 vref_divider} {
+    test schematics-1.$number "xschem/$cell.sch and .sym are what the script draws" -body {
+        draw $cell --output [file join $work $cell.sch] --symbol [file join $work $cell.sym]
+        list [compare [file join $work $cell.sch] [file join $root xschem $cell.sch]] \
+            [compare [file join $work $cell.sym] [file join $root xschem $cell.sym]]
+    } -result {same same}
+}
+
+test schematics-1.13 {the divider netlists to three poly resistors in series, substrate on vss} -body {
+    exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] --tcl "set top_is_subckt 1" \
+        -o $work -N vref_divider.spice [file join $root xschem vref_divider.sch] 2>@1
+    join [lmap card [subckt [file join $work vref_divider.spice] vref_divider] {
+        lrange $card 0 6
+    }] \n
+} -result [join {
+    {.subckt vref_divider vref_tap vdd vss}
+    {XRt vref_tap vdd vss sky130_fd_pr__res_xhigh_po W=0.35 L=460}
+    {XRm divider_m vref_tap vss sky130_fd_pr__res_xhigh_po W=0.35 L=460}
+    {XRb vss divider_m vss sky130_fd_pr__res_xhigh_po W=0.35 L=460}
+} \n]
+
 # BAD DEVICE LISTS
 
 test schematics-2.1 {a garbled device list is refused} -body {
@@ -213,6 +235,18 @@ test schematics-2.3 {a device list that the drawing contradicts is refused} -bod
 test schematics-2.4 {a garbled bus port is refused} -body {
     draw readout_cell --devices [file join $cases bus_garbled.devices] --output [file join $work bus_garbled.sch]
 } -returnCodes error -match glob -result {readout_cell: *bus_garbled.devices:1: a port line is *}
+
+test schematics-2.5 {a poly resistor without its length is refused} -body {
+    draw vref_divider --devices [file join $cases resistor_length.devices] --output [file join $work resistor_length.sch]
+} -returnCodes error -match glob -result {vref_divider: *resistor_length.devices:6: Rm lacks L}
+
+test schematics-2.6 {a poly resistor with a transistor parameter is refused} -body {
+    draw vref_divider --devices [file join $cases resistor_fingers.devices] --output [file join $work resistor_fingers.sch]
+} -returnCodes error -match glob -result {vref_divider: *resistor_fingers.devices:5: res_xhigh_po has no pin or parameter nf}
+
+test schematics-2.7 {a device of a kind the drawer has no template for is refused} -body {
+    draw vref_divider --devices [file join $cases diode.devices] --output [file join $work diode.sch]
+} -returnCodes error -match glob -result {vref_divider: *diode.devices:5: diode is a diode, not a transistor, capacitor or poly resistor}
 
 # SIZE TABLE
 
