@@ -2,7 +2,6 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases column]
 set work [file join $root build tests column]
 set column_bench [file join $root benches column.sch]
 set idle_bench [file join $root benches idle.sch]
