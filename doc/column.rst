@@ -137,6 +137,8 @@ corner          design ``false_hitor``  design lowest bus (V)  patched ``false_h
 ``tt``          0                       1.199
 ==============  ======================  =====================  =======================  ======================
 
+On commit 3ae9db1, after the parameterised SPAD model and the per-column bias cells were merged (and before the column uses those cells), the four runs with ``ff_hot`` and ``ff_hot_low`` and the ``column`` run at ``tt`` gave the same figures to the digits shown.
+
 The locked row ``spec:no_false_hitor`` therefore passes on the design at its three corners and fails on the patched copy at ``ff_hot`` and ``ff_hot_low``, where the fault is to be caught. Without the keeper the bus falls slowly through the leakage of its 16 pull-downs until ``sense`` switches, which raises ``hit_or`` within the 10 us.
 
 Run time and memory
