@@ -10,7 +10,7 @@ BUILD   := build
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := readout_cell bias_mirror readout_tile
-BENCHES := pixel
+BENCHES := pixel read
 MODELS  := spad_model
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
@@ -36,6 +36,11 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 $(BUILD)/netlist/pixel.spice: benches/pixel.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(@D) -N pixel.spice $<
+	@test -s $@
+
+$(BUILD)/netlist/read.spice: benches/read.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N read.spice $<
 	@test -s $@
 
 # The monoflop study includes this netlist, so the pixel bench and the study

@@ -90,7 +90,12 @@ C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="
 tran 0.2n $&t_stop
 meas tran t_event when v(event)=0.5 rise=1
 meas tran t_hit when v(xdut.hit)=\{vdd/2\} rise=1 from=\{t_first-10n\}
-meas tran t_rearm when v(spad)=\{vdd/10\} fall=1 from=\{t_first+2n\}
+* The re-arm pulse blanks the anode comparator, so the cell counts as armed
+* once the anode is below vdd/10 and that pulse has ended.
+meas tran t_anode_low when v(spad)=\{vdd/10\} fall=1 from=\{t_first+2n\}
+meas tran t_pulse when v(xdut.rearm)=\{vdd/2\} rise=1 from=\{t_first+2n\}
+meas tran t_unblank when v(xdut.rearm)=\{vdd/2\} fall=1 from=$&t_pulse
+let t_rearm = t_anode_low + (t_unblank - t_anode_low)*(t_unblank gt t_anode_low)
 meas tran t_armed when v(spad)=0.9 fall=1 from=\{t_first+2n\}
 meas tran vdd_level avg v(vdd_cell) from=1n to=\{t_reset1-5n\}
 let half_vdd = vdd_level/2
@@ -147,6 +152,12 @@ let second_stop = t_first + 120n
 let afterpulse_stop = t_first + 170n
 set second_stop = $&second_stop
 set afterpulse_stop = $&afterpulse_stop
+let late_time = t_rearm + 0.5n
+let late_stop = t_rearm + 20n
+let set_to_hit = (t_hit - t_set_fall)*1e9
+set late_time = $&late_time
+set late_stop = $&late_stop
+set set_to_hit = $&set_to_hit
 
 * the third event and the later resets wait past the end of both passes
 let t_later = 2*t_stop
@@ -157,7 +168,10 @@ alterparam t_reset2 = $&t_later
 alterparam t_reset3 = $&t_latest
 reset
 tran 0.2n $second_stop
-meas tran t_rearm_second when v(spad)=\{vdd/10\} fall=1 from=\{t_first+2n\}
+meas tran t_anode_second when v(spad)=\{vdd/10\} fall=1 from=\{t_first+2n\}
+meas tran t_pulse_second when v(xdut.rearm)=\{vdd/2\} rise=1 from=\{t_first+2n\}
+meas tran t_unblank_second when v(xdut.rearm)=\{vdd/2\} fall=1 from=$&t_pulse_second
+let t_rearm_second = t_anode_second + (t_unblank_second - t_anode_second)*(t_unblank_second gt t_anode_second)
 let t_window_end = t_rearm_second - 0.5n
 meas tran set_min_second min v(xdut.set_b) from=$half_time to=$&t_window_end
 meas tran avalanche_second max v(xspad.st) from=$half_time to=$&t_window_end
@@ -169,8 +183,24 @@ alterparam t_second = $armed_time
 reset
 tran 0.2n $afterpulse_stop
 meas tran t_afterpulse when v(event)=0.5 rise=2
-meas tran t_rearm_after when v(spad)=\{vdd/10\} fall=1 from=$&t_afterpulse
+* The afterpulse arrives during the first re-arm pulse, so its own pulse is the
+* next one to rise.
+meas tran t_anode_after when v(spad)=\{vdd/10\} fall=1 from=$&t_afterpulse
+meas tran t_pulse_after when v(xdut.rearm)=\{vdd/2\} rise=1 from=$&t_afterpulse
+meas tran t_unblank_after when v(xdut.rearm)=\{vdd/2\} fall=1 from=$&t_pulse_after
+let t_rearm_after = t_anode_after + (t_unblank_after - t_anode_after)*(t_unblank_after gt t_anode_after)
 let afterpulse_dead_time_ns = (t_rearm_after - t_afterpulse)*1e9
 print afterpulse_dead_time_ns
+
+* PASS D: EVENT 0.5 NS AFTER THE END OF THE DEAD TIME
+* The hit from the first event is still latched, so the late event is timed to
+* the fall of set_b and given pass A's delay from set_b to the hit.
+alterparam t_second = $late_time
+reset
+tran 0.2n $late_stop
+meas tran t_late_event when v(event)=0.5 rise=2
+meas tran t_late_set when v(xdut.set_b)=\{vdd/2\} fall=1 from=$&t_late_event
+let late_event_to_hit_ns = (t_late_set - t_late_event)*1e9 + $set_to_hit
+print late_event_to_hit_ns
 .endc
 "}

@@ -196,7 +196,8 @@ test spad-no-ends {a model cut off before .ends} -body {
 # ANODE HOLD
 # The bench's own measure lines run on drawn waveforms: an avalanche at 100 ns
 # that leaves the anode at 0.96 V, a hand-over dip to 0.93 V at 103 ns, the
-# hold level from 108 ns, busy falling at 130 ns and the re-arm after it.
+# hold level from 108 ns, busy falling at 130 ns and the re-arm after it, with
+# a re-arm pulse from 130.5 to 132.5 ns.
 
 proc bench_lines {} {
     global bench
@@ -205,7 +206,8 @@ proc bench_lines {} {
     set inside 0
     set done 0
     foreach line [split [read_file $bench] \n] {
-        if {[regexp {^meas tran (t_event|t_rearm|vdd_level) } $line -> name]} {
+        if {[regexp {^meas tran (t_event|t_anode_low|t_pulse|t_unblank|vdd_level) } $line -> name]
+                || [regexp {^let (t_rearm) = } $line -> name]} {
             lappend lines $line
             lappend measured $name
         } elseif {$line eq "* anode held up by the inhibition pfet"} {
@@ -219,7 +221,7 @@ proc bench_lines {} {
             }
         }
     }
-    if {!$done || [lsort $measured] ne {t_event t_rearm vdd_level}} {
+    if {!$done || [lsort $measured] ne {t_anode_low t_event t_pulse t_rearm t_unblank vdd_level}} {
         error "$bench: anode hold measure not found"
     }
     return [string map {\\\{ \{ \\\} \}} [join $lines \n]]
@@ -265,6 +267,7 @@ proc anode_drop {name hold {dips {}} {busy_falls 1} {rearmed 1}} {
 [bench_parameters]
 .subckt cell vss
 vbusy busy vss pwl($busy)
+vrearm rearm vss pwl(0 0 130.4n 0 130.6n 1 132.4n 1 132.6n 0)
 .ends
 xdut 0 cell
 vbias vdd 0 1.0

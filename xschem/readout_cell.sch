@@ -15,7 +15,7 @@ T {arm NOR} 2070 760 0 0 0.4 0.4 {}
 T {re-arm pulse} 2800 760 0 0 0.4 0.4 {}
 T {timing node} 0 1570 0 0 0.4 0.4 {}
 T {trip comparator} 840 1570 0 0 0.4 0.4 {}
-T {Hit-OR and read driver} 2370 1570 0 0 0.4 0.4 {}
+T {Hit-OR and read driver} 2360 1570 0 0 0.4 0.4 {}
 N 170 120 170 90 {}
 N 170 90 170 70 {}
 N 170 220 170 250 {}
@@ -360,32 +360,40 @@ N 2000 1890 2000 1910 {}
 N 1560 1810 1740 1810 {}
 N 1800 1810 1940 1810 {}
 N 2000 1810 2100 1810 {}
-N 2720 1710 2720 1680 {}
-N 2720 1680 2720 1660 {}
-N 2720 2010 2720 2040 {}
-N 2720 2040 2720 2060 {}
-N 3060 1710 3060 1740 {}
-N 3060 1740 3060 1760 {}
-N 2720 1740 2720 1780 {}
-N 2720 1840 2720 1880 {}
-N 2720 1940 2720 1980 {}
-N 2720 1810 2610 1810 {}
-N 2610 1810 2610 1780 {}
-N 2720 1910 2610 1910 {}
-N 2610 1910 2610 1950 {}
-N 2680 1710 2580 1710 {}
-N 2580 1710 2580 2010 {}
-N 2580 2010 2680 2010 {}
-N 2400 1860 2580 1860 {}
-N 2580 1710 2580 1630 {}
-N 2580 1630 3000 1630 {}
-N 3000 1630 3000 1710 {}
-N 3000 1710 3020 1710 {}
-N 2760 1810 3160 1810 {}
-N 2720 1860 3160 1860 {}
-N 2760 1910 3160 1910 {}
-N 3060 1680 3060 1650 {}
-N 3060 1650 3160 1650 {}
+N 2790 1720 2790 1690 {}
+N 2790 1690 2790 1670 {}
+N 2790 2020 2790 2050 {}
+N 2790 2050 2790 2070 {}
+N 3130 1720 3130 1750 {}
+N 3130 1750 3130 1770 {}
+N 2790 1750 2790 1790 {}
+N 2790 1850 2790 1890 {}
+N 2790 1950 2790 1990 {}
+N 2790 1820 2680 1820 {}
+N 2680 1820 2680 1790 {}
+N 2790 1920 2680 1920 {}
+N 2680 1920 2680 1960 {}
+N 2750 1720 2650 1720 {}
+N 2650 1720 2650 2020 {}
+N 2650 2020 2750 2020 {}
+N 2550 1850 2550 1890 {}
+N 2510 1820 2490 1820 {}
+N 2490 1820 2490 1920 {}
+N 2490 1920 2510 1920 {}
+N 2550 1820 2550 1790 {}
+N 2550 1790 2550 1770 {}
+N 2550 1920 2550 1950 {}
+N 2550 1950 2550 1970 {}
+N 2550 1870 2650 1870 {}
+N 2410 1870 2490 1870 {}
+N 2410 1640 3070 1640 {}
+N 3070 1640 3070 1720 {}
+N 3070 1720 3090 1720 {}
+N 2830 1820 3230 1820 {}
+N 2790 1870 3230 1870 {}
+N 2830 1920 3230 1920 {}
+N 3130 1690 3130 1660 {}
+N 3130 1660 3230 1660 {}
 C {devices/iopin.sym} -140 60 0 1 {name=p1 lab=spad}
 C {devices/ipin.sym} -140 100 0 0 {name=p2 lab=vbias_dead}
 C {devices/ipin.sym} -140 140 0 0 {name=p3 lab=vref_dead}
@@ -462,7 +470,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1130 120 0 0 {name=Mdp1
-W=2
+W=3
 L=0.35
 nf=1
 mult=1
@@ -475,8 +483,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1130 220 0 0 {name=Mdp2
-W=1.5
-L=0.5
+W=2
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -528,7 +536,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1570 470 0 0 {name=Mln
 W=0.42
-L=4
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -579,7 +587,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1910 320 0 0 {name=Ms4
-W=1.26
+W=2
 L=0.15
 nf=1
 mult=1
@@ -592,7 +600,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1910 420 0 0 {name=Ms5
-W=1.26
+W=2
 L=0.15
 nf=1
 mult=1
@@ -605,7 +613,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1910 520 0 0 {name=Ms6
-W=1.26
+W=2
 L=0.15
 nf=1
 mult=1
@@ -644,8 +652,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 230 0 0 {name=Mh1
-W=1.26
-L=0.5
+W=1.68
+L=0.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -748,8 +756,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 670 990 0 0 {name=Mb1
-W=1.26
-L=0.5
+W=1.68
+L=0.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -930,7 +938,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2930 980 0 0 {name=Mo1
-W=0.84
+W=0.42
 L=1
 nf=1
 mult=1
@@ -1178,7 +1186,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1760 0 0 {name=Mc8
-W=0.84
+W=0.42
 L=1
 nf=1
 mult=1
@@ -1229,7 +1237,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 1710 0 0 {name=Mor1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3110 1720 0 0 {name=Mor1
 W=1
 L=0.15
 nf=1
@@ -1242,8 +1250,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 1710 0 0 {name=Mr1
-W=0.84
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2770 1720 0 0 {name=Mr1
+W=3.36
 L=0.35
 nf=1
 mult=1
@@ -1255,8 +1263,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2740 1810 0 1 {name=Mr2
-W=0.84
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2810 1820 0 1 {name=Mr2
+W=3.36
 L=0.35
 nf=1
 mult=1
@@ -1268,8 +1276,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2740 1910 0 1 {name=Mr3
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2810 1920 0 1 {name=Mr3
+W=3.36
 L=0.15
 nf=1
 mult=1
@@ -1281,8 +1289,34 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 2010 0 0 {name=Mr4
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2770 2020 0 0 {name=Mr4
+W=3.36
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2530 1820 0 0 {name=Mr5
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2530 1920 0 0 {name=Mr6
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -1410,15 +1444,19 @@ C {devices/lab_pin.sym} 2000 1710 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2000 1910 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 1800 0 1 {name=l115 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 2100 1810 0 1 {name=l116 sig_type=std_logic lab=trip_b}
-C {devices/lab_pin.sym} 2720 1660 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2720 2060 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 1760 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2720 1760 0 1 {name=l120 sig_type=std_logic lab=r_p}
-C {devices/lab_pin.sym} 2720 1960 0 1 {name=l121 sig_type=std_logic lab=r_n}
-C {devices/lab_pin.sym} 2610 1780 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2610 1950 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2400 1860 0 0 {name=l124 sig_type=std_logic lab=hit}
-C {devices/lab_pin.sym} 3160 1810 0 1 {name=l125 sig_type=std_logic lab=row_sel_b}
-C {devices/lab_pin.sym} 3160 1860 0 1 {name=l126 sig_type=std_logic lab=data_b}
-C {devices/lab_pin.sym} 3160 1910 0 1 {name=l127 sig_type=std_logic lab=row_sel}
-C {devices/lab_pin.sym} 3160 1650 0 1 {name=l128 sig_type=std_logic lab=hitor}
+C {devices/lab_pin.sym} 2790 1670 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2790 2070 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3130 1770 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2790 1770 0 1 {name=l120 sig_type=std_logic lab=r_p}
+C {devices/lab_pin.sym} 2790 1970 0 1 {name=l121 sig_type=std_logic lab=r_n}
+C {devices/lab_pin.sym} 2680 1790 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2680 1960 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2550 1770 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2550 1970 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2550 1860 0 1 {name=l126 sig_type=std_logic lab=hit_read}
+C {devices/lab_pin.sym} 2410 1870 0 0 {name=l127 sig_type=std_logic lab=hit_b}
+C {devices/lab_pin.sym} 2410 1640 0 0 {name=l128 sig_type=std_logic lab=hit}
+C {devices/lab_pin.sym} 3230 1820 0 1 {name=l129 sig_type=std_logic lab=row_sel_b}
+C {devices/lab_pin.sym} 3230 1870 0 1 {name=l130 sig_type=std_logic lab=data_b}
+C {devices/lab_pin.sym} 3230 1920 0 1 {name=l131 sig_type=std_logic lab=row_sel}
+C {devices/lab_pin.sym} 3230 1660 0 1 {name=l132 sig_type=std_logic lab=hitor}

@@ -300,9 +300,16 @@ def hitor_read(sheet):
     group.wire(select_n.b, (210, 200), (210, 240))
     group.label((210, 240), "vss")
     group.wire(pull_up.g, (180, 0), (180, 300), pull_down.g)
-    group.wire((0, 150), (180, 150))
-    group.label((0, 150), "hit", "left")
-    group.wire((180, 0), (180, -80), (600, -80), (600, 0), hitor.g)
+
+    # READ BUFFER
+    # The read gates hang on their own copy of the hit, off the event path.
+    _, _, buffer_in, buffer_out = group.inverter("Mr5", "Mr6", 60, 100)
+    group.wire(buffer_out, (180, 150))
+    group.label((80, 140), "hit_read")
+    group.wire((-60, 150), buffer_in)
+    group.label((-60, 150), "hit_b", "left")
+    group.wire((-60, -80), (600, -80), (600, 0), hitor.g)
+    group.label((-60, -80), "hit", "left")
     group.wire(select_p.g, (760, 100))
     group.label((760, 100), "row_sel_b")
     group.wire((320, 150), (760, 150))
