@@ -176,6 +176,163 @@ test pixel-set-pulse-no-control {a schematic without a control block} -body {
     drawn_pulse missing [list 0 1.2 200 1.2] [file join $root benches spad_model.sch]
 } -returnCodes error -match glob -result {*spad_model.sch has no control block}
 
+# DEAD TIME END
+# The bench's measure lines run on drawn waveforms: an event at 100 ns, the
+# anode falling through vdd/10 and a re-arm pulse at the end of the dead time,
+# and a re-arm pulse after the first reset at 30 ns.
+
+# Named lines of pass A, with xschem's escaped braces undone.
+proc pass_lines {path pattern names} {
+    set lines {}
+    set found {}
+    foreach line [control_lines $path] {
+        if {$line eq "* PASS B: SECOND EVENT HALFWAY THROUGH THE DEAD TIME"} {
+            break
+        }
+        if {[regexp "^(?:meas tran|let) ($pattern) " $line -> name]} {
+            lappend lines $line
+            lappend found $name
+        }
+    }
+    set missing [lmap name $names { if {$name in $found} continue; set name }]
+    if {[llength $missing]} {
+        error "$path: pass A lacks [join $missing {, }]"
+    }
+    if {[llength $found] != [llength $names]} {
+        error "$path: pass A measures one of [join $names {, }] twice"
+    }
+    return [join $lines \n]
+}
+
+# anode: list of time (ns) and level pairs; pulse: start and end (ns) of the
+# re-arm pulse at the end of the dead time, or {} for none.
+proc drawn_dead_time {name anode pulse {source ""}} {
+    global bench work
+    if {$source eq ""} {
+        set source $bench
+    }
+    lassign [set_pulse_lines $source] parameters
+    set measure [pass_lines $source {t_event|t_anode_low|t_pulse|t_unblank|t_rearm|dead_time_ns} \
+        {t_event t_anode_low t_pulse t_unblank t_rearm dead_time_ns}]
+    set rearm {0 0 30 0 30.1 1.2 34 1.2 34.1 0}
+    if {[llength $pulse]} {
+        lassign $pulse start end
+        lappend rearm $start 0 [expr {$start + 0.1}] 1.2 $end 1.2 [expr {$end + 0.1}] 0
+    }
+    lappend rearm 200 0
+    set folder [file join $work dead $name]
+    set output [run_deck $folder "* dead time measure on drawn waveforms
+.param vdd=1.2
+.option num_threads=1
+$parameters
+.subckt cell vss
+vrearm rearm vss pwl([join [lmap {time level} $rearm { list ${time}n $level }]])
+.ends
+xdut 0 cell
+vbias vdd 0 1.2
+vevent event 0 pwl(0 0 100n 0 100.1n 1 101n 1 101.1n 0)
+vspad spad 0 pwl([join [lmap {time level} $anode { list ${time}n $level }]])
+.control
+tran 0.01n 200n
+$measure
+print dead_time_ns
+.endc
+.end"]
+    return [format %.2f [figure $output dead_time_ns $folder]]
+}
+
+# An anode that rises with the event and falls from 1.2 V to 0 in the
+# nanosecond before fall, through vdd/10 at fall - 0.1 ns.
+proc anode {fall} {
+    return [list 0 0 100 0 101 1.2 [expr {$fall - 1}] 1.2 $fall 0 200 0]
+}
+
+test pixel-dead-pulse-last {the re-arm pulse ends after the anode is low} -body {
+    drawn_dead_time pulse_last [anode 140] {138 143}
+} -result 43.00
+
+test pixel-dead-anode-last {the anode falls after the re-arm pulse ends} -body {
+    drawn_dead_time anode_last [anode 145] {138 141}
+} -result 44.85
+
+test pixel-dead-no-pulse {no re-arm pulse after the event} -body {
+    drawn_dead_time no_pulse [anode 140] {}
+} -returnCodes error -match glob -result {no dead_time_ns in *}
+
+test pixel-dead-anode-high {the anode never falls} -body {
+    drawn_dead_time anode_high {0 0 100 0 101 1.2 200 1.2} {138 143}
+} -returnCodes error -match glob -result {no dead_time_ns in *}
+
+test pixel-dead-no-measure {a bench whose pass A lacks the re-arm pulse} -body {
+    drawn_dead_time missing [anode 140] {138 143} [file join $cases no_rearm_pulse.sch]
+} -returnCodes error -match glob -result {*no_rearm_pulse.sch: pass A lacks t_pulse, t_unblank}
+
+# LATE EVENT
+# The bench's pass D lines run on a drawn set_b, with pass A's delay from
+# set_b to the hit given as 0.4 ns. The first event at 100 ns sets the cell,
+# and the late one comes at 150 ns.
+
+proc late_lines {path} {
+    set lines {}
+    set inside 0
+    foreach line [control_lines $path] {
+        if {$line eq "* PASS D: EVENT 0.5 NS AFTER THE END OF THE DEAD TIME"} {
+            set inside 1
+        } elseif {$inside && [regexp {^(meas tran|let) } $line]} {
+            lappend lines $line
+            if {[string match "let late_event_to_hit_ns = *" $line]} {
+                return [join $lines \n]
+            }
+        }
+    }
+    error "$path: late event measure not found"
+}
+
+proc drawn_late {name set_b {source ""}} {
+    global bench work
+    if {$source eq ""} {
+        set source $bench
+    }
+    lassign [set_pulse_lines $source] parameters
+    set measure [late_lines $source]
+    set events {0 0 100 0 100.1 1 101 1 101.1 0 150 0 150.1 1 151 1 151.1 0 200 0}
+    set folder [file join $work late $name]
+    set output [run_deck $folder "* late event measure on drawn waveforms
+.param vdd=1.2
+.option num_threads=1
+$parameters
+.subckt cell vss
+vset set_b vss pwl([join [lmap {time level} $set_b { list ${time}n $level }]])
+.ends
+xdut 0 cell
+vbias vdd 0 1.2
+vevent event 0 pwl([join [lmap {time level} $events { list ${time}n $level }]])
+.control
+set set_to_hit = 0.4
+tran 0.01n 200n
+$measure
+print late_event_to_hit_ns
+.endc
+.end"]
+    return [format %.2f [figure $output late_event_to_hit_ns $folder]]
+}
+
+test pixel-late-plain {set_b falls 2 ns after the late event} -body {
+    drawn_late plain [list 0 1.2 {*}[low 101.5 103] {*}[low 152.0 154] 200 1.2]
+} -result 2.40
+
+test pixel-late-past-limit {set_b falls 3.65 ns after the late event} -body {
+    drawn_late past [list 0 1.2 {*}[low 101.5 103] {*}[low 153.65 156] 200 1.2]
+} -result 4.05
+
+test pixel-late-never {set_b does not fall after the late event} -body {
+    drawn_late never [list 0 1.2 {*}[low 101.5 103] 200 1.2]
+} -returnCodes error -match glob -result {no late_event_to_hit_ns in *}
+
+test pixel-late-no-measure {a bench without pass D} -body {
+    late_lines [file join $cases no_set_pulse.sch]
+} -returnCodes error -match glob -result {*no_set_pulse.sch: late event measure not found}
+
 # PLAIN RUN
 # The netlisted bench runs in ngspice alone on its own models and supply.
 
@@ -188,10 +345,10 @@ set plain_output [ngspice $plain [file join $netlists pixel.spice]]
 
 test pixel-plain-figures {every figure is printed} -body {
     lmap name {event_to_hit_ns dead_time_ns idle_current_ua reset_clears_hit event_in_reset_ignored
-        anode_drop_mv set_pulse_ns second_event_ignored afterpulse_dead_time_ns} {
+        anode_drop_mv set_pulse_ns second_event_ignored afterpulse_dead_time_ns late_event_to_hit_ns} {
         expr {[figure $plain_output $name $plain] ne ""}
     }
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test pixel-plain-supply {the run is at the block's 1.2 V} -body {
     regexp -line {^vdd_level\s+=\s+(\S+)} $plain_output -> level
