@@ -112,3 +112,29 @@ Second review
      - An event just after the re-arm gets a short dead time.
      - Fixed. An afterpulse during the re-arm pulse sets the latches when the pulse ends, after the timing node has been precharged for the pulse's length.
      - Own row ``spec:afterpulse_dead_time`` at every corner.
+
+Review of the built cell against the column
+-------------------------------------------
+
+Three cases of this review changed the cell. The note on the readout cell gives their figures per corner in its section Revision for the column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - failing case
+     - state
+     - covered by
+   * - 2
+     - The read driver charges ``data_b`` too slowly for row select to DataHit, and widening only its pfets lifts the low level through 15 leaking cells.
+     - Fixed on the schematic. All four read devices are 3.36 um wide and hang on their own copy of the hit, off the event path.
+     - Own rows ``spec:data_b_low`` and ``spec:data_b_high`` of the read bench at fs and sf, 125 C, 1.0 V. ``spec:row_to_datahit`` waits for the column bench.
+   * - 3
+     - The idle current is highest at fs, 125 C, where the short event-path pfets leak most.
+     - Fixed on the schematic. Mdp2, Mh1 and Mb1 are longer, and the rest of the event path is faster.
+     - Own row ``spec:idle_current_fs_hot`` at fs, 125 C, 1.0 and 1.4 V.
+   * - 5
+     - An event just after the anode falls through 0.1 ``vdd`` waits for the end of the re-arm pulse and is latched late.
+     - Fixed in the bench. The dead time ends when the re-arm pulse has ended as well.
+     - Own row ``spec:late_event_to_hit`` at every corner.

@@ -1,7 +1,7 @@
 Readout cell
 ============
 
-``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 69 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. ``readout_tile``, a 2 x 2 array of it, is clean in DRC and LVS in the sign-off run at commit 2a6eddd (``doc/layout.rst``). The schematic is drawn by ``xschem/draw/readout_cell.py`` from the device list ``xschem/draw/readout_cell.devices``, and ``make`` exports it as ``build/doc/readout_cell.svg``. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
+``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 71 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. ``readout_tile``, a 2 x 2 array of it, is clean in DRC and LVS in the sign-off run at commit 2a6eddd (``doc/layout.rst``). The schematic is drawn by ``xschem/draw/readout_cell.py`` from the device list ``xschem/draw/readout_cell.devices``, and ``make`` exports it as ``build/doc/readout_cell.svg``. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
 
 Ports
 -----
@@ -23,11 +23,11 @@ vdd, vss       inout      supply of 1.0 to 1.4 V
 Normal operation
 ----------------
 
-In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 4 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``. On the extracted cell this set pulse is 2.3 ns wide at ``tt``, 4.2 ns at ``ss_cold`` and 1.8 ns at ``ff_hot`` (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). On the schematic at ``tt`` the bench gives 1.48 ns, and the cell simulated alone after an ideal avalanche gives 1.46 ns (``make test``, same commit). The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
+In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 3 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``. On the extracted cell before the revision for the column (below) this set pulse was 2.3 ns wide at ``tt``, 4.2 ns at ``ss_cold`` and 1.8 ns at ``ff_hot`` (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). On the schematic at ``tt`` the bench gave 1.48 ns, and the cell simulated alone after an ideal avalanche gave 1.46 ns (``make test``, same commit). The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
 
 ``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (6.2 x 6.2 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
 
-The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to Mr4 drives the inverted hit onto ``data_b``, so an idle selected cell drives the line high and only nfet stacks leak.
+The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to Mr4 drives the inverted hit onto ``data_b``, so an idle selected cell drives the line high and only nfet stacks leak. The tristate takes its input from ``hit_read``, a copy of the hit that the inverter Mr5 and Mr6 makes from ``hit_b``, so that its large gates stay off the event path.
 
 Design choices
 --------------
@@ -36,13 +36,67 @@ Design choices
 * Over the 40-point crossing grid the extracted cell gives dead times of 37.7 to 58.6 ns (``doc/monoflop_study.rst``, section Crossing grid after extraction).
 * The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid (17.8 ns on the schematics of commit 932291b).
 * The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. With the first sizes (sink 6 um², pfets 4 um²) the dead-time spread was 7.0 % sigma over mean over 40 mismatch samples, from ``signoff sim signoff/readout_column.toml pixel --corner tt --schematic`` on the schematics of commit fc8af1f. The same command on the schematics of commit 14bcf8b, with the larger mirror, gave 3.4 %.
-* Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the three in the event path (Mdp2, Mh1, Mb1 at L = 0.5 um).
-* While ``reset`` is high the anode is held at ``vdd``, so a SPAD cannot fire then, and it is re-armed when ``reset`` falls. The anode comparator is blanked while the re-arm pulse lasts, so a SPAD that fires during the pulse sets the latches when the pulse ends, after the timing node has been precharged.
+* Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the three in the event path (Mdp2 at L = 0.8 um, Mh1 and Mb1 at L = 0.65 um).
+* While ``reset`` is high the anode is held at ``vdd``, so a SPAD cannot fire then, and it is re-armed when ``reset`` falls. The anode comparator is blanked while the re-arm pulse lasts, so a SPAD that fires during the pulse sets the latches when the pulse ends, after the timing node has been precharged. The dead time therefore ends only when that pulse has ended and the anode is below 0.1 ``vdd``.
+
+Revision for the column
+-----------------------
+
+The review of the built cell against the column found three faults in the cell itself: a read driver too weak for the column's ``data_b``, an idle current above 1 uA at fs, 125 C, and an event just after the re-arm that was latched late. Every figure in this section is from the schematic, with nominal passives and one thread. The revised cell is not drawn yet, so its extracted figures follow with its layout.
+
+Read path
+~~~~~~~~~
+
+The read devices Mr1 to Mr4 were 0.84 um wide. With 16 cells and 60 fF of wire on ``data_b``, ``data_b`` rose 5.50 ns after ``row_sel`` at ``ss_cold``, and at fs, 125 C, 1.0 V the pfets of 15 unselected cells without a hit lifted a low ``data_b`` to 116 mV. All four are now 3.36 um wide. The pfet stack then charges the line in 2.14 ns at ``ss_cold``, and the wider nfet stack holds the low level at 62 mV against the larger leakage.
+
+The read gates are now four times larger, and on ``hit`` they would slow the hit latch. They are therefore driven by ``hit_read``, a copy of the hit made from ``hit_b`` by the inverter Mr5 (pfet, W = 0.42 um, L = 1 um, off in idle) and Mr6 (nfet, W = 0.42 um, L = 0.15 um). These two devices are paid in every cell, but the event path does not see the read driver at all.
+
+The read bench ``benches/read.sch`` holds the selected cell, the cell of the row selected before it and the other 14 cells of the column as one instance with m = 14, all on one ``data_b`` with 60 fF. It prints the delay from ``row_sel`` to ``data_b`` for both edges, the low level while the selected cell reads a hit beside 15 cells without one, and the drop of the high level while it reads no hit beside 15 cells holding one. Own rows hold both levels to 100 mV, a tenth of the 1.0 V supply, at fs and sf, 125 C, 1.0 V. The delay is judged with the rest of the read path by the column's row select to DataHit row.
+
+Idle current
+~~~~~~~~~~~~
+
+At fs, 125 C the idle current was 1.20 uA at 1.0 V and 1.40 uA at 1.4 V. Nearly all of it was the off current of three pfets of the event path with ``vdd`` across them, Mdp2 (W = 1.5 um, L = 0.5 um), Mh1 and Mb1 (W = 1.26 um, L = 0.5 um), about 0.3 uA each at 1.0 V. In ngspice operating points of one lvt pfet with W = 1 um, going from L = 0.5 um to L = 0.65 um cuts the off current at fs, 125 C, 1.4 V by 2.3 times and the on current at ss, -40 C, 1.0 V by 1.5 times. At L = 0.8 um the two factors are 4.0 and 2.0.
+
+Mdp2 is now 2/0.8 um, and Mh1 and Mb1 are 1.68/0.65 um. The slower pull-ups are paid for elsewhere on the path. Mdp1 is 3 um wide, the set stack Ms4 to Ms6 is 2 um wide, and the slow inverter Mln has L = 3 um, which cuts its gate area on ``det`` by a quarter and shortens the set pulse. Mc8 and Mo1, both off in idle at L = 1 um, went from 0.84 to 0.42 um. The idle current at fs, 125 C is now 0.58 uA at 1.0 V and 0.67 uA at 1.4 V, and 0.29 uA at ``ff_hot``. Event to hit at ``ss_cold`` went from 2.08 to 2.18 ns. On the extracted cell before the revision it was 3.44 ns, so the layout must add no more wire to the event path than before.
+
+Event after the re-arm
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ended the dead time when the anode fell through 0.1 ``vdd``, but the re-arm pulse, which blanks the anode comparator, lasts about 3 ns longer at ``ss_cold``. An event 0.5 ns after the anode crossing set the latches late. With that end of the dead time the event took 4.30 ns to the hit at ``ss_cold``, 1.32 ns at ``tt`` and 1.53 ns at ``ff_hot_low`` (pass D below with the earlier end of the dead time, on the cell of commit 7c608ac, ``signoff sim signoff/readout_column.toml pixel --corner ss_cold,tt,ff_hot_low --schematic --samples 0``).
+
+The pulse must outlast the fall of the anode at every corner, and it also gives the timing node time to precharge before a new event can set ``busy``. We kept it and count the cell armed only once it can latch at full speed. The bench now ends the dead time at the later of the anode falling through 0.1 ``vdd`` and the re-arm pulse falling through ``vdd``/2, in the first event, the second event and the afterpulse alike. An event in the last nanoseconds of the pulse still avalanches and is latched as the pulse ends, inside the dead time as the bench counts it. On the cell of commit 7c608ac this lengthens the dead time at ``ss_cold`` from 39.7 to 42.8 ns.
+
+Pass D of the bench fires an event 0.5 ns after this end of the dead time. The hit of the first event is still latched, so pass D times the fall of ``set_b`` after the late event and adds pass A's delay from ``set_b`` to the hit. The own row ``late_event_to_hit`` holds it to 4 ns at every corner.
+
+Schematic figures
+~~~~~~~~~~~~~~~~~
+
+The table gives the revised cell at commit cfa722a. Each column comes from ``signoff sim signoff/readout_column.toml pixel --corner C --schematic --samples 0 --at vdd=V`` and the same command for ``read`` with ``--at temp=T`` added, at the corner's own supply and temperature. The last two columns are ``--corner fs_cold --at temp=125 --at vdd=1.0`` and ``--at vdd=1.4``.
+
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  fs 125 C    fs 125 C
+                                                                                                     1.0 V       1.4 V
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+event to hit (ns)                  1.21    2.18     1.75    1.63     1.49        0.90    1.22        1.54        1.11
+late event to hit (ns)             1.21    2.17     1.75    1.62     1.49        0.89    1.22        1.55        1.12
+dead time (ns)                     40.5    43.3     41.0    41.8     36.3        52.9    33.1        42.3        49.7
+afterpulse dead time (ns)          34.8    36.8     38.6    38.6     30.9        37.9    30.9        40.5        44.1
+idle current (uA)                  0.007   0.004    0.020   0.002    0.021       0.294   0.245       0.583       0.666
+set pulse (ns)                     1.61    2.69     2.96    1.73     2.64        1.27    1.87        2.03        1.42
+anode drop (mV)                    0.7     0.3      1.9     0.1      15.1        6.0     8.6         1.0         0.7
+``data_b`` rise (ns)               0.88    2.14     1.48    1.02     1.47        0.50    0.71        0.62        0.49
+``data_b`` fall (ns)               0.21    0.45     0.49    0.45     0.30        0.16    0.29        0.55        0.22
+``data_b`` low level (mV)          0.1     0.0      1.7     0.1      0.6         21.4    27.4        62.2        41.5
+``data_b`` high level drop (mV)    0.0     0.0      0.1     0.0      0.4         0.5     0.4         0.1         0.0
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+
+The second event, the event before ``reset`` falls and the event during ``reset`` leave no hit and no second dead time at every column. Without the wire of the layout the schematic gives the timing node less capacitance, so its dead times are shorter than the extracted ones. The afterpulse dead time at ``sf_hot_low`` and ``ff_hot_low`` is below 32.5 ns on the schematic, as it was before the revision with the same bench (30.7 and 31.3 ns, cell of commit 7c608ac). After extraction the cell before the revision gave 37.7 and 37.1 ns there.
 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/readout_column.toml`` at commit 2a6eddd, run by ``.ci/run`` in a clean clone (verdict SIGNOFF OPEN, with only the column rows open). The run at commit 932291b gave the same figures to the digits shown. Every figure is from the extracted layout with R and C parasitics, one ``readout_cell`` on one ``bias_mirror``. The idle current row applies at ``ff_hot`` only.
+The figures below are of the cell before the revision for the column. They come from ``signoff run signoff/readout_column.toml`` at commit 2a6eddd, run by ``.ci/run`` in a clean clone (verdict SIGNOFF OPEN, with only the column rows open). The run at commit 932291b gave the same figures to the digits shown. Every figure is from the extracted layout with R and C parasitics, one ``readout_cell`` on one ``bias_mirror``. The idle current row applies at ``ff_hot`` only.
 
 =================================  ======  =======  ======  =======  ==========  ======  ==========
 figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
