@@ -136,5 +136,5 @@ Three cases of this review changed the cell. The note on the readout cell gives 
      - Own row ``spec:idle_current_fs_hot`` at fs, 125 C, 1.0 and 1.4 V.
    * - 5
      - An event just after the anode falls through 0.1 ``vdd`` waits for the end of the re-arm pulse and is latched late.
-     - Fixed in the bench. The dead time ends when the re-arm pulse has ended as well.
+     - The cell counts as armed only once it latches at full speed. The pixel bench ends the dead time when the re-arm pulse, which blanks the anode comparator, has ended as well, and the circuit is unchanged.
      - Own row ``spec:late_event_to_hit`` at every corner.
