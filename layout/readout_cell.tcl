@@ -193,10 +193,10 @@ proc readout_cell::generate {netlist edgesfile} {
     # comparator loads Mc3 and Mc4 keep the three 1 um fingers of the
     # signed-off layout.
     set floorplan {
-        {p {XMr1 XMr2 XMh1 XMh2 XMh5 XMh6 XMb1 XMb2 XMb5 XMb6 XMb7 {XMa1 2} {XMa2 2}}
-         n {XMr4 XMr3 XMor1 XMh3 XMh4 XMh8 XMh7 XMb3 XMb4 XMb10 XMb9 XMb8 XMa3 XMa4}}
-        {n {XMrea XMcn XMhd XMrn XMln XMdn1 XMdn2 XMs6 XMs5 XMs4 XMc9 XMc11}
-         p {XMcp {XMinh 4} {XMdp1 2} XMdp2 XMlp XMrp XMs1 XMs2 XMs3 XMc8 XMc10}}
+        {p {{XMr1 3} {XMr2 3} {XMh1 2} XMh2 XMh5 XMh6 {XMb1 2} XMb2 XMb5 XMb6 XMb7 {XMa1 2} {XMa2 2}}
+         n {{XMr4 4} {XMr3 4} XMr6 XMor1 XMh3 XMh4 XMh8 XMh7 XMb3 XMb4 XMb10 XMb9 XMb8 XMa3 XMa4}}
+        {n {XMrea XMcn XMhd XMrn XMln XMdn1 XMdn2 {XMs6 2} {XMs5 2} {XMs4 2} XMc9 XMc11}
+         p {XMcp {XMinh 4} {XMdp1 2} {XMdp2 2} XMlp XMrp XMs1 XMs2 XMs3 XMc8 XMc10 XMr5}}
         {p {XMo1 XMo3 XMo5 XMo6 XMc7 {XMc3 3} {XMc4 3} XMt1 XMt2}
          n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4}}
     }
@@ -231,7 +231,9 @@ proc readout_cell::generate {netlist edgesfile} {
     set tracks [column_tracks $edges $height $rails]
 
     # ROW SELECT
-    lassign [lindex [find_pins $pins XMr3] 0] selectx selecty
+    # Folded, Mr3 has gate contacts on both levels of its row, and row_sel
+    # lands from the lowest, next to the p row.
+    lassign [lindex [lsort -real -index 1 [find_pins $pins XMr3]] 0] selectx selecty
     lassign [lindex [find_pins $pins XMr2] 0] inversex inversey
     set down [expr {$selecty < $inversey ? -1 : 1}]
     set selecty [kaklet::landing row_sel $selectx $selecty $down]

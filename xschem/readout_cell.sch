@@ -1251,7 +1251,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2770 1720 0 0 {name=Mr1
-W=3.36
+W=3.78
 L=0.35
 nf=1
 mult=1
@@ -1264,7 +1264,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2810 1820 0 1 {name=Mr2
-W=3.36
+W=3.78
 L=0.35
 nf=1
 mult=1
