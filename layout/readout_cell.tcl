@@ -298,7 +298,7 @@ proc readout_cell::generate {netlist edgesfile} {
     # PROBE LABELS
     # A plain label names an internal net for probing in the extracted netlist
     # without making it a port.
-    foreach net {hit set_b busy ramp} {
+    foreach net {hit set_b busy ramp rearm} {
         kaklet::route_label $net
     }
 
