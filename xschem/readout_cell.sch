@@ -965,7 +965,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3130 980 0 0 {name=Mo3
 W=0.42
-L=2
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -990,7 +990,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3470 880 0 0 {name=Mo5
-W=1.26
+W=2.52
 L=1
 nf=1
 mult=1
@@ -1029,7 +1029,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3670 1080 0 0 {name=Mo8
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1

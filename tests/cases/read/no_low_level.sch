@@ -109,7 +109,7 @@ C {devices/code_shown.sym} 600 -660 0 0 {name=control only_toplevel=true value="
 .csparam t_stop = t_stop
 .option method=gear
 .control
-tran 0.05n $&t_stop
+tran 0.1n $&t_stop
 meas tran vdd_level avg v(vdd) from=1n to=\{t_reset1-5n\}
 
 * rising data_b
