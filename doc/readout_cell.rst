@@ -42,57 +42,45 @@ Design choices
 Revision for the column
 -----------------------
 
-The review of the built cell against the column found three faults in the cell itself: a read driver too weak for the column's ``data_b``, an idle current above 1 uA at fs, 125 C, and an event just after the re-arm that was latched late. Every figure in this section is from the schematic, with nominal passives and one thread. The revised cell is not drawn yet, so its extracted figures follow with its layout.
+The review of the built cell against the column found three faults in the cell itself: a read driver too weak for the column's ``data_b``, an idle current above 1 uA at fs, 125 C, and an event just after the re-arm that was latched late. The figures of this section come from the schematic (nominal passives, one thread) and from the extracted layout of the revised cell, as each table says.
 
 Read path
 ~~~~~~~~~
 
-The read devices Mr1 to Mr4 were 0.84 um wide. With 16 cells and 60 fF of wire on ``data_b``, ``data_b`` rose 5.50 ns after ``row_sel`` at ``ss_cold``, and at fs, 125 C, 1.0 V the pfets of 15 unselected cells without a hit lifted a low ``data_b`` to 116 mV. All four are now 3.36 um wide. The pfet stack then charges the line in 2.14 ns at ``ss_cold``, and the wider nfet stack holds the low level at 62 mV against the larger leakage.
+The read devices Mr1 to Mr4 were 0.84 um wide. With 16 cells and 60 fF of wire on ``data_b``, ``data_b`` rose 5.50 ns after ``row_sel`` at ``ss_cold``, and at fs, 125 C, 1.0 V the pfets of 15 unselected cells without a hit lifted a low ``data_b`` to 116 mV (schematic, cell of commit 7c608ac, read bench of commit cfa722a). The pfets Mr1 and Mr2 are now 3.78 um wide and the nfets Mr3 and Mr4 3.36 um. The pfet stack then charges the line in @RISE@ ns at ``ss_cold``, and the wider nfet stack holds the low level at @LOW@ mV against the larger leakage. The pfets are drawn as three fingers of 1.26 um, the width that keeps the first p row of the layout at its height.
 
-The read gates are now four times larger, and on ``hit`` they would slow the hit latch. They are therefore driven by ``hit_read``, a copy of the hit made from ``hit_b`` by the inverter Mr5 (pfet, W = 0.42 um, L = 1 um, off in idle) and Mr6 (nfet, W = 0.42 um, L = 0.15 um). These two devices are paid in every cell, but the event path does not see the read driver at all.
+The read gates are now four to four and a half times larger, and on ``hit`` they would slow the hit latch. They are therefore driven by ``hit_read``, a copy of the hit made from ``hit_b`` by the inverter Mr5 (pfet, W = 0.42 um, L = 1 um, off in idle) and Mr6 (nfet, W = 0.42 um, L = 0.15 um). These two devices are paid in every cell, but the event path does not see the read driver at all.
 
 The read bench ``benches/read.sch`` holds the selected cell, the cell of the row selected before it and the other 14 cells of the column as one instance with m = 14, all on one ``data_b`` with 60 fF. It prints the delay from ``row_sel`` to ``data_b`` for both edges, the low level while the selected cell reads a hit beside 15 cells without one, and the drop of the high level while it reads no hit beside 15 cells holding one. Own rows hold both levels to 100 mV, a tenth of the 1.0 V supply, at fs and sf, 125 C, 1.0 V. The delay is judged with the rest of the read path by the column's row select to DataHit row.
+
+On the extracted cell each copy brings its own ``data_b`` track, about 13.5 fF, so with 16 cells the line carries about 215 fF of track besides the 60 fF that the bench adds. The extracted rise is therefore slower than the schematic one (table below), and the 60 fF assumed for the column's metal 2 is low next to the tracks of the extracted cell.
 
 Idle current
 ~~~~~~~~~~~~
 
-At fs, 125 C the idle current was 1.20 uA at 1.0 V and 1.40 uA at 1.4 V. Nearly all of it was the off current of three pfets of the event path with ``vdd`` across them, Mdp2 (W = 1.5 um, L = 0.5 um), Mh1 and Mb1 (W = 1.26 um, L = 0.5 um), about 0.3 uA each at 1.0 V. In ngspice operating points of one lvt pfet with W = 1 um, going from L = 0.5 um to L = 0.65 um cuts the off current at fs, 125 C, 1.4 V by 2.3 times and the on current at ss, -40 C, 1.0 V by 1.5 times. At L = 0.8 um the two factors are 4.0 and 2.0.
+At fs, 125 C the idle current was 1.20 uA at 1.0 V and 1.40 uA at 1.4 V (schematic, cell of commit 7c608ac). Nearly all of it was the off current of three pfets of the event path with ``vdd`` across them, Mdp2 (W = 1.5 um, L = 0.5 um), Mh1 and Mb1 (W = 1.26 um, L = 0.5 um), about 0.3 uA each at 1.0 V. In ngspice operating points of one lvt pfet with W = 1 um, going from L = 0.5 um to L = 0.65 um cuts the off current at fs, 125 C, 1.4 V by 2.3 times and the on current at ss, -40 C, 1.0 V by 1.5 times. At L = 0.8 um the two factors are 4.0 and 2.0.
 
-Mdp2 is now 2/0.8 um, and Mh1 and Mb1 are 1.68/0.65 um. The slower pull-ups are paid for elsewhere on the path. Mdp1 is 3 um wide, the set stack Ms4 to Ms6 is 2 um wide, and the slow inverter Mln has L = 3 um, which cuts its gate area on ``det`` by a quarter and shortens the set pulse. Mc8 and Mo1, both off in idle at L = 1 um, went from 0.84 to 0.42 um. The idle current at fs, 125 C is now 0.58 uA at 1.0 V and 0.67 uA at 1.4 V, and 0.29 uA at ``ff_hot``. Event to hit at ``ss_cold`` went from 2.08 to 2.18 ns. On the extracted cell before the revision it was 3.44 ns, so the layout must add no more wire to the event path than before.
+Mdp2 is now 2/0.8 um, and Mh1 and Mb1 are 1.68/0.65 um. The slower pull-ups are paid for elsewhere on the path. Mdp1 is 3 um wide, the set stack Ms4 to Ms6 is 2 um wide, and the slow inverter Mln has L = 3 um, which cuts its gate area on ``det`` by a quarter and shortens the set pulse. Mc8 and Mo1, both off in idle at L = 1 um, went from 0.84 to 0.42 um.
 
 Event after the re-arm
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The bench ended the dead time when the anode fell through 0.1 ``vdd``, but the re-arm pulse, which blanks the anode comparator, lasts about 3 ns longer at ``ss_cold``. An event 0.5 ns after the anode crossing set the latches late. With that end of the dead time the event took 4.30 ns to the hit at ``ss_cold``, 1.32 ns at ``tt`` and 1.53 ns at ``ff_hot_low`` (pass D below with the earlier end of the dead time, on the cell of commit 7c608ac, ``signoff sim signoff/readout_column.toml pixel --corner ss_cold,tt,ff_hot_low --schematic --samples 0``).
+The bench ended the dead time when the anode fell through 0.1 ``vdd``, but the re-arm pulse, which blanks the anode comparator, lasts about 3 ns longer at ``ss_cold``. An event 0.5 ns after the anode crossing set the latches late. With that end of the dead time the event took 4.30 ns to the hit at ``ss_cold``, 1.32 ns at ``tt`` and 1.53 ns at ``ff_hot_low`` (pass D below with the earlier end of the dead time, on the schematic of commit 7c608ac, ``signoff sim signoff/readout_column.toml pixel --corner ss_cold,tt,ff_hot_low --schematic --samples 0``).
 
-The pulse must outlast the fall of the anode at every corner, and it also gives the timing node time to precharge before a new event can set ``busy``. We kept it and count the cell armed only once it can latch at full speed. The bench now ends the dead time at the later of the anode falling through 0.1 ``vdd`` and the re-arm pulse falling through ``vdd``/2, in the first event, the second event and the afterpulse alike. An event in the last nanoseconds of the pulse still avalanches and is latched as the pulse ends, inside the dead time as the bench counts it. On the cell of commit 7c608ac this lengthens the dead time at ``ss_cold`` from 39.7 to 42.8 ns.
+The pulse must outlast the fall of the anode at every corner, and it also gives the timing node time to precharge before a new event can set ``busy``. We kept it and count the cell armed only once it can latch at full speed. The bench now ends the dead time at the later of the anode falling through 0.1 ``vdd`` and the re-arm pulse falling through ``vdd``/2, in the first event, the second event and the afterpulse alike. An event in the last nanoseconds of the pulse still avalanches and is latched as the pulse ends, inside the dead time as the bench counts it. On the schematic of commit 7c608ac this lengthens the dead time at ``ss_cold`` from 39.7 to 42.8 ns.
 
 Pass D of the bench fires an event 0.5 ns after this end of the dead time. The hit of the first event is still latched, so pass D times the fall of ``set_b`` after the late event and adds pass A's delay from ``set_b`` to the hit. The own row ``late_event_to_hit`` holds it to 4 ns at every corner.
 
-Schematic figures
-~~~~~~~~~~~~~~~~~
+Layout
+~~~~~~
 
-The table gives the revised cell at commit cfa722a. Each column comes from ``signoff sim signoff/readout_column.toml pixel --corner C --schematic --samples 0 --at vdd=V`` and the same command for ``read`` with ``--at temp=T`` added, at the corner's own supply and temperature. The last two columns are ``--corner fs_cold --at temp=125 --at vdd=1.0`` and ``--at vdd=1.4``.
+The revised cell keeps the 25 x 20 um outline and its edges file. The floorplan folds Mr1 and Mr2 into three fingers, Mr3 and Mr4 into four, Mh1, Mb1, Mdp2 and Ms4 to Ms6 into two, and places Mr5 at the end of the second p row and Mr6 in the first n row. Folded, Mr3 has gate contacts on both contact levels of its row, and ``row_sel`` lands from the lower one, where the edges file has its track. The layout labels ``rearm`` for probing, because the pixel bench now reads it.
 
-=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
-figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  fs 125 C    fs 125 C
-                                                                                                     1.0 V       1.4 V
-=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
-event to hit (ns)                  1.21    2.18     1.75    1.63     1.49        0.90    1.22        1.54        1.11
-late event to hit (ns)             1.21    2.17     1.75    1.62     1.49        0.89    1.22        1.55        1.12
-dead time (ns)                     40.5    43.3     41.0    41.8     36.3        52.9    33.1        42.3        49.7
-afterpulse dead time (ns)          34.8    36.8     38.6    38.6     30.9        37.9    30.9        40.5        44.1
-idle current (uA)                  0.007   0.004    0.020   0.002    0.021       0.294   0.245       0.583       0.666
-set pulse (ns)                     1.61    2.69     2.96    1.73     2.64        1.27    1.87        2.03        1.42
-anode drop (mV)                    0.7     0.3      1.9     0.1      15.1        6.0     8.6         1.0         0.7
-``data_b`` rise (ns)               0.88    2.14     1.48    1.02     1.47        0.50    0.71        0.62        0.49
-``data_b`` fall (ns)               0.21    0.45     0.49    0.45     0.30        0.16    0.29        0.55        0.22
-``data_b`` low level (mV)          0.1     0.0      1.7     0.1      0.6         21.4    27.4        62.2        41.5
-``data_b`` high level drop (mV)    0.0     0.0      0.1     0.0      0.4         0.5     0.4         0.1         0.0
-=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+On the first extraction the longer ``rearm`` wire and the wider Mdp1 slowed the rise of the re-arm pulse so much that at ``ss_cold`` the anode stopped at 0.17 V when the pulse ended. The pull-up of the pulse is now stronger, Mo5 at W = 2.52 um (L = 1 um, off in idle) and Mo8 at W = 1 um, and the delay inverter Mo3 has L = 1.5 um instead of 2 um, which keeps the pulse near its former length at ``ss_cold``.
 
-The second event, the event before ``reset`` falls and the event during ``reset`` leave no hit and no second dead time at every column. Without the wire of the layout the schematic gives the timing node less capacitance, so its dead times are shorter than the extracted ones. The afterpulse dead time at ``sf_hot_low`` and ``ff_hot_low`` is below 32.5 ns on the schematic, as it was before the revision with the same bench (30.7 and 31.3 ns, cell of commit 7c608ac). After extraction the cell before the revision gave 37.7 and 37.1 ns there.
+``signoff run signoff/readout_column.toml --only drc,lvs -j 2`` passed full DRC and LVS of ``readout_cell``, ``bias_mirror``, ``readout_tile`` and ``row_decoder`` at commit @LAYOUTCOMMIT@, and ``make enclosure`` passed both methods on the cell and on the tile.
 
+@TABLES@
 Figures
 -------
 
