@@ -128,11 +128,11 @@ Three cases of this review changed the cell. The note on the readout cell gives 
      - covered by
    * - 2
      - The read driver charges ``data_b`` too slowly for row select to DataHit, and widening only its pfets lifts the low level through 15 leaking cells.
-     - Fixed on the schematic. All four read devices are 3.36 um wide and hang on their own copy of the hit, off the event path.
+     - Fixed in the cell. The read pfets are 3.78 um and the read nfets 3.36 um wide, and they hang on their own copy of the hit, off the event path. The decoder sizing does not yet meet its 2 ns with the larger gates on the row lines.
      - Own rows ``spec:data_b_low`` and ``spec:data_b_high`` of the read bench at fs and sf, 125 C, 1.0 V. ``spec:row_to_datahit`` waits for the column bench.
    * - 3
      - The idle current is highest at fs, 125 C, where the short event-path pfets leak most.
-     - Fixed on the schematic. Mdp2, Mh1 and Mb1 are longer, and the rest of the event path is faster.
+     - Fixed in the cell. Mdp2, Mh1 and Mb1 are longer, and the rest of the event path is faster. After extraction the idle current at fs, 125 C is 0.83 uA at 1.0 V and 0.93 uA at 1.4 V.
      - Own row ``spec:idle_current_fs_hot`` at fs, 125 C, 1.0 and 1.4 V.
    * - 5
      - An event just after the anode falls through 0.1 ``vdd`` waits for the end of the re-arm pulse and is latched late.

@@ -47,7 +47,7 @@ The review of the built cell against the column found three faults in the cell i
 Read path
 ~~~~~~~~~
 
-The read devices Mr1 to Mr4 were 0.84 um wide. With 16 cells and 60 fF of wire on ``data_b``, ``data_b`` rose 5.50 ns after ``row_sel`` at ``ss_cold``, and at fs, 125 C, 1.0 V the pfets of 15 unselected cells without a hit lifted a low ``data_b`` to 116 mV (schematic, cell of commit 7c608ac, read bench of commit cfa722a). The pfets Mr1 and Mr2 are now 3.78 um wide and the nfets Mr3 and Mr4 3.36 um. The pfet stack then charges the line in @RISE@ ns at ``ss_cold``, and the wider nfet stack holds the low level at @LOW@ mV against the larger leakage. The pfets are drawn as three fingers of 1.26 um, the width that keeps the first p row of the layout at its height.
+The read devices Mr1 to Mr4 were 0.84 um wide. With 16 cells and 60 fF of wire on ``data_b``, ``data_b`` rose 5.50 ns after ``row_sel`` at ``ss_cold``, and at fs, 125 C, 1.0 V the pfets of 15 unselected cells without a hit lifted a low ``data_b`` to 116 mV (schematic, cell of commit 7c608ac, read bench of commit cfa722a). The pfets Mr1 and Mr2 are now 3.78 um wide and the nfets Mr3 and Mr4 3.36 um. On the schematic of commit 52888ee the pfet stack then charges the line in 1.94 ns at ``ss_cold``, and the wider nfet stack holds the low level at 67 mV at fs, 125 C, 1.0 V against the larger leakage. The pfets are drawn as three fingers of 1.26 um, the width that keeps the first p row of the layout at its height.
 
 The read gates are now four to four and a half times larger, and on ``hit`` they would slow the hit latch. They are therefore driven by ``hit_read``, a copy of the hit made from ``hit_b`` by the inverter Mr5 (pfet, W = 0.42 um, L = 1 um, off in idle) and Mr6 (nfet, W = 0.42 um, L = 0.15 um). These two devices are paid in every cell, but the event path does not see the read driver at all.
 
@@ -60,7 +60,9 @@ Idle current
 
 At fs, 125 C the idle current was 1.20 uA at 1.0 V and 1.40 uA at 1.4 V (schematic, cell of commit 7c608ac). Nearly all of it was the off current of three pfets of the event path with ``vdd`` across them, Mdp2 (W = 1.5 um, L = 0.5 um), Mh1 and Mb1 (W = 1.26 um, L = 0.5 um), about 0.3 uA each at 1.0 V. In ngspice operating points of one lvt pfet with W = 1 um, going from L = 0.5 um to L = 0.65 um cuts the off current at fs, 125 C, 1.4 V by 2.3 times and the on current at ss, -40 C, 1.0 V by 1.5 times. At L = 0.8 um the two factors are 4.0 and 2.0.
 
-Mdp2 is now 2/0.8 um, and Mh1 and Mb1 are 1.68/0.65 um. The slower pull-ups are paid for elsewhere on the path. Mdp1 is 3 um wide, the set stack Ms4 to Ms6 is 2 um wide, and the slow inverter Mln has L = 3 um, which cuts its gate area on ``det`` by a quarter and shortens the set pulse. Mc8 and Mo1, both off in idle at L = 1 um, went from 0.84 to 0.42 um.
+Mdp2 is now 2.52/1 um, Mh1 1.68/0.65 um and Mb1 1.68/0.8 um. The slower pull-ups are paid for elsewhere on the path. Mdp1 is 3 um wide, the set stack Ms4 to Ms6 is 2 um wide, and the slow inverter Mln has L = 3 um, which cuts its gate area on ``det`` by a quarter and shortens the set pulse. Mc8 and Mo1, both off in idle at L = 1 um, went from 0.84 to 0.42 um.
+
+The layout folds these pfets into fingers of 0.84 to 1.26 um, and a narrow finger of the lvt pfet leaks more per um than a wide device. At fs, 125 C, 1.4 V a 0.84 um finger at L = 0.65 um leaks 156 nA per um, and a single 1.68 um device 99 nA per um (ngspice operating points). The schematic draws each device as one, so it reads low. With Mdp2 at 2/0.8 um and Mb1 at 1.68/0.65 um the first layout drew 1.11 uA there after extraction, against 0.67 uA on the schematic, and Mdp2 and Mb1 were lengthened to the sizes above.
 
 Event after the re-arm
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -78,9 +80,60 @@ The revised cell keeps the 25 x 20 um outline and its edges file. The floorplan 
 
 On the first extraction the longer ``rearm`` wire and the wider Mdp1 slowed the rise of the re-arm pulse so much that at ``ss_cold`` the anode stopped at 0.17 V when the pulse ended. The pull-up of the pulse is now stronger, Mo5 at W = 2.52 um (L = 1 um, off in idle) and Mo8 at W = 1 um, and the delay inverter Mo3 has L = 1.5 um instead of 2 um, which keeps the pulse near its former length at ``ss_cold``.
 
-``signoff run signoff/readout_column.toml --only drc,lvs -j 2`` passed full DRC and LVS of ``readout_cell``, ``bias_mirror``, ``readout_tile`` and ``row_decoder`` at commit @LAYOUTCOMMIT@, and ``make enclosure`` passed both methods on the cell and on the tile.
+``signoff run signoff/readout_column.toml --only drc,lvs -j 2`` passed full DRC and LVS of ``readout_cell``, ``bias_mirror``, ``readout_tile`` and ``row_decoder`` at commit 6a6962a, and ``make enclosure`` passed both methods on the cell and on the tile at commit 58a22f5.
 
-@TABLES@
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The table gives the extracted cell at commit 6a6962a, one ``readout_cell`` on one extracted ``bias_mirror``. Each column comes from ``signoff sim signoff/readout_column.toml pixel --corner C --samples 0 --at temp=T --at vdd=V`` at the corner's own temperature and supply, and the last two from ``--corner fs_cold --at temp=125``. The re-arm pulse is the time ``rearm`` spends above ``vdd``/2 at the end of the first dead time.
+
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  fs 125 C    fs 125 C
+                                                                                                     1.0 V       1.4 V
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+event to hit (ns)                  1.83    3.68     2.78    2.65     2.33        1.32    1.87        2.35        1.60
+late event to hit (ns)             1.81    3.61     2.76    2.62     2.30        1.31    1.85        2.33        1.60
+dead time (ns)                     48.0    62.8     51.5    54.3     46.8        60.5    41.7        50.7        54.7
+afterpulse dead time (ns)          45.9    61.8     51.5    52.4     44.1        48.4    39.9        48.8        50.7
+idle current (uA)                  0.005   0.138    0.030   0.010    0.027       0.408   0.344       0.827       0.933
+set pulse (ns)                     2.68    4.76     5.00    2.91     4.43        2.02    3.04        3.32        2.23
+re-arm pulse (ns)                  3.4     9.7      6.6     5.1      5.6         1.9     3.7         5.0         2.3
+anode drop (mV)                    1.0     0.6      2.1     0.2      16.1        6.5     9.1         1.1         0.8
+``data_b`` rise (ns)                                                                                 1.74
+``data_b`` fall (ns)                                                                                 1.49
+``data_b`` low level (mV)                                                                            22.3
+``data_b`` high level drop (mV)                                                                      0.0
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+
+The flags of the second event, the event before ``reset`` falls and the event during ``reset`` are 1 in every column. Every pixel row holds, the idle current at fs, 125 C with 7 % margin at 1.4 V. The dead time at ``ss_cold`` is 12.5 ns longer than before the revision. About 3 ns come from counting the re-arm pulse, about 4 ns from the longer pulse, and about 5 ns from Mb1 at L = 0.8 um, which raises ``busy`` more slowly and so releases the timing node later.
+
+The read bench on the extracted cell gave a low level of 22.3 mV and a high level drop of 0.02 mV at fs, 125 C, 1.0 V (``signoff sim signoff/readout_column.toml read --corner fs_cold --samples 0 --at temp=125 --at vdd=1.0`` at commit 6a6962a). At commit 52888ee, with the same read path, ``data_b`` rose 4.38 ns after ``row_sel`` at ``ss_cold``, 1.84 ns at ``tt`` and 3.00 ns at ``sf_hot_low``, where the high level dropped by 5.5 mV. These rises carry the tracks of 16 extracted cells besides the bench's 60 fF.
+
+Schematic figures of the first sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below is of the schematic at commit cfa722a, before the layout changed the sizes of Mr1, Mr2, Mdp2, Mb1, Mo3, Mo5 and Mo8. Each column comes from ``signoff sim signoff/readout_column.toml pixel --corner C --schematic --samples 0 --at vdd=V`` and the same command for ``read`` with ``--at temp=T`` added. The last two columns are ``--corner fs_cold --at temp=125 --at vdd=1.0`` and ``--at vdd=1.4``.
+
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  fs 125 C    fs 125 C
+                                                                                                     1.0 V       1.4 V
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+event to hit (ns)                  1.21    2.18     1.75    1.63     1.49        0.90    1.22        1.54        1.11
+late event to hit (ns)             1.21    2.17     1.75    1.62     1.49        0.89    1.22        1.55        1.12
+dead time (ns)                     40.5    43.3     41.0    41.8     36.3        52.9    33.1        42.3        49.7
+afterpulse dead time (ns)          34.8    36.8     38.6    38.6     30.9        37.9    30.9        40.5        44.1
+idle current (uA)                  0.007   0.004    0.020   0.002    0.021       0.294   0.245       0.583       0.666
+set pulse (ns)                     1.61    2.69     2.95    1.73     2.64        1.27    1.87        2.03        1.42
+re-arm pulse (ns)                  2.4     5.9      5.1     4.0      4.0         1.4     3.1         4.4         2.0
+anode drop (mV)                    0.7     0.3      1.9     0.1      15.1        6.0     8.6         1.0         0.7
+``data_b`` rise (ns)               0.88    2.14     1.48    1.02     1.47        0.50    0.71        0.62        0.49
+``data_b`` fall (ns)               0.21    0.45     0.49    0.45     0.30        0.16    0.29        0.55        0.22
+``data_b`` low level (mV)          0.1     0.0      1.7     0.1      0.6         21.4    27.4        62.2        41.5
+``data_b`` high level drop (mV)     0.0    0.0      0.1      0.0     0.4         0.5     0.4         0.0         0.0
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+
+Without the wire of the layout the schematic gives the timing node less capacitance, so its dead times are shorter than the extracted ones. The afterpulse dead time at ``sf_hot_low`` and ``ff_hot_low`` is below 32.5 ns on the schematic, as it was before the revision with the same bench (30.7 and 31.3 ns, cell of commit 7c608ac).
+
 Figures
 -------
 
