@@ -12,7 +12,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 CELLS   := readout_cell bias_mirror readout_tile row_decoder hitor_keeper column_mux
 # Cells drawn as schematics whose layout is not generated yet
 SHEETS  := readout_column bias_column vref_divider
-BENCHES := pixel column idle
+BENCHES := pixel read column idle
 MODELS  := spad_model
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(SHEETS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice) $(MODELS:%=$(BUILD)/netlist/%.spice)
@@ -43,6 +43,9 @@ $(BUILD)/netlist/pixel.spice: benches/pixel.sch benches/spad_model.sch benches/s
 $(BUILD)/netlist/column.spice $(BUILD)/netlist/idle.spice: $(BUILD)/netlist/%.spice: benches/%.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(@D) -N $*.spice $<
+$(BUILD)/netlist/read.spice: benches/read.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N read.spice $<
 	@test -s $@
 
 # The monoflop study includes this netlist, so the pixel bench and the study
