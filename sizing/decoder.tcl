@@ -5,9 +5,11 @@ namespace eval decoder {
     variable agreement 1.4            ;# predicted against simulated, either way
     variable compared tt              ;# corner of that comparison
     variable fanouts {2 2.25 2.5 2.75 3 3.25 3.5 3.75 4 4.5 5 5.5 6}
-    variable pin 20e-15               ;# input capacitance of one address pin
+    variable pin 30e-15               ;# input capacitance of one address pin
     variable minimum 0.42             ;# narrowest device drawn
-    variable grid 0.01
+    # Widths are rounded up to 40 nm, so that the layout can fold any of them
+    # into up to eight equal fingers on the 5 nm grid.
+    variable grid 0.04
     variable nlength 0.15
     variable plength 0.35
     variable diffusion 0.29

@@ -9,11 +9,11 @@ set ::sizes::precharge_charge_ns 56.82
 
 # section decoder
 set ::sizes::decoder {
-    drive_s {wn 2.65 wp 5.24}
-    row_nand {wn 5.86 wp 5.52}
-    predecode_inv {wn 12.93 wp 25.61}
-    predecode_nand {wn 7.40 wp 6.97}
-    address_true {wn 3.43 wp 6.78}
-    address_comp {wn 4.67 wp 9.25}
+    drive_s {wn 3.64 wp 7.20}
+    row_nand {wn 8.68 wp 8.16}
+    predecode_inv {wn 15.56 wp 30.76}
+    predecode_nand {wn 8.92 wp 8.40}
+    address_true {wn 4.16 wp 8.20}
+    address_comp {wn 5.64 wp 11.16}
 }
-set ::sizes::decoder_predicted_ns 1.899
+set ::sizes::decoder_predicted_ns 1.896

@@ -479,7 +479,7 @@ test decoder-budget {a decoder slower than its share fails} -body {
 test decoder-pin {a decoder whose address pin is loaded too much fails} -body {
     set f [corner_figures 1.0]
     decoder::choose [dict create slow $f] [dict create slow [corner_lines $f]] {1.2}
-} -returnCodes error -result {no fan-out keeps an address input within 20 fF}
+} -returnCodes error -result {no fan-out keeps an address input within 30 fF}
 
 # The delay scales with one over the currents and the sizes do not, so a
 # corner can be put just past the share.

@@ -7,7 +7,7 @@ END_MARK = "spad_study_end"
 
 FIGURES = ("event_to_hit_ns", "dead_time_ns", "idle_current_ua", "reset_clears_hit",
            "event_in_reset_ignored", "anode_drop_mv", "set_pulse_ns", "second_event_ignored",
-           "afterpulse_dead_time_ns")
+           "afterpulse_dead_time_ns", "late_event_to_hit_ns")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

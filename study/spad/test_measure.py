@@ -20,6 +20,7 @@ anode_drop_mv = 2.8870000000e-01
 set_pulse_ns = 2.5043000000e+00
 second_event_ignored = 1.0000000000e+00
 afterpulse_dead_time_ns = 3.3430400000e+01
+late_event_to_hit_ns = 2.0611000000e+00
 spad_study_end
 """
 
