@@ -117,7 +117,7 @@ On commit 14c73f4, before the ``hitor_keeper`` with the larger sense inverter wa
 
 Every cell gave the same all-hit dead time to 0.01 ns at each corner. At ``ss_cold`` and ``fs_cold`` no cell re-armed within the 90 ns before the second reset, so the bench printed 89.95 ns for each. A single cell on its own ``bias_mirror`` has a dead time of 38.4 to 58.4 ns over the same corners after extraction (Readout cell, Figures), so the flash lengthens it by about 25 ns at ``ff_hot_low`` and by far more at the cold corners. This is the shared bias of Design review findings, Second review, case 4, which a per-column bias is to mend.
 
-The five mismatch samples of ``spec:all_hit_dead_time_mismatch`` run at ``tt`` and 1.0 V (``signoff sim signoff/readout_column.toml column --corner tt --schematic --samples 5`` on commit 9df442d). Now the cells differ: the shortest all-hit dead time in each sample is 84.4, 84.9, 80.7, 75.3 and 64.5 ns, and 59, 62, 51, 52 and 0 of the 64 cells had not re-armed within 90 ns. The same run gave the ``tt`` column of the table above.
+The five mismatch samples of the all-hit dead time run at ``tt`` and 1.0 V (``signoff sim signoff/readout_column.toml column --corner tt --schematic --samples 5`` on commit 9df442d). Now the cells differ: the shortest all-hit dead time in each sample is 84.4, 84.9, 80.7, 75.3 and 64.5 ns, and 59, 62, 51, 52 and 0 of the 64 cells had not re-armed within 90 ns. The same run gave the ``tt`` column of the table above.
 
 The falling ``data_hit`` is the slower edge at every corner but ``ff_hot``. It is the addressed cell's read pull-up charging ``data_b`` against 16 drains and 60 fF, which the plan's review found too slow at ``ss_cold`` (Design review of the readout column plan, second round, finding 15). The read path misses 5 ns at the four corners at 1.0 V that have slow nfets or slow pfets.
 

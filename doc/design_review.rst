@@ -103,7 +103,7 @@ Second review
    * - 3
      - No row fails when ``hit_or`` stays high after a reset.
      - Fixed in the benches. The idle bench counts a ``hit_or`` that is still high when its window opens as a rise, and the column bench checks ``hit_or`` high under the all-hit flash and low after the reset that follows it. The column is a schematic so far.
-     - Locked row ``spec:no_false_hitor`` and own row ``spec:hitor_low_after_reset``, on the schematic (``doc/column.rst``). ``tests/column.test`` holds the idle measure to a ``hit_or`` still high after the reset (``idle-high-after-reset``).
+     - Locked row ``spec:no_false_hitor`` and the column bench's ``hitor_low_after_reset`` figure (``kaklet:hitor_low_after_reset`` until the column layout lets its row join), on the schematic (``doc/column.rst``). ``tests/column.test`` holds the idle measure to a ``hit_or`` still high after the reset (``idle-high-after-reset``).
    * - 4
      - Pixels firing together disturb the shared bias and shorten the dead time.
      - Open. The bias study of the pixel column shows that MOS decoupling cannot hold ``vbias_dead``, because each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates. Each pixel column gets ``bias_column`` (its own reference diode and a buffer of ``vref_dead``) on the poly divider ``vref_divider``, drawn as schematics, and the study proposes a compensating device Mk in ``readout_cell`` and a shorter ramp (bias study, sections Chosen design and Cell proposal).
