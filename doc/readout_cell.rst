@@ -1,7 +1,7 @@
 Readout cell
 ============
 
-``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 71 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. ``readout_tile``, a 2 x 2 array of it, is clean in DRC and LVS in the sign-off run at commit 2a6eddd (``doc/layout.rst``). The schematic is drawn by ``xschem/draw/readout_cell.py`` from the device list ``xschem/draw/readout_cell.devices``, and ``make`` exports it as ``build/doc/readout_cell.svg``. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
+``readout_cell`` is the readout of one SPAD pixel. It quenches the SPAD after an avalanche, holds it off for the dead time, re-arms it, and keeps a hit for reading until the next ``reset``. It has 72 transistors and one MiM capacitor, and it is drawn 25 x 20 um inside its own n-well guard ring, drawn flush with its outline so that copies can abut. ``readout_tile``, a 2 x 2 array of it, is clean in DRC and LVS in the sign-off run at commit 2a6eddd (``doc/layout.rst``). The schematic is drawn by ``xschem/draw/readout_cell.py`` from the device list ``xschem/draw/readout_cell.devices``, and ``make`` exports it as ``build/doc/readout_cell.svg``. ``bias_mirror`` feeds it ``vbias_dead`` and ``vref_dead``.
 
 Ports
 -----
@@ -25,7 +25,7 @@ Normal operation
 
 In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 3 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``. On the extracted cell before the revision for the column (below) this set pulse was 2.3 ns wide at ``tt``, 4.2 ns at ``ss_cold`` and 1.8 ns at ``ff_hot`` (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). On the schematic at ``tt`` the bench gave 1.48 ns, and the cell simulated alone after an ideal avalanche gave 1.46 ns (``make test``, same commit). The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
 
-``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (6.2 x 6.2 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
+``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (5.6 x 5.6 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
 
 The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to Mr4 drives the inverted hit onto ``data_b``, so an idle selected cell drives the line high and only nfet stacks leak. The tristate takes its input from ``hit_read``, a copy of the hit that the inverter Mr5 and Mr6 makes from ``hit_b``, so that its large gates stay off the event path.
 
@@ -70,6 +70,13 @@ The bench ended the dead time when the anode fell through 0.1 ``vdd``, but the r
 The pulse must outlast the fall of the anode at every corner, and it also gives the timing node time to precharge before a new event can set ``busy``. We kept it and count the cell armed only once it can latch at full speed. The bench now ends the dead time at the later of the anode falling through 0.1 ``vdd`` and the re-arm pulse falling through ``vdd``/2, in the first event, the second event and the afterpulse alike. An event in the last nanoseconds of the pulse still avalanches and is latched as the pulse ends, inside the dead time as the bench counts it. On the schematic of commit 7c608ac this lengthens the dead time at ``ss_cold`` from 39.7 to 42.8 ns.
 
 Pass D of the bench fires an event 0.5 ns after this end of the dead time. The hit of the first event is still latched, so pass D times the fall of ``set_b`` after the late event and adds pass A's delay from ``set_b`` to the hit. The own row ``late_event_to_hit`` holds it to 4 ns at every corner.
+
+Kick compensation
+~~~~~~~~~~~~~~~~~
+
+When the ramp starts, Mt4 leaves triode and gives part of its channel charge back to ``vbias_dead``, and the tail source Mc6 does the same, about 6 to 9 fC per cell in all. When the 16 cells of a pixel column fire together on one line, this lifted ``vbias_dead`` by 45 to 77 mV at the trip in the bias study, and every dead time got shorter (Bias study of the pixel column, sections Kick charge and Shared bias_mirror). The cell therefore carries Mk (``nfet_01v8_lvt``, W = 2 um, L = 2 um) with its gate on ``vbias_dead`` and its drain and source both on ``busy_b``. Mk forms its channel when ``busy_b`` falls and takes about the charge that Mt4 and Mc6 release, and it gives the charge back at the trip, when they take theirs again. It draws no static current. Mk is placed at the end of the third n row, next to Mt4.
+
+Without the kick the ramp runs longer, and the extracted cell reached 69 to 70 ns at ``ff_hot`` against the 67.5 ns limit (Bias study of the pixel column, section Cell proposal). The timing MiM is therefore 5.6 x 5.6 um instead of 6.2 x 6.2 um.
 
 Layout
 ~~~~~~

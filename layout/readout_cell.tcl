@@ -198,7 +198,7 @@ proc readout_cell::generate {netlist edgesfile} {
         {n {XMrea XMcn XMhd XMrn XMln XMdn1 XMdn2 {XMs6 2} {XMs5 2} {XMs4 2} XMc9 XMc11}
          p {XMcp {XMinh 4} {XMdp1 2} {XMdp2 2} XMlp XMrp XMs1 XMs2 XMs3 XMc8 XMc10 XMr5}}
         {p {XMo1 XMo3 XMo5 XMo6 XMc7 {XMc3 3} {XMc4 3} XMt1 XMt2}
-         n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4}}
+         n {XMo2 XMo4 XMo7 XMo8 XMc5 XMc6 {pair XMc1 XMc2} XMt3 XMt4 XMk}}
     }
     kaklet::check_floorplan readout_cell $devices $floorplan XCcap
 

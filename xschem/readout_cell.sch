@@ -299,6 +299,10 @@ N 160 1890 180 1890 {}
 N 180 1790 160 1790 {}
 N 100 1790 160 1790 {}
 N 100 1990 180 1990 {}
+N 220 2110 220 2090 {}
+N 220 2170 220 2190 {}
+N 220 2140 280 2140 {}
+N 100 2140 180 2140 {}
 N 220 1840 440 1840 {}
 N 440 1840 440 1860 {}
 N 440 1920 440 1940 {}
@@ -1093,7 +1097,20 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1890 0 0 {name=Ccap model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2140 0 0 {name=Mk
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1890 0 0 {name=Ccap model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1860 0 0 {name=Mc1
 W=4
 L=0.5
@@ -1421,42 +1438,46 @@ C {devices/lab_pin.sym} 220 1740 0 1 {name=l90 sig_type=std_logic lab=t_1}
 C {devices/lab_pin.sym} 220 1940 0 1 {name=l91 sig_type=std_logic lab=ramp_s}
 C {devices/lab_pin.sym} 100 1790 0 0 {name=l92 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 100 1990 0 0 {name=l93 sig_type=std_logic lab=vbias_dead}
-C {devices/lab_pin.sym} 440 1940 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 1840 0 1 {name=l95 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 1060 1710 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 1710 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 1800 0 1 {name=l98 sig_type=std_logic lab=cmp_d}
-C {devices/lab_pin.sym} 1170 1890 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1210 1830 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 940 1860 0 0 {name=l101 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 1400 2240 0 1 {name=l102 sig_type=std_logic lab=vref_dead}
-C {devices/lab_pin.sym} 1190 1950 0 1 {name=l103 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1190 2060 0 1 {name=l104 sig_type=std_logic lab=tail_s}
-C {devices/lab_pin.sym} 1300 2040 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1190 2160 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 940 2110 0 0 {name=l107 sig_type=std_logic lab=vbias_dead}
-C {devices/lab_pin.sym} 1500 1640 0 1 {name=l108 sig_type=std_logic lab=busy}
-C {devices/lab_pin.sym} 1560 1710 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 1810 0 0 {name=l110 sig_type=std_logic lab=cmpo}
-C {devices/lab_pin.sym} 1800 1710 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1800 1910 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2000 1710 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2000 1910 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 1800 0 1 {name=l115 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 2100 1810 0 1 {name=l116 sig_type=std_logic lab=trip_b}
-C {devices/lab_pin.sym} 2790 1670 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2790 2070 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3130 1770 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2790 1770 0 1 {name=l120 sig_type=std_logic lab=r_p}
-C {devices/lab_pin.sym} 2790 1970 0 1 {name=l121 sig_type=std_logic lab=r_n}
-C {devices/lab_pin.sym} 2680 1790 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2680 1960 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2550 1770 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2550 1970 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2550 1860 0 1 {name=l126 sig_type=std_logic lab=hit_read}
-C {devices/lab_pin.sym} 2410 1870 0 0 {name=l127 sig_type=std_logic lab=hit_b}
-C {devices/lab_pin.sym} 2410 1640 0 0 {name=l128 sig_type=std_logic lab=hit}
-C {devices/lab_pin.sym} 3230 1820 0 1 {name=l129 sig_type=std_logic lab=row_sel_b}
-C {devices/lab_pin.sym} 3230 1870 0 1 {name=l130 sig_type=std_logic lab=data_b}
-C {devices/lab_pin.sym} 3230 1920 0 1 {name=l131 sig_type=std_logic lab=row_sel}
-C {devices/lab_pin.sym} 3230 1660 0 1 {name=l132 sig_type=std_logic lab=hitor}
+C {devices/lab_pin.sym} 220 2090 0 1 {name=l94 sig_type=std_logic lab=busy_b}
+C {devices/lab_pin.sym} 220 2190 0 1 {name=l95 sig_type=std_logic lab=busy_b}
+C {devices/lab_pin.sym} 280 2140 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 2140 0 0 {name=l97 sig_type=std_logic lab=vbias_dead}
+C {devices/lab_pin.sym} 440 1940 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 1840 0 1 {name=l99 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1060 1710 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 1710 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 1800 0 1 {name=l102 sig_type=std_logic lab=cmp_d}
+C {devices/lab_pin.sym} 1170 1890 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1210 1830 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1860 0 0 {name=l105 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1400 2240 0 1 {name=l106 sig_type=std_logic lab=vref_dead}
+C {devices/lab_pin.sym} 1190 1950 0 1 {name=l107 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1190 2060 0 1 {name=l108 sig_type=std_logic lab=tail_s}
+C {devices/lab_pin.sym} 1300 2040 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1190 2160 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 2110 0 0 {name=l111 sig_type=std_logic lab=vbias_dead}
+C {devices/lab_pin.sym} 1500 1640 0 1 {name=l112 sig_type=std_logic lab=busy}
+C {devices/lab_pin.sym} 1560 1710 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 1810 0 0 {name=l114 sig_type=std_logic lab=cmpo}
+C {devices/lab_pin.sym} 1800 1710 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 1910 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 1710 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2000 1910 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1800 0 1 {name=l119 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 2100 1810 0 1 {name=l120 sig_type=std_logic lab=trip_b}
+C {devices/lab_pin.sym} 2790 1670 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2790 2070 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3130 1770 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2790 1770 0 1 {name=l124 sig_type=std_logic lab=r_p}
+C {devices/lab_pin.sym} 2790 1970 0 1 {name=l125 sig_type=std_logic lab=r_n}
+C {devices/lab_pin.sym} 2680 1790 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2680 1960 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2550 1770 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2550 1970 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2550 1860 0 1 {name=l130 sig_type=std_logic lab=hit_read}
+C {devices/lab_pin.sym} 2410 1870 0 0 {name=l131 sig_type=std_logic lab=hit_b}
+C {devices/lab_pin.sym} 2410 1640 0 0 {name=l132 sig_type=std_logic lab=hit}
+C {devices/lab_pin.sym} 3230 1820 0 1 {name=l133 sig_type=std_logic lab=row_sel_b}
+C {devices/lab_pin.sym} 3230 1870 0 1 {name=l134 sig_type=std_logic lab=data_b}
+C {devices/lab_pin.sym} 3230 1920 0 1 {name=l135 sig_type=std_logic lab=row_sel}
+C {devices/lab_pin.sym} 3230 1660 0 1 {name=l136 sig_type=std_logic lab=hitor}

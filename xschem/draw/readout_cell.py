@@ -214,6 +214,19 @@ def timing_node(sheet):
     group.wire((0, 300), column[3].g)
     group.label((0, 300), "vbias_dead", "left")
 
+    # KICK COMPENSATION
+    # Mk forms its channel while busy_b is low and so takes back from
+    # vbias_dead the charge that Mt4 and Mc6 release when the ramp starts.
+    compensation = group.device("Mk", 100, 450)
+    group.wire(compensation.d, (120, 400))
+    group.label((120, 400), "busy_b")
+    group.wire(compensation.s, (120, 500))
+    group.label((120, 500), "busy_b")
+    group.wire(compensation.b, (180, 450))
+    group.label((180, 450), "vss")
+    group.wire((0, 450), compensation.g)
+    group.label((0, 450), "vbias_dead", "left")
+
     cap = group.device("Ccap", 340, 200)
     group.wire((120, 150), (340, 150), cap.c0)
     group.supply(cap.c1, "vss")
