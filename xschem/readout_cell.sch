@@ -1110,7 +1110,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1890 0 0 {name=Ccap model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1890 0 0 {name=Ccap model=cap_mim_m3_1 W=5.05 L=5.05 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1860 0 0 {name=Mc1
 W=4
 L=0.5
