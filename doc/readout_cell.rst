@@ -25,7 +25,7 @@ Normal operation
 
 In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 3 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``. On the extracted cell before the revision for the column (below) this set pulse was 2.3 ns wide at ``tt``, 4.2 ns at ``ss_cold`` and 1.8 ns at ``ff_hot`` (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). On the schematic at ``tt`` the bench gave 1.48 ns, and the cell simulated alone after an ideal avalanche gave 1.46 ns (``make test``, same commit). The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
 
-``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (5.6 x 5.6 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
+``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (5.05 x 5.05 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
 
 The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to Mr4 drives the inverted hit onto ``data_b``, so an idle selected cell drives the line high and only nfet stacks leak. The tristate takes its input from ``hit_read``, a copy of the hit that the inverter Mr5 and Mr6 makes from ``hit_b``, so that its large gates stay off the event path.
 
@@ -74,9 +74,33 @@ Pass D of the bench fires an event 0.5 ns after this end of the dead time. The h
 Kick compensation
 ~~~~~~~~~~~~~~~~~
 
-When the ramp starts, Mt4 leaves triode and gives part of its channel charge back to ``vbias_dead``, and the tail source Mc6 does the same, about 6 to 9 fC per cell in all. When the 16 cells of a pixel column fire together on one line, this lifted ``vbias_dead`` by 45 to 77 mV at the trip in the bias study, and every dead time got shorter (Bias study of the pixel column, sections Kick charge and Shared bias_mirror). The cell therefore carries Mk (``nfet_01v8_lvt``, W = 2 um, L = 2 um) with its gate on ``vbias_dead`` and its drain and source both on ``busy_b``. Mk forms its channel when ``busy_b`` falls and takes about the charge that Mt4 and Mc6 release, and it gives the charge back at the trip, when they take theirs again. It draws no static current. Mk is placed at the end of the third n row, next to Mt4.
+When the ramp starts, Mt4 leaves triode and gives part of its channel charge back to ``vbias_dead``, and the tail source Mc6 does the same, about 6 to 9 fC per cell in all. When the 16 cells of a pixel column fire together on one line, this lifted ``vbias_dead`` by 45 to 77 mV at the trip in the bias study, and every dead time got shorter (Bias study of the pixel column, sections Kick charge and Shared bias_mirror). The cell therefore carries Mk (``nfet_01v8_lvt``, W = 2 um, L = 2 um) with its gate on ``vbias_dead`` and its drain and source both on ``busy_b``. Mk forms its channel when ``busy_b`` falls and takes about the charge that Mt4 and Mc6 release, and it gives the charge back at the trip, when they take theirs again. It draws no static current. Mk is placed at the end of the third n row, next to Mt4. With Mk and the 5.05 um MiM, ``signoff run signoff/readout_column.toml --only drc,lvs`` passed full DRC and LVS of ``readout_cell``, ``bias_mirror``, ``readout_tile``, ``row_decoder``, ``hitor_keeper`` and ``column_mux`` on the files of commit ad9c6f0, and ``make enclosure`` passed both methods.
 
-Without the kick the ramp runs longer, and the extracted cell reached 69 to 70 ns at ``ff_hot`` against the 67.5 ns limit (Bias study of the pixel column, section Cell proposal). The timing MiM is therefore 5.6 x 5.6 um instead of 6.2 x 6.2 um.
+Without the kick the ramp runs longer, and the extracted cell reached 69 to 70 ns at ``ff_hot`` against the 67.5 ns limit (Bias study of the pixel column, section Cell proposal). The timing MiM is therefore 5.05 x 5.05 um instead of 6.2 x 6.2 um.
+
+Dead time on the column bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pixel bench takes its bias as the column does. ``bias_mirror`` takes the 1.0 uA of ``ibias_dead``, ``vref_divider`` gives ``vref_tap``, and one ``bias_column`` drives ``vbias_dead`` and ``vref_dead`` of the cell under test. The outputs of ``bias_mirror`` itself are left open. The bias cells run from the bench's ``vdd`` and the cell from its own supply, so the idle current is still that of the cell alone. ``bias_column`` and ``vref_divider`` have no layout yet, so the sign-off tool simulates them from their schematics and reports the rows as met on the schematic, while the cell is extracted.
+
+We chose the MiM side from the two corners with the longest and the shortest dead time. With a 5.6 um MiM the extracted cell gave 66.12 ns at ``ff_hot`` and 45.44 ns at ``ff_hot_low`` (``signoff sim signoff/readout_column.toml pixel --corner ff_hot --samples 0 -j 1`` and the same at ``ff_hot_low``, on the layout of commit df2375f and the bench described here). With the MiM of those extracted netlists set to 5.0 um, ngspice gave 57.98 and 40.78 ns on the same decks. The dead time is close to linear in the MiM area, and a side of 5.05 um puts the middle of the two corners at about 50 ns, the middle of the 32.5 to 67.5 ns limits.
+
+Every pixel row is met at the seven corners, on the extracted cell with the schematic bias cells (``signoff sim signoff/readout_column.toml pixel --corner C --samples 0 -j 1`` for each corner C, on commit ad9c6f0). The table gives the figures.
+
+=======================================  ======  =======  ======  =======  ==========  ======  ==========
+figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
+=======================================  ======  =======  ======  =======  ==========  ======  ==========
+event to hit (ns), at most 4             1.85    3.75     2.83    2.68     2.38        1.33    1.89
+dead time (ns), 32.5 to 67.5             47.67   62.95    51.40   53.08    45.65       58.24   40.79
+afterpulse dead time (ns), 32.5 to 67.5  47.97   67.20    54.09   54.45    46.06       50.90   41.22
+late event to hit (ns), at most 4        1.85    3.70     2.80    2.66     2.35        1.32    1.87
+anode drop (mV), at most 20              0.98    0.51     2.09    0.12     16.02       6.52    9.08
+idle current (uA), at most 1                                                           0.39
+=======================================  ======  =======  ======  =======  ==========  ======  ==========
+
+The three flags (reset clears the hit, an event in reset is ignored, a second event is ignored) are 1 at every corner. The idle current at fs, 125 C is 0.92 uA at 1.4 V, from the run at ``fs_cold``, which takes that row's own temperature and supply.
+
+The dead time spans 40.79 ns at ``ff_hot_low`` to 62.95 ns at ``ss_cold``, so its middle lies 1.9 ns above the middle of the limits. ``ss_cold`` came out longer than the two corners that set the side. Its afterpulse dead time of 67.20 ns is only 0.3 ns inside the limit, and its event to hit of 3.75 ns is 0.25 ns inside. By the slopes measured at ``ff_hot`` and ``ff_hot_low``, a side of about 4.9 um would move the dead time to about 39.7 to 61 ns and the afterpulse at ``ss_cold`` to about 65 ns. That side was not run. The 40-sample mismatch row at ``tt``, the read bench and the crossing grid were not run with the new MiM either.
 
 Layout
 ~~~~~~
