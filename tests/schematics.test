@@ -155,18 +155,18 @@ set column_netlist [file join $work readout_column.spice]
 test schematics-4.2 {the column puts row r, column c on spad[4 r + c] and its row and column lines} -body {
     join [column_cards $column_netlist {x0 x5 x63}] \n
 } -result [join {
-    {x0 spad[0] vbias_dead vref_dead reset row_sel_0 row_sel_b_0 hitor_0 data_b_0 vdd vss readout_cell}
-    {x5 spad[5] vbias_dead vref_dead reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
-    {x63 spad[63] vbias_dead vref_dead reset row_sel_15 row_sel_b_15 hitor_3 data_b_3 vdd vss readout_cell}
+    {x0 spad[0] vbias_dead_0 vref_dead_0 reset row_sel_0 row_sel_b_0 hitor_0 data_b_0 vdd vss readout_cell}
+    {x5 spad[5] vbias_dead_1 vref_dead_1 reset row_sel_1 row_sel_b_1 hitor_1 data_b_1 vdd vss readout_cell}
+    {x63 spad[63] vbias_dead_3 vref_dead_3 reset row_sel_15 row_sel_b_15 hitor_3 data_b_3 vdd vss readout_cell}
 } \n]
 
-test schematics-4.3 {the column has 64 cells, a keeper per pixel column, the decoder, the mux and one bias} -body {
+test schematics-4.3 {the column has 64 cells, a keeper and a bias per pixel column, the decoder, the mux, the mirror and the divider} -body {
     set counts {}
     foreach card [subckt $column_netlist readout_column] {
         dict incr counts [lindex $card end]
     }
-    lmap cell {readout_cell hitor_keeper row_decoder column_mux bias_mirror} { dict get $counts $cell }
-} -result {64 4 1 1 1}
+    lmap cell {readout_cell hitor_keeper bias_column row_decoder column_mux bias_mirror vref_divider} { dict get $counts $cell }
+} -result {64 4 4 1 1 1 1}
 
 test schematics-4.4 {the column's ports follow the block table, buses from the high bit} -body {
     set ports [lrange [lindex [subckt $column_netlist readout_column] 0] 2 end]
@@ -190,6 +190,15 @@ test schematics-4.6 {the wire estimate is 60 fF on data_b and Hit-OR, 30 fF on e
     }
     lmap value [lsort [dict keys $values]] { list $value [llength [dict get $values $value]] }
 } -result {{30f 32} {60f 8}}
+
+test schematics-4.7 {each pixel column takes its bias from its own bias_column, all on the one divider and mirror} -body {
+    join [column_cards $column_netlist {xbias xdivider xcolumn_bias0 xcolumn_bias3}] \n
+} -result [join {
+    {xbias ibias_dead vbias_mirror vref_mirror vdd vss bias_mirror}
+    {xdivider vref_tap vdd vss vref_divider}
+    {xcolumn_bias0 ibias_dead vref_tap vbias_dead_0 vref_dead_0 vdd vss bias_column}
+    {xcolumn_bias3 ibias_dead vref_tap vbias_dead_3 vref_dead_3 vdd vss bias_column}
+} \n]
 
 
 foreach {number cell} {11 bias_column 12 vref_divider} {

@@ -36,7 +36,7 @@ def array(sheet):
         for column in range(COLUMNS):
             index = COLUMNS * row + column
             x, y = origin(column, row)
-            nets = {"spad": f"spad[{index}]", "vbias_dead": "vbias_dead", "vref_dead": "vref_dead",
+            nets = {"spad": f"spad[{index}]", "vbias_dead": f"vbias_dead_{column}", "vref_dead": f"vref_dead_{column}",
                     "reset": "reset", "row_sel": f"row_sel_{row}", "row_sel_b": f"row_sel_b_{row}",
                     "hitor": f"hitor_{column}", "data_b": f"data_b_{column}", "vdd": "vdd", "vss": "vss"}
             pins = group.instance("readout_cell.sym", f"x{index}", x, y, f"name=x{index}", nets)
@@ -101,14 +101,25 @@ def mux(sheet):
     attach(group, pins, 0, nets)
 
 
-# One bias for the whole column, drawn apart so that a per-column bias can
-# take its place.
+# The master mirror copies ibias_dead into every pixel column. Its own
+# vbias_dead and vref_dead outputs are left unused.
 def bias(sheet):
     group = sheet.group("dead-time bias")
-    nets = {"ibias_dead": "ibias_dead", "vbias_dead": "vbias_dead", "vref_dead": "vref_dead",
+    nets = {"ibias_dead": "ibias_dead", "vbias_dead": "vbias_mirror", "vref_dead": "vref_mirror",
             "vdd": "vdd", "vss": "vss"}
     pins = group.instance("bias_mirror.sym", "xbias", 0, 0, "name=xbias", nets)
     attach(group, pins, 0, nets)
+
+    nets = {"vref_tap": "vref_tap", "vdd": "vdd", "vss": "vss"}
+    pins = group.instance("vref_divider.sym", "xdivider", 0, 160, "name=xdivider", nets)
+    attach(group, pins, 0, nets)
+
+    for column in range(COLUMNS):
+        y = 300 + column * 160
+        nets = {"ibias_dead": "ibias_dead", "vref_tap": "vref_tap", "vbias_dead": f"vbias_dead_{column}",
+                "vref_dead": f"vref_dead_{column}", "vdd": "vdd", "vss": "vss"}
+        pins = group.instance("bias_column.sym", f"xcolumn_bias{column}", 0, y, f"name=xcolumn_bias{column}", nets)
+        attach(group, pins, 0, nets)
 
 
 def nand2(group, x, names, internal):
