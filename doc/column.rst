@@ -30,10 +30,12 @@ instance                      cell              nets
 ``xdecoder``                  ``row_decoder``   ``row_addr[3:0]`` to ``row_sel_0`` .. ``row_sel_15`` and ``row_sel_b_0`` .. ``row_sel_b_15``
 ``xkeeper0`` .. ``xkeeper3``  ``hitor_keeper``  ``hitor_c``, ``reset``, ``sense_c``
 ``xmux``                      ``column_mux``    ``data_b_0`` .. ``data_b_3`` and ``col_sel[1:0]`` to ``data_hit``
-``xbias``                     ``bias_mirror``   ``ibias_dead`` to ``vbias_dead`` and ``vref_dead`` of all 64 cells
+``xbias``                     ``bias_mirror``   ``ibias_dead``, the gate line of its input diode; its own outputs are unused
+``xdivider``                  ``vref_divider``  ``vref_tap`` for the four column buffers
+``xcolumn_bias0`` .. ``3``    ``bias_column``   ``ibias_dead`` and ``vref_tap`` to ``vbias_dead_c`` and ``vref_dead_c`` of the 16 cells of column c
 ============================  ================  ============================================================================================
 
-The bias is drawn in its own group, because a per-column bias will take the place of the single ``bias_mirror``.
+Each pixel column has its own bias. ``bias_column`` copies ``ibias_dead`` into its own reference diode, decoupled on ``vbias_dead_c``, and buffers the divider tap onto ``vref_dead_c`` with the decoupling at the buffer's output. The readout cell cancels its own kick on ``vbias_dead`` with Mk, so the bias line does not move when its 16 cells fire together (Bias study of the pixel column). ``vref_divider`` is three ``res_xhigh_po`` poly resistors of about 3.3 MOhm each, about 100 nA at 1.0 V, so that the tap settles within the 10 us power-up wait at ``ss_cold``. This poly resistor is a device type that the plan does not list. We use it because a MOS divider that carries 100 nA at ``ss_cold`` would carry orders of magnitude more at ``ff_hot``. The bias cells are drawn as schematics and have no layout yet.
 
 ``hit_or`` is the OR of the four ``sense`` outputs, drawn as two NOR2 and a NAND2. The NAND pfets are off with ``vdd`` across them while every bus is idle, so they are long. ``hit_or`` drives no load inside the column, and no figure times it.
 
@@ -122,6 +124,23 @@ The five mismatch samples of the all-hit dead time run at ``tt`` and 1.0 V (``si
 The falling ``data_hit`` is the slower edge at every corner but ``ff_hot``. It is the addressed cell's read pull-up charging ``data_b`` against 16 drains and 60 fF, which the plan's review found too slow at ``ss_cold`` (Design review of the readout column plan, second round, finding 15). The read path misses 5 ns at the four corners at 1.0 V that have slow nfets or slow pfets.
 
 The Hit-OR fall is measured on a bus that the 60 ns reset has fully precharged. With a reset of 10 ns after the flash the bus was still partly discharged when cell 0 fired, and the run with that reset named under Testbenches gave 0.57 ns at ``tt`` in place of 0.74 ns.
+
+Figures on the per-column bias
+------------------------------
+
+The table above predates three changes: the revised readout cell (four times wider read devices on their own copy of the hit, Mk, and a 5.05 um timing capacitor), the static CMOS column mux, and the per-column bias. On commit 0070b73, which has all three, one ``column`` run per corner (``signoff sim signoff/readout_column.toml column --corner CORNER --schematic --samples 0 -j 1``) gave these figures, with the same wire estimate:
+
+==============================================  ======  =======  ======  =======  ==========  ======  ==========
+figure                                          tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
+==============================================  ======  =======  ======  =======  ==========  ======  ==========
+Hit-OR fall (ns), at most 3                     0.79    1.50     1.79    1.59     1.08        0.61    1.08
+row select to DataHit (ns), at most 5           1.96    4.55     3.95    3.37     2.98        1.42    2.41
+all-hit dead time (ns), 32.5 to 67.5            33.4    36.4     34.1    35.3     29.9        44.1    27.8
+single cell on the pixel bench (ns)             34.3                                32.2        44.3    29.1
+``hit_or`` low after the reset                  1       1        1       1        1           1       1
+==============================================  ======  =======  ======  =======  ==========  ======  ==========
+
+The single-cell row is the pixel bench on the schematic at the same commit (``signoff sim signoff/readout_column.toml pixel --corner CORNER --schematic --samples 0 -j 1``). The flash now moves the dead time by 0.2 to 2.3 ns, against 25 ns or more on the shared ``bias_mirror``, and the 64 cells agree to 0.2 ps at each corner. The dead times themselves are short on the schematic, because the timing node lacks the wiring of the layout: the extracted cell on the same bias gives 40.8 ns at ``ff_hot_low`` and 47.7 ns at ``tt`` (Readout cell, Dead time on the column bias). The row is judged when the column is extracted.
 
 Weak-keeper fault
 -----------------

@@ -106,35 +106,63 @@ Second review
      - Locked row ``spec:no_false_hitor`` and the column bench's ``hitor_low_after_reset`` figure (``kaklet:hitor_low_after_reset`` until the column layout lets its row join), on the schematic (``doc/column.rst``). ``tests/column.test`` holds the idle measure to a ``hit_or`` still high after the reset (``idle-high-after-reset``).
    * - 4
      - Pixels firing together disturb the shared bias and shorten the dead time.
-     - Open. The bias study of the pixel column shows that MOS decoupling cannot hold ``vbias_dead``, because each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates. Each pixel column gets ``bias_column`` (its own reference diode and a buffer of ``vref_dead``) on the poly divider ``vref_divider``, drawn as schematics, and the study proposes a compensating device Mk in ``readout_cell`` and a shorter ramp (bias study, sections Chosen design and Cell proposal).
-     - ``kaklet:review6_shared_bias``, ``kaklet:bias_column_layout``, ``kaklet:bias_kick_cell`` and ``kaklet:pixel_bench_bias`` in ``signoff/pending``.
+     - Fixed on the schematic. MOS decoupling cannot hold ``vbias_dead``, because each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates (Bias study of the pixel column). The cell cancels the kick with Mk, each pixel column has its own ``bias_column`` on the poly divider ``vref_divider``, and the pixel bench takes its bias from these cells (finding 21 below).
+     - The column bench's ``all_hit_dead_time_ns`` on the schematic, ``kaklet:all_hit_dead_time`` until the column layout lets its row join, and ``kaklet:bias_column_layout``.
    * - 5
      - An event just after the re-arm gets a short dead time.
      - Fixed. An afterpulse during the re-arm pulse sets the latches when the pulse ends, after the timing node has been precharged for the pulse's length.
      - Own row ``spec:afterpulse_dead_time`` at every corner.
 
-Review of the built cell against the column
--------------------------------------------
+Reviews of the built cell and of the column steps
+-------------------------------------------------
 
-Three cases of this review changed the cell. The note on the readout cell gives their figures per corner in its section Revision for the column.
+The plan's design review has two more rounds: findings 14 to 18 from a review of the built ``readout_cell`` and ``bias_mirror`` against the column, and findings 19 to 23 from a review of the column steps. The numbers below are the plan's. The figures per corner are in the notes named in each row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 36
+   :widths: 4 30 36 30
 
    * - #
      - failing case
      - state
      - covered by
-   * - 2
-     - The read driver charges ``data_b`` too slowly for row select to DataHit, and widening only its pfets lifts the low level through 15 leaking cells.
-     - Fixed in the cell. The read pfets are 3.78 um and the read nfets 3.36 um wide, and they hang on their own copy of the hit, off the event path. The decoder sizing does not yet meet its 2 ns with the larger gates on the row lines.
-     - Own rows ``spec:data_b_low`` and ``spec:data_b_high`` of the read bench at fs and sf, 125 C, 1.0 V. ``spec:row_to_datahit`` waits for the column bench.
-   * - 3
-     - The idle current is highest at fs, 125 C, where the short event-path pfets leak most.
-     - Fixed in the cell. Mdp2, Mh1 and Mb1 are longer, and the rest of the event path is faster. After extraction the idle current at fs, 125 C is 0.83 uA at 1.0 V and 0.93 uA at 1.4 V.
+   * - 14
+     - A flash drags the shared ``vref_dead`` and stretches every dead time, and the divider needs about 250 us to settle after power-up.
+     - Fixed on the schematic. Each pixel column has its own ``bias_column``, whose five-transistor buffer drives ``vref_dead`` with its decoupling at the output, fed by ``vref_divider`` (three ``res_xhigh_po``, about 100 nA). In the bias study one pixel column settles by 8 us after a 1 us ramp at every corner, and the dead time after the 10 us wait equals the settled one within 0.5 ns (Bias study, Power-up). The bias cells have no layout yet.
+     - The column bench's ``all_hit_dead_time_ns`` on the schematic, ``kaklet:all_hit_dead_time`` until the column layout lets its row join. The power-up row has no bench on the column yet: ``kaklet:powerup_dead_time``.
+   * - 15
+     - Row select to DataHit is far over 5 ns at ``ss_cold``.
+     - Met on the column schematic, 4.55 ns at ``ss_cold`` (Readout column, Figures on the per-column bias), at risk after extraction, because each extracted cell brings about 13.5 fF of ``data_b`` track against the 60 fF estimated for the whole line. The read devices are four to four and a half times wider on their own copy of the hit (Readout cell, Revision for the column), the column mux is static CMOS with sense inverters, NAND2 column gates and a NAND4 (Column mux read path study), and the decoder is sized again for the heavier row lines with a 30 fF address pin (Periphery sizing, Row decoder).
+     - Locked row ``spec:row_to_datahit`` on the column schematic, and ``kaklet:read_path_ss_cold``. Own rows ``spec:data_b_low`` and ``spec:data_b_high`` of the read bench at fs and sf, 125 C, 1.0 V.
+   * - 16
+     - Idle current is highest at fs, 125 C, where the short event-path pfets leak most.
+     - Fixed. Mdp2, Mh1 and Mb1 are longer, and the rest of the event path is faster. After extraction the idle current at fs, 125 C is 0.83 uA at 1.0 V and 0.93 uA at 1.4 V (Readout cell, Revision for the column).
      - Own row ``spec:idle_current_fs_hot`` at fs, 125 C, 1.0 and 1.4 V.
-   * - 5
+   * - 17
+     - Thin margins against the SPAD model.
+     - Measured, not widened. The SPAD range study gives the range that the extracted cell supports in all combinations, junction capacitance 25 to 170 fF, excess bias 0.93 to 1.09 V and avalanche resistance 1.0 to 2.6 kOhm, with the binding rows and corners, and proposes Mo3 at L = 4 um or Mrea at W = 2 um for a larger junction (SPAD range study). The proposals are not applied, and event to hit at ``ss_cold`` is now 3.75 ns of 4.
+     - ``study/spad/`` with ``tests/spad_study.test``; ``kaklet:spad_margin``.
+   * - 18
      - An event just after the anode falls through 0.1 ``vdd`` waits for the end of the re-arm pulse and is latched late.
-     - The cell counts as armed only once it latches at full speed. The pixel bench ends the dead time when the re-arm pulse, which blanks the anode comparator, has ended as well, and the circuit is unchanged.
-     - Own row ``spec:late_event_to_hit`` at every corner.
+     - Fixed by the definition of the dead time. The cell counts as armed only once it latches at full speed, so the pixel bench ends the dead time at the later of the anode crossing and the end of the re-arm pulse. The circuit is unchanged.
+     - Own row ``spec:late_event_to_hit`` (event 0.5 ns after that end) at every corner.
+   * - 19
+     - CI time and memory of 18 extracted column runs.
+     - Open with the column layout. On the schematic one ``column`` run takes 3.6 to 4.9 minutes and 1.74 GiB, KLU saves about 15 %, and ``make signoff`` passes ``-j`` from the measured memory (Readout column, Run time and memory). CI prints its time.
+     - The benches' ``minutes``; ``kaklet:readout_column``.
+   * - 20
+     - A buffer fed by the pA divider does not settle in 10 us.
+     - Fixed on the schematic by the 100 nA poly divider of ``vref_divider``, as for finding 14.
+     - As finding 14.
+   * - 21
+     - ``vbias_dead`` under a flash: each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates, so no decoupling holds it.
+     - Fixed at the source. The cell carries Mk (nfet, W = L = 2 um, gate on ``vbias_dead``, source and drain on ``busy_b``), which takes back the channel charge that the ramp and tail sources give up, and each pixel column has its own reference diode in ``bias_column``. With the kick gone the ramp runs longer, so the timing capacitor is 5.05 um square (Readout cell, Dead time on the column bias). The pixel bench takes its bias from ``bias_mirror``, ``vref_divider`` and ``bias_column``.
+     - ``spec:dead_time`` and ``spec:afterpulse_dead_time`` of the pixel bench at every corner; the column bench's ``all_hit_dead_time_ns``, ``kaklet:all_hit_dead_time``.
+   * - 22
+     - The weak-keeper fault cannot fail while the precharge leaks more than the pull-downs.
+     - Fixed. The precharge is a stack of two 4/4 um pfets that leaks at most 0.22 of the 16 pull-downs at ff, 125 C (Periphery sizing, Hit-OR precharge), and the sense inverter is skewed to see a droop early. The precharge needs 56.8 ns at its slowest corner, so the reset pulse must last at least 60 ns.
+     - ``[[fault]]`` ``weak_keeper`` (keeper gate on ``vdd``), caught by ``spec:no_false_hitor`` on the column schematic at ``ff_hot`` and ``ff_hot_low`` (Readout column, Weak-keeper fault); the Hit-OR keeper study; ``kaklet:hitor_precharge_pulse`` for the 10 ns pulse.
+   * - 23
+     - A guard-ring gap in one cell of the column is caught by the instance count, not by the gap.
+     - Open with the column layout. The four guard-ring faults already plant the gap in the master cell and match the text that names open rings, on ``readout_tile``.
+     - ``kaklet:enclosure_column``.
