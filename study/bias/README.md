@@ -265,7 +265,7 @@ Each `bias_column` carries about 1 uA in its diode and about 1 uA in its buffer.
 
 ## Cell proposal
 
-The chosen bias relies on two changes to `readout_cell`. They belong to the cell owner and are not made in this branch.
+The chosen bias relies on two changes to `readout_cell`. Both are now in the cell (Readout cell, Kick compensation and Dead time on the column bias), with the timing MiM at 5.05 um.
 
 1. Add Mk, one line in the device list:
 
@@ -288,9 +288,8 @@ The sign-off figures today include the kick of the bench's single cell and a `vb
 ## Open points
 
 - The poly resistor `res_xhigh_po` is a device type that the plan does not list. Its DRC and LVS in this flow were not tried.
-- `bias_column` and `vref_divider` have no layout and are not in the sign-off library. `make` netlists them and draws their sheets.
-- The pixel bench still takes its bias from `bias_mirror` alone. To match the column it would instance `bias_mirror`, `vref_divider` and `bias_column` as the study's copy does. That is a change of the bench's structure for the lead to decide.
+- `bias_column` and `vref_divider` have no layout. They are in the sign-off library with `layout = ""`, and the pixel bench and the column schematic use their schematics.
 - The sizes of `bias_column` are plain numbers from this study, not entries of the size table.
 - `bias_mirror` keeps its Mpm and Mnr branch (1 uA) and its pfet divider, which the column no longer uses.
 - The buffer's systematic offset is -7.2 mV at `ss_cold`. A folded or cascoded load would remove it at the cost of headroom at 1.0 V.
-- Not run: the crossing grid with the new bias, a column of 64 cells with four `bias_column` cells on one divider, mismatch with independent neighbour cells, and the new cells after extraction.
+- Not run: the crossing grid with the new bias, mismatch with independent neighbour cells, and the new cells after extraction.
