@@ -29,7 +29,7 @@ First review
      - Corners named by the library header pair the wrong keeper and leakage.
      - major
      - Corners are defined by the measured direction of each device.
-     - The locked corners are used by every run. ``sizing/keeper.tcl`` measures the pull-down's leakage and the keeper's currents at the locked corners and the crossing grid (21 points) and names the deciding corners from the numbers: in ``doc/sizing.rst``, which every sign-off run rebuilds and compares (last in the run by ``.ci/run`` on a clean clone at ba6bcb1), ``ff_hot`` leaks most and ``sf_hot_low`` leaves the least hold margin. ``tests/sizing.test`` gives the decision two sets that differ only in which corner leaks most (``keeper-leak-sf``, ``keeper-leak-ff``). ``spec:no_false_hitor`` at ``sf_hot_low`` is open with the keeper cell.
+     - The locked corners are used by every run. ``sizing/keeper.tcl`` measures the pull-down's leakage and the keeper's currents at the locked corners and the crossing grid (21 points) and names the deciding corners from the numbers: in ``doc/sizing.rst``, which every sign-off run rebuilds and compares (last in the run by ``.ci/run`` on a clean clone at ba6bcb1), ``ff_hot`` leaks most and ``sf_hot_low`` leaves the least hold margin. ``tests/sizing.test`` gives the decision two sets that differ only in which corner leaks most (``keeper-leak-sf``, ``keeper-leak-ff``). ``spec:no_false_hitor`` runs at ``sf_hot_low`` besides ``ff_hot`` and ``ff_hot_low``. On the column schematic no corner gives a false Hit-OR and the lowest bus is 0.997 V at ``sf_hot_low`` (Readout column, Weak-keeper fault). The row is judged on the layout when the column is drawn.
    * - 4
      - Dead-time budget without fixed delays and MiM corners.
      - major
@@ -64,7 +64,7 @@ First review
      - Hit-OR precharge gated by the active-high ``reset``.
      - minor
      - The precharge stack of ``hitor_keeper`` (Mprecharge_1 and Mprecharge_2) is gated by ``reset_b`` from the cell's own reset inverter.
-     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. ``spec:hitor_fall`` and the open-precharge fault are open with the column (``kaklet:column_bench``, ``kaklet:fault_open_precharge``).
+     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. On the column schematic ``spec:hitor_fall`` is at most 1.79 ns, at ``ss_hot`` (Readout column, Figures on the per-column bias). The open-precharge fault waits for the column layout (``kaklet:fault_open_precharge``).
    * - 11
      - Stacked divider pfets in one well do not divide evenly.
      - minor
