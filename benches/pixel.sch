@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pixel: one readout_cell on the column bias (bias_mirror, vref_divider, bias_column) with the SPAD model} -400 -700 0 0 0.5 0.5 {}
+T {pixel: one readout_cell with its bias_mirror and the SPAD model} -400 -700 0 0 0.5 0.5 {}
 C {readout_cell.sym} 0 -200 0 0 {name=xdut}
 C {devices/lab_pin.sym} -120 -250 0 0 {name=l1 sig_type=std_logic lab=spad}
 C {devices/lab_pin.sym} -120 -230 0 0 {name=l2 sig_type=std_logic lab=vbias_dead}
@@ -16,23 +16,12 @@ C {devices/lab_pin.sym} 120 -250 0 1 {name=l7 sig_type=std_logic lab=hitor}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l8 sig_type=std_logic lab=data_b}
 C {devices/lab_pin.sym} 120 -210 0 1 {name=l9 sig_type=std_logic lab=vdd_cell}
 C {devices/lab_pin.sym} 120 -190 0 1 {name=l10 sig_type=std_logic lab=0}
-C {bias_mirror.sym} -800 -200 0 0 {name=xbias}
-C {devices/lab_pin.sym} -920 -230 0 0 {name=l11 sig_type=std_logic lab=ibias_dead}
-C {devices/lab_pin.sym} -680 -230 0 1 {name=l12 sig_type=std_logic lab=vbias_mirror}
-C {devices/lab_pin.sym} -680 -210 0 1 {name=l13 sig_type=std_logic lab=vref_mirror}
-C {devices/lab_pin.sym} -680 -190 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -680 -170 0 1 {name=l15 sig_type=std_logic lab=0}
-C {vref_divider.sym} -800 -50 0 0 {name=xdivider}
-C {devices/lab_pin.sym} -920 -50 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -920 -30 0 0 {name=l38 sig_type=std_logic lab=0}
-C {devices/lab_pin.sym} -680 -50 0 1 {name=l39 sig_type=std_logic lab=vref_tap}
-C {bias_column.sym} -400 -200 0 0 {name=xcolumn}
-C {devices/lab_pin.sym} -520 -220 0 0 {name=l40 sig_type=std_logic lab=ibias_dead}
-C {devices/lab_pin.sym} -520 -200 0 0 {name=l41 sig_type=std_logic lab=vref_tap}
-C {devices/lab_pin.sym} -520 -180 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -520 -160 0 0 {name=l43 sig_type=std_logic lab=0}
-C {devices/lab_pin.sym} -280 -220 0 1 {name=l44 sig_type=std_logic lab=vbias_dead}
-C {devices/lab_pin.sym} -280 -200 0 1 {name=l45 sig_type=std_logic lab=vref_dead}
+C {bias_mirror.sym} -400 -200 0 0 {name=xbias}
+C {devices/lab_pin.sym} -520 -230 0 0 {name=l11 sig_type=std_logic lab=ibias_dead}
+C {devices/lab_pin.sym} -280 -230 0 1 {name=l12 sig_type=std_logic lab=vbias_dead}
+C {devices/lab_pin.sym} -280 -210 0 1 {name=l13 sig_type=std_logic lab=vref_dead}
+C {devices/lab_pin.sym} -280 -190 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -280 -170 0 1 {name=l15 sig_type=std_logic lab=0}
 C {spad_model.sym} 0 0 0 0 {name=xspad}
 C {devices/lab_pin.sym} -80 -20 0 0 {name=l16 sig_type=std_logic lab=spad}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l17 sig_type=std_logic lab=event}
