@@ -87,6 +87,9 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/build.tcl layout/kaklet/*.tcl $(BUILD)/n
 
 $(BUILD)/netlist/readout_tile.spice: xschem/readout_cell.sch
 
+# The column's netlist carries a copy of every cell below it.
+$(BUILD)/netlist/readout_column.spice: $(filter-out xschem/readout_column.sch,$(wildcard xschem/*.sch))
+
 # Cells read their own edges file, and the tile places copies of the built cell
 # against it. The decoder brings its row lines out on the cell's row tracks.
 $(BUILD)/gds/readout_cell.gds: layout/readout_cell.edges

@@ -106,7 +106,7 @@ Second review
      - Locked row ``spec:no_false_hitor`` and the column bench's ``hitor_low_after_reset`` figure (``kaklet:hitor_low_after_reset`` until the column layout lets its row join), on the schematic (``doc/column.rst``). ``tests/column.test`` holds the idle measure to a ``hit_or`` still high after the reset (``idle-high-after-reset``).
    * - 4
      - Pixels firing together disturb the shared bias and shorten the dead time.
-     - Fixed on the schematic. MOS decoupling cannot hold ``vbias_dead``, because each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates (Bias study of the pixel column). The cell cancels the kick with Mk, each pixel column has its own ``bias_column`` on the poly divider ``vref_divider``, and the pixel bench takes its bias from these cells (finding 21 below).
+     - Fixed on the schematic. MOS decoupling cannot hold ``vbias_dead``, because each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates (Bias study of the pixel column). The cell cancels the kick with Mk, each pixel column has its own ``bias_column`` on the poly divider ``vref_divider``, and the column schematic takes its bias from these cells (finding 21 below).
      - The column bench's ``all_hit_dead_time_ns`` on the schematic, ``kaklet:all_hit_dead_time`` until the column layout lets its row join, and ``kaklet:bias_column_layout``.
    * - 5
      - An event just after the re-arm gets a short dead time.
@@ -156,7 +156,7 @@ The plan's design review has two more rounds: findings 14 to 18 from a review of
      - As finding 14.
    * - 21
      - ``vbias_dead`` under a flash: each firing cell kicks it by 6 to 9 fC against about 95 fF of its own gates, so no decoupling holds it.
-     - Fixed at the source. The cell carries Mk (nfet, W = L = 2 um, gate on ``vbias_dead``, source and drain on ``busy_b``), which takes back the channel charge that the ramp and tail sources give up, and each pixel column has its own reference diode in ``bias_column``. With the kick gone the ramp runs longer, so the timing capacitor is 5.05 um square (Readout cell, Dead time on the column bias). The pixel bench takes its bias from ``bias_mirror``, ``vref_divider`` and ``bias_column``.
+     - Fixed at the source. The cell carries Mk (nfet, W = L = 2 um, gate on ``vbias_dead``, source and drain on ``busy_b``), which takes back the channel charge that the ramp and tail sources give up, and each pixel column has its own reference diode in ``bias_column``. With the kick gone the ramp runs longer, so the timing capacitor is 5.05 um square (Readout cell, Dead time on the column bias). The pixel bench takes its bias from ``bias_mirror`` alone until the bias cells are drawn, because on the unlaid bias cells its rows are judged on the schematic only (Readout cell, Dead time on the column bias).
      - ``spec:dead_time`` and ``spec:afterpulse_dead_time`` of the pixel bench at every corner; the column bench's ``all_hit_dead_time_ns``, ``kaklet:all_hit_dead_time``.
    * - 22
      - The weak-keeper fault cannot fail while the precharge leaks more than the pull-downs.

@@ -83,11 +83,11 @@ Without the kick the ramp runs longer, and the extracted cell reached 69 to 70 n
 Dead time on the column bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pixel bench takes its bias as the column does. ``bias_mirror`` takes the 1.0 uA of ``ibias_dead``, ``vref_divider`` gives ``vref_tap``, and one ``bias_column`` drives ``vbias_dead`` and ``vref_dead`` of the cell under test. The outputs of ``bias_mirror`` itself are left open. The bias cells run from the bench's ``vdd`` and the cell from its own supply, so the idle current is still that of the cell alone. ``bias_column`` and ``vref_divider`` have no layout yet, so the sign-off tool simulates them from their schematics and reports the rows as met on the schematic, while the cell is extracted.
+The MiM side was chosen with the pixel bench on the column's bias: ``bias_mirror`` took the 1.0 uA of ``ibias_dead``, ``vref_divider`` gave ``vref_tap``, and one ``bias_column`` drove ``vbias_dead`` and ``vref_dead`` of the cell under test. ``bias_column`` and ``vref_divider`` have no layout yet, so on that bench the sign-off tool judged every pixel row on the schematic only, and each row failed for the missing layout in a full sign-off run. The pixel bench is therefore back on ``bias_mirror`` alone, whose layout is extracted, until the bias cells are drawn. The figures of both benches are given below.
 
 We chose the MiM side from the two corners with the longest and the shortest dead time. With a 5.6 um MiM the extracted cell gave 66.12 ns at ``ff_hot`` and 45.44 ns at ``ff_hot_low`` (``signoff sim signoff/readout_column.toml pixel --corner ff_hot --samples 0 -j 1`` and the same at ``ff_hot_low``, on the layout of commit df2375f and the bench described here). With the MiM of those extracted netlists set to 5.0 um, ngspice gave 57.98 and 40.78 ns on the same decks. The dead time is close to linear in the MiM area, and a side of 5.05 um puts the middle of the two corners at about 50 ns, the middle of the 32.5 to 67.5 ns limits.
 
-Every pixel row is met at the seven corners, on the extracted cell with the schematic bias cells (``signoff sim signoff/readout_column.toml pixel --corner C --samples 0 -j 1`` for each corner C, on commit ad9c6f0). The table gives the figures.
+On the column's bias every pixel row was met at the seven corners, on the extracted cell with the schematic bias cells (``signoff sim signoff/readout_column.toml pixel --corner C --samples 0 -j 1`` for each corner C, on commit ad9c6f0):
 
 =======================================  ======  =======  ======  =======  ==========  ======  ==========
 figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
@@ -103,6 +103,19 @@ idle current (uA), at most 1                                                    
 The three flags (reset clears the hit, an event in reset is ignored, a second event is ignored) are 1 at every corner. The idle current at fs, 125 C is 0.92 uA at 1.4 V, from the run at ``fs_cold``, which takes that row's own temperature and supply.
 
 The dead time spans 40.79 ns at ``ff_hot_low`` to 62.95 ns at ``ss_cold``, so its middle lies 1.9 ns above the middle of the limits. ``ss_cold`` came out longer than the two corners that set the side. Its afterpulse dead time of 67.20 ns is only 0.3 ns inside the limit, and its event to hit of 3.75 ns is 0.25 ns inside. By the slopes measured at ``ff_hot`` and ``ff_hot_low``, a side of about 4.9 um would move the dead time to about 39.7 to 61 ns and the afterpulse at ``ss_cold`` to about 65 ns. That side was not run. The 40-sample mismatch row at ``tt``, the read bench and the crossing grid were not run with the new MiM either.
+
+On ``bias_mirror`` alone, the bench of the sign-off run, every pixel row is met at the seven corners on the extracted cell (``signoff sim signoff/readout_column.toml pixel --samples 40 -j 8`` on the tree of commit 2fd74f1). ``vbias_dead`` of the drawn ``bias_mirror`` lies about 9 mV above that of ``bias_column`` (Bias study of the pixel column, Cell proposal), so the dead time is about 8 % shorter than on the column's bias, and its range is better centred.
+
+=======================================  ======  =======  ======  =======  ==========  ======  ==========
+figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
+=======================================  ======  =======  ======  =======  ==========  ======  ==========
+event to hit (ns), at most 4             1.85    3.75     2.83    2.68     2.38        1.33    1.89
+dead time (ns), 32.5 to 67.5             42.23   58.89    47.06   48.18    42.40       52.14   37.57
+afterpulse dead time (ns), 32.5 to 67.5  42.36   62.44    49.80   49.38    43.04       44.71   37.88
+late event to hit (ns), at most 4        1.85    3.70     2.80    2.66     2.35        1.32    1.87
+anode drop (mV), at most 20              0.99    0.51     2.09    0.12     16.02       6.51    9.09
+idle current (uA), at most 1                                                           0.39
+=======================================  ======  =======  ======  =======  ==========  ======  ==========
 
 Layout
 ~~~~~~
