@@ -35,17 +35,9 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 	$(XSCHEM) --tcl "set top_is_subckt 1" -o $(@D) -N $*.spice $<
 	@test -s $@
 
-$(BUILD)/netlist/pixel.spice: benches/pixel.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
-	@mkdir -p $(@D)
-	$(XSCHEM) -o $(@D) -N pixel.spice $<
-	@test -s $@
-
-$(BUILD)/netlist/column.spice $(BUILD)/netlist/idle.spice: $(BUILD)/netlist/%.spice: benches/%.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
+$(BENCHES:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: benches/%.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(@D) -N $*.spice $<
-$(BUILD)/netlist/read.spice: benches/read.sch benches/spad_model.sch benches/spad_model.sym xschem/*.sch xschem/*.sym xschem/xschemrc
-	@mkdir -p $(@D)
-	$(XSCHEM) -o $(@D) -N read.spice $<
 	@test -s $@
 
 # The monoflop study includes this netlist, so the pixel bench and the study
