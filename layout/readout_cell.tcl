@@ -287,7 +287,9 @@ proc readout_cell::generate {netlist edgesfile} {
 
     # ROUTING
     kaklet::route_setup $pins
-    set nets [kaklet::route_order {{vdd vss} {ramp tail cmp_d cmpo}}]
+    # busy_b reaches from the first row to Mk in the third, and goes before the
+    # short nets of the second row, which otherwise close its way.
+    set nets [kaklet::route_order {{vdd vss} {ramp tail cmp_d cmpo} {busy_b}}]
     set failed [kaklet::route_passes $nets 12]
     if {[llength $failed]} {
         puts "readout_cell: unrouted: [join $failed {, }]"

@@ -566,7 +566,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2110 220 0 0 {name=Ms2
 W=0.42
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
