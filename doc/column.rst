@@ -128,19 +128,19 @@ The Hit-OR fall is measured on a bus that the 60 ns reset has fully precharged. 
 Figures on the per-column bias
 ------------------------------
 
-The table above predates three changes: the revised readout cell (four times wider read devices on their own copy of the hit, Mk, and a 5.05 um timing capacitor), the static CMOS column mux, and the per-column bias. On commit 0070b73, which has all three, one ``column`` run per corner (``signoff sim signoff/readout_column.toml column --corner CORNER --schematic --samples 0 -j 1``) gave these figures, with the same wire estimate:
+The table above predates three changes: the revised readout cell (four times wider read devices on their own copy of the hit, Mk, and a 5.05 um timing capacitor), the static CMOS column mux, and the per-column bias. On the tree of commit 5f35243, which has all three, one ``column`` run per corner (``signoff sim signoff/readout_column.toml column --schematic --samples 0 -j 7``) gave these figures, with the same wire estimate:
 
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
 figure                                          tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
-Hit-OR fall (ns), at most 3                     0.79    1.50     1.79    1.59     1.08        0.61    1.08
+Hit-OR fall (ns), at most 3                     0.80    1.53     1.81    1.72     1.08        0.61    1.09
 row select to DataHit (ns), at most 5           1.96    4.55     3.95    3.37     2.98        1.42    2.41
-all-hit dead time (ns), 32.5 to 67.5            33.4    36.4     34.1    35.3     29.9        44.1    27.8
+all-hit dead time (ns), 32.5 to 67.5            33.4    35.9     34.1    35.2     29.9        44.1    27.8
 single cell on the pixel bench (ns)             34.3                                32.2        44.3    29.1
 ``hit_or`` low after the reset                  1       1        1       1        1           1       1
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
 
-The single-cell row is the pixel bench on the schematic at the same commit (``signoff sim signoff/readout_column.toml pixel --corner CORNER --schematic --samples 0 -j 1``). The flash now moves the dead time by 0.2 to 2.3 ns, against 25 ns or more on the shared ``bias_mirror``, and the 64 cells agree to 0.2 ps at each corner. The dead times themselves are short on the schematic, because the timing node lacks the wiring of the layout: the extracted cell on the same bias gives 40.8 ns at ``ff_hot_low`` and 47.7 ns at ``tt`` (Readout cell, Dead time on the column bias). The row is judged when the column is extracted.
+The single-cell row is the pixel bench of commit ad9c6f0, which takes the column's bias, on the schematic of the same tree (``signoff sim signoff/readout_column.toml pixel --corner tt,sf_hot_low,ff_hot,ff_hot_low --schematic --samples 0``). The flash now moves the dead time by 0.2 to 2.3 ns, against 25 ns or more on the shared ``bias_mirror``, and the 64 cells agree to 0.2 ps at each corner. The dead times themselves are short on the schematic, because the timing node lacks the wiring of the layout: the extracted cell on the same bias gives 40.99 ns at ``ff_hot_low`` and 47.93 ns at ``tt`` (Readout cell, Dead time on the column bias). The row is judged when the column is extracted.
 
 Weak-keeper fault
 -----------------

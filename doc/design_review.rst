@@ -18,7 +18,7 @@ First review
    * - 1
      - Monoflop latch set by the comparator level never re-arms, or never releases.
      - blocker
-     - Both latches are set by an edge pulse from the anode comparator, 1.8 ns wide at ``ff_hot`` to 4.2 ns at ``ss_cold`` on the extracted cell (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). The trip comparator output is held at its idle level while its tail is off. ``reset`` clears both latches.
+     - Both latches are set by an edge pulse from the anode comparator, 3.4 ns wide at ``ff_hot`` to 13.1 ns at sf, 1.0 V, -40 C on the extracted cell (Readout cell, Extracted figures). The trip comparator output is held at its idle level while its tail is off. ``reset`` clears both latches.
      - ``spec:dead_time`` of the pixel bench, whose figure exists only if the re-arm completes, and own rows ``spec:second_event_ignored`` at every corner and ``spec:second_event_ignored_mismatch`` in 40 mismatch samples at ``tt``.
    * - 2
      - Hit latch set by the monoflop level counts a photon again after ``reset``.
@@ -64,7 +64,7 @@ First review
      - Hit-OR precharge gated by the active-high ``reset``.
      - minor
      - The precharge stack of ``hitor_keeper`` (Mprecharge_1 and Mprecharge_2) is gated by ``reset_b`` from the cell's own reset inverter.
-     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. On the column schematic ``spec:hitor_fall`` is at most 1.79 ns, at ``ss_hot`` (Readout column, Figures on the per-column bias). The open-precharge fault waits for the column layout (``kaklet:fault_open_precharge``).
+     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. On the column schematic ``spec:hitor_fall`` is at most 1.81 ns, at ``ss_hot`` (Readout column, Figures on the per-column bias). The open-precharge fault waits for the column layout (``kaklet:fault_open_precharge``).
    * - 11
      - Stacked divider pfets in one well do not divide evenly.
      - minor
@@ -136,7 +136,7 @@ The plan's design review has two more rounds: findings 14 to 18 from a review of
      - Locked row ``spec:row_to_datahit`` on the column schematic, and ``kaklet:read_path_ss_cold``. Own rows ``spec:data_b_low`` and ``spec:data_b_high`` of the read bench at fs and sf, 125 C, 1.0 V.
    * - 16
      - Idle current is highest at fs, 125 C, where the short event-path pfets leak most.
-     - Fixed. Mdp2, Mh1 and Mb1 are longer, and the rest of the event path is faster. After extraction the idle current at fs, 125 C is 0.83 uA at 1.0 V and 0.93 uA at 1.4 V (Readout cell, Revision for the column).
+     - Fixed. Mdp2, Mh1 and Mb1 are longer, and the rest of the event path is faster. After extraction the idle current at fs, 125 C is 0.82 uA at 1.0 V and 0.92 uA at 1.4 V (Readout cell, Extracted figures).
      - Own row ``spec:idle_current_fs_hot`` at fs, 125 C, 1.0 and 1.4 V.
    * - 17
      - Thin margins against the SPAD model.
@@ -166,3 +166,19 @@ The plan's design review has two more rounds: findings 14 to 18 from a review of
      - A guard-ring gap in one cell of the column is caught by the instance count, not by the gap.
      - Open with the column layout. The four guard-ring faults already plant the gap in the master cell and match the text that names open rings, on ``readout_tile``.
      - ``kaklet:enclosure_column``.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - issue
+     - failing case
+     - state
+     - covered by
+   * - 24
+     - At sf, 1.0 V, -40 C the set pulse ended before Mb1 had set ``busy``, and the monoflop never ran.
+     - Fixed. Ms2, which ends the pulse, has L = 1 um, so it lasts until ``busy`` is set.
+     - Own row ``spec:dead_time_sf_cold``.

@@ -23,7 +23,7 @@ vdd, vss       inout      supply of 1.0 to 1.4 V
 Normal operation
 ----------------
 
-In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 3 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``. On the extracted cell before the revision for the column (below) this set pulse was 2.3 ns wide at ``tt``, 4.2 ns at ``ss_cold`` and 1.8 ns at ``ff_hot`` (``set_pulse_ns`` from ``signoff sim signoff/readout_column.toml pixel --corner tt,ss_cold,ff_hot --samples 0`` at commit aa4fe0d). On the schematic at ``tt`` the bench gave 1.48 ns, and the cell simulated alone after an ideal avalanche gave 1.46 ns (``make test``, same commit). The pulse sets the hit latch and the monoflop latch (``busy``). The hit pulls ``hitor`` low through Mor1.
+In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 3 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``, which ends when ``det_late_b`` has fallen and Ms2 lifts ``set_b`` again. The pulse sets the hit latch and the monoflop latch (``busy``), and its width at each corner is given in Extracted figures below. The hit pulls ``hitor`` low through Mor1.
 
 ``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (5.05 x 5.05 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
 
@@ -36,7 +36,8 @@ Design choices
 * Over the 40-point crossing grid the extracted cell gives dead times of 37.7 to 58.6 ns (``doc/monoflop_study.rst``, section Crossing grid after extraction).
 * The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid (17.8 ns on the schematics of commit 932291b).
 * The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. With the first sizes (sink 6 um², pfets 4 um²) the dead-time spread was 7.0 % sigma over mean over 40 mismatch samples, from ``signoff sim signoff/readout_column.toml pixel --corner tt --schematic`` on the schematics of commit fc8af1f. The same command on the schematics of commit 14bcf8b, with the larger mirror, gave 3.4 %.
-* Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the three in the event path (Mdp2 at L = 0.8 um, Mh1 and Mb1 at L = 0.65 um).
+* Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the two pull-ups of the set pulse, Mh1 at L = 0.65 um and Mb1 at L = 0.8 um.
+* Ms2, which ends the set pulse, is a weak pfet (W = 0.42 um, L = 1 um). Within the pulse Mb1 must lift ``busy``, the most heavily loaded node of the cell with nine gates and 16 fF of wire in the extracted netlist of the run below, past the threshold of the ``busy_b`` gate. Both are pfet pull-ups, so the pulse is longest at slow pfets and -40 C, where Mb1 is slowest too. In 16 mismatch samples at ``ss_cold`` and 16 at sf, 1.0 V, -40 C every sample ran its monoflop and met every pixel row, with set pulses of 10.9 to 15.9 ns and dead times of 49.7 to 59.3 ns (``signoff sim signoff/readout_column.toml pixel --corner ss_cold,sf_hot_low --at temp=-40 --samples 16`` on the tree of commit 5f35243). Ms2 has no drain-source voltage in idle, so it adds no idle current.
 * While ``reset`` is high the anode is held at ``vdd``, so a SPAD cannot fire then, and it is re-armed when ``reset`` falls. The anode comparator is blanked while the re-arm pulse lasts, so a SPAD that fires during the pulse sets the latches when the pulse ends, after the timing node has been precharged. The dead time therefore ends only when that pulse has ended and the anode is below 0.1 ``vdd``.
 
 Revision for the column
@@ -87,35 +88,25 @@ The MiM side was chosen with the pixel bench on the column's bias: ``bias_mirror
 
 We chose the MiM side from the two corners with the longest and the shortest dead time. With a 5.6 um MiM the extracted cell gave 66.12 ns at ``ff_hot`` and 45.44 ns at ``ff_hot_low`` (``signoff sim signoff/readout_column.toml pixel --corner ff_hot --samples 0 -j 1`` and the same at ``ff_hot_low``, on the layout of commit df2375f and the bench described here). With the MiM of those extracted netlists set to 5.0 um, ngspice gave 57.98 and 40.78 ns on the same decks. The dead time is close to linear in the MiM area, and a side of 5.05 um puts the middle of the two corners at about 50 ns, the middle of the 32.5 to 67.5 ns limits.
 
-On the column's bias every pixel row was met at the seven corners, on the extracted cell with the schematic bias cells (``signoff sim signoff/readout_column.toml pixel --corner C --samples 0 -j 1`` for each corner C, on commit ad9c6f0):
+On the column's bias every pixel row is met at the seven corners and at sf, 1.0 V, -40 C, on the extracted cell with the schematic bias cells (``signoff sim signoff/readout_column.toml pixel --samples 0 -j 8`` on the tree of commit 5f35243 with the pixel bench of commit ad9c6f0, which is this bench):
 
-=======================================  ======  =======  ======  =======  ==========  ======  ==========
-figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
-=======================================  ======  =======  ======  =======  ==========  ======  ==========
-event to hit (ns), at most 4             1.85    3.75     2.83    2.68     2.38        1.33    1.89
-dead time (ns), 32.5 to 67.5             47.67   62.95    51.40   53.08    45.65       58.24   40.79
-afterpulse dead time (ns), 32.5 to 67.5  47.97   67.20    54.09   54.45    46.06       50.90   41.22
-late event to hit (ns), at most 4        1.85    3.70     2.80    2.66     2.35        1.32    1.87
-anode drop (mV), at most 20              0.98    0.51     2.09    0.12     16.02       6.52    9.08
+=======================================  ======  =======  ======  =======  ==========  ======  ==========  ==========
+figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  sf 1.0 V
+                                                                                                           -40 C
+=======================================  ======  =======  ======  =======  ==========  ======  ==========  ==========
+event to hit (ns), at most 4             1.85    3.75     2.83    2.68     2.37        1.33    1.89        3.58
+dead time (ns), 32.5 to 67.5             47.93   61.26    51.72   53.19    45.93       58.41   40.99       59.22
+afterpulse dead time (ns), 32.5 to 67.5  48.20   66.43    54.46   54.71    46.38       51.07   41.45       58.21
+late event to hit (ns), at most 4        1.84    3.70     2.81    2.66     2.35        1.32    1.87        3.53
+anode drop (mV), at most 20              0.94    0.50     2.09    0.13     16.03       6.51    9.07        2.93
 idle current (uA), at most 1                                                           0.39
-=======================================  ======  =======  ======  =======  ==========  ======  ==========
+=======================================  ======  =======  ======  =======  ==========  ======  ==========  ==========
 
-The three flags (reset clears the hit, an event in reset is ignored, a second event is ignored) are 1 at every corner. The idle current at fs, 125 C is 0.92 uA at 1.4 V, from the run at ``fs_cold``, which takes that row's own temperature and supply.
+The three flags (reset clears the hit, an event in reset is ignored, a second event is ignored) are 1 in every run. The idle current at fs, 125 C is 0.93 uA at 1.4 V, from the run at ``fs_cold``, which takes that row's own temperature and supply.
 
-The dead time spans 40.79 ns at ``ff_hot_low`` to 62.95 ns at ``ss_cold``, so its middle lies 1.9 ns above the middle of the limits. ``ss_cold`` came out longer than the two corners that set the side. Its afterpulse dead time of 67.20 ns is only 0.3 ns inside the limit, and its event to hit of 3.75 ns is 0.25 ns inside. By the slopes measured at ``ff_hot`` and ``ff_hot_low``, a side of about 4.9 um would move the dead time to about 39.7 to 61 ns and the afterpulse at ``ss_cold`` to about 65 ns. That side was not run. The 40-sample mismatch row at ``tt``, the read bench and the crossing grid were not run with the new MiM either.
+The dead time spans 40.99 ns at ``ff_hot_low`` to 61.26 ns at ``ss_cold``. At ``ss_cold`` the afterpulse dead time of 66.43 ns is 1.1 ns inside the limit, and event to hit, 3.75 ns, is 0.25 ns inside.
 
-On ``bias_mirror`` alone, the bench of the sign-off run, every pixel row is met at the seven corners on the extracted cell (``signoff sim signoff/readout_column.toml pixel --samples 40 -j 8`` on the tree of commit 2fd74f1). ``vbias_dead`` of the drawn ``bias_mirror`` lies about 9 mV above that of ``bias_column`` (Bias study of the pixel column, Cell proposal), so the dead time is about 8 % shorter than on the column's bias, and its range is better centred.
-
-=======================================  ======  =======  ======  =======  ==========  ======  ==========
-figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low
-=======================================  ======  =======  ======  =======  ==========  ======  ==========
-event to hit (ns), at most 4             1.85    3.75     2.83    2.68     2.38        1.33    1.89
-dead time (ns), 32.5 to 67.5             42.23   58.89    47.06   48.18    42.40       52.14   37.57
-afterpulse dead time (ns), 32.5 to 67.5  42.36   62.44    49.80   49.38    43.04       44.71   37.88
-late event to hit (ns), at most 4        1.85    3.70     2.80    2.66     2.35        1.32    1.87
-anode drop (mV), at most 20              0.99    0.51     2.09    0.12     16.02       6.51    9.09
-idle current (uA), at most 1                                                           0.39
-=======================================  ======  =======  ======  =======  ==========  ======  ==========
+On ``bias_mirror`` alone, the bench of the sign-off run, the figures are those of Extracted figures below. ``vbias_dead`` of the drawn ``bias_mirror`` lies about 9 mV above that of ``bias_column`` (Bias study of the pixel column, Cell proposal), so the dead time there is 8 to 11 % shorter than on the column's bias.
 
 Layout
 ~~~~~~
@@ -124,32 +115,28 @@ The revised cell keeps the 25 x 20 um outline and its edges file. The floorplan 
 
 On the first extraction the longer ``rearm`` wire and the wider Mdp1 slowed the rise of the re-arm pulse so much that at ``ss_cold`` the anode stopped at 0.17 V when the pulse ended. The pull-up of the pulse is now stronger, Mo5 at W = 2.52 um (L = 1 um, off in idle) and Mo8 at W = 1 um, and the delay inverter Mo3 has L = 1.5 um instead of 2 um, which keeps the pulse near its former length at ``ss_cold``.
 
-``signoff run signoff/readout_column.toml --only drc,lvs -j 2`` passed full DRC and LVS of ``readout_cell``, ``bias_mirror``, ``readout_tile`` and ``row_decoder`` at commit 6a6962a, and ``make enclosure`` passed both methods on the cell and on the tile at commit 58a22f5.
+Ms2, at L = 1 um, lengthens the second p row, and ``busy_b``, which runs from the first row to Mk in the third, is routed before the short nets of the second row. On the tree of commit 5f35243 ``signoff run signoff/readout_column.toml --only drc,lvs,pex -j 6`` passed full DRC, LVS and extraction of ``readout_cell``, ``bias_mirror``, ``readout_tile``, ``row_decoder``, ``hitor_keeper`` and ``column_mux``, and ``make enclosure`` passed both methods on the cell and on the tile.
 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-The table gives the extracted cell at commit 6a6962a, one ``readout_cell`` on one extracted ``bias_mirror``. Each column comes from ``signoff sim signoff/readout_column.toml pixel --corner C --samples 0 --at temp=T --at vdd=V`` at the corner's own temperature and supply, and the last two from ``--corner fs_cold --at temp=125``. The re-arm pulse is the time ``rearm`` spends above ``vdd``/2 at the end of the first dead time.
+The table gives the extracted cell, one ``readout_cell`` on one extracted ``bias_mirror``, from ``signoff sim signoff/readout_column.toml pixel --samples 0 -j 4`` on the tree of commit 5f35243. That command runs the seven corners and the points of the own rows at sf, 1.0 V, -40 C and at fs, 125 C. The re-arm pulse is the time ``rearm`` spends above ``vdd``/2 at the end of the first dead time.
 
-=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
-figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  fs 125 C    fs 125 C
-                                                                                                     1.0 V       1.4 V
-=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
-event to hit (ns)                  1.83    3.68     2.78    2.65     2.33        1.32    1.87        2.35        1.60
-late event to hit (ns)             1.81    3.61     2.76    2.62     2.30        1.31    1.85        2.33        1.60
-dead time (ns)                     48.0    62.8     51.5    54.3     46.8        60.5    41.7        50.7        54.7
-afterpulse dead time (ns)          45.9    61.8     51.5    52.4     44.1        48.4    39.9        48.8        50.7
-idle current (uA)                  0.005   0.138    0.030   0.010    0.027       0.408   0.344       0.827       0.933
-set pulse (ns)                     2.68    4.76     5.00    2.91     4.43        2.02    3.04        3.32        2.23
-re-arm pulse (ns)                  3.4     9.7      6.6     5.1      5.6         1.9     3.7         5.0         2.3
-anode drop (mV)                    1.0     0.6      2.1     0.2      16.1        6.5     9.1         1.1         0.8
-``data_b`` rise (ns)                                                                                 1.74
-``data_b`` fall (ns)                                                                                 1.49
-``data_b`` low level (mV)                                                                            22.3
-``data_b`` high level drop (mV)                                                                      0.0
-=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========  ==========
+figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  sf -40 C    fs 125 C    fs 125 C
+                                                                                                     1.0 V       1.0 V       1.4 V
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========  ==========
+event to hit (ns)                  1.85    3.75     2.83    2.68     2.37        1.33    1.89        3.58        2.38        1.61
+late event to hit (ns)             1.85    3.70     2.80    2.66     2.35        1.32    1.87        3.53        2.36        1.62
+dead time (ns)                     42.49   56.18    47.37   48.04    42.66       52.25   37.76       52.13       45.64       48.16
+afterpulse dead time (ns)          42.70   61.04    50.15   49.44    43.35       45.12   38.08       53.44       46.32       46.33
+idle current (uA)                  0.01    0.12     0.03    0.01     0.03        0.39    0.34        0.15        0.82        0.92
+set pulse (ns)                     5.05    12.10    9.33    5.93     8.76        3.43    5.42        13.07       5.74        3.69
+re-arm pulse (ns)                  3.5     9.8      6.6     5.1      5.6         1.9     3.8         9.5         5.0         2.4
+anode drop (mV)                    0.99    0.50     2.09    0.13     16.01       6.51    9.08        3.01        1.09        0.86
+=================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========  ==========
 
-The flags of the second event, the event before ``reset`` falls and the event during ``reset`` are 1 in every column. Every pixel row holds, the idle current at fs, 125 C with 7 % margin at 1.4 V. The dead time at ``ss_cold`` is 12.5 ns longer than before the revision. About 3 ns come from counting the re-arm pulse, about 4 ns from the longer pulse, and about 5 ns from Mb1 at L = 0.8 um, which raises ``busy`` more slowly and so releases the timing node later.
+The flags of the second event, the event before ``reset`` falls and the event during ``reset`` are 1 in every column. Every pixel row holds, the idle current at fs, 125 C with 8 % margin at 1.4 V. The set pulse is longest where the pfets are slow and cold, and shortest at ``ff_hot``.
 
 The read bench on the extracted cell gave a low level of 22.3 mV and a high level drop of 0.02 mV at fs, 125 C, 1.0 V (``signoff sim signoff/readout_column.toml read --corner fs_cold --samples 0 --at temp=125 --at vdd=1.0`` at commit 6a6962a). At commit 52888ee, with the same read path, ``data_b`` rose 4.38 ns after ``row_sel`` at ``ss_cold``, 1.84 ns at ``tt`` and 3.00 ns at ``sf_hot_low``, where the high level dropped by 5.5 mV. These rises carry the tracks of 16 extracted cells besides the bench's 60 fF.
 
