@@ -140,7 +140,7 @@ single cell on the pixel bench (ns)             34.3                            
 ``hit_or`` low after the reset                  1       1        1       1        1           1       1
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
 
-The single-cell row is the pixel bench of commit ad9c6f0, which takes the column's bias, on the schematic of the same tree (``signoff sim signoff/readout_column.toml pixel --corner tt,sf_hot_low,ff_hot,ff_hot_low --schematic --samples 0``). The flash now moves the dead time by 0.2 to 2.3 ns, against 25 ns or more on the shared ``bias_mirror``, and the 64 cells agree to 0.2 ps at each corner. The dead times themselves are short on the schematic, because the timing node lacks the wiring of the layout: the extracted cell on the same bias gives 40.99 ns at ``ff_hot_low`` and 47.93 ns at ``tt`` (Readout cell, Dead time on the column bias). The row is judged when the column is extracted.
+The single-cell row is the pixel bench of commit ad9c6f0, which takes the column's bias, on the schematic of the same tree (``signoff sim signoff/readout_column.toml pixel --corner tt,sf_hot_low,ff_hot,ff_hot_low --schematic --samples 0``). The flash now moves the dead time by 0.2 to 2.3 ns, against 25 ns or more on the shared ``bias_mirror``, and the 64 cells agree to within 1 ps at each corner. The dead times themselves are short on the schematic, because the timing node lacks the wiring of the layout: the extracted cell on the same bias gives 40.99 ns at ``ff_hot_low`` and 47.93 ns at ``tt`` (Readout cell, Dead time on the column bias). The row is judged when the column is extracted.
 
 Weak-keeper fault
 -----------------

@@ -25,7 +25,7 @@ Normal operation
 
 In idle the native hold-down Mhd (``nfet_03v3_nvt``, gate on ``vss``, W = 0.42 um, L = 0.9 um) keeps the anode at 0 V. An avalanche lifts the anode towards the 1 V excess bias, and the skewed anode comparator (Mcp, Mcn) falls. Its output, blanked by the re-arm pulse, rises on ``det``, and the edge detector (Mln with L = 3 um as the slow inverter, and the NAND3 Ms1 to Ms6, gated by ``reset``) gives a low pulse on ``set_b``, which ends when ``det_late_b`` has fallen and Ms2 lifts ``set_b`` again. The pulse sets the hit latch and the monoflop latch (``busy``), and its width at each corner is given in Extracted figures below. The hit pulls ``hitor`` low through Mor1.
 
-``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (5.05 x 5.05 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 2 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
+``busy`` turns on the inhibition pfet Minh through the NOR ``arm``, which lifts the anode to ``vdd``, and it releases the timing node ``ramp``. The MiM (5.05 x 5.05 um) and the device capacitance on ``ramp`` are then discharged by Mt4, a 1:1 copy of the 1.0 uA dead-time bias, through the switch Mt3. The differential comparator Mc1 to Mc7 compares ``ramp`` with ``vref_dead``. Its tail Mc6 is about four times the ramp sink and is gated by ``busy``, and Mc7 holds its output high while the tail is off. When ``ramp`` crosses ``vref_dead`` the comparator resets ``busy``, the precharge stack Mt1 and Mt2 recharges ``ramp`` to ``vdd``, and the falling edge of ``hold`` gives the re-arm pulse, whose length is set by Mo3 (L = 1.5 um). The re-arm nfet Mrea pulls the anode below 0.1 ``vdd``.
 
 The hit stays latched until ``reset``. With ``row_sel`` high the tristate Mr1 to Mr4 drives the inverted hit onto ``data_b``, so an idle selected cell drives the line high and only nfet stacks leak. The tristate takes its input from ``hit_read``, a copy of the hit that the inverter Mr5 and Mr6 makes from ``hit_b``, so that its large gates stay off the event path.
 
@@ -91,8 +91,8 @@ We chose the MiM side from the two corners with the longest and the shortest dea
 On the column's bias every pixel row is met at the seven corners and at sf, 1.0 V, -40 C, on the extracted cell with the schematic bias cells (``signoff sim signoff/readout_column.toml pixel --samples 0 -j 8`` on the tree of commit 5f35243 with the pixel bench of commit ad9c6f0, which is this bench):
 
 =======================================  ======  =======  ======  =======  ==========  ======  ==========  ==========
-figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  sf 1.0 V
-                                                                                                           -40 C
+figure                                   tt      ss_cold  ss_hot  fs_cold  sf_hot_low  ff_hot  ff_hot_low  sf -40 C
+                                                                                                           1.0 V
 =======================================  ======  =======  ======  =======  ==========  ======  ==========  ==========
 event to hit (ns), at most 4             1.85    3.75     2.83    2.68     2.37        1.33    1.89        3.58
 dead time (ns), 32.5 to 67.5             47.93   61.26    51.72   53.19    45.93       58.41   40.99       59.22
