@@ -37,7 +37,7 @@ Design choices
 * The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid (17.8 ns on the schematics of commit 932291b).
 * The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. With the first sizes (sink 6 um², pfets 4 um²) the dead-time spread was 7.0 % sigma over mean over 40 mismatch samples, from ``signoff sim signoff/readout_column.toml pixel --corner tt --schematic`` on the schematics of commit fc8af1f. The same command on the schematics of commit 14bcf8b, with the larger mirror, gave 3.4 %.
 * Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the two pull-ups of the set pulse, Mh1 at L = 0.65 um and Mb1 at L = 0.8 um.
-* Ms2, which ends the set pulse, is a weak pfet (W = 0.42 um, L = 1 um). Within the pulse Mb1 must lift ``busy``, the most heavily loaded node of the cell with nine gates and 16 fF of wire in the extracted netlist of the run below, past the threshold of the ``busy_b`` gate. Both are pfet pull-ups, so the pulse is longest at slow pfets and -40 C, where Mb1 is slowest too. In 16 mismatch samples at ``ss_cold`` and 16 at sf, 1.0 V, -40 C every sample ran its monoflop and met every pixel row, with set pulses of 10.9 to 15.9 ns and dead times of 49.7 to 59.3 ns (``signoff sim signoff/readout_column.toml pixel --corner ss_cold,sf_hot_low --at temp=-40 --samples 16`` on the tree of commit 5f35243). Ms2 has no drain-source voltage in idle, so it adds no idle current.
+* Ms2, which ends the set pulse, is a weak pfet (W = 0.42 um, L = 1 um). Within the pulse Mb1 must lift ``busy``, the most heavily loaded node of the cell with nine gates, past the threshold of the ``busy_b`` gate. Both are pfet pull-ups, so the pulse is longest at slow pfets and -40 C, where Mb1 is slowest too. In 16 mismatch samples at ``ss_cold`` and 16 at sf, 1.0 V, -40 C every sample ran its monoflop and met every pixel row, with set pulses of 10.9 to 15.9 ns and dead times of 49.7 to 59.3 ns (``signoff sim signoff/readout_column.toml pixel --corner ss_cold,sf_hot_low --at temp=-40 --samples 16`` on the tree of commit 5f35243). Ms2 has no drain-source voltage in idle, so it adds no idle current.
 * While ``reset`` is high the anode is held at ``vdd``, so a SPAD cannot fire then, and it is re-armed when ``reset`` falls. The anode comparator is blanked while the re-arm pulse lasts, so a SPAD that fires during the pulse sets the latches when the pulse ends, after the timing node has been precharged. The dead time therefore ends only when that pulse has ended and the anode is below 0.1 ``vdd``.
 
 Revision for the column
@@ -136,7 +136,7 @@ re-arm pulse (ns)                  3.5     9.8      6.6     5.1      5.6        
 anode drop (mV)                    0.99    0.50     2.09    0.13     16.01       6.51    9.08        3.01        1.09        0.86
 =================================  ======  =======  ======  =======  ==========  ======  ==========  ==========  ==========  ==========
 
-The flags of the second event, the event before ``reset`` falls and the event during ``reset`` are 1 in every column. Every pixel row holds, the idle current at fs, 125 C with 8 % margin at 1.4 V. The set pulse is longest where the pfets are slow and cold, and shortest at ``ff_hot``.
+The flags of the second event, the event before ``reset`` falls and the event during ``reset`` are 1 in every column. Every pixel row holds, the idle current at fs, 125 C with 8 % margin at 1.4 V. The set pulse is longest where the pfets are slow and cold, and shortest at ``ff_hot``. The sign-off run of ``.ci/run`` in a clean clone at commit 89f8355 gave the same figures for every row of the table that is a specification row, and a dead-time spread of 2.28 % sigma over mean over the 40 mismatch samples at ``tt``.
 
 The read bench on the extracted cell gave a low level of 22.3 mV and a high level drop of 0.02 mV at fs, 125 C, 1.0 V (``signoff sim signoff/readout_column.toml read --corner fs_cold --samples 0 --at temp=125 --at vdd=1.0`` at commit 6a6962a). At commit 52888ee, with the same read path, ``data_b`` rose 4.38 ns after ``row_sel`` at ``ss_cold``, 1.84 ns at ``tt`` and 3.00 ns at ``sf_hot_low``, where the high level dropped by 5.5 mV. These rises carry the tracks of 16 extracted cells besides the bench's 60 fF.
 
