@@ -129,7 +129,7 @@ figure                             tt      ss_cold  ss_hot  fs_cold  sf_hot_low 
 event to hit (ns)                  1.85    3.75     2.83    2.68     2.37        1.33    1.89        3.58        2.38        1.61
 late event to hit (ns)             1.85    3.70     2.80    2.66     2.35        1.32    1.87        3.53        2.36        1.62
 dead time (ns)                     42.49   56.18    47.37   48.04    42.66       52.25   37.76       52.13       45.64       48.16
-afterpulse dead time (ns)          42.70   61.04    50.15   49.44    43.35       45.12   38.08       53.44       46.32       46.33
+afterpulse dead time (ns)          42.70   61.04    50.16   49.44    43.35       45.12   38.08       53.44       46.32       46.33
 idle current (uA)                  0.01    0.12     0.03    0.01     0.03        0.39    0.34        0.15        0.82        0.92
 set pulse (ns)                     5.05    12.10    9.33    5.93     8.76        3.43    5.42        13.07       5.74        3.69
 re-arm pulse (ns)                  3.5     9.8      6.6     5.1      5.6         1.9     3.8         9.5         5.0         2.4
