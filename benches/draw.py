@@ -22,7 +22,9 @@ MODELS = """* Models and supply for a run outside sign-off. signoff drops the li
 
 COLUMN = """* STIMULUS TIMES
 * The reset after the flash outlasts the 56.8 ns that the Hit-OR precharge
-* needs at its slowest corner. After a reset of 10 ns hit_or is still high.
+* needs at its slowest corner with 60 fF of wire on the bus. After a reset of
+* 10 ns hit_or is still high. On a bus of 16 extracted cells at ss_cold this
+* reset is too short as well (doc/column.rst, Testbenches).
 .param t_reset1 = 5n
 .param w_reset1 = 10n
 .param t_flash = 30n
@@ -93,7 +95,9 @@ print hitor_low_after_reset
 
 IDLE = """* STIMULUS TIMES
 * The reset outlasts the 56.8 ns that the Hit-OR precharge needs at its slowest
-* corner, so that the bench judges the keeper's hold and not the precharge.
+* corner with 60 fF of wire on the bus, so that the bench judges the keeper's
+* hold and not the precharge. On a bus of 16 extracted cells at ss_cold it is
+* too short (doc/column.rst, Testbenches).
 .param t_reset1 = 5n
 .param w_reset = 60n
 .param t_idle = {t_reset1+w_reset+5n}

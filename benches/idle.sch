@@ -55,7 +55,9 @@ C {devices/code_shown.sym} -600 -600 0 0 {name=models only_toplevel=true value="
 "}
 C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="* STIMULUS TIMES
 * The reset outlasts the 56.8 ns that the Hit-OR precharge needs at its slowest
-* corner, so that the bench judges the keeper's hold and not the precharge.
+* corner with 60 fF of wire on the bus, so that the bench judges the keeper's
+* hold and not the precharge. On a bus of 16 extracted cells at ss_cold it is
+* too short (doc/column.rst, Testbenches).
 .param t_reset1 = 5n
 .param w_reset = 60n
 .param t_idle = \{t_reset1+w_reset+5n\}

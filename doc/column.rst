@@ -93,7 +93,7 @@ figure                     definition
 
 A cell that has not re-armed when the second reset rises is printed with the time from the flash to that reset, which lies past the row's limit. Its measure fails, so the bench lists ``t_rearm`` under ``may_fail``.
 
-The reset after the flash lasts 60 ns, longer than the 56.8 ns that the Hit-OR precharge needs at its slowest corner (Periphery sizing, Hit-OR precharge). With a reset of 10 ns after the flash, ``hit_or`` was still above ``vdd``/2 20 ns after the reset at ``tt``, and ``hitor_low_after_reset`` was 0 (``signoff sim signoff/readout_column.toml column --corner tt --schematic --samples 0`` on commit 8be7fc6 with the ``column_mux`` of commit 5047cd1).
+The reset after the flash lasts 60 ns, longer than the 56.8 ns that the Hit-OR precharge needs at its slowest corner with 60 fF of wire on the bus (Periphery sizing, Hit-OR precharge). It does not precharge a bus that carries 16 extracted cells (their resistors shorted) and the extracted ``hitor_keeper`` at ``ss_cold`` after cell 0 has fired: there the bus is still partly discharged when ``reset`` falls, and ``sense``, and with it ``hit_or``, stays high after the reset with no hit in the column. No run recorded in this project gives a pulse that does, so the row stays open as ``kaklet:hitor_low_after_reset``. With a reset of 10 ns after the flash, ``hit_or`` was still above ``vdd``/2 20 ns after the reset at ``tt``, and ``hitor_low_after_reset`` was 0 (``signoff sim signoff/readout_column.toml column --corner tt --schematic --samples 0`` on commit 8be7fc6 with the ``column_mux`` of commit 5047cd1).
 
 The ``idle`` bench resets the column once for 60 ns and then leaves every cell idle for 10 us, with a maximum step of 50 ns. The reset edges are breakpoints of the source, so the step stays short around them. It prints ``false_hitor``, the number of rises of ``hit_or`` through ``vdd``/2 from 5 ns after the reset to the end. ``hit_or`` is taken as low until then, so one that is still high when the window opens counts as a rise. It also prints ``hitor_min_v``, the lowest voltage of the four Hit-OR buses in the same window.
 
@@ -123,7 +123,7 @@ The five mismatch samples of the all-hit dead time run at ``tt`` and 1.0 V (``si
 
 The falling ``data_hit`` is the slower edge at every corner but ``ff_hot``. It is the addressed cell's read pull-up charging ``data_b`` against 16 drains and 60 fF, which the plan's review found too slow at ``ss_cold`` (Design review of the readout column plan, second round, finding 15). The read path misses 5 ns at the four corners at 1.0 V that have slow nfets or slow pfets.
 
-The Hit-OR fall is measured on a bus that the 60 ns reset has fully precharged. With a reset of 10 ns after the flash the bus was still partly discharged when cell 0 fired, and the run with that reset named under Testbenches gave 0.57 ns at ``tt`` in place of 0.74 ns.
+On the schematic the Hit-OR fall is measured on a bus that the 60 ns reset has fully precharged. With a reset of 10 ns after the flash the bus was still partly discharged when cell 0 fired, and the run with that reset named under Testbenches gave 0.57 ns at ``tt`` in place of 0.74 ns.
 
 Figures on the per-column bias
 ------------------------------
@@ -141,6 +141,8 @@ single cell on the pixel bench (ns)             34.3                            
 ==============================================  ======  =======  ======  =======  ==========  ======  ==========
 
 The single-cell row is the pixel bench of commit ad9c6f0, which takes the column's bias, on the schematic of the same tree (``signoff sim signoff/readout_column.toml pixel --corner tt,sf_hot_low,ff_hot,ff_hot_low --schematic --samples 0``). The flash now moves the dead time by 0.2 to 2.3 ns, against 25 ns or more on the shared ``bias_mirror``, and the 64 cells agree to within 1 ps at each corner. The dead times themselves are short on the schematic, because the timing node lacks the wiring of the layout: the extracted cell on the same bias gives 40.99 ns at ``ff_hot_low`` and 47.93 ns at ``tt`` (Readout cell, Dead time on the column bias). The row is judged when the column is extracted.
+
+Every figure of this table carries the wire estimate, and the parts already built fail two of its rows without it. The case is the column's own netlist with the extracted ``readout_cell`` (its resistors shorted, which errs fast), the extracted ``row_decoder`` and ``column_mux``, no wiring between them, and the wire estimates removed, as the Wire estimate section asks. Each address bit is driven through 1 kOhm with 0.2 ns edges, and ``data_hit`` carries 50 fF. There row select to DataHit, from the ``row_addr`` pin at ``vdd``/2 to ``data_hit`` at ``vdd``/2 and worst over the 16 one-bit address steps, is over 5 ns at the five corners at 1.0 V, and the Hit-OR fall, cell 0 firing with the 15 other cells of its bus idle, is over 3 ns at ``ss_hot``, ``fs_cold`` and ``ss_cold``. Each extracted cell brings its own ``data_b`` track (Readout cell, Revision for the column) and its own ``hitor`` track, so the 16 cells of a line load it more than the 60 fF estimated for the whole line. No run of this case is recorded in the project, so no figure of it is given here. Both rows are listed as failing in ``signoff/pending``.
 
 Weak-keeper fault
 -----------------

@@ -34,7 +34,7 @@ First review
      - Dead-time budget without fixed delays and MiM corners.
      - major
      - The ramp is centred so that ``ff_hot`` and ``ff_hot_low`` stay inside the limits with the fixed delays. The trip comparator has its own gated tail.
-     - ``spec:dead_time`` at ``ff_hot`` and ``ff_hot_low`` in the sign-off run. The monoflop study (``doc/monoflop_study.rst``) runs the cell on the 40-point crossing grid, on the schematic and after extraction, where all 40 points are inside the limits. The crossing run of the column is open.
+     - ``spec:dead_time`` at ``ff_hot`` and ``ff_hot_low`` in the sign-off run. The 40-point crossing grid runs the single cell on ``bias_mirror``, on the schematic (Monoflop trip study) and after extraction (Readout cell, Design choices), where all 40 points are inside the limits. On the column's own bias the passive crossing at ss, 1.0 V, -40 C with resistors and MiM high is listed as failing the dead time, and the crossing run of the column is open (``kaklet:crossings``).
    * - 5
      - The precharge pfet leaks into the ramp during the hold-off.
      - major
@@ -64,7 +64,7 @@ First review
      - Hit-OR precharge gated by the active-high ``reset``.
      - minor
      - The precharge stack of ``hitor_keeper`` (Mprecharge_1 and Mprecharge_2) is gated by ``reset_b`` from the cell's own reset inverter.
-     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. On the column schematic ``spec:hitor_fall`` is at most 1.81 ns, at ``ss_hot`` (Readout column, Figures on the per-column bias). The open-precharge fault waits for the column layout (``kaklet:fault_open_precharge``).
+     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. On the column schematic with 60 fF estimated on the bus ``spec:hitor_fall`` is at most 1.81 ns, at ``ss_hot``, but with 16 extracted cells on the bus it fails 3 ns at ``ss_hot``, ``fs_cold`` and ``ss_cold`` (Readout column, Figures on the per-column bias). The open-precharge fault waits for the column layout (``kaklet:fault_open_precharge``).
    * - 11
      - Stacked divider pfets in one well do not divide evenly.
      - minor
@@ -132,7 +132,7 @@ The plan's design review has two more rounds: findings 14 to 18 from a review of
      - The column bench's ``all_hit_dead_time_ns`` on the schematic, ``kaklet:all_hit_dead_time`` until the column layout lets its row join. The power-up row has no bench on the column yet: ``kaklet:powerup_dead_time``.
    * - 15
      - Row select to DataHit is far over 5 ns at ``ss_cold``.
-     - Met on the column schematic, 4.55 ns at ``ss_cold`` (Readout column, Figures on the per-column bias), at risk after extraction, because each extracted cell brings about 13.5 fF of ``data_b`` track against the 60 fF estimated for the whole line. The read devices are four to four and a half times wider on their own copy of the hit (Readout cell, Revision for the column), the column mux is static CMOS with sense inverters, NAND2 column gates and a NAND4 (Column mux read path study), and the decoder is sized again for the heavier row lines with a 30 fF address pin (Periphery sizing, Row decoder).
+     - Met on the column schematic with 60 fF estimated on ``data_b``, 4.55 ns at ``ss_cold``, and failed by the parts already built: with the extracted cells, decoder and mux it is over 5 ns at the five corners at 1.0 V (Readout column, Figures on the per-column bias), because each extracted cell brings about 13.5 fF of ``data_b`` track (Readout cell, Revision for the column). The read devices are four to four and a half times wider on their own copy of the hit (Readout cell, Revision for the column), the column mux is static CMOS with sense inverters, NAND2 column gates and a NAND4 (Column mux read path study), and the decoder is sized again for the heavier row lines with a 30 fF address pin (Periphery sizing, Row decoder).
      - Locked row ``spec:row_to_datahit`` on the column schematic, and ``kaklet:read_path_ss_cold``. Own rows ``spec:data_b_low`` and ``spec:data_b_high`` of the read bench at fs and sf, 125 C, 1.0 V.
    * - 16
      - Idle current is highest at fs, 125 C, where the short event-path pfets leak most.
@@ -160,7 +160,7 @@ The plan's design review has two more rounds: findings 14 to 18 from a review of
      - ``spec:dead_time`` and ``spec:afterpulse_dead_time`` of the pixel bench at every corner; the column bench's ``all_hit_dead_time_ns``, ``kaklet:all_hit_dead_time``.
    * - 22
      - The weak-keeper fault cannot fail while the precharge leaks more than the pull-downs.
-     - Fixed. The precharge is a stack of two 4/4 um pfets that leaks at most 0.22 of the 16 pull-downs at ff, 125 C (Periphery sizing, Hit-OR precharge), and the sense inverter is skewed to see a droop early. The precharge needs 56.8 ns at its slowest corner, so the reset pulse must last at least 60 ns.
+     - Fixed. The precharge is a stack of two 4/4 um pfets that leaks at most 0.22 of the 16 pull-downs at ff, 125 C (Periphery sizing, Hit-OR precharge), and the sense inverter is skewed to see a droop early. The precharge needs 56.8 ns at its slowest corner with 60 fF of wire on the bus, so the reset pulse must last at least 60 ns. That pulse does not precharge a bus of 16 extracted cells at ``ss_cold``, and no run gives one that does (Readout column, Testbenches).
      - ``[[fault]]`` ``weak_keeper`` (keeper gate on ``vdd``), caught by ``spec:no_false_hitor`` on the column schematic at ``ff_hot`` and ``ff_hot_low`` (Readout column, Weak-keeper fault); the Hit-OR keeper study; ``kaklet:hitor_precharge_pulse`` for the 10 ns pulse.
    * - 23
      - A guard-ring gap in one cell of the column is caught by the instance count, not by the gap.
@@ -182,3 +182,7 @@ Found after the reviews
      - At sf, 1.0 V, -40 C the set pulse ended before Mb1 had set ``busy``, and the monoflop never ran.
      - Fixed. Ms2, which ends the pulse, has L = 1 um, so it lasts until ``busy`` is set.
      - Own row ``spec:dead_time_sf_cold``.
+   * - 25
+     - The column's wire estimates are below the tracks of the extracted cells.
+     - Open: on extracted cells the read path and Hit-OR fall fail, and the 60 ns reset does not precharge the bus at ``ss_cold``.
+     - ``spec:row_to_datahit``, ``spec:hitor_fall``, ``kaklet:hitor_low_after_reset``.

@@ -59,9 +59,11 @@ the schematics of commit cdec4d3.
 Hold
 ----
 
-The reset pulse is 60 ns, the precharge's slowest charge rounded up to whole
-10 ns. Sense rise is the time from ``reset`` falling to ``sense`` crossing
-``vdd``/2.
+The reset pulse is 60 ns, the precharge's slowest charge on this bus model
+rounded up to whole 10 ns. It does not precharge a bus of 16 extracted cells
+at ss_cold, whose tracks load the bus more than the 60 fF here (Readout
+column, Testbenches). Sense rise is the time from ``reset`` falling to
+``sense`` crossing ``vdd``/2.
 
 ==========  ========  ===============  ==============  ==============  =================  ===============
 corner      keeper    bus at fall (V)  lowest bus (V)  bus at end (V)  highest sense (V)  sense rise (us)
@@ -103,8 +105,9 @@ corner, so a 10 ns pulse leaves the bus low at ss_cold and sf_hot_low. There
 the keeper never turns on, and ``sense`` and ``hit_or`` stay high until the
 next reset. At ff_hot_low the precharge's own leakage lifts the bus past the
 switching point later. This is the listed miss of the precharge pulse. Either
-the datasheet states a reset pulse of at least 60 ns, or the off bound of the
-precharge is relaxed, which weakens the weak-keeper fault.
+the datasheet states a longer reset pulse, which must be found on the extracted
+bus, where 60 ns is too short at ss_cold, or the off bound of the precharge is
+relaxed, which weakens the weak-keeper fault.
 
 Sense switching point
 ---------------------

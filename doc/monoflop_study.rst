@@ -15,9 +15,10 @@ We compare the drawn trip with the first comparator loads, with a plain
 inverter trip and with the plan's first reference at ``vdd``/2 over the 40
 crossing points of the specification (tt, ss, ff, sf and fs, 1.0 and 1.4 V,
 -40 and 125 C, MiM low and high). The comparison runs on the schematic
-netlists. The drawn design was then run over the same grid on the extracted
-layout (see Crossing grid after extraction), and the sign-off run covers the
-seven locked corners after extraction.
+netlists. The cell as drawn at commit bb2527f was then run over the same grid
+on the extracted layout (see Crossing grid after extraction), and the sign-off
+run covers the seven locked corners after extraction. The grid run of the
+present cell is given in Readout cell, Design choices.
 
 Every simulated figure below comes from one run of
 ``python3 study/monoflop/run.py`` on the schematics of commit 932291b, unless
@@ -335,11 +336,11 @@ run on the schematic.
 Crossing grid after extraction
 ------------------------------
 
-We ran the drawn cell (variant 1) over the same 40 crossing points on the
-parasitic netlists of the sign-off extraction. This is the run outside CI that
-the specification asks for before the corners count as closed. The bench, the
-stimulus and the measures are those of the schematic runs, and only the included
-netlists differ.
+We ran the cell as drawn at commit bb2527f (variant 1) over the same 40
+crossing points on the parasitic netlists of the sign-off extraction. This is
+the run outside CI that the specification asks for before the corners count as
+closed. The bench, the stimulus and the measures are those of the schematic
+runs, and only the included netlists differ.
 
 The netlists come from ``signoff run signoff/readout_column.toml --only
 drc,lvs,pex`` on the layout of commit bb2527f, where DRC, LVS and PEX passed.

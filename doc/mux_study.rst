@@ -103,4 +103,4 @@ The width is the total device width of the decoder. Both delays are those of ``s
 
 With the revised cell, the decoder at 20 fF and the chosen mux, the total at ``ss_cold`` comes to 1.616 + 3.735 = 5.351 ns. By the sums of this note, a pin limit of 30 fF (1.496 ns) together with read devices at 1.5 times their width (3.258 ns) would give 4.754 ns. We have not run that combination, because wider read devices load the row lines again and the decoder would have to be sized for them.
 
-The ``data_b`` wire estimate stays at 60 fF, and we did not vary it. It is the largest single load on the slow edge, so the budget should be run again once the column is extracted.
+The ``data_b`` wire estimate stays at 60 fF, and we did not vary it. It is the largest single load on the slow edge, so the budget should be run again once the column is extracted. The tracks of the extracted cells alone already load ``data_b`` more than the estimate, and with them the row fails at the five corners at 1.0 V (Readout column, Figures on the per-column bias).

@@ -33,7 +33,7 @@ Design choices
 --------------
 
 * ``vref_dead`` is 2/3 ``vdd``, from three matched pfets in their own wells. At ``vdd``/2 the nfet input pair has too little gate-source voltage at 1.0 V and -40 C, and its tail collapses. In the monoflop study (``doc/monoflop_study.rst``, run on the schematics of commit 932291b) that comparator trips only once the ramp is within 13 mV of ``vss`` at ss and fs, 1.0 V, -40 C, which gives dead times of up to 93.8 ns.
-* On the 40-point crossing grid of the monoflop study (five processes, 1.0 and 1.4 V, -40 and 125 C, MiM low and high) every point of the extracted cell on ``bias_mirror`` trips and re-arms, with dead times from 35.8 ns (ff, 1.0 V, -40 C, MiM low) to 53.2 ns (ss, 1.0 V, -40 C, MiM high). This is ``python3 study/monoflop/run.py --extracted`` on the sign-off netlists of the tree of commit 5f35243. The study's bench ends the dead time when the anode crosses 0.1 ``vdd``, not at the end of the re-arm pulse, and its reference point at ``tt`` gives 40.9 ns against 42.49 ns on the pixel bench.
+* On the 40-point crossing grid of the monoflop study (five processes, 1.0 and 1.4 V, -40 and 125 C, MiM low and high) every point of the extracted cell of commit 5f35243, one cell on ``bias_mirror``, trips and re-arms, with dead times from 35.8 ns (ff, 1.0 V, -40 C, MiM low) to 53.2 ns (ss, 1.0 V, -40 C, MiM high). This is ``python3 study/monoflop/run.py --extracted`` on the sign-off netlists of that tree. The study's bench ends the dead time when the anode crosses 0.1 ``vdd``, not at the end of the re-arm pulse, and its reference point at ``tt`` gives 40.9 ns against 42.49 ns on the pixel bench. The grid was not run on the column's own bias, where the poly divider adds the resistor corners. There the passive crossing at ss, 1.0 V, -40 C with resistors and MiM high failed the dead-time limit for an ordinary second event on the cell before Ms2 was lengthened, and no run shows the present cell inside, so it is listed as failing (``kaklet:crossings``).
 * The comparator loads are W = 3 um, L = 1 um. The first loads (W = 1.5 um, L = 2 um) tripped early at sf, 1.0 V, -40 C, which the study found on the crossing grid (17.8 ns on the schematics of commit 932291b).
 * The ramp sink is 12 um² (W = 2 um, L = 6 um) and the bias pfets in ``bias_mirror`` are 64 um² each. With the first sizes (sink 6 um², pfets 4 um²) the dead-time spread was 7.0 % sigma over mean over 40 mismatch samples, from ``signoff sim signoff/readout_column.toml pixel --corner tt --schematic`` on the schematics of commit fc8af1f. The same command on the schematics of commit 14bcf8b, with the larger mirror, gave 3.4 %.
 * Every pfet that is off with ``vdd`` across it in idle has L of at least 1 um, except the two pull-ups of the set pulse, Mh1 at L = 0.65 um and Mb1 at L = 0.8 um.

@@ -543,6 +543,8 @@ The precharge is a stack of @STACK@ ``pfet_01v8_lvt`` of W = @W@ um and L = @L@ 
 
 The charge is timed from the gate at ``vdd``/2 and judged at every corner below. Of the stacks that hold the off bound, those whose slowest charge is within @EQUAL@ % of the fastest count as equally fast, and the smallest gate among them is chosen, since the inverted ``reset`` drives the whole stack. Its share of the pull-downs' leakage is largest at @LARGESTAT@ (@LARGEST@). @OUTCOME@ @OTHERS@
 
+The charge leaves out the tracks that the readout cells bring to the bus. With 16 extracted cells on it, the column's 60 ns ``reset`` does not precharge the bus at ``ss_cold`` (Readout column, Testbenches).
+
 @TABLE@
 
 Stacks tried:
