@@ -64,7 +64,7 @@ First review
      - Hit-OR precharge gated by the active-high ``reset``.
      - minor
      - The precharge stack of ``hitor_keeper`` (Mprecharge_1 and Mprecharge_2) is gated by ``reset_b`` from the cell's own reset inverter.
-     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. On the column schematic with 60 fF estimated on the bus ``spec:hitor_fall`` is at most 1.81 ns, at ``ss_hot``, but with 16 extracted cells on the bus it fails 3 ns at ``ss_hot``, ``fs_cold`` and ``ss_cold`` (Readout column, Figures on the per-column bias). The open-precharge fault waits for the column layout (``kaklet:fault_open_precharge``).
+     - The device list gives both precharge gates ``reset_b``, and the drawn cell matches that netlist in netgen (``hold-layout-lvs`` in ``tests/hitor.test``). The Hit-OR keeper study charges the bus while ``reset`` is high and leaves it to the keeper after. On the column schematic with 60 fF estimated on the bus ``spec:hitor_fall`` is at most 1.81 ns, at ``ss_hot``, but with 16 extracted cells on the bus it misses 3 ns at ``ss_hot``, ``fs_cold`` and ``ss_cold`` (Readout column, Figures on the per-column bias). The open-precharge fault waits for the column layout (``kaklet:fault_open_precharge``).
    * - 11
      - Stacked divider pfets in one well do not divide evenly.
      - minor
