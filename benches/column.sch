@@ -69,8 +69,8 @@ C {devices/code_shown.sym} -600 -600 0 0 {name=models only_toplevel=true value="
 C {devices/code_shown.sym} 400 -600 0 0 {name=control only_toplevel=true value="* STIMULUS TIMES
 * The reset after the flash outlasts the 56.8 ns that the Hit-OR precharge
 * needs at its slowest corner with 60 fF of wire on the bus. After a reset of
-* 10 ns hit_or is still high. On a bus of 16 extracted cells at ss_cold this
-* reset is too short as well (doc/column.rst, Testbenches).
+* 10 ns hit_or is still high. On a bus of 16 extracted cells at ss_cold the
+* 60 ns reset is too short too (doc/column.rst, Testbenches).
 .param t_reset1 = 5n
 .param w_reset1 = 10n
 .param t_flash = 30n

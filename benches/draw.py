@@ -23,8 +23,8 @@ MODELS = """* Models and supply for a run outside sign-off. signoff drops the li
 COLUMN = """* STIMULUS TIMES
 * The reset after the flash outlasts the 56.8 ns that the Hit-OR precharge
 * needs at its slowest corner with 60 fF of wire on the bus. After a reset of
-* 10 ns hit_or is still high. On a bus of 16 extracted cells at ss_cold this
-* reset is too short as well (doc/column.rst, Testbenches).
+* 10 ns hit_or is still high. On a bus of 16 extracted cells at ss_cold the
+* 60 ns reset is too short too (doc/column.rst, Testbenches).
 .param t_reset1 = 5n
 .param w_reset1 = 10n
 .param t_flash = 30n

@@ -142,6 +142,8 @@ single cell on the pixel bench (ns)             34.3                            
 
 The single-cell row is the pixel bench of commit ad9c6f0, which takes the column's bias, on the schematic of the same tree (``signoff sim signoff/readout_column.toml pixel --corner tt,sf_hot_low,ff_hot,ff_hot_low --schematic --samples 0``). The flash now moves the dead time by 0.2 to 2.3 ns, against 25 ns or more on the shared ``bias_mirror``, and the 64 cells agree to within 1 ps at each corner. The dead times themselves are short on the schematic, because the timing node lacks the wiring of the layout: the extracted cell on the same bias gives 40.99 ns at ``ff_hot_low`` and 47.93 ns at ``tt`` (Readout cell, Dead time on the column bias). The row is judged when the column is extracted.
 
+The sign-off run of ``.ci/run`` in a clean clone at commit ef51aab judged both rows on the schematic and gave the same worst figures, 1.81 ns of Hit-OR fall and 4.55 ns of row select to DataHit.
+
 Every figure of this table carries the wire estimate, and the parts already built fail two of its rows without it. The case is the column's own netlist with the extracted ``readout_cell`` (its resistors shorted, which errs fast), the extracted ``row_decoder`` and ``column_mux``, no wiring between them, and the wire estimates removed, as the Wire estimate section asks. Each address bit is driven through 1 kOhm with 0.2 ns edges, and ``data_hit`` carries 50 fF. There row select to DataHit, from the ``row_addr`` pin at ``vdd``/2 to ``data_hit`` at ``vdd``/2 and worst over the 16 one-bit address steps, is over 5 ns at the five corners at 1.0 V, and the Hit-OR fall, cell 0 firing with the 15 other cells of its bus idle, is over 3 ns at ``ss_hot``, ``fs_cold`` and ``ss_cold``. Each extracted cell brings its own ``data_b`` track (Readout cell, Revision for the column) and its own ``hitor`` track, so the 16 cells of a line load it more than the 60 fF estimated for the whole line. No run of this case is recorded in the project, so no figure of it is given here. Both rows are listed as failing in ``signoff/pending``.
 
 Weak-keeper fault

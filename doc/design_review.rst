@@ -132,7 +132,7 @@ The plan's design review has two more rounds: findings 14 to 18 from a review of
      - The column bench's ``all_hit_dead_time_ns`` on the schematic, ``kaklet:all_hit_dead_time`` until the column layout lets its row join. The power-up row has no bench on the column yet: ``kaklet:powerup_dead_time``.
    * - 15
      - Row select to DataHit is far over 5 ns at ``ss_cold``.
-     - Met on the column schematic with 60 fF estimated on ``data_b``, 4.55 ns at ``ss_cold``, and failed by the parts already built: with the extracted cells, decoder and mux it is over 5 ns at the five corners at 1.0 V (Readout column, Figures on the per-column bias), because each extracted cell brings about 13.5 fF of ``data_b`` track (Readout cell, Revision for the column). The read devices are four to four and a half times wider on their own copy of the hit (Readout cell, Revision for the column), the column mux is static CMOS with sense inverters, NAND2 column gates and a NAND4 (Column mux read path study), and the decoder is sized again for the heavier row lines with a 30 fF address pin (Periphery sizing, Row decoder).
+     - Met on the column schematic with 60 fF estimated on ``data_b``, 4.55 ns at ``ss_cold``, and failed by the parts already built: with the extracted cells, decoder and mux it is over 5 ns at the five corners at 1.0 V (Readout column, Figures on the per-column bias), because each extracted cell brings its own ``data_b`` track (Readout cell, Revision for the column). The read devices are four to four and a half times wider on their own copy of the hit (Readout cell, Revision for the column), the column mux is static CMOS with sense inverters, NAND2 column gates and a NAND4 (Column mux read path study), and the decoder is sized again for the heavier row lines with a 30 fF address pin (Periphery sizing, Row decoder).
      - Locked row ``spec:row_to_datahit`` on the column schematic, and ``kaklet:read_path_ss_cold``. Own rows ``spec:data_b_low`` and ``spec:data_b_high`` of the read bench at fs and sf, 125 C, 1.0 V.
    * - 16
      - Idle current is highest at fs, 125 C, where the short event-path pfets leak most.

@@ -105,9 +105,9 @@ corner, so a 10 ns pulse leaves the bus low at ss_cold and sf_hot_low. There
 the keeper never turns on, and ``sense`` and ``hit_or`` stay high until the
 next reset. At ff_hot_low the precharge's own leakage lifts the bus past the
 switching point later. This is the listed miss of the precharge pulse. Either
-the datasheet states a longer reset pulse, which must be found on the extracted
-bus, where 60 ns is too short at ss_cold, or the off bound of the precharge is
-relaxed, which weakens the weak-keeper fault.
+the datasheet states a reset pulse long enough for the extracted bus (see
+Hold above), or the off bound of the precharge is relaxed, which weakens the
+weak-keeper fault.
 
 Sense switching point
 ---------------------

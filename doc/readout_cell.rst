@@ -54,7 +54,7 @@ The read gates are now four to four and a half times larger, and on ``hit`` they
 
 The read bench ``benches/read.sch`` holds the selected cell, the cell of the row selected before it and the other 14 cells of the column as one instance with m = 14, all on one ``data_b`` with 60 fF. It prints the delay from ``row_sel`` to ``data_b`` for both edges, the low level while the selected cell reads a hit beside 15 cells without one, and the drop of the high level while it reads no hit beside 15 cells holding one. Own rows hold both levels to 100 mV, a tenth of the 1.0 V supply, at fs and sf, 125 C, 1.0 V. The delay is judged with the rest of the read path by the column's row select to DataHit row.
 
-On the extracted cell each copy brings its own ``data_b`` track, about 13.5 fF, so with 16 cells the line carries about 215 fF of track besides the 60 fF that the bench adds. The extracted rise is therefore slower than the schematic one (table below), and the 60 fF assumed for the column's metal 2 is low next to the tracks of the extracted cell.
+On the extracted cell each copy brings its own ``data_b`` track, and the bench's line carries the 16 tracks besides the 60 fF that it adds. The extracted rise is therefore slower than the schematic one (table below), and the 60 fF assumed for the column's metal 2 is low next to the tracks of the extracted cell.
 
 Idle current
 ~~~~~~~~~~~~

@@ -521,7 +521,7 @@ proc precharge::report {points measured leakage judged chosen} {
     if {[dict get $result within]} {
         set outcome "It charges the bus within the $pulse_ns ns pulse at every corner, slowest at [dict get $result charge_at] ($charge_ns ns)."
     } else {
-        set outcome "It misses the $pulse_ns ns pulse. At [dict get $result charge_at], its slowest corner, it takes $charge_ns ns, so the reset pulse must last at least that long until the stack or its bounds change."
+        set outcome "It misses the $pulse_ns ns pulse. At [dict get $result charge_at], its slowest corner, it takes $charge_ns ns, so the reset pulse must last at least that long until the stack or its bounds change. The bus model leaves out the tracks that the readout cells bring to the bus, so this is a least length, and Readout column, Testbenches, gives the bus of extracted cells."
     }
     if {[llength $fast]} {
         set others "Of the stacks tried, [llength $fast] charge within the pulse everywhere, and each of them leaks more than the bound allows."
@@ -542,8 +542,6 @@ The precharge is a stack of @STACK@ ``pfet_01v8_lvt`` of W = @W@ um and L = @L@ 
 * charge: with its gate falling at 1 ns, the stack takes the bus from 0 to @LEVEL@ % of ``vdd`` within the @PULSE@ ns ``reset`` pulse. The bus carries the drains of @CELLS@ pull-downs, as drawn and off, and @WIRE@ fF of metal 2 estimated for 320 um of wire.
 
 The charge is timed from the gate at ``vdd``/2 and judged at every corner below. Of the stacks that hold the off bound, those whose slowest charge is within @EQUAL@ % of the fastest count as equally fast, and the smallest gate among them is chosen, since the inverted ``reset`` drives the whole stack. Its share of the pull-downs' leakage is largest at @LARGESTAT@ (@LARGEST@). @OUTCOME@ @OTHERS@
-
-The charge leaves out the tracks that the readout cells bring to the bus. With 16 extracted cells on it, the column's 60 ns ``reset`` does not precharge the bus at ``ss_cold`` (Readout column, Testbenches).
 
 @TABLE@
 
