@@ -288,6 +288,82 @@ test stack-plan-widest {the plan width is the widest finger in either order} -bo
         [dict get [plan n [list $wide $narrow] 1.34] width]
 } -result {1.0 1.0}
 
+# SPREAD GATES
+# Contacts of every column beside each gate, as gate edge to contact edge.
+proc contact_space {plan} {
+    set columns [dict get $plan columns]
+    set gates [dict get $plan gates]
+    set least 9.0
+    foreach column $columns {
+        foreach side {left right} sign {-1 1} {
+            set index [dict get $column $side]
+            if {$index < 0} continue
+            set gate [lindex $gates $index]
+            set space [expr {$sign * ([dict get $gate x] - [dict get $column x]) - [dict get $gate l] / 2.0 - 0.085}]
+            set least [expr {min($least, $space)}]
+        }
+    }
+    microns [list $least]
+}
+
+# gate edge to gate edge over each column shared by two gates
+proc gate_gaps {plan} {
+    set gates [dict get $plan gates]
+    set gaps {}
+    foreach column [dict get $plan columns] {
+        set a [dict get $column left]
+        set b [dict get $column right]
+        if {$a < 0 || $b < 0} continue
+        set a [lindex $gates $a]
+        set b [lindex $gates $b]
+        lappend gaps [expr {[dict get $b x] - [dict get $b l] / 2.0 - [dict get $a x] - [dict get $a l] / 2.0}]
+    }
+    microns $gaps
+}
+
+test stack-spread-wide-first {a narrower gate after a wider one moves 0.015 um away} -body {
+    set plan [plan n [list [finger a ga vss x 1.0] [finger b gb x y 0.6]] 1.34]
+    list [gate_x $plan] [gate_gaps $plan] [contact_space $plan]
+} -result {{1.57 2.045} 0.325 0.055}
+
+test stack-spread-narrow-first {a wider gate after a narrower one moves 0.015 um away} -body {
+    set plan [plan n [list [finger a ga vss x 0.6] [finger b gb x y 1.0]] 1.34]
+    list [gate_x $plan] [gate_gaps $plan] [contact_space $plan]
+} -result {{1.57 2.045} 0.325 0.055}
+
+test stack-spread-equal {gates of equal width stay on their tracks} -body {
+    set plan [plan n [list [finger a ga vss x 0.6] [finger b gb x y 0.6]] 1.34]
+    list [gate_x $plan] [gate_gaps $plan]
+} -result {{1.57 2.03} 0.31}
+
+test stack-spread-between {a narrow gate between two wide ones stays, and they move out} -body {
+    set plan [plan n [list [finger a ga vss x 1.0] [finger b gb x y 0.6] [finger c gc y z 1.0]] 1.34]
+    list [gate_x $plan] [gate_gaps $plan] [contact_space $plan]
+} -result {{1.555 2.03 2.505} {0.325 0.325} 0.055}
+
+test stack-spread-long {gates 0.35 um long already leave room and stay} -body {
+    set plan [plan p [list [finger a ga vdd x 1.0 0.35 pfet_01v8_lvt] [finger b gb x y 0.6 0.35 pfet_01v8_lvt]] 1.34]
+    list [gate_x $plan] [gate_gaps $plan]
+} -result {{1.685 2.375} 0.34}
+
+test stack-spread-chain {four unequal gates in a row leave the contacts no room} -body {
+    plan n [list [finger a ga vss x 1.0] [finger b gb x y 0.6] [finger c gc y z 1.0] [finger d gd z q 0.6]] 1.34
+} -returnCodes error -result {c and d: fingers of unequal width on one column need 0.325 um between their gates, and the contacts beside them leave no room}
+
+test stack-spread-short {unequal gates 0.17 um long, 0.29 um apart, leave no room} -body {
+    plan n [list [finger a ga vss x 1.0 0.17] [finger b gb x y 0.6 0.17]] 1.34
+} -returnCodes error -result {a and b: fingers of unequal width on one column need 0.325 um between their gates, and the contacts beside them leave no room}
+
+test stack-spread-head {a gate moved right keeps its contact on its own track} -body {
+    set plan [plan n [list [finger a ga vss x 1.0] [finger b gb x y 0.6]] 1.34]
+    heads $plan
+} -result {{1.57 0} {2.03 1}}
+
+test stack-spread-head-left {a gate moved left keeps its contact on its own track} -body {
+    set plan [plan n [list [finger a ga vss x 1.0] [finger b gb x y 0.6] [finger c gc y z 1.0]] 1.34]
+    heads $plan
+} -result {{1.57 0} {2.03 1} {2.49 0}}
+
 test stack-plan-options {pitch and origin are kept and the gate contacts go on their tracks} -body {
     set plan [kaklet::plan_stack n $chain 1.2 -pitch 0.2 -origin 0.1]
     set bad {}
@@ -589,6 +665,12 @@ dict for {cell expect} $expected {
     test stack-draw-drc-$cell "$cell has no full DRC error" -body {
         drc_total $cell
     } -result 0
+
+    test stack-draw-kit-rules-$cell "$cell has no poly.7 error in the kit's KLayout deck" -body {
+        entry $cell
+        set code [catch {exec python3 [file join $root checks kit_rules.py] [file join $work $cell.gds] $cell poly.7} output]
+        list $code [lindex [split [string trim $output] \n] end]
+    } -result [list 0 "0 kit rule errors in $cell"]
 
     test stack-draw-extract-$cell "$cell extracts to the planned devices" -body {
         spice_devices [dict get [entry $cell] spice]

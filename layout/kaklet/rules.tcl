@@ -20,6 +20,7 @@ namespace eval kaklet::rules {
     variable poly_space 0.21           ;# poly.2
     variable poly_endcap 0.13          ;# poly.8
     variable poly_diff 0.075           ;# poly.4
+    variable diff_extension 0.25       ;# poly.7
 
     # LICON
     variable licon 0.17                ;# licon.1
@@ -27,6 +28,7 @@ namespace eval kaklet::rules {
     variable licon_tap 0.12            ;# licon.7
     variable licon_poly 0.05           ;# licon.8
     variable licon_poly_end 0.08       ;# licon.8a
+    variable licon_gate 0.055          ;# licon.11
     variable pc_ndiff 0.19             ;# licon.14
     variable pc_pdiff 0.235            ;# licon.9 + psdm.5a
     # Gate contacts of the device primitives sit a little further out than

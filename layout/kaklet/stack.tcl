@@ -132,6 +132,7 @@ proc kaklet::stack_columns {kind fingers xstart pitch extra} {
         lappend columns [dict create x $x net [dict get $finger right] left $index right -1]
         incr index
     }
+    set gates [spread_gates $columns $gates]
 
     set widest 0.0
     foreach finger $gates {
@@ -141,6 +142,91 @@ proc kaklet::stack_columns {kind fingers xstart pitch extra} {
     return [dict create kind $kind columns $columns gates $gates width $widest islands $islands \
         head [snap [+ $gap [/ [rule licon] 2.0]]] step $step \
         left [expr {$xstart - $strip / 2.0}] right [expr {$x + $strip / 2.0}]]
+}
+
+# spread_gates COLUMNS GATES: gates moved apart where one column joins fingers of unequal width, no nearer to a contact than licon.11
+# The wider diffusion steps back by the poly.4 space from the narrower gate
+# and must still run the poly.7 length past its own gate. On the 0.23 um grid
+# two 0.15 um gates are 0.015 um short of that, so the gates move off their
+# tracks rather than widen the column by a whole pitch.
+proc kaklet::spread_gates {columns gates} {
+    set cut [/ [rule licon] 2.0]
+    set clear [rule licon_gate]
+    set wanted [+ [rule poly_diff] [rule diff_extension]]
+    set count [llength $gates]
+    for {set k 0} {$k < $count} {incr k} {
+        set before($k) ""
+        set after($k) ""
+        set need($k) ""
+    }
+
+    # contacts beside each gate, and the least move against the left neighbour
+    foreach column $columns {
+        set x [dict get $column x]
+        set left [dict get $column left]
+        set right [dict get $column right]
+        if {$left >= 0} {
+            set after($left) $x
+        }
+        if {$right >= 0} {
+            set before($right) $x
+        }
+        if {$left >= 0 && $right >= 0} {
+            set a [lindex $gates $left]
+            set b [lindex $gates $right]
+            if {abs([dict get $a w] - [dict get $b w]) > 1e-6} {
+                set gap [expr {[dict get $b x] - [dict get $b l] / 2.0 - [dict get $a x] - [dict get $a l] / 2.0}]
+                set need($right) [snap [- $wanted $gap]]
+            }
+        }
+    }
+
+    # room each way
+    for {set k 0} {$k < $count} {incr k} {
+        set gate [lindex $gates $k]
+        set half [expr {[dict get $gate l] / 2.0}]
+        set x [dict get $gate x]
+        set down($k) [snap [max 0.0 [expr {$x - $half - $before($k) - $cut - $clear}]]]
+        set up($k) [snap [max 0.0 [expr {$after($k) - $cut - $x - $half - $clear}]]]
+    }
+
+    # lowest and highest moves that leave the rest a solution
+    for {set k 0} {$k < $count} {incr k} {
+        set lowest($k) [- $down($k)]
+        if {$need($k) ne ""} {
+            set lowest($k) [max $lowest($k) [+ $lowest([expr {$k - 1}]) $need($k)]]
+        }
+    }
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set highest($k) $up($k)
+        set next [expr {$k + 1}]
+        if {$next < $count && $need($next) ne ""} {
+            set highest($k) [min $highest($k) [- $highest($next) $need($next)]]
+        }
+        if {$lowest($k) > $highest($k) + 1e-6} {
+            set first [expr {$need($k) ne "" ? $k - 1 : $k}]
+            set a [lindex $gates $first]
+            set b [lindex $gates [expr {$first + 1}]]
+            error [format "%s and %s: fingers of unequal width on one column need %.3f um between their gates, and the contacts beside them leave no room" \
+                [dict get $a name] [dict get $b name] $wanted]
+        }
+    }
+
+    # each gate as near its track as the others allow
+    set result {}
+    set previous 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set low [- $down($k)]
+        if {$need($k) ne ""} {
+            set low [max $low [+ $previous $need($k)]]
+        }
+        set move [snap [min $highest($k) [max $low 0.0]]]
+        set gate [lindex $gates $k]
+        dict set gate x [snap [+ [dict get $gate x] $move]]
+        lappend result $gate
+        set previous $move
+    }
+    return $result
 }
 
 # level_step PITCH: rise from one gate contact level to the next, the fewest tracks that clear a contact head and the poly space
@@ -165,12 +251,19 @@ proc kaklet::head_rects {finger level head step} {
 proc kaklet::stack_heads {plan pitch origin} {
     set head [dict get $plan head]
     set step [dict get $plan step]
+    set across [/ [snap [+ [rule licon] [* 2 [rule licon_poly]]]] 2.0]
     set placed {}
     set result {}
     foreach finger [dict get $plan gates] {
         set steps [expr {([dict get $finger x] - $origin) / $pitch}]
-        set candidates [lsort -unique -real [list [track_at [expr {int(floor($steps + 1e-6))}] $pitch $origin] \
-            [track_at [expr {int(ceil($steps - 1e-6))}] $pitch $origin]]]
+        set reach [+ $across [/ [dict get $finger l] 2.0]]
+        set candidates {}
+        foreach node [lsort -unique -real [list [track_at [expr {int(floor($steps + 1e-6))}] $pitch $origin] \
+                [track_at [expr {int(ceil($steps - 1e-6))}] $pitch $origin]]] {
+            if {abs($node - [dict get $finger x]) < $reach - 1e-6} {
+                lappend candidates $node
+            }
+        }
         # Gate contacts of short neighbouring gates are staggered over two or
         # more levels, because 0.46 um gate pitch leaves no room for poly heads side by side.
         set done 0
