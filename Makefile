@@ -21,7 +21,7 @@ LAYOUTS  := $(CELLS:%=$(BUILD)/gds/%.gds)
 SIZING   := sizing/lib.tcl sizing/keeper.tcl sizing/decoder.tcl
 SIZED    := $(BUILD)/netlist/readout_cell.spice $(BUILD)/gds/readout_cell.gds signoff/readout_column.limits.toml
 
-.PHONY: all netlist layout sized sizing check test misses signoff lock clean enclosure enclosure-magic enclosure-klayout schematics svg xor
+.PHONY: all netlist layout sized sizing check test misses signoff lock clean enclosure enclosure-magic enclosure-klayout kit-rules schematics svg xor
 
 all: netlist layout sized svg
 
@@ -134,6 +134,17 @@ enclosure: $(PROBE) $(TILE)
 	$(MAKE) --no-print-directory enclosure-klayout || status=1; \
 	exit $$status
 
+# KIT FRONT-END RULES
+# signoff's DRC does not report poly.7, one of the front-end rules that the
+# kit's KLayout deck ships switched off, so the rules listed here are checked
+# on every built layout.
+KIT_RULES := poly.7
+
+kit-rules: $(LAYOUTS)
+	@status=0; for cell in $(CELLS); do \
+		python3 checks/kit_rules.py $(BUILD)/gds/$$cell.gds $$cell $(KIT_RULES) || status=1; \
+	done; exit $$status
+
 # LAYOUT COMPARISON
 # `make xor BASE=<commit>` builds the layouts of that commit in build/xor/ and
 # compares them with this tree's, shapes and labels, layer by layer.
@@ -175,7 +186,7 @@ SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) -v run=$(COLUMN_RUN_GIB) -v spare=$
 signoff: all
 	signoff run -j $(SIGNOFF_JOBS) signoff/readout_column.toml
 
-check: all test enclosure
+check: all test enclosure kit-rules
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -186,3 +186,7 @@ Found after the reviews
      - The column's wire estimates are below the tracks of the extracted cells.
      - Open: on extracted cells the read path and Hit-OR fall fail, and the 60 ns reset does not precharge the bus at ``ss_cold``.
      - ``spec:row_to_datahit``, ``spec:hitor_fall``, ``kaklet:hitor_low_after_reset``.
+   * - 30
+     - Two 0.15 um fingers of unequal width on one column left the wider diffusion 0.235 um past its gate, under the 0.25 um of poly.7, in the readout cell and the row decoder. Neither Magic nor signoff reports it.
+     - Fixed. The row planner moves such gates 0.325 um apart.
+     - ``make kit-rules``, ``stack-spread-*`` and ``stack-draw-kit-rules-*`` in ``tests/stack.test``.

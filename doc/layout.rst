@@ -83,6 +83,10 @@ A floorplan is a list of pairs, lowest first, each written ``{KIND ENTRIES KIND 
 
 Within a row, fingers are placed from left to right in the order given, and each one is turned to share its diffusion with its left neighbour where they have a net in common. Series devices therefore share their inner node, as in a NAND2 or a NOR2, when they are listed next to each other. Fingers without a common net start a new island, and the islands are spread out in whole tracks up to the spread limit.
 
+Where two fingers of unequal width share a source or drain, the wider diffusion stops 0.075 um (poly.4) short of the narrower gate and must still run 0.25 um (poly.7) past its own gate, so the two gates must be 0.325 um apart. Two 0.15 um gates on either side of one column are 0.31 um apart on the 0.23 um grid. ``plan_stack`` therefore moves such gates off their tracks until they are 0.325 um apart, each no nearer than 0.055 um (licon.11) to a contact, and keeps their gate contacts on the tracks. It stops with a named error where the contacts leave no room, as in a chain of four fingers of alternating width or with 0.17 um gates. ``tests/stack.test`` holds both orders of a pair, a narrow gate between two wide ones and both refusals.
+
+Neither Magic's full DRC nor signoff's DRC reports poly.7 at such a step. The kit's KLayout deck holds the rule among its front-end rules, which are switched off as shipped. ``make kit-rules`` runs ``checks/kit_rules.py`` on every built layout, which runs a copy of that deck with only its front-end rules switched on, flat, and fails on any poly.7 error. ``tests/kit_rules.test`` runs it on drawn gates with 0.25 and 0.245 um of diffusion on either side, on the step with the gates 0.31 and 0.325 um apart, and on a faulty cell placed twice, and the stack test runs it on its drawn rows.
+
 The rows are stacked upward from the first rail as follows:
 
 - The lower row's diffusion lies the first-row clearance above the first rail, with its gate contacts above it.

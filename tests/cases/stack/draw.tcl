@@ -81,6 +81,7 @@ proc run {} {
                 [expr {min($bottom, $rail) - 0.4}] [expr {max($top, $rail) + 0.4}]
             label_pins $result
             dict set entry spice [extract_cell $cell $folder]
+            gds write [file join $folder $cell.gds]
         }
         dict set results $cell $entry
     }

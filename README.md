@@ -20,7 +20,7 @@ The PDK is found through `$PDK_ROOT` (sky130A). Only the last line `SIGNOFF PASS
 ## Commands
 
     make             # every netlist, layout and view, from source, into build/ (schematic SVGs in build/doc/)
-    make check       # own tests and the enclosure check, then signoff run signoff/readout_column.toml
+    make check       # own tests, the enclosure check and the kit's front-end rules, then signoff run signoff/readout_column.toml
     make sizing      # rewrites the size table sizing/sizes.tcl and its report doc/sizing.rst
     make schematics  # redraws the committed schematics from xschem/draw/ and the column benches from benches/draw.py
     make misses      # runs the tests kept as listed misses, which make test skips
@@ -37,7 +37,11 @@ The guard-ring enclosure check applies the rule in Layout package, section Enclo
     LAYOUT=build/gds/readout_column.gds TOP=readout_column CELL=readout_cell COUNT=64 \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/enclosure.tcl
 
-`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions (`$PYTHON_EXE checks/enclosure_klayout.py LAYOUT TOP CELL COUNT`). Both print `N of M readout_cell rings not closed` for open rings, and a wrong count in other words. `tests/enclosure.test` runs both on drawn test cells and on changed copies of the built `readout_cell` (`tests/cases/enclosure/real.tcl` in Magic, and `stream.py` in KLayout for what Magic's kit cannot draw, such as a tap without its implant or a skewed array). `make enclosure-magic` and `make enclosure-klayout` each run one method on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. `make enclosure` runs both and fails if either fails, and the sign-off faults of the guard ring run each method on its own. The monoflop study is run with `python3 study/monoflop/run.py` outside CI. The read path study of the column mux is run with `python3 study/mux/run.py` outside CI, and with `--netlist` it runs the drawn `column_mux` at every corner. `tclsh study/mux/decoder_share.tcl` sizes the row decoder again for a list of address pin limits and reports its delays, without writing the size table. The Hit-OR keeper study is run with `tclsh study/hitor/hold.tcl` after `make`, also outside CI. It fails unless the keeper holds its bus at ff_hot, ff_hot_low and sf_hot_low and its removal shows on `sense` within 10 us at ff_hot and ff_hot_low. The SPAD range study, which gives the range of junction capacitance, excess bias and avalanche resistance that the cell supports, is run with `python3 study/spad/run.py` outside CI and described in `study/spad/README.md`.
+`checks/enclosure_klayout.py` applies the same rule in KLayout, written separately with regions (`$PYTHON_EXE checks/enclosure_klayout.py LAYOUT TOP CELL COUNT`). Both print `N of M readout_cell rings not closed` for open rings, and a wrong count in other words. `tests/enclosure.test` runs both on drawn test cells and on changed copies of the built `readout_cell` (`tests/cases/enclosure/real.tcl` in Magic, and `stream.py` in KLayout for what Magic's kit cannot draw, such as a tap without its implant or a skewed array). `make enclosure-magic` and `make enclosure-klayout` each run one method on the built `readout_cell` in a one-instance wrapper and on `readout_tile` with a count of 4. `make enclosure` runs both and fails if either fails, and the sign-off faults of the guard ring run each method on its own.
+
+Magic's full DRC does not report the kit's poly.7 rule (0.25 um of diffusion past a gate) where a diffusion changes width near a gate, and neither does signoff's DRC. The kit's KLayout deck holds the rule among its front-end rules, which are switched off as shipped. `checks/kit_rules.py LAYOUT TOP RULE ...` runs a copy of that deck, made at run time outside the repository, with only its front-end rules switched on and in flat mode, and fails if any listed rule has an error or cannot be read from the report. `make kit-rules` runs it with poly.7 on every built layout (Layout package, section Row planner).
+
+The monoflop study is run with `python3 study/monoflop/run.py` outside CI. The read path study of the column mux is run with `python3 study/mux/run.py` outside CI, and with `--netlist` it runs the drawn `column_mux` at every corner. `tclsh study/mux/decoder_share.tcl` sizes the row decoder again for a list of address pin limits and reports its delays, without writing the size table. The Hit-OR keeper study is run with `tclsh study/hitor/hold.tcl` after `make`, also outside CI. It fails unless the keeper holds its bus at ff_hot, ff_hot_low and sf_hot_low and its removal shows on `sense` within 10 us at ff_hot and ff_hot_low. The SPAD range study, which gives the range of junction capacitance, excess bias and avalanche resistance that the cell supports, is run with `python3 study/spad/run.py` outside CI and described in `study/spad/README.md`.
 
 ## Layout of the repository
 
