@@ -348,7 +348,7 @@ test stack-spread-long {gates 0.35 um long already leave room and stay} -body {
 
 test stack-spread-chain {four unequal gates in a row leave the contacts no room} -body {
     plan n [list [finger a ga vss x 1.0] [finger b gb x y 0.6] [finger c gc y z 1.0] [finger d gd z q 0.6]] 1.34
-} -returnCodes error -result {c and d: fingers of unequal width on one column need 0.325 um between their gates, and the contacts beside them leave no room}
+} -returnCodes error -result {a and b: fingers of unequal width on one column need 0.325 um between their gates, and the contacts beside them leave no room}
 
 test stack-spread-short {unequal gates 0.17 um long, 0.29 um apart, leave no room} -body {
     plan n [list [finger a ga vss x 1.0 0.17] [finger b gb x y 0.6 0.17]] 1.34

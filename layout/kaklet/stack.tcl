@@ -190,25 +190,12 @@ proc kaklet::spread_gates {columns gates} {
         set up($k) [snap [max 0.0 [expr {$after($k) - $cut - $x - $half - $clear}]]]
     }
 
-    # lowest and highest moves that leave the rest a solution
-    for {set k 0} {$k < $count} {incr k} {
-        set lowest($k) [- $down($k)]
-        if {$need($k) ne ""} {
-            set lowest($k) [max $lowest($k) [+ $lowest([expr {$k - 1}]) $need($k)]]
-        }
-    }
+    # highest move of each gate that leaves the gates after it a place
     for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
         set highest($k) $up($k)
         set next [expr {$k + 1}]
         if {$next < $count && $need($next) ne ""} {
             set highest($k) [min $highest($k) [- $highest($next) $need($next)]]
-        }
-        if {$lowest($k) > $highest($k) + 1e-6} {
-            set first [expr {$need($k) ne "" ? $k - 1 : $k}]
-            set a [lindex $gates $first]
-            set b [lindex $gates [expr {$first + 1}]]
-            error [format "%s and %s: fingers of unequal width on one column need %.3f um between their gates, and the contacts beside them leave no room" \
-                [dict get $a name] [dict get $b name] $wanted]
         }
     }
 
@@ -219,6 +206,13 @@ proc kaklet::spread_gates {columns gates} {
         set low [- $down($k)]
         if {$need($k) ne ""} {
             set low [max $low [+ $previous $need($k)]]
+        }
+        if {$low > $highest($k) + 1e-6} {
+            set first [expr {$need($k) ne "" ? $k - 1 : $k}]
+            set a [lindex $gates $first]
+            set b [lindex $gates [expr {$first + 1}]]
+            error [format "%s and %s: fingers of unequal width on one column need %.3f um between their gates, and the contacts beside them leave no room" \
+                [dict get $a name] [dict get $b name] $wanted]
         }
         set move [snap [min $highest($k) [max $low 0.0]]]
         set gate [lindex $gates $k]
